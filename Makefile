@@ -1,14 +1,3 @@
-# DORIC: every view from source, then signoff on every design.
-#
-#   make          the primitives of the sweep, then `signoff run` on every
-#                 design, each run whole (only a last line SIGNOFF PASS is
-#                 signed off)
-#   make test     the project's own tests (tcltest in Magic's batch Tcl)
-#   make views    the committed copies of the SPICE and LEF views (views/)
-#   make clean    removes build/
-#
-# GNU make 4.4. Everything generated, logs too, goes to build/ (ignored).
-
 SHELL := bash
 .SHELLFLAGS := -euo pipefail -c
 .DELETE_ON_ERROR:
@@ -20,8 +9,7 @@ endif
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# The cells of the sweep. A sweep that does not read stops make here, so
-# that no target is built from an empty list.
+# stop on a sweep that does not read, so that no target is built from an empty list
 CELLS := $(shell tclsh sweeps/cells.tcl)
 ifneq ($(.SHELLSTATUS),0)
 $(error sweeps/cells.tcl could not read the sweep (sweeps/primitives.tcl))
@@ -30,11 +18,8 @@ ifeq ($(strip $(CELLS)),)
 $(error the sweep (sweeps/primitives.tcl) lists no cell)
 endif
 
-# Each design that signoff judges has signoff/NAME.toml; signoff gives each
-# run its own folder build/signoff/NAME, so the runs may go in parallel.
 DESIGNS := primitives bandgap
 
-VIEWS := mag gds spice lef
 BUILT := $(foreach c,$(CELLS),build/mag/$(c).mag build/gds/$(c).gds build/spice/$(c).spice build/lef/$(c).lef)
 LIBRARY := $(wildcard doric/*.tcl) sweeps/primitives.tcl sweeps/build.tcl
 
@@ -44,9 +29,8 @@ all: $(addprefix signoff-,$(DESIGNS))
 
 primitives: $(BUILT)
 
-# One Magic run writes all four views of a cell. Magic exits 0 after a Tcl
-# error, so sweeps/build.tcl ends with exit 1 on one; a view missing after
-# a run is an error too.
+# one magic run writes the four views of a cell; a view missing after the
+# run is an error, since magic exits 0 after a tcl error unless build.tcl catches it
 build/mag/%.mag build/gds/%.gds build/spice/%.spice build/lef/%.lef &: $(LIBRARY)
 	@mkdir -p build/log
 	@echo "magic: $*"
@@ -55,14 +39,12 @@ build/mag/%.mag build/gds/%.gds build/spice/%.spice build/lef/%.lef &: $(LIBRARY
 	@for f in build/mag/$*.mag build/gds/$*.gds build/spice/$*.spice build/lef/$*.lef; do \
 	  test -s $$f || { echo "magic wrote no $$f" >&2; exit 1; }; done
 
-# The whole run of each design: a failed run (exit 1) fails make. The
-# printed report is kept in build/log/signoff-NAME.log as well.
+# signoff gives each design its own folder, build/signoff/NAME
 $(addprefix signoff-,$(DESIGNS)): signoff-%: primitives
 	@mkdir -p build/log
 	signoff run signoff/$*.toml 2>&1 | tee build/log/signoff-$*.log
 
-# The committed copies: the SPICE and LEF views of the sweep's cells, and
-# nothing else, so that a cell dropped from the sweep leaves views/ too.
+# views/ is emptied first, so that a cell dropped from the sweep leaves it too
 views: primitives
 	@mkdir -p views/spice views/lef
 	@rm -f views/spice/*.spice views/lef/*.lef
@@ -71,7 +53,6 @@ views: primitives
 	  cp build/lef/$$c.lef views/lef/$$c.lef; done
 	@echo "views: $(words $(CELLS)) cells copied to views/spice and views/lef"
 
-# The port-order tests read the sweep's views in build/.
 test: primitives
 	@mkdir -p build/test
 	DORIC_MAGIC='$(MAGIC)' $(MAGIC) tests/run.tcl

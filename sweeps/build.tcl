@@ -1,12 +1,4 @@
-# Build one cell of the sweep in Magic's batch mode: the cell named by
-# DORIC_CELL, with the primitive and parameters that sweeps/primitives.tcl
-# gives it. Views go to build/ under the project root.
-#
-#   DORIC_CELL=gr_ptap_min magic -dnull -noconsole -rcfile ... sweeps/build.tcl
-#
-# Magic exits 0 after a Tcl error in a script, so the work runs under catch
-# and any error ends Magic with exit 1, which stops make.
-
+# magic exits 0 after a tcl error, so every error ends the run with exit 1
 if {[catch {
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root

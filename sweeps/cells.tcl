@@ -1,8 +1,4 @@
-# Print the cells of the sweep, one a line, for the Makefile (tclsh).
-# A sweep that does not read, an entry that is not {cell primitive params},
-# a cell named twice or an empty sweep is an error and exit 1, so that make
-# stops instead of building an empty list.
-
+# one cell a line, for the makefile; any fault in the sweep exits 1
 if {[catch {
     source [file join [file dirname [file normalize [info script]]] primitives.tcl]
     if {![info exists sweep] || [llength $sweep] == 0} {

@@ -1,22 +1,11 @@
 core_tc: V_R3 of the bandgap core from -40 to 85 C under five R1, R3 cases
-* Issue 6, cases 1 and 2. The bgr_core's arithmetic with the kit's PNPs at
-* tt and an ideal amplifier: Q1 (one pnp_05v5_W3p40L3p40) under R3, Q2
-* (eight in parallel) under R1, equal branch currents set so that the top
-* of R1 sits at VEB1. So I = dVEB / R1 and V_R3 = I R3 (eq. 7 and 8).
-* R1 and R3 are ideal resistors with the values that res_ratio_* read at
-* 27 C and the coefficients that ngspice applies (res_tc): R1 none, R3
-* tc1 = 1.259e-3, tc2 = 2.204e-6 about 27 C. Case b gives R1 the model
-* card's coefficient instead (tc1 = -2.471e-3, tc2 = 2.713e-6 about 27 C),
-* as silicon would have it.
-*   a  R1 tt, R3 tt                    (what the plan sizes for)
-*   b  R1 tt with the card's TC, R3 tt (case 1)
-*   c  R1 ff (low), R3 tt              (case 2: R1 alone at its low extreme)
-*   d  R1 ff (low), R3 ss (high)       (case 2: opposite extremes)
-*   e  R1 ss (high), R3 ff (low)       (case 2: the other way)
-* V_R3 is read at -40, 27 and 85 C, one op each. Each added slope is the change of V_R3's rise from -40 to 85 C against
-* case a; at VREF it is halved (the divider takes V_CTAT / 2), and is
-* given in ppm/C of a 0.6 V VREF over 125 C.
-* Run: ngspice -b core_tc.sp
+* ideal amplifier and resistors round the kit's pnps: I = dVEB / R1, V_R3 = I R3
+* r1 flat as ngspice simulates it; r3 at the coefficients ngspice applies
+*   a  r1 tt, r3 tt
+*   b  r1 tt with its card coefficient, r3 tt
+*   c  r1 ff, r3 tt
+*   d  r1 ff, r3 ss
+*   e  r1 ss, r3 ff
 
 .lib corners.lib tt
 
@@ -24,11 +13,9 @@ core_tc: V_R3 of the bandgap core from -40 to 85 C under five R1, R3 cases
 .param r3tt = 1079.162k  r3ss = 1195.398k  r3ff = 952.0168k
 
 .subckt core vdd ctat r1val=540k r3val=1080k r1tc1=0 r1tc2=0
-* ideal amplifier and mirror: 1 uA/V into both branches, plus 1 pA (1e-5
-* of the core current) so that the zero-current state is no solution. A dc
-* temp sweep of this loop stalled (points off by up to 11 mV of dVEB), so
-* each temperature is an op of its own; the op takes ngspice's transient
-* fallback.
+* ideal amplifier and mirror, 1 uA/V into both branches
+* 1 pA more in each branch, so that the zero-current state is no solution
+* one op a temperature: a dc temp sweep of this loop stalled, up to 11 mV off in dVEB
 Eamp ctl 0 x ptop 1e4
 B3   vdd ctat I = 1u * max(v(ctl), 0) + 1p
 B1   vdd ptop I = 1u * max(v(ctl), 0) + 1p
@@ -47,7 +34,7 @@ Xe vdd ce core r1val={r1ss} r3val={r3ff}
 
 .control
 set num_threads=1
-* one op a temperature; each V_R3 is kept in a variable (6 digits)
+* each V_R3 kept in a variable, 6 digits
 option temp=-40
 op
 let dveb = 1000 * (v(xa.x) - v(xa.y))

@@ -1,8 +1,5 @@
-* The kit's models at the three corners of the bandgap's specification, for
-* the study decks of this folder: tt; ss with resistors and capacitors
-* high; ff with them low. Each section is the kit's combined library's
-* section of that transistor corner, with the passive files of the
-* corner swapped in, as signoff loads them (file by file, about 0.1 s).
+* kit models at tt; ss with res and cap high; ff with them low
+* the combined library's corner section with the passives swapped, loaded file by file
 
 .lib tt
 .param MC_MM_SWITCH=0

@@ -1,12 +1,6 @@
 pd_dc: a long res_generic_pd at DC, as signoff's models load it
-* Found while reading R3 for issue 6. R3's kind at the plan's size, 1 x
-* 5500 um (about 1.08 Mohm), in an n-well on 1.8 V, in series with an
-* ideal 1 Mohm from 0.7 V, at tt and 27 C. The divider's output is printed
-* beside the value that the resistor's own resistance gives. The device's
-* two parasitic p-diffusion to n-well diodes carry the card's series
-* resistance rs = 900e-12 (scaled by area); the second op sets it to 0 in
-* both (altermod), which takes the diodes' internal nodes away.
-* Run: ngspice -b pd_dc.sp
+* r3's kind, 1 x 5500 um in an n-well on 1.8 V, under 1 Mohm from 0.7 V
+* the second op sets rs = 0 on both junction diodes, which removes their internal nodes
 
 .lib corners.lib tt
 

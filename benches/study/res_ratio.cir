@@ -1,10 +1,5 @@
-* Body of the res_ratio_* decks (issue 6, case 2): R1 and R3 at the plan's
-* rough sizes, each with 0.1 V across it at 27 C, read at the corner that
-* the calling deck loads. R1: res_xhigh_po 0.35 x 73.2 um (209 squares as
-* drawn, about 540 kohm). R3: res_generic_pd 1 x 5500 um (about 1.08 Mohm)
-* in an n-well on 1.8 V. Each current is read by an ammeter at the grounded
-* end (pd_dc.sp: the near-end source current of a p-diffusion resistor is
-* not sound).
+* r1 and r3 at their rough sizes, 0.1 V across each, 27 C; the caller loads the corner
+* each current read by an ammeter at the grounded end
 
 Vnw  nw 0 1.8
 V1   r1a 0 0.1
@@ -16,11 +11,14 @@ Vm3  r3b 0 0
 
 .control
 set num_threads=1
+* rs = 0 on r3's junction diodes, without which the dc solution loses the nanoamps
+altermod x3.xd0:diodeint rs=0
+altermod x3.xd1:diodeint rs=0
 op
 let r1_kohm = 0.1 / i(vm1) / 1e3
 let r3_kohm = 0.1 / i(vm3) / 1e3
 let ratio = r3_kohm / r1_kohm
-* R3 from the device's own resistance, to cross-check the ammeter
+* r3 from the device itself, against the ammeter
 let r3_own_kohm = @r.x3.r0[resistance] / 1e3
 print r1_kohm r3_kohm ratio r3_own_kohm
 .endc

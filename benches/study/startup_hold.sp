@@ -1,13 +1,8 @@
 startup_hold: the nodes at t = 0 under uic, against a switch that holds V_BIAS
-* Issue 6, case 3. No bandgap exists yet, so a stand-in block shows what
-* ngspice does. It has V_BIAS (a gate node, 1 pF) and a start-up sense node
-* SN that VDD charges through 1 Mohm into 10 pF: with VDD up and the core
-* at zero current, SN sits at VDD.
-*   Xa: the plan's case 2. VDD at 1.8 V from t = 0, .ic V_BIAS = VDD, uic.
-*   Xb: the rule. A switch holds V_BIAS at VDD; no uic, so the transient
-*       starts from the operating point with the switch closed (every node
-*       settled, the start-up's included); the switch opens at 1 us.
-* Run: ngspice -b startup_hold.sp
+* a stand-in block, no kit device: v_bias on 1 pF, and a start-up sense node sn
+* that vdd charges through 1 Mohm into 10 pF, so sn sits at vdd with the core off
+*   xa  .ic v_bias = vdd with uic
+*   xb  a switch holds v_bias at vdd until 1 us, no uic
 
 .subckt standin vdd vss
 Cb  vbias vss 1p
@@ -20,7 +15,7 @@ Xa  vdd 0 standin
 Xb  vdd 0 standin
 .ic v(xa.vbias)=1.8
 
-* the hold: closed until 1 us, then open; roff 1e12 loads V_BIAS by 1.8 pA
+* the hold; roff 1e12 loads v_bias by 1.8 pA
 Vhold hold 0 pwl(0 1.8 1u 1.8 1.01u 0)
 Sb    xb.vbias vdd hold 0 swhold
 .model swhold sw vt=0.9 vh=0.1 ron=100 roff=1e12

@@ -5,7 +5,9 @@ structures: guard rings, common-centroid PNP arrays, resistor arrays,
 differential pairs, mirror arrays and MiM capacitor arrays. Each primitive is
 one Tcl proc, `doric::NAME CELL PARAMS`, that checks its parameters, draws
 the cell in Magic and writes its layout (.mag, GDS), a SPICE subcircuit
-written from the parameters and a LEF, with one port order in both.
+written from the parameters and a LEF, with one port order in both. The
+reference manual of the primitives and the datasheet of the sweep are in
+doc/primitives.md.
 
 The library is proved by the block that every chip of ours carries: a
 curvature-compensated sub-1.8 V bandgap, laid out whole from the
@@ -33,9 +35,14 @@ lists as a miss (a row `miss:test:NAME`): that case is still run and printed
 as failed. A listed case that passes fails `make test`, since its row must go.
 
 `make` fails when a primitive fails to build or when a `signoff run` fails.
-A design is signed off only when the last line of its `signoff run` is
-`SIGNOFF PASS`. `SIGNOFF OPEN` (everything that failed is on
-`signoff/pending`) exits 0 and is not signed off.
+The report of each run is also kept in build/log/signoff-NAME.log. A design
+is signed off only when the last line of its `signoff run` is `SIGNOFF
+PASS`. `SIGNOFF OPEN` (everything that failed is on `signoff/pending`) exits
+0 and is not signed off.
+
+One cell of the sweep is built alone by naming one of its views, for
+example `make build/gds/pnp_w3p40_n8.gds`; the Magic log of the run is
+build/log/CELL.log.
 
 CI runs `.ci/run`: it installs the Debian packages below where they are
 missing, runs `make test`, then `make -j2`, then prints `signoff/pending`,
@@ -48,19 +55,33 @@ sign-off command, on PATH, never edited by the project. It runs the kit's
 DRC, LVS, parasitic extraction, the project's benches and the lock. Run it
 from the repository's root, e.g. `signoff run signoff/primitives.toml`.
 
-Also needed, each on PATH, built from source on the machine and not from a
-Debian package here: Magic 8.3 (batch mode, `magic -dnull -noconsole
--rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`), Netgen,
-ngspice 45 and KLayout. `.ci/run` checks that each is present and that
-`$PDK_ROOT` holds sky130A, and stops with a plain message if not.
+Magic, Netgen, ngspice and KLayout must be on PATH, and `$PDK_ROOT` must
+hold sky130A. `.ci/run` checks each and stops with a plain message if one is
+missing. Magic runs in batch mode as `magic -dnull -noconsole -rcfile
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`. The Makefile needs GNU
+make 4.3 or later, for its grouped targets (`&:`).
 
-`.ci/run` installs with apt-get, where missing:
+## Packages
 
-| package | for |
-|---|---|
-| make | GNU make, every build and test |
-| tcl | tclsh 8.6, which reads the sweep for the Makefile |
-| libtcl8.6 | the Tcl library that Magic runs on; it holds tcltest |
+The table lists each tool and package that DORIC architecture (sections 2
+and 8) names, what the registries reachable here serve, and what DORIC uses.
+Where a named package is not served, the nearest one that is served is
+given. The served versions are those that `apt-cache policy` showed on
+2026-12-25 (Debian 13); the versions in use are what each tool printed of
+itself on that day.
+
+| named | served here | used by DORIC |
+|---|---|---|
+| GNU make | Debian make 4.4.1 | the Debian package, installed by `.ci/run` |
+| tclsh 8.6 and tcltest | Debian tcl 8.6.16 and libtcl8.6 (tcltest 2.5.9) | the Debian packages, installed by `.ci/run` |
+| tcllib | Debian tcllib 2.0 | not used yet |
+| Magic 8.3 | not served (Debian 13 has no magic package) | the machine's build on PATH, 8.3.629 |
+| Netgen | nearest served: Debian netgen-lvs 1.5.133 (Debian's netgen package is an unrelated mesh generator) | the machine's build on PATH, 1.5.321, run by signoff |
+| ngspice 45 | nearest served: Debian ngspice 44.2 | the machine's build on PATH, ngspice-45, on which the model facts of DORIC architecture, section 2, were measured |
+| KLayout and its Python module | Debian klayout 0.30.8; PyPI klayout | the machine's build on PATH, 0.30.8, and the klayout module of `$PYTHON_EXE`, 0.30.12 (not used yet) |
+| gnuplot-nox | Debian gnuplot-nox 6.0.2 | not used yet |
+| Icarus Verilog and Verilator | Debian iverilog 12.0 and verilator 5.032 | not used yet |
+| pytest | PyPI pytest; Debian python3-pytest 8.3.5 | not used yet |
 
 ## Repository
 
@@ -77,14 +98,13 @@ sweeps/        primitives.tcl: the fixed parameter sets of the sweep;
 views/         the committed SPICE and LEF views, compared by signoff with
                the fresh build
 benches/       plain ngspice decks: benches/primitives/ (signoff runs them),
-               benches/study/ (short runs behind doc/design_review.rst)
+               benches/study/ (the study runs of doc/design_review.rst)
 signoff/       the signoff configurations, the locked *.limits.toml, pending
 tests/         run.tcl (the runner) and *.test; tests/cases/: inputs that
                the project writes
-docs/          review.md (the review table), primitives.md (the datasheet
-               of the sweep) and short reports
-doc/           design_review.rst: the cases of the second review of the
-               plan that held, with the study runs of benches/study/
+doc/           primitives.md (reference manual and datasheet of the sweep),
+               design_review.rst (the one table of the design reviews, with
+               the study runs)
 build/         everything generated (ignored): .mag, GDS, netlists, logs
 ```
 
