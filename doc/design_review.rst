@@ -1,214 +1,470 @@
-==========================================
-Design review: cases held against the plan
-==========================================
+===================
+Design review table
+===================
 
-A second review of the plan (issue 6) raised three cases against the
-bandgap. Each was held against the shortest ngspice run that shows it. All
-three hold. The bandgap is not built yet (its sizing is issue 3, start-up
-and trim come later), so each case ends as a rule written into the part's
-description and its pending row, not as a fix in a circuit.
+This table holds the design reviews of DORIC in one place. Its rows are the
+sixteen findings of "DORIC design review" and the three cases that the second
+review of the plan (DORIC architecture) raised against the bandgap. Each row
+gives the failing case in short, the fix that the plan or the locked
+specification takes, and the guard. A guard is a test of ``make test`` (named
+by file and case), a bench of a ``signoff run``, or a study run of
+``benches/study``. Where the part is not built yet, the row says so and names
+the row of ``signoff/pending`` that stands for it, with the tests that are to
+come. The tests and signoff benches run in CI (``.ci/run``, through
+``make test`` and ``make -j2``), and the study runs are run by hand from their
+folder. A figure in a failing case that names no run is a hand
+estimate of the finding.
 
-The runs are the study decks of ``benches/study``: ngspice 45, one thread,
-batch (``ngspice -b DECK`` from that folder, with PDK_ROOT set). Each
-loads the kit's combined models of one corner file by file, as signoff
-does; the corners are those of the bandgap's specification: tt; ss with
-resistors and capacitors high; ff with them low. Temperatures are in C.
+The three cases of the second review of the plan are numbered case 1 to
+case 3, apart from the findings. Rules that the bandgap must keep when it is
+built are held in its pending rows and in ``signoff/bandgap.toml``.
 
-Case 1: R1 is sized on a temperature coefficient that silicon won't have
-========================================================================
+Findings and guards
+===================
 
-The case
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 26 26 26
+
+   * - No.
+     - Title
+     - Failing case
+     - Fix
+     - Guard
+   * - 1
+     - Start-up bench passes a dead reference
+     - With the start-up device open at ss and -40 C, VREF stays near 0 V.
+       Measured against its final value it counts as settled early, and the
+       300 us row passes. The planned zero-current case also kicks the core
+       through a drain-to-well diode at t = 0.
+     - A VREF that does not settle inside the vref window reads as the whole
+       transient (1000 us). The zero-current case starts with VDD already up
+       (its hold is set by case 3). The locked startup row runs at 1.5 V as
+       well as 1.8 V.
+     - Not built yet (``bandgap:spec:startup*``). The locked startup row
+       holds the settling rule and both supplies. To come: the fault
+       startup_open, which must fail spec:startup
+       (``brief:fault:startup_open``), and a bench case on a waveform that
+       does not start, which must read 1000.
+   * - 2
+     - Geometry checker fails the clean sweep
+     - Told only the cell and its nets, the checker fails legal layouts. An
+       ABAB resistor array has a first-order error of one unit pitch by
+       construction, an array may be drawn without a ring, and a one-row
+       array has no neighbour above or below. A ring that was not asked for
+       looks like a removed one, and no fault can be caught.
+     - Each sweep entry declares its pattern class, expected error, dummy
+       sides and ring, and the checker judges the layout against that
+       declaration. ``make geomcheck`` runs it in CI. The three faults are
+       ``[[fault]]`` entries with a build step, each expecting the finding of
+       the checker, planted on a common-centroid entry with dummies and a
+       ring.
+     - Not built yet (``brief:geometry:checker``). The Makefile has no
+       geomcheck target. To come: the faults swap_two_units,
+       guard_ring_removed and dummies_removed
+       (``brief:fault:swap_two_units``, ``brief:fault:guard_ring_removed``,
+       ``brief:fault:dummies_removed``), and an ABAB case held to a hand
+       calculation.
+   * - 3
+     - divider_missized cannot fail the vref window
+     - One divider device at half width moves VREF by about
+       eta VT ln 2 / 2, which leaves it inside the vref window of 0.55 to
+       0.70 V. tc_box catches it only narrowly.
+     - The locked binding row divider holds V(VCTAT_HALF) - V(VCTAT)/2
+       within 3 mV at -40, 27 and 85 C, and the second entry of the fault
+       fails it. No entry is made against spec:vref. Net names carry no
+       '/'.
+     - The row divider is locked and open (``bandgap:spec:divider*``). Not
+       built yet: the fault divider_missized with its two entries, against
+       spec:tc_box and spec:divider (``brief:fault:divider_missized``).
+   * - 4
+     - Faults judged on the clean build
+     - The fault n_equals_4 asks for N = 4. The PNP array refuses 4 and writes
+       nothing, and Magic exits 0 after a Tcl error. The clean 1:8 layout
+       stays in place and tc_box passes for the wrong reason.
+     - Each fault has a build step. Each Magic script exits 1 on an error
+       (``sweeps/build.tcl`` runs its work under catch). The Makefile deletes
+       a half-written target (``.DELETE_ON_ERROR``) and checks that all four
+       views were written. The PNP array draws 1:4.
+     - Partly built. ``tests/params.test`` checks that each primitive with a
+       spec refuses its bad inputs, naming the key and writing nothing (cases
+       ``params-PRIM-unknown``, ``params-PRIM-nokit``,
+       ``params-PRIM-odd-list``, ``params-PRIM-no-list``,
+       ``params-PRIM-missing-KEY``, ``params-PRIM-KEY-CASE`` and the guard
+       ring cases ``params-gr-*``). It also holds ``params-bad-after-good``,
+       ``params-half-written``, ``params-build-unknown-cell``,
+       ``params-build-no-cell`` and ``params-build-empty-cell``. The sweep
+       builds two 1:4 arrays (pnp_w0p68_n4, pnp_w3p40_n4_d2), judged by
+       ``signoff run signoff/primitives.toml``. A whole ``make`` on a broken
+       generator is not run as a test. Not built yet: the fault n_equals_4
+       failing spec:tc_box (``brief:fault:n_equals_4``).
+   * - 5
+     - Trim switches carry the core current
+     - At ss, -40 C and 1.5 V, a switch across an R3 segment is in weak
+       inversion at megohms against R3, and the line row fails by tens of mV
+       against 1 mV. A trim added after the rows are met breaks them late.
+     - The trim code selects a tap into a node that draws no DC current. The
+       trim is in the schematic from the start, and the benches tie T3 to T0
+       to the bench supplies.
+     - Not built yet. To come: the line row at ss, -40 C with the trim in
+       place (``bandgap:spec:line*``), and the trim bench at all 16 codes
+       (``brief:bandgap:trim``).
+   * - 6
+     - Sizing from ideal equations
+     - Sized on VT ln 8 and an eta that is not measured, the core tilts VREF
+       by tens of ppm/C. A 10 % error in eta costs about 130 ppm/C.
+     - The sizing script simulates the real Q1/Q2 array and one PTAT pair at
+       its W, L, bias and V_SB = 0, and corrects the ratios against the slope
+       of the simulated schematic before it writes ``sizes.tcl``.
+     - Not built yet (``brief:bandgap:sizing``). To come: a test of the
+       correction step at one point, and the table of each predicted figure
+       beside the simulated one.
+   * - 7
+     - PTAT pairs with their well on VDD
+     - A supply drop from 1.8 to 1.5 V lowers the V_SB of each pair and moves
+       eta. VREF moves by several mV against the 1 mV of the line row, and
+       PSRR falls short of -50 dB.
+     - Each pair sits in a separate n-well tied to its common source.
+       diff_pair takes a well net.
+     - Not built yet. To come: the line and psrr rows on the schematic
+       before layout (``bandgap:spec:line*``, ``bandgap:spec:psrr*``,
+       ``brief:bandgap:schematic``), and diff_pair with its well net
+       (``brief:primitive:diff_pair``).
+   * - 8
+     - CI budget
+     - The plan gave no cost for each run, left no reserve under the 60
+       minutes of CI, and named no core count. A time measured on 8 cores
+       reads up to four times low.
+     - Runs times cost for each design, measured under ``taskset -c 0,1``
+       with ``make -j2``, 48 minutes in all. azbuf transients run over a fixed
+       number of periods, and offset_mc takes 10 samples in CI.
+     - ``.ci/run`` runs ``make -j2`` and prints the minutes of the run as its
+       last line, whether the run passes or fails. The measurement under
+       ``taskset -c 0,1`` is to be reported with each change that adds CI
+       load. No test makes it.
+   * - 9
+     - Core current at ff
+     - At I = 200 nA, the nine branches from V_BIAS sum past the 2 uA budget
+       at ff with resistors low. The subthreshold current of the divider also
+       rises at ff.
+     - I is about 100 nA at tt, with tails and buffers at I/2 to I/4. The
+       sizing sums each branch at ff with resistors low and stops above
+       1.6 uA.
+     - Not built yet. To come: the iq row at ff (``bandgap:spec:iq*``) and
+       the stop of the sizing script (``brief:bandgap:sizing``).
+   * - 10
+     - Decoupling
+     - A 100 Hz pole at the last PTAT stage needs about 2.2 nF of MiM. A
+       12 pF load on VREF at ss, -40 C takes about half of the 300 us
+       start-up.
+     - PSRR comes from V_BIAS tracking VDD. The VREF capacitance is held to
+       what start-up allows (finding 16 sets it).
+     - Not built yet. To come: the psrr and startup rows at ss, -40 C
+       (``bandgap:spec:psrr*``, ``bandgap:spec:startup*``).
+   * - 11
+     - An analog configuration needs a binding row
+     - A configuration with stretch rows only (azbuf) or with no row
+       (primitives) fails signoff, since no binding row is measured by a
+       bench. A command bench names one cell and reads its extracted netlist,
+       and the geometry checker reads the GDS of the whole sweep. The checker
+       cannot be such a bench.
+     - primitives has the binding row pnp_ratio (VEB(1x) - VEB(8x) of the 1:8
+       array, 53.5 to 55.7 mV). azbuf has the binding row follow (within
+       1 mV into 100 pF). The stretch rows stay. The checker runs under make
+       (finding 2).
+     - The bench pnp (``benches/primitives/pnp.sp``) meets pnp_ratio on the
+       extracted 1:8 array in ``signoff run signoff/primitives.toml``, 54.556
+       to 54.647 mV over tt, ss and ff (the CI run on commit d2562ea, as "The
+       primitives of the sweep: datasheet" records it). ``tests/pnp_bench.test`` holds the
+       figure to VT ln 8 and to a second simulation (cases
+       ``pnp_bench-2.1`` to ``pnp_bench-2.5`` and ``pnp_bench-3.1``).
+       ``signoff/bandgap.toml`` runs in CI and ends OPEN. azbuf has no
+       configuration yet (``brief:azbuf:block``).
+   * - 12
+     - R3's junction diodes break the DC solution
+     - The parasitic diodes of a long res_generic_pd carry a series
+       resistance near zero. Next to megohms the DC solution breaks
+       Kirchhoff's current law (``pd_dc.sp``).
+     - Each bench that simulates res_generic_pd sets rs = 0 in the two diode
+       models of each unit. A signoff bench that cannot reach each unit
+       leaves its rows pending as 'tool:', with the rs = 0 bench standing
+       in. The sizing takes no megohm R3 of res_generic_pd on a solution that
+       these diodes break.
+     - Shown by ``benches/study/pd_dc.sp`` (below). Not built yet: the rule
+       in the sizing (``brief:bandgap:sizing``) and a test that runs the
+       chain with and without rs = 0.
+   * - 13
+     - R1 of res_xhigh_po simulates flat
+     - ngspice applies none of the body coefficient of res_xhigh_po
+       (-2.47e-3 /K on its card). tc_box would pass a reference that silicon
+       tilts by about 224 ppm/C (``core_tc.sp``, case b).
+     - R1 is res_high_po, whose coefficient ngspice applies. The sizing fits
+       K1 and K3, stops when a fit departs from its card, and sizes R3/R1 and
+       the trim span on the smaller K1 + K3.
+     - Shown by ``benches/study/res_tc.sp`` and ``core_tc.sp`` (below). Not
+       built yet: the rules in ``brief:bandgap:sizing`` and
+       ``brief:bandgap:trim``.
+   * - 14
+     - rs = 0 is lost at a reset and misses nested units
+     - The trim bench changes codes by alterparam and reset, and the reset
+       undoes the altermod lines that set rs = 0. Codes 1 to 15 then run on
+       the broken solution. R3's units sit in the array subcircuit under
+       bgr_core, where a search of the top subcircuit finds none and writes
+       nothing.
+     - Codes and sources change by ``alter`` with no reset, or the lines are
+       written again after each reset. The code walks the whole hierarchy,
+       compares its count of units with ``sizes.tcl`` and exits non-zero on a
+       difference. Each run prints the largest junction current of an R3 unit
+       and fails above 1 nA.
+     - Not built yet (``brief:bandgap:trim``, ``bandgap:spec:tc_box*``). To
+       come: an empty, a garbled and a nested netlist, and a deck with the
+       rs = 0 lines lost, each of which must fail.
+   * - 15
+     - A dc temp sweep of the loop walks off its solution
+     - A ``dc temp`` sweep of the core loop can land on a wrong point with no
+       error, and one such point decides tc_box either way. ``core_tc.sp``
+       solves one op at each temperature for this reason.
+     - The tc and trim runs also solve op at -40, 27 and 85 C, and exit
+       non-zero when the sweep differs by more than 10 uV at VREF or the log
+       shows failed stepping or a transient op.
+     - Not built yet (``bandgap:spec:tc_box*``, ``brief:bandgap:trim``). To
+       come: the op cross-check case of the tc bench, and a case with a
+       planted off-solution point, which must fail.
+   * - 16
+     - The lower tail currents cannot slew 10 pF in time
+     - At ss, -40 C a last-stage tail of I/4 slews 10 pF by 0.6 V in longer
+       than the 300 us row allows, before any settling.
+     - The sizing script sets the VREF capacitance from the simulated tail
+       current at ss, -40 C (C at most I_tail x 150 us / 0.6 V) and prints
+       it. Zero capacitance is acceptable.
+     - Not built yet (``bandgap:spec:startup*``, ``brief:bandgap:sizing``).
+       To come: the startup row at ss, -40 C and 1.5 V.
+   * - case 1
+     - R1 is sized on a coefficient that silicon does not have
+     - The plan sizes the core on the fitted coefficient of R1, a
+       res_xhigh_po, which ngspice simulates flat against its card. Each
+       tc_box run would then pass a reference that silicon tilts by hundreds
+       of ppm/C.
+     - R1 is made of a resistor whose card coefficient ngspice applies, and
+       R3/R1 is refitted on it. The sizing compares each fitted K1 and K3
+       with the card and stops when they disagree.
+     - Shown by ``benches/study/res_tc.sp`` and ``core_tc.sp``, cases a and
+       b (below). Not built yet: the rule in ``brief:bandgap:sizing``.
+   * - case 2
+     - No corner moves R3 against R1, and the trim has no stated span
+     - R1 (poly) and R3 (p-diffusion) spread apart on silicon, but the ss and
+       ff corners take all resistors high or low together. tc_box and
+       tc_trim do not see R1 at one extreme with R3 at the other.
+     - Beside tt, ss and ff, the sizing simulates R1 and R3 at opposite
+       extremes both ways. The trim tap span is set from those two runs so
+       that the best code meets 60 ppm/C in each, and the trim bench reports
+       the best code at both.
+     - Shown by ``benches/study/res_ratio_tt.sp``, ``res_ratio_ss.sp``,
+       ``res_ratio_ff.sp`` and ``core_tc.sp``, cases c to e (below). Not
+       built yet: the rules in ``brief:bandgap:sizing`` and
+       ``brief:bandgap:trim``.
+   * - case 3
+     - The zero-current start-up case is only another power-up
+     - The planned case holds V_BIAS at VDD by ``.ic`` with ``uic``. All
+       other nodes, the start-up nodes included, then start at 0 V, and the
+       start-up sees a power-up instead of the zero-current state with VDD
+       up.
+     - A switch from V_BIAS (``xdut.vbias``) to VDD holds the core off with
+       VDD up, with no ``uic`` and no ``.ic``. The transient starts from the
+       operating point with the switch closed, the switch opens at 1 us, and
+       VREF is timed from the opening under the settling rule of finding 1.
+       An off resistance of 1e12 ohm loads V_BIAS by 1.8 pA.
+     - Shown by ``benches/study/startup_hold.sp`` (below). Not built yet:
+       the rule in ``bandgap:spec:startup*``.
+
+Study runs
+==========
+
+The study decks of ``benches/study`` are short runs that show findings 12 and
+13 and the three cases. Each is run from that folder as
+``ngspice -b NAME.sp`` with PDK_ROOT set, in ngspice 45 with one thread. The
+decks that use the kit load its combined models of one corner file by file
+through ``corners.lib``, as signoff does. The corners are those of the bandgap
+specification: tt, ss with resistors and capacitors high, and ff with them
+low. Temperatures are in C. Each figure below is printed by the run named in
+its section.
+
+res_tc.sp
+---------
+
+``ngspice -b res_tc.sp`` applies 0.1 V across one resistor of each kind and
+sweeps it from -40 to 85 C at tt. It prints R at -40, 27 and 85 C, the tc1 of
+the parabola through those three points about 27 C, and the body coefficient
+of the model card moved to 27 C. It shows case 1 and finding 13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - R(-40), kohm
+     - R(27), kohm
+     - R(85), kohm
+     - Fitted tc1, /K
+     - Card tc1, /K
+   * - res_xhigh_po, 0.35 x 20 um
+     - 147.300
+     - 147.306
+     - 147.290
+     - -7.3e-7
+     - -2.471e-3
+   * - res_high_po, 0.35 x 20 um
+     - 20.288
+     - 20.862
+     - 21.538
+     - +4.90e-4
+     - +5.07e-4
+   * - res_generic_pd, 1 x 100 um
+     - 18.161
+     - 19.622
+     - 21.200
+     - +1.259e-3
+     - +1.250e-3
+
+- res_xhigh_po: ngspice applies none of the body coefficient. The body is a
+  resistor whose value is an expression of its own voltage. The -7.3e-7 /K
+  that remains is the coefficient of the two heads (-4.8e-4 /K about 27 C,
+  by hand from the card) on their 0.15 % of the resistance.
+- res_high_po: the coefficient is applied. The head carries 3.4 % of the
+  resistance and has no coefficient, which gives 5.07e-4 x 0.966 =
+  4.90e-4 /K.
+- res_generic_pd: the coefficient is applied about 27 C instead of the 30 C
+  of the card. ngspice warns "unrecognized parameter (tref) - ignored" and
+  takes tc1 = 1.259e-3 /K and tc2 = 2.204e-6 /K2 about its nominal 27 C.
+
+The same run prints the card ratios of the res_xhigh_po body, R1(-40)/R1(27)
+= 1.178 and R1(85)/R1(27) = 0.866.
+
+res_ratio_tt.sp, res_ratio_ss.sp, res_ratio_ff.sp
+-------------------------------------------------
+
+``ngspice -b res_ratio_tt.sp`` and its ss and ff twins (body in
+``res_ratio.cir``) read R1 as res_xhigh_po 0.35 x 73.2 um (209 squares drawn)
+and R3 as res_generic_pd 1 x 5500 um, with 0.1 V across each at 27 C. R3 is
+read by an ammeter at its grounded end. The resistance of the device, also
+printed, agrees with it within 3e-5 at each corner. The runs show case 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R1, kohm
+     - R3, kohm
+     - R3/R1
+     - R3/R1 against tt
+   * - tt
+     - 539.71
+     - 1079.16
+     - 1.9995
+     -
+   * - ss
+     - 620.66
+     - 1195.40
+     - 1.9260
+     - -3.7 %
+   * - ff
+     - 458.76
+     - 952.02
+     - 2.0752
+     - +3.8 %
+
+R1 moves by 15.0 % either way. R3 moves by +10.8 and -11.8 %, where the
+p-diffusion sheet moves by 15.7 % and the active-width bias of the corner
+takes back part of it.
+
+With each resistor at its extreme from these reads (arithmetic only), R1 low
+with R3 at tt gives R3/R1 = 2.352 (+17.6 %). R3 high with R1 low gives 2.606
+(+30.3 %), and R3 low with R1 high gives 1.534 (-23.3 %). An opposite spread
+moves the ratio six to eight times as far as the corners of the kit do.
+
+core_tc.sp
+----------
+
+``ngspice -b core_tc.sp`` runs the arithmetic of the core (DORIC
+architecture, section 5, eq. 7 and 8) at tt with the PNPs of the kit, an ideal
+amplifier and ideal resistors. R1 = 539.7 kohm and R3 = 1079.2 kohm, the
+values that ``res_ratio_tt.sp`` reads (R3/R1 = 2), and R3 carries the
+coefficients that ngspice applies to res_generic_pd. One op is solved at each
+of -40, 27 and 85 C. The core runs at 101.2 nA at 27 C, and dVEB reads 42.55,
+54.60 and 65.09 mV. The added rise of each case is taken against case a, it
+is halved at VREF (the divider halves V_CTAT), and it is given in ppm/C of a
+0.6 V VREF over 125 C. Cases a and b show case 1 and finding 13, and cases c
+to e show case 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - R1
+     - R3
+     - V_R3 at -40, 27, 85 C, or rise against case a
+     - Added at VREF
+   * - a
+     - tt, flat as simulated
+     - tt
+     - 78.72, 109.16, 140.60 mV, rise 61.88 mV
+     -
+   * - b
+     - tt, card coefficient (tc1 = -2.471e-3 /K, tc2 = 2.713e-6 /K2 about
+       27 C)
+     - tt
+     - 66.90, 109.16, 162.35 mV, rise 95.46 mV, 33.6 mV more than case a
+     - 16.8 mV, 224 ppm/C
+   * - c
+     - ff (low)
+     - tt
+     - 10.9 mV more rise on V_CTAT
+     - 5.5 mV, 73 ppm/C
+   * - d
+     - ff (low)
+     - ss (high)
+     - 18.8 mV more rise on V_CTAT
+     - 9.4 mV, 125 ppm/C
+   * - e
+     - ss (high)
+     - ff (low)
+     - 14.4 mV less rise on V_CTAT
+     - 7.2 mV, 96 ppm/C
+
+The tc_box limit is 60 ppm/C. Case d is 1.7 times case c, and case e is 1.3
+times case c. By the same arithmetic the 3.7 % of the ss and ff corners of the
+kit moves VREF by about 1.1 mV, 15 ppm/C.
+
+startup_hold.sp
+---------------
+
+``ngspice -b startup_hold.sp`` uses no device of the kit and runs at 27 C. The
+bandgap does not exist yet, and a stand-in block shows what ngspice does at
+t = 0. It holds V_BIAS (1 pF) and a start-up sense node SN, charged from VDD
+through 1 Mohm into 10 pF, which sits at VDD in the zero-current state. The
+run shows case 3.
+
+- With ``.ic`` V_BIAS = VDD and ``uic``, as first planned: at t = 0,
+  VDD = 1.8 V, V_BIAS = 1.8 V and SN = 0.2 mV. SN reads 1.14 V at 10 us, and
+  the start-up node charges as at power-up.
+- With a switch that holds V_BIAS at VDD and no ``uic``: at t = 0,
+  V_BIAS = 1.8 V and SN = 1.8 V. SN still reads 1.8 V when the switch opens
+  at 1.01 us, and all nodes start settled.
+
+pd_dc.sp
 --------
-The plan (DORIC architecture, section 2, model facts; section 5, sizing
-steps 1 and 4) sizes the core on the fitted coefficient of R1, a
-res_xhigh_po, which reads near zero in ngspice. The model card gives its
-body -2.5e-3 /K. If ngspice applies none, every tc_box run passes on a
-reference that silicon tilts by hundreds of ppm/C.
 
-The runs
---------
-``res_tc.sp``, tt, -40 to 85 C, 0.1 V across one resistor of each kind.
-It prints R at -40, 27 and 85 C, the tc1 and tc2 about 27 C of the
-parabola through those three points, and the card's body coefficients
-moved to 27 C:
+``ngspice -b pd_dc.sp`` places res_generic_pd 1 x 5500 um in an n-well on
+1.8 V, in series with an ideal 1 Mohm from 0.7 V, at tt and 27 C. Each of the
+two parasitic p-diffusion to n-well diodes of the device carries the series
+resistance of the card, rs = 900e-12, scaled by area. The run shows
+finding 12.
 
-================  ===========  ===========  ===========  ==============  ==============
-resistor           R(-40)       R(27)        R(85)        fitted tc1 /K   card tc1 /K
-================  ===========  ===========  ===========  ==============  ==============
-res_xhigh_po      147.300 k    147.306 k    147.290 k    -7.3e-7         -2.471e-3
-0.35 x 20 um
-res_high_po       20.288 k     20.862 k     21.538 k     +4.90e-4        +5.07e-4
-0.35 x 20 um
-res_generic_pd    18.161 k     19.622 k     21.200 k     +1.259e-3       +1.250e-3
-1 x 100 um
-================  ===========  ===========  ===========  ==============  ==============
+- With the card as given, the divider reads 1.33 mV where the resistance of
+  the device, 1.0792 Mohm, gives 0.3367 V. The source delivers 244,139 nA
+  while 1.33 nA flows through the 1 Mohm, and the solution breaks
+  Kirchhoff's current law.
+- With rs set to 0 in both diodes (``altermod``), it reads 0.3367 V, and the
+  two currents agree (336.669 and 336.671 nA).
 
-- res_xhigh_po: ngspice applies none of the body's coefficient. Its body is
-  a resistor whose value is an expression of its own voltage. By hand from
-  the card, the -7.3e-7 /K left is its two heads' coefficient (-4.8e-4 /K
-  about 27 C) on their 0.15 % of the resistance. The case's factual claim
-  holds.
-- res_high_po: applied. The whole device reads 4.90e-4 /K. By hand from the
-  card, its head is 3.4 % of the resistance and has no coefficient, which
-  gives 5.07e-4 x 0.966 = 4.90e-4 /K.
-- res_generic_pd: applied, but about 27 C instead of the card's 30 C:
-  ngspice warns "unrecognized parameter (tref) - ignored", takes the card's
-  tc1 = 1.259e-3 /K and tc2 = 2.204e-6 /K2 about its own nominal 27 C, and
-  so reads 1.259e-3 /K where the card, moved to 27 C, gives 1.250e-3 /K.
-
-``core_tc.sp``, tt. The core's arithmetic (eq. 7 and 8) with the kit's
-PNPs, an ideal amplifier and ideal resistors: R1 = 539.7 kohm, R3 = 1079.2
-kohm (R3/R1 = 2, the values that ``res_ratio_tt.sp`` reads), R3 with the
-coefficients that ngspice applies to res_generic_pd. One op at each of
--40, 27 and 85 C. The core runs at 101.2 nA at 27 C; dVEB reads 42.55,
-54.60 and 65.09 mV. V_R3 reads:
-
-- case a, R1 flat as simulated: 78.72, 109.16, 140.60 mV; rise 61.88 mV.
-- case b, R1 with the card's coefficient (tc1 = -2.471e-3 /K, tc2 =
-  2.713e-6 /K2 about 27 C): 66.90, 109.16, 162.35 mV; rise 95.46 mV.
-
-The card adds 33.6 mV of rise to V_CTAT, 16.8 mV at VREF (the divider
-halves V_CTAT), 224 ppm/C of a 0.6 V VREF over 125 C, against the tc_box
-limit of 60 ppm/C.
-
-The case's own arithmetic, checked with the card ratios that
-``res_tc.sp`` prints (R1(-40)/R1(27) = 1.178, R1(85)/R1(27) = 0.866):
-85 mV / 1.178 = 72.2 mV and 138 mV / 0.866 = 159.4 mV, 34.2 mV more rise,
-17.1 mV at VREF, 228 ppm/C; the case says 36 mV, 18 mV and 235 ppm/C. It
-starts from V_R3 = 85 and 138 mV, which follow from the plan's dVEB of 46
-to 64 mV. ``core_tc.sp`` reads dVEB 42.55 to 65.09 mV, a rise of 0.181
-mV/K, not the 0.144 mV/K of the plan's section 5, step 2; VT ln 8 gives
-0.179 mV/K. The sizing will measure its own.
-
-What the project does
----------------------
-Not built yet. The rule for the sizing script's description: R1 is made of
-a resistor whose card coefficient ngspice applies (res_high_po is one;
-res_generic_pd is applied too, but see the last section), and R3/R1 is
-refitted on it. The script compares each fitted K1 and K3 with the model
-card and stops when they disagree, so that a coefficient that ngspice
-drops cannot pass into sizes.tcl. The pending row brief:bandgap:sizing
-says so.
-
-Case 2: no corner moves R3 against R1, and the trim has no stated span
-======================================================================
-
-The case
---------
-R1 is poly and R3 is p-diffusion. On silicon they spread apart. The
-specification's ss and ff corners take every resistor high or low
-together (the plan, section 5, circuit and trim bench), so tc_box and
-tc_trim never see R1 at one extreme with R3 at the other.
-
-The runs
---------
-``res_ratio_tt.sp``, ``res_ratio_ss.sp``, ``res_ratio_ff.sp``: R1 as
-res_xhigh_po 0.35 x 73.2 um (209 squares drawn), R3 as res_generic_pd 1 x
-5500 um, 0.1 V across each, 27 C. They print:
-
-======  ============  ============  ========  ====================
-corner  R1            R3            R3/R1     R3/R1 against tt
-======  ============  ============  ========  ====================
-tt      539.71 k      1079.16 k     1.9995
-ss      620.66 k      1195.40 k     1.9260    -3.7 %
-ff      458.76 k      952.02 k      2.0752    +3.8 %
-======  ============  ============  ========  ====================
-
-R1 moves by 15.0 % either way. R3 moves by +10.8 and -11.8 %: the
-p-diffusion's sheet moves by 15.7 %, and the corner's active-width bias
-takes back part of it. (R3 is read by an ammeter at its grounded end; the
-device's own resistance, also printed, agrees within 3e-5 at each corner.)
-
-Taking each resistor at its own extreme from these reads, arithmetic only:
-R1 low with R3 at tt gives R3/R1 = 2.352 (+17.6 %, the plan's 18 % more
-current); R3 high with R1 low, 2.606 (+30.3 %); R3 low with R1 high,
-1.534 (-23.3 %). An independent opposite spread moves the ratio six to
-eight times as far as the kit's corners do.
-
-``core_tc.sp``, tt, the same core as in case 1, against case a:
-
-- case c, R1 low (its ff value), R3 at tt: 10.9 mV more rise on V_CTAT,
-  5.5 mV at VREF, 73 ppm/C.
-- case d, R1 low, R3 high (its ss value): 18.8 mV, 9.4 mV, 125 ppm/C.
-- case e, R1 high, R3 low: 14.4 mV less rise, 7.2 mV at VREF, 96 ppm/C.
-
-The case's own arithmetic holds: 53 mV x 18 % = 9.5 mV, 4.8 mV at VREF,
-64 ppm/C at 0.60 V (the case's 62 ppm/C takes VREF near 0.615 V). The
-simulated figure is higher, 73 ppm/C, because V_R3 rises 61.9 mV rather
-than 53 mV. With R3 high as well it is 1.7 times that, and the other way
-round 1.3 times. By the same arithmetic the kit's own ss and ff (3.7 %)
-move VREF by about 1.1 mV, 15 ppm/C.
-
-What the project does
----------------------
-Not built yet. The rule for the sizing script: besides tt, ss and ff it
-simulates R1 and R3 at opposite extremes, both ways (R1 low with R3 high,
-R1 high with R3 low). The rule for the trim: its tap span is set from those
-two runs, so that the best code meets 60 ppm/C in each; the trim bench
-reports the best code at both. The pending rows brief:bandgap:sizing and
-brief:bandgap:trim say so.
-
-Case 3: the zero-current start-up case is only another power-up
-================================================================
-
-The case
---------
-The plan's start-up bench, case 2 (section 5, benches), sets VDD at its
-full value from t = 0 and holds V_BIAS at VDD by .ic with uic. Under uic
-every node without an initial condition starts at 0 V, the start-up's own
-nodes included. The start-up then sees a power-up, not the zero-current
-state with VDD up that the startup row asks for.
-
-The run
--------
-``startup_hold.sp``, no kit device, 27 C. The bandgap does not exist yet,
-so a stand-in block shows what ngspice does: V_BIAS (1 pF) and a start-up
-sense node SN charged from VDD through 1 Mohm into 10 pF, which sits at
-VDD in the zero-current state.
-
-- As planned (.ic V_BIAS = VDD, uic): at t = 0, VDD = 1.8 V, V_BIAS =
-  1.8 V, SN = 0.2 mV; SN reads 1.14 V at 10 us. The start-up's node
-  charges as at power-up.
-- With a switch that holds V_BIAS at VDD and no uic: at t = 0 V_BIAS =
-  1.8 V and SN = 1.8 V; SN still reads 1.8 V when the switch opens at
-  1.01 us. Every node starts settled.
-
-What the project does
----------------------
-Not built yet. The rule for the start-up bench, case 2: a switch from
-V_BIAS (the labelled net VBIAS, reached from the bench as xdut.vbias) to
-VDD, with VDD at its value from t = 0. No uic and no .ic: the transient
-starts from the operating point with the switch closed, in which every
-node, the start-up's included, has settled at zero core current. The
-switch opens at 1 us and VREF is timed from the opening, with the same
-settled-value rules as case 1 (outside the vref window or never within
-1 %, the case reads the whole transient). An off resistance of 1e12 ohm
-loads V_BIAS by 1.8 pA. The pending row bandgap:spec:startup* says so.
-
-A further case: a long res_generic_pd has no sound DC solution
-==============================================================
-
-The case
---------
-The runs above read R3's current at its grounded end only, because the
-current of the source at its other end was not sound. The plan makes R3
-of about 5,500 squares of res_generic_pd. Each such device carries two parasitic
-p-diffusion to n-well diodes whose card gives a series resistance rs =
-900e-12, scaled by area.
-
-The run
--------
-``pd_dc.sp``, tt, 27 C: res_generic_pd 1 x 5500 um in an n-well on 1.8 V,
-in series with an ideal 1 Mohm from 0.7 V. With the card as given the
-divider reads 1.33 mV where the device's own resistance, 1.0792 Mohm,
-gives 0.3367 V, and the source delivers 244,139 nA while 1.33 nA flows
-through the 1 Mohm: the solution breaks Kirchhoff's current law. With rs
-set to 0 in both diodes (altermod) it reads 0.3367 V, and the two
-currents agree (336.669 and 336.671 nA).
-
-What the project does
----------------------
-Not built yet. The sizing script must not take R3 as a megohm of
-res_generic_pd while this holds. R3 is chosen from a kind whose DC
-solution is checked against its own resistance, as ``pd_dc.sp`` does; this
-goes into the pending row brief:bandgap:sizing with cases 1 and 2.
+For this reason the study decks that hold res_generic_pd read its current at
+the grounded end only.
