@@ -1,15 +1,6 @@
-# The body pin of every resistor unit. signoff's lvs compares the kit's
-# resistors as two-pin devices, so a unit whose third pin (the substrate
-# under a poly resistor, the n-well under a diffusion one) sat off the body
-# net would pass it. Here each res_array cell of the sweep is read from its
-# GDS (build/gds, as signoff reads it) into Magic and extracted, and every
-# resistor's third pin must be the body port, with as many units as its
-# SPICE view holds.
-
 namespace eval body {}
 
-# The device lines of an extracted .subckt that are the kit's resistors:
-# a list of {name pin1 pin2 pin3 model}. No such line is an error.
+# kit resistors of a subckt
 proc body::resistors {file} {
     lassign [dt::subckt $file] ports devices
     set out {}
@@ -22,7 +13,7 @@ proc body::resistors {file} {
     return [list $ports $out]
 }
 
-# The units of FILE whose third pin is not BODY.
+# units off the body net
 proc body::off {file bodynet} {
     lassign [body::resistors $file] ports res
     set out {}
@@ -32,6 +23,8 @@ proc body::off {file bodynet} {
     return $out
 }
 
+# extract from the gds: signoff's lvs compares the resistors as two-pin
+# devices and does not see the third pin
 foreach e [dt::entries res_array] {
     lassign $e cell prim params
     set bodynet [dict get $params body]
@@ -45,7 +38,7 @@ foreach e [dt::entries res_array] {
     } -result {}
 }
 
-# The check's own cases, on netlists written here.
+# the check's own cases
 proc body::write {name text} {
     set f [file join $doric::build $name.spice]
     set fh [open $f w]

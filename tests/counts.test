@@ -1,17 +1,7 @@
-# Unit counts and device sizes of the written .subckt, one cell of each
-# primitive, against a count worked out by hand (issue 2, Tests).
-#
-# Each case draws its cell from the sweep entry (sweeps/primitives.tcl) into
-# this file's own scratch folder, reads the .subckt that the primitive
-# wrote, and compares it with a literal. A changed sweep entry fails the
-# case, so that the count is worked out again by hand.
-#
-# Acceptance: every case passes.
-
 namespace eval ct {}
 
-# Draw the sweep's CELL into the scratch folder; return {ports devices} of
-# its .subckt, and the entry's params with the defaults filled in.
+# counts are literals worked by hand: a changed sweep entry fails its case
+# until the count is worked again
 proc ct::build {cell} {
     lassign [dt::entry $cell] cell prim params
     set full [doric::check_params $prim $params [set doric::${prim}_spec::spec]]
@@ -20,8 +10,7 @@ proc ct::build {cell} {
     return [list [dt::subckt [file join $doric::build spice $cell.spice]] $full]
 }
 
-# A device line as {name terminals model params}: the model is the first
-# word that names a kit device (sky130_fd_pr__...).
+# device line as {name terminals model params}
 proc ct::split_device {line} {
     set w [regexp -all -inline {\S+} $line]
     set m [lsearch -regexp $w {^sky130_fd_pr__}]
@@ -29,27 +18,13 @@ proc ct::split_device {line} {
     return [list [lindex $w 0] [lrange $w 1 [expr {$m - 1}]] [lindex $w $m] [lrange $w [expr {$m + 1}] end]]
 }
 
-# ---- guard_ring: gr_ptap_min ------------------------------------------------
-# A guard ring is a tap ring and nothing else: no device of the kit. Its one
-# port is its net, VSS in this entry. So: ports {VSS}, zero device lines.
-
+# gr_ptap_min: a tap ring only, no kit device; ports {VSS}, no device line
 test counts-gr_ptap_min "gr_ptap_min: ports {VSS}, no device line" -body {
     lassign [ct::build gr_ptap_min] sub full
     list [dict get $full kind] [dict get $full net] {*}$sub
 } -result {ptap VSS VSS {}}
 
-# ---- pnp_array: pnp_w3p40_n8 ------------------------------------------------
-# device W3p40L3p40, ratio 8, dummy_rings 1 (the default). The core for
-# N = 8 is 3 x 3: Q1 in the centre, the 8 units of Q2 round it. One ring of
-# dummies makes it 5 x 5 = 25 units, so 25 - 9 = 16 dummies.
-# The kit's subcircuit is (c b e). Every base is tied to the collector,
-# the substrate, VSS: Q1 is (VSS VSS E1), each Q2 unit (VSS VSS E2), each
-# dummy has its emitter on VSS as well (VSS VSS VSS). Each is
-# sky130_fd_pr__pnp_05v5_W3p40L3p40: the emitter's size is in the model's
-# name, and no line carries a size parameter.
-# Tallied by instance name with the unit number dropped (XQ2_*, XD*):
-#   XQ1 1, XQ2_* 8, XD* 16; ports {E1 E2 VSS}.
-
+# tally by name, unit number dropped
 proc ct::tally {devices} {
     set t [dict create]
     set names {}
@@ -63,6 +38,11 @@ proc ct::tally {devices} {
     return [list [lsort -stride 2 -index 0 $t] duplicate_names $dup]
 }
 
+# pnp_w3p40_n8: ratio 8, one dummy ring. a 3 x 3 core (Q1 in the centre,
+# 8 units of Q2 round it) in 5 x 5 = 25 units, so 25 - 9 = 16 dummies.
+# kit pins (c b e), base and collector on VSS: Q1 (VSS VSS E1), Q2 (VSS VSS
+# E2), dummy (VSS VSS VSS). the size is in the model name, no size
+# parameter. by name: XQ1 1, XQ2_* 8, XD* 16; ports {E1 E2 VSS}
 test counts-pnp_w3p40_n8 "pnp_w3p40_n8: 1 + 8 units and 16 dummies of pnp_05v5_W3p40L3p40, ports {E1 E2 VSS}" -body {
     lassign [ct::build pnp_w3p40_n8] sub full
     lassign $sub ports devices
@@ -73,21 +53,7 @@ test counts-pnp_w3p40_n8 "pnp_w3p40_n8: 1 + 8 units and 16 dummies of pnp_05v5_W
     {XQ1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W3p40L3p40} 1 \
     {XQ2_* VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40} 8] duplicate_names 0]
 
-# ---- res_array: res_bgr_r1 ---------------------------------------------------
-# The bandgap's R1 (DORIC architecture, section 5: about 540 kOhm, about
-# 210 squares of res_xhigh_po_0p35). The entry: device res_xhigh_po_0p35,
-# l 18.36, units 4, pattern ABBA, dummies 1, body VSS. So: A is 4 units in
-# series from A1 to A2, B is 4 units from B1 to B2, one dummy at each end
-# of the row, 2 in all, each with both ends on one net; 4 + 4 + 2 = 10
-# device lines. Every unit is sky130_fd_pr__res_xhigh_po_0p35 (0.35 um
-# wide by its name) with l=18.36, the entry's unit length (4 x 18.36 um is
-# 73.4 um, 210 squares of 0.35 um). The kit's subcircuit is (r0 r1 sub),
-# and every unit's sub is on the body net. The fifth port is the body net,
-# named by the key body (the primitive's own description of its ports), so
-# the ports are {A1 A2 B1 B2 VSS} and the body pin of every line is on VSS.
-
-# Walk the series chain of units from net FROM to net TO; return the
-# number of units on it, or an error if the chain forks or stops short.
+# units in series from FROM to TO
 proc ct::chain {units from to} {
     set n 0
     set at $from
@@ -110,8 +76,7 @@ proc ct::chain {units from to} {
     return $n
 }
 
-# The resistor summary: ports, units of A and B, dummies, and the distinct
-# models, bodies and size parameters over all units.
+# resistor summary
 proc ct::res_summary {ports devices} {
     set units {}
     set models {}
@@ -134,6 +99,12 @@ proc ct::res_summary {ports devices} {
         sizes [lsort -unique $sizes]
 }
 
+# res_bgr_r1: the bandgap's R1, about 540 kOhm in about 210 squares of
+# res_xhigh_po_0p35. units 4, ABBA, dummies 1: 4 units in series A1 to A2,
+# 4 from B1 to B2, one dummy at each end with both ends on one net;
+# 4 + 4 + 2 = 10 lines. each unit l=18.36, 0.35 um wide by its name
+# (4 x 18.36 um is 73.4 um, 210 squares of 0.35 um). kit pins (r0 r1 sub),
+# sub on the body port: ports {A1 A2 B1 B2 VSS}, every body pin on VSS
 test counts-res_bgr_r1 "res_bgr_r1: 4 + 4 units and 2 dummies of res_xhigh_po_0p35, ports {A1 A2 B1 B2 VSS}" -body {
     lassign [ct::build res_bgr_r1] sub full
     list {*}[dict filter $full key device l units pattern dummies body] {*}[ct::res_summary {*}$sub]

@@ -1,23 +1,12 @@
-# Tap distance in the sweep's cells: every point of p+ diffusion lies
-# within 15 um of an n-tap (the kit's LU.3), and every point of n+
-# diffusion within 15 um of a p-tap (LU.2). Magic's sky130A deck checks
-# these only under the chip's top-level marker, and signoff's drc does not
-# report them on a cell, so a cell that breaks them passes sign-off and
-# fails at the chip. Read from the .mag that doric wrote: only shapes of
-# the cell itself, so the kit's own PNP cells, placed as subcells, are not
-# read here.
-#
-# A cell that fails stays in as a listed miss (signoff/pending,
-# miss:test:latchup-CELL).
-
 namespace eval lu {
+    # LU.2 and LU.3, um
     variable limit 15.0
-    # Points of a tile are sampled on this pitch, um: the farthest point is
-    # found to within half a diagonal of it.
+    # sample pitch, um: the farthest point is found to within half a
+    # diagonal of it
     variable pitch 0.25
 }
 
-# Distance from point (x, y) to the rectangle {x0 y0 x1 y1}, um.
+# point to rectangle, um
 proc lu::to_rect {x y r} {
     lassign $r x0 y0 x1 y1
     set dx [expr {$x < $x0 ? $x0 - $x : ($x > $x1 ? $x - $x1 : 0.0)}]
@@ -25,9 +14,7 @@ proc lu::to_rect {x y r} {
     return [expr {hypot($dx, $dy)}]
 }
 
-# The greatest distance from a point of the DIFF layers to the nearest tile
-# of the TAP layers, um; an error when the cell has diffusion but no tap.
-# Returns -1 when the cell has no such diffusion.
+# farthest diffusion from its nearest tap, um; -1 with no diffusion
 proc lu::farthest {tiles diff tap} {
     variable pitch
     set taps {}
@@ -59,6 +46,7 @@ proc lu::farthest {tiles diff tap} {
     return $worst
 }
 
+# p+ to n-tap, n+ to p-tap
 proc lu::check {file} {
     set tiles [dt::tiles $file]
     set p [lu::farthest $tiles {pdiff pdiffc pdiffres} {nsubdiff nsubdiffcont}]
@@ -74,7 +62,9 @@ proc lu::write {name body} {
     return $f
 }
 
-# Every cell of the sweep, from build/ (make primitives builds it first).
+# read each cell's own .mag: magic's deck checks LU.2 and LU.3 only under
+# the chip's top-level marker, and signoff's drc does not report them on a
+# cell. subcells, the kit's pnp cells among them, are not read
 foreach e [dt::sweep] {
     set cell [lindex $e 0]
     test latchup-$cell "$cell: diffusion within $lu::limit um of its tap" -body {
@@ -86,18 +76,16 @@ foreach e [dt::sweep] {
     } -result {}
 }
 
-# The check's own cases, on cells written here. Coordinates in the file
-# are in 5 nm units (magscale 1 2): 200 units are 1 um.
+# the check's own cases, 200 units to the um (magscale 1 2)
 
-# By hand: a 1 x 1 um p+ square at the origin and an n-tap 20 um to its
-# right; the farthest point, the square's left edge, is 20 um away.
+# by hand: a 1 x 1 um p+ square at the origin and an n-tap 20 um to its
+# right; the farthest point, the square's left edge, is 20 um away
 test latchup-hand {a hand-worked distance: 20 um} -body {
     set f [lu::write hand "<< pdiff >>\nrect 0 0 200 200\n<< nsubdiff >>\nrect 4000 0 4200 200"]
     format %.2f [lindex [lu::check $f] 0]
 } -result 20.00
 
-# Just past the limit and just inside it: the square's left edge 15.05 um
-# and 14.95 um from the tap.
+# the square's left edge 15.05 um and 14.95 um from the tap
 test latchup-past {15.05 um is past the limit} -body {
     set f [lu::write past "<< pdiff >>\nrect 0 0 200 200\n<< nsubdiff >>\nrect 3010 0 3210 200"]
     expr {[lindex [lu::check $f] 0] > $lu::limit}
@@ -107,7 +95,7 @@ test latchup-inside {14.95 um is inside the limit} -body {
     expr {[lindex [lu::check $f] 0] > $lu::limit}
 } -result 0
 
-# Two taps at unequal distances, in both orders: the nearer one counts.
+# two taps, the nearer 5 um away, in both orders
 test latchup-nearer-first {two taps, the nearer listed first} -body {
     set f [lu::write near1 "<< pdiff >>\nrect 0 0 200 200\n<< nsubdiff >>\nrect 1000 0 1200 200\nrect 6000 0 6200 200"]
     format %.2f [lindex [lu::check $f] 0]
@@ -117,7 +105,7 @@ test latchup-nearer-last {two taps, the nearer listed last} -body {
     format %.2f [lindex [lu::check $f] 0]
 } -result 5.00
 
-# n+ diffusion is held to p-taps, not to n-taps.
+# n+ against the p-tap 5 um away, not the n-tap beside it
 test latchup-ndiff {n+ diffusion counts against a p-tap} -body {
     set f [lu::write ndiff "<< ndiff >>\nrect 0 0 200 200\n<< psubdiff >>\nrect 1000 0 1200 200\n<< nsubdiff >>\nrect 200 0 300 200"]
     format %.2f [lindex [lu::check $f] 1]

@@ -1,18 +1,6 @@
-# Bad input to the primitives (issue 2, Bad input; DORIC design review, finding 4).
-#
-# Every primitive that publishes doric::PRIM_spec::spec gets its cases from
-# that list, so a key added to a spec is tested without a line here. Each
-# case starts from a valid base: the first sweep entry of the primitive
-# (sweeps/primitives.tcl), changed in one key. A refused call must fail with
-# a message that names the key, and leave no file (dt::refused). Values just
-# inside each limit must draw and write the four views (dt::accepted).
-#
-# Acceptance: every case below passes; a primitive that publishes a spec
-# but has no sweep entry fails its base case.
-
 namespace eval pt {}
 
-# The base dict of PRIM: the params of its first sweep entry.
+# base: the first sweep entry
 proc pt::base {prim} {
     set e [lindex [dt::entries $prim] 0]
     if {$e eq ""} {
@@ -21,13 +9,12 @@ proc pt::base {prim} {
     return [lindex $e 2]
 }
 
-# The keys that a case at one key's limit sets as well, where a limit that
-# ties two keys would refuse the base at that value:
-#   guard_ring height 0.27: the inner area must hold m1.7's 0.14 um2 of
-#   metal1 hole, so width >= 0.14 / 0.27 = 0.5185, 0.52 um on the grid.
-#   res_array w 10: only res_generic_pd takes a w of its own (a poly
-#   device's width is in its name), with its l of 2.10 um at least and
-#   the 0.48 um that its n-tap ring needs (nwell.1).
+# partner keys where a limit ties two keys
+#   guard_ring height 0.27: m1.7 wants 0.14 um2 of metal1 hole, so
+#   width >= 0.14 / 0.27 = 0.5185, 0.52 um on the grid
+#   res_array w 10: only res_generic_pd takes a w (a poly device's width
+#   is in its name), with l 2.10 um at least and the 0.48 um n-tap ring
+#   of nwell.1
 variable pt::partner {
     guard_ring {height,lo {width 0.52}}
     res_array  {w,hi {device res_generic_pd l 2.10 ring 0.48}}
@@ -41,10 +28,10 @@ proc pt::at_limit {prim base key case v} {
     return $p
 }
 
-# A value past a limit, kept on the 5 nm grid so that only the limit is hit.
+# past a limit, on the 5 nm grid
 proc pt::um {x} { return [format %.3f $x] }
 
-# The values that a spec item refuses, as a list of {case value}.
+# refused values as {case value}
 proc pt::bad_values {type range} {
     switch -- $type {
         enum {
@@ -53,8 +40,8 @@ proc pt::bad_values {type range} {
                 if {![string is integer -strict $v]} { set nums 0 }
             }
             if {$nums} {
-                # A number beside the list on each side, not a word, so
-                # that the check compares values and not only kinds.
+                # a number beside the list on each side, not a word: the
+                # check must compare values and not only kinds
                 set lo [tcl::mathfunc::min {*}$range]
                 set hi [tcl::mathfunc::max {*}$range]
                 return [list below [expr {$lo - 1}] above [expr {$hi + 1}]]
@@ -68,7 +55,7 @@ proc pt::bad_values {type range} {
         }
         um {
             lassign $range lo hi
-            # lo + 0.0025 lies inside the range, on the 2.5 nm grid only.
+            # lo + 0.0025 lies inside the range, on the 2.5 nm grid only
             return [list below [pt::um [expr {$lo - 0.005}]] \
                          above [pt::um [expr {$hi + 0.005}]] \
                          offgrid [format %.4f [expr {$lo + 0.0025}]] \
@@ -80,12 +67,14 @@ proc pt::bad_values {type range} {
     error "no bad values for spec type $type"
 }
 
+# cases from each spec list: a key added to a spec needs no line here
 foreach prim [dt::specced] {
     set spec [set doric::${prim}_spec::spec]
 
     test params-$prim-base "$prim: the first sweep entry, the base of every case, is accepted" \
         -body "dt::accepted $prim base_cell \[pt::base $prim\]" -result ok
 
+    # with no sweep entry only the base case runs, and it fails
     if {[catch {pt::base $prim} base]} continue
 
     test params-$prim-unknown "$prim: an unknown key is refused, named" \
@@ -96,7 +85,7 @@ foreach prim [dt::specced] {
         -body [list dt::refused $prim [dict merge $base {kit nokit}] kit] \
         -result ok
 
-    # An odd-length list and a string that is no list: neither is a dict.
+    # odd-length list and no list
     set odd [concat $base [list [lindex $spec 0 0]]]
     test params-$prim-odd-list "$prim: an odd-length params list is refused as no dict" \
         -body [list dt::refused $prim $odd dict] -result ok
@@ -114,11 +103,10 @@ foreach prim [dt::specced] {
                 -body [list dt::refused $prim [dict merge $base [list $key $v]] $key] \
                 -result ok
         }
-        # Just inside each limit: every int and um key at lo and at hi, one
-        # key at a time. Each draws in about a second or less: a scratch
-        # Magic 8.3 run drew a guard ring 2000 x 2000 um inside with a
-        # 10 um ring in 0.7 s, and a 1:4 PNP array with a 10 um ring in
-        # 0.05 s.
+        # int and um keys at lo and hi. each draws in about a second or
+        # less: a scratch magic 8.3 run drew a guard ring 2000 x 2000 um
+        # inside with a 10 um ring in 0.7 s, and a 1:4 pnp array with a
+        # 10 um ring in 0.05 s
         if {$type in {int um}} {
             lassign $range lo hi
             foreach {case v} [list lo $lo hi $hi] {
@@ -130,12 +118,11 @@ foreach prim [dt::specced] {
     }
 }
 
-# ---- guard ring: the limits that tie one key to another --------------------
-# doric::guard_ring_limits, from rules.tcl: the inner area holds the metal1
-# hole, at least 0.14 um2 (m1.7); an ntap ring's well must be
-# nwell.1 wide, so ring >= 0.84 - 2 * 0.18 = 0.48 um (difftap.10 each side);
-# a well ring's hole must be nwell.2a wide, so the inner width and height
-# >= 1.27 + 2 * 0.18 = 1.63 um. A ptap ring has no well of its own.
+# guard ring tied limits
+# doric::guard_ring_limits: metal1 hole at least 0.14 um2 (m1.7); ntap
+# ring >= 0.84 - 2 * 0.18 = 0.48 um (nwell.1, difftap.10 each side); well
+# ring hole width and height >= 1.27 + 2 * 0.18 = 1.63 um (nwell.2a); a
+# ptap ring has no well
 
 test params-gr-hole-under "guard ring: 0.27 x 0.515 um inside, under m1.7's 0.14 um2 of metal1 hole, is refused, named" \
     -body {dt::refused guard_ring {kind ptap width 0.27 height 0.515 ring 0.29 net VSS} height} -result ok
@@ -161,7 +148,7 @@ test params-gr-ptap-well-fill "guard ring: ptap with well fill is refused, named
 test params-gr-ptap-well-ring "guard ring: ptap with well ring, said outright, is accepted" \
     -body {dt::accepted guard_ring ptap_well_ring {kind ptap width 1.00 height 1.00 ring 0.29 net VSS well ring}} -result ok
 
-# ---- a failed call leaves no view -------------------------------------------
+# a failed call leaves no view
 
 test params-bad-after-good "a refused call after a good one leaves the good cell's four views and nothing else" -body {
     set ok [dt::accepted guard_ring good_ring {kind ptap width 1.00 height 1.00 ring 0.29 net VSS}]
@@ -172,9 +159,8 @@ test params-bad-after-good "a refused call after a good one leaves the good cell
     list $rc [expr {[lmap f [dt::files] {file normalize $f}] eq $want}]
 } -result {1 1}
 
-# write_views removes what it wrote when a later view fails. The LEF view is
-# made to fail by a folder standing where the file must go; the GDS and SPICE
-# views are written before it.
+# a folder where the lef must go fails write_views after the gds and
+# spice views are written
 test params-half-written "a write that fails part way leaves none of the cell's views" -body {
     dt::clear
     file mkdir [file join $doric::build lef half_ring.lef]
@@ -182,12 +168,10 @@ test params-half-written "a write that fails part way leaves none of the cell's 
     list $rc [dt::files]
 } -result {1 {}}
 
-# ---- sweeps/build.tcl in a Magic batch run ----------------------------------
-# Magic exits 0 after a Tcl error; build.tcl must exit 1 on one, so that make
-# stops. The Magic command line is the runner's, from DORIC_MAGIC.
+# sweeps/build.tcl in magic batch
+# magic exits 0 after a tcl error, so build.tcl must exit 1 for make to stop
 
-# Run sweeps/build.tcl with DORIC_CELL set to CELL (- leaves it unset);
-# return Magic's exit code, or what kept it from running.
+# exit code with DORIC_CELL set to CELL, - for unset
 proc pt::build_exit {cell} {
     if {![info exists ::env(DORIC_MAGIC)]} {
         return "DORIC_MAGIC is not set"
@@ -207,7 +191,7 @@ proc pt::build_exit {cell} {
     return "Magic did not run: $out"
 }
 
-# The views of CELL in the project's build/ folder.
+# views of CELL in build/
 proc pt::views_of {cell} {
     set out {}
     foreach d {mag gds spice lef} {

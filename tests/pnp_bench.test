@@ -1,33 +1,14 @@
-# The pnp bench (bench pnp of the primitives, row pnp_ratio) held to
-# physics and to a second simulation, and its measurement held to fail
-# wherever it reads no figure.
-#
-# The bench prints VEB(1x) - VEB(8x) of the 1:8 pnp_05v5_W3p40L3p40 array
-# with 100 nA in each emitter port at 27 C. With equal port currents each
-# of Q2's eight units carries 12.5 nA, so the ideal difference is VT ln 8:
-# 25.865 mV x 2.0794 = 53.78 mV at 300.15 K. The kit's model departs from
-# it by +0.82 mV: this file's run at tt reads 54.605 mV (and signoff's
-# schematic and extracted runs of bench pnp read 54.605, 54.647 and 54.556
-# mV at tt, ss and ff). A 1:7 or 1:9 array reads 51.09 or 57.71 mV here
-# (cases 2.3 and 2.4), 2.70 mV below or 3.92 mV above VT ln 8; a factor of
-# 2 in the current ratio (VT ln 4 or VT ln 16) is 18 mV off. The bound,
-# 1.5 mV about VT ln 8, holds the model's departure and none of those.
-#
-# ngspice runs here as signoff runs it: batch, one thread, the kit's
-# combined models of one corner loaded file by file, 27 C, then the cell's
-# subcircuit, then the bench's own lines after its title. A check that
-# can't run fails: a missing ngspice, a deck error and a missing or
-# garbled figure are each an error of the measurement, never a pass.
-
 namespace eval pnpb {
     variable root    $::dt::root
     variable scratch [file normalize $doric::build]
     variable bench   [file join $root benches primitives pnp.sp]
     variable cell    [file join $root build spice pnp_w3p40_n8.spice]
     variable cases   [file join $root tests cases]
-    # VT at 27 C from k/q, in mV, and the ideal figure VT ln 8.
+    # VT at 300.15 K from k/q, mV: 25.865 mV, VT ln 8 = 53.785 mV
     variable vt_mv    [expr {1.380649e-23 / 1.602176634e-19 * 300.15 * 1e3}]
     variable ideal_mv [expr {$vt_mv * log(8)}]
+    # 1.5 mV holds the model's +0.82 mV and none of 1:7 (2.70 mV below),
+    # 1:9 (3.92 mV above) or a factor of 2 in the current ratio (18 mV)
     variable bound_mv 1.5
     variable runs 0
 }
@@ -39,9 +20,8 @@ proc pnpb::slurp {file} {
     return $text
 }
 
-# The model lines of one section of the kit's combined library, each
-# .include with its whole path, as signoff loads them (about 0.1 s a run,
-# against 7 to 8 s through .lib).
+# kit models file by file, as signoff loads them: about 0.1 s a run,
+# against 7 to 8 s through .lib
 proc pnpb::models {section} {
     set dir [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set out {}
@@ -60,15 +40,13 @@ proc pnpb::models {section} {
     error "the kit's combined library has no section $section"
 }
 
-# A whole deck: title, the tt models, 27 C, the cells, then the bench's
-# lines after its own title line.
+# title, tt models, 27 C, cells, bench body
 proc pnpb::deck {bench_text cells} {
     set body [join [lrange [split $bench_text \n] 1 end] \n]
     return "* pnp bench, run by the tests at tt, 27 C\n[pnpb::models tt]\n.temp 27\n$cells\n$body\n"
 }
 
-# Run ngspice in batch on a deck's text; return what it printed. An error
-# if the command can't be run, exits non-zero, or prints an error line.
+# ngspice batch run
 proc pnpb::ngspice {deck_text {cmd ngspice}} {
     variable scratch
     variable runs
@@ -77,8 +55,8 @@ proc pnpb::ngspice {deck_text {cmd ngspice}} {
     set fh [open $file w]
     puts -nonewline $fh $deck_text
     close $fh
-    # ngspice reads .spiceinit from SPICE_USERINIT_DIR: one thread, and
-    # the kit's expression syntax (as signoff sets it).
+    # .spiceinit through SPICE_USERINIT_DIR: one thread and the kit's
+    # expression syntax, as signoff sets them
     set init [open [file join $scratch .spiceinit] w]
     puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $init
@@ -103,7 +81,7 @@ proc pnpb::ngspice {deck_text {cmd ngspice}} {
     return $out
 }
 
-# The first line of ngspice's output that makes a run worthless, or "".
+# first error line, or ""
 proc pnpb::first_error {text} {
     foreach line [split $text \n] {
         if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|PPerror|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters} $line]} {
@@ -113,8 +91,7 @@ proc pnpb::first_error {text} {
     return ""
 }
 
-# The one value printed as 'NAME = number'. An error if there is none, if
-# there are two, or if the number does not read as a finite decimal.
+# the one line 'NAME = number'
 proc pnpb::figure {text name} {
     set found {}
     foreach line [split $text \n] {
@@ -135,12 +112,12 @@ proc pnpb::figure {text name} {
     return [expr {double($v)}]
 }
 
-# The bench's figure, dveb_mv, on the given cells, with the given command.
+# dveb_mv of the bench
 proc pnpb::measure {bench_file cells {cmd ngspice}} {
     return [pnpb::figure [pnpb::ngspice [pnpb::deck [pnpb::slurp $bench_file] $cells] $cmd] dveb_mv]
 }
 
-# ok if the figure lies within the bound of VT ln 8, else what is wrong.
+# within the bound of VT ln 8
 proc pnpb::physics {dveb} {
     variable ideal_mv
     variable bound_mv
@@ -149,8 +126,7 @@ proc pnpb::physics {dveb} {
     return [format "dveb_mv = %.3f mV is %+.3f mV from VT ln 8 = %.3f mV (bound %.1f mV)" $dveb $off $ideal_mv $bound_mv]
 }
 
-# The built array's netlist with one unit of Q2 made a dummy (1:7) or
-# one dummy made a unit of Q2 (1:9).
+# 1:7 and 1:9 variants
 proc pnpb::variant {cells ratio} {
     switch -- $ratio {
         7 { set n [regsub -line -nocase {^(XQ2_\S+\s+VSS\s+VSS\s+)E2(\s)} $cells {\1VSS\2} out] }
@@ -160,7 +136,7 @@ proc pnpb::variant {cells ratio} {
     return $out
 }
 
-# ---- the bench on the built array --------------------------------------
+# the bench on the built array
 
 test pnp_bench-1.1 {the bench loads no models and no cells of its own, so that signoff's are simulated} -body {
     set own {}
@@ -176,6 +152,10 @@ test pnp_bench-1.2 {the bench instantiates the array by name and prints dveb_mv}
          [regexp -line {^\s*print\s+dveb_mv\s*$} $text]
 } -result {1 1}
 
+# 100 nA in each emitter port: 12.5 nA in each of Q2's eight units, VT ln 8
+# ideally. this file's run at tt read 54.605 mV, +0.82 mV; signoff's
+# schematic and extracted runs read 54.605, 54.647 and 54.556 mV at tt, ss
+# and ff
 test pnp_bench-2.1 {at tt and 27 C the built 1:8 array reads VT ln 8 within 1.5 mV} -body {
     set cells [pnpb::slurp $pnpb::cell]
     set ::pnpb::tt_mv [pnpb::measure $pnpb::bench $cells]
@@ -188,6 +168,7 @@ test pnp_bench-2.2 {the figure lies inside the row pnp_ratio, 53.5 to 55.7 mV} -
     expr {$::pnpb::tt_mv >= 53.5 && $::pnpb::tt_mv <= 55.7}
 } -result 1
 
+# 1:7 and 1:9 read 51.09 and 57.71 mV here
 test pnp_bench-2.3 {a 1:7 array fails the physics bound} -body {
     set dveb [pnpb::measure $pnpb::bench [pnpb::variant [pnpb::slurp $pnpb::cell] 7]]
     puts [format "pnp bench, 1:7 variant at tt: dveb_mv = %.3f mV" $dveb]
@@ -200,11 +181,12 @@ test pnp_bench-2.4 {a 1:9 array fails the physics bound} -body {
     string match "*from VT ln 8*" [pnpb::physics $dveb]
 } -result 1
 
+# VT ln 4 or VT ln 16, 18 mV off
 test pnp_bench-2.5 {the bound catches a factor of 2 either way} -body {
     list [pnpb::physics [expr {2 * $pnpb::ideal_mv}]] [pnpb::physics [expr {$pnpb::ideal_mv / 2}]]
 } -match glob -result {{*from VT ln 8*} {*from VT ln 8*}}
 
-# ---- the second simulation: single units at the bench's unit currents ----
+# second simulation: single units
 
 test pnp_bench-3.1 {one unit at 100 nA against one at 12.5 nA gives the bench's figure within 0.1 mV} -body {
     set deck "single units of pnp_05v5_W3p40L3p40 at the bench's unit currents
@@ -226,7 +208,7 @@ print unit_dveb_mv
     expr {abs($::pnpb::tt_mv - $unit) < 0.1}
 } -result 1
 
-# ---- the measurement fails wherever it reads no figure -----------------
+# no figure, no pass
 
 test pnp_bench-4.1 {a made-up command name in place of ngspice fails the measurement} -body {
     list [catch {pnpb::measure $pnpb::bench [pnpb::slurp $pnpb::cell] nongspice_cmd} msg] $msg
@@ -257,7 +239,7 @@ test pnp_bench-4.6 {a missing cell netlist fails the measurement} -body {
     catch {pnpb::measure $pnpb::bench [pnpb::slurp [file join $pnpb::scratch no_such.spice]]}
 } -result 1
 
-# ---- the reading of the figure ------------------------------------------
+# reading the figure
 
 test pnp_bench-5.1 {one line 'dveb_mv = number' reads as its value} -body {
     pnpb::figure "Note: x\ndveb_mv = 5.4605487135e+01\nv(e1) = 0.6" dveb_mv

@@ -1,18 +1,7 @@
-# The guard ring's own check. signoff's lvs stops on a cell whose schematic
-# holds no device, and a guard ring cell holds none (the 'tool:' row of
-# primitives:lvs:gr_* in signoff/pending), so this file stands in for it on
-# every guard ring of the sweep:
-#  - Magic extracts the cell to one net, the port's, and no device;
-#  - the tap diffusion, the local interconnect and the metal1 run unbroken
-#    along all four sides, and each side carries a row of licon and of mcon
-#    (read from the .mag that doric wrote).
-# Its own parts are tested too: a ring with a side cut open, and a cut in
-# each layer, must be caught; a missing or garbled .mag must fail.
-
 namespace eval ring {}
 
-# The area of the tiles of LAYERS inside the band {x0 y0 x1 y1}. Tiles of
-# the layers of one plane never overlap in Magic, so areas add.
+# area of LAYERS in a band; tiles of one plane never overlap in magic,
+# so their areas add
 proc ring::covered {tiles layers band} {
     lassign $band bx0 by0 bx1 by1
     set a 0.0
@@ -28,7 +17,7 @@ proc ring::covered {tiles layers band} {
     return $a
 }
 
-# The length along the band's long axis that LAYERS span inside it.
+# span along the band's long axis
 proc ring::span {tiles layers band} {
     lassign $band bx0 by0 bx1 by1
     set horiz [expr {($bx1 - $bx0) >= ($by1 - $by0)}]
@@ -55,8 +44,7 @@ proc ring::span {tiles layers band} {
     return $len
 }
 
-# Check the ring of params P in FILE. Returns a list of faults, empty when
-# the ring is whole.
+# faults of a ring, empty when whole
 proc ring::faults {file p} {
     set tiles [dt::tiles $file]
     set kind [dict get $p kind]
@@ -79,8 +67,7 @@ proc ring::faults {file p} {
                 lappend out "$side side: $name covers [format %.4f $c] of [format %.4f $area] um2"
             }
         }
-        # The contacts run along the side, short of its ends by no more
-        # than 0.2 um each.
+        # contact rows at most 0.2 um short of each end
         set long [expr {max($x1 - $x0, $y1 - $y0)}]
         foreach {name ls} [list licon [list ${d}cont] mcon viali] {
             set s [ring::span $tiles $ls $band]
@@ -92,8 +79,7 @@ proc ring::faults {file p} {
     return $out
 }
 
-# Cut a hole across one side of a ring in FILE, on the layers given, and
-# write the result to OUT: the test's planted break.
+# planted break across a side
 proc ring::cut {file out layers band} {
     set fh [open $file r]
     set text [read $fh]
@@ -110,8 +96,7 @@ proc ring::cut {file out layers band} {
         if {$layer in $layers && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $l -> a b c d2]} {
             set a [expr {$a * $scale}]; set b [expr {$b * $scale}]
             set c [expr {$c * $scale}]; set d2 [expr {$d2 * $scale}]
-            # Keep the parts of the tile left and right of the cut (a cut
-            # across a horizontal side).
+            # keep the tile left and right of the cut, a horizontal side only
             if {$c <= $x0 || $a >= $x1 || $d2 <= $y0 || $b >= $y1} {
                 lappend res [format "rect %d %d %d %d" [expr {round($a / $scale)}] [expr {round($b / $scale)}] [expr {round($c / $scale)}] [expr {round($d2 / $scale)}]]
                 continue
@@ -138,6 +123,7 @@ test rings-0 {the sweep holds guard rings} -body {
     expr {[llength $ring::cells] >= 3}
 } -result 1
 
+# stands in for signoff's lvs, which stops on a cell with no device
 foreach e $ring::cells {
     lassign $e cell prim params
     set p [doric::check_params guard_ring $params $doric::guard_ring_spec::spec]
@@ -154,7 +140,7 @@ foreach e $ring::cells {
     } -result {}
 }
 
-# The check's own cases, on the first guard ring of the sweep.
+# the check's own cases, on the sweep's first guard ring
 lassign [lindex $ring::cells 0] ring::cell ring::prim ring::params
 set ring::p [doric::check_params guard_ring $ring::params $doric::guard_ring_spec::spec]
 dt::clear
@@ -163,7 +149,7 @@ set ring::mag [file join $doric::build mag $ring::cell.mag]
 set ring::w [dict get $ring::p width]
 set ring::h [dict get $ring::p height]
 set ring::r [dict get $ring::p ring]
-# A cut 0.10 um wide across the bottom side, in its middle.
+# 0.10 um cut, bottom middle
 set ring::band [list [expr {$ring::w / 2 - 0.05}] [expr {-$ring::r - 0.01}] \
                      [expr {$ring::w / 2 + 0.05}] 0.001]
 

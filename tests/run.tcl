@@ -1,34 +1,14 @@
-# The runner of the project's own tests (make test). It runs in Magic's
-# batch Tcl, because drawing needs Magic:
-#
-#   DORIC_MAGIC='magic -dnull ...' magic -dnull -noconsole -rcfile ... tests/run.tcl
-#
-# Each tests/*.test file runs in a Magic process of its own (this script
-# again, with DORIC_TEST_FILE set), with doric::build set to its own empty
-# scratch folder build/test/NAME, so that no file sees another's cells or
-# views. The last line printed is 'N passed, N failed', summed over every
-# file; the exit is 1 if any case failed that is not a listed miss. A file that does not load, stops
-# with an error or crashes Magic counts as one failed case more; a skipped
-# case counts as failed, since a test that can't run fails.
-# A failed case that signoff/pending lists as a miss (miss:test:NAME) is
-# printed and counted as failed, and leaves the exit at 0; a listed case
-# that did not fail makes the exit 1, since its row must go.
-
-# The namespace first: the root is set in it.
 namespace eval dt {}
 set ::dt::root [file dirname [file dirname [file normalize [info script]]]]
 cd $::dt::root
 
-# ---- helpers for the test files (namespace dt) ---------------------------
-
-# The sweep of sweeps/primitives.tcl, as a list of {cell primitive params}.
+# sweep entries
 proc dt::sweep {} {
     set sweep {}
     source [file join $::dt::root sweeps primitives.tcl]
     return $sweep
 }
 
-# The sweep entries of one primitive, in order.
 proc dt::entries {prim} {
     set out {}
     foreach e [dt::sweep] {
@@ -37,7 +17,6 @@ proc dt::entries {prim} {
     return $out
 }
 
-# The sweep entry of one cell; an error if the sweep has none.
 proc dt::entry {cell} {
     foreach e [dt::sweep] {
         if {[lindex $e 0] eq $cell} { return $e }
@@ -45,7 +24,7 @@ proc dt::entry {cell} {
     error "the sweep has no cell $cell"
 }
 
-# The primitives that publish a spec list, doric::PRIM_spec::spec.
+# primitives with a spec list
 proc dt::specced {} {
     set out {}
     foreach ns [lsort [namespace children ::doric *_spec]] {
@@ -56,7 +35,7 @@ proc dt::specced {} {
     return $out
 }
 
-# Every file under this test file's scratch build folder.
+# scratch build folder
 proc dt::files {{dir {}}} {
     if {$dir eq ""} { set dir $doric::build }
     set out {}
@@ -70,15 +49,12 @@ proc dt::files {{dir {}}} {
     return [lsort $out]
 }
 
-# Empty the scratch build folder.
 proc dt::clear {} {
     file delete -force $doric::build
     file mkdir $doric::build
 }
 
-# Call doric::PRIM on PARAMS, which must fail with a message that names KEY
-# (a whole word) and leave no file in the scratch folder. Returns ok, or
-# what went wrong.
+# refused and accepted calls
 proc dt::refused {prim params key} {
     dt::clear
     set rc [catch {doric::$prim bad_case $params} msg]
@@ -95,7 +71,6 @@ proc dt::refused {prim params key} {
     return ok
 }
 
-# Call doric::PRIM on PARAMS, which must pass and write the four views.
 proc dt::accepted {prim name params} {
     dt::clear
     if {[catch {doric::$prim $name $params} msg]} {
@@ -114,7 +89,7 @@ proc dt::accepted {prim name params} {
 
 proc dt::re {s} { return [regsub -all {[][\\.*+?(){}^$|]} $s {\\&}] }
 
-# The .subckt ports and the device lines of a SPICE view.
+# views read back
 proc dt::subckt {file} {
     set fh [open $file r]
     set lines [split [read $fh] \n]
@@ -137,7 +112,6 @@ proc dt::subckt {file} {
     return [list $ports $devices]
 }
 
-# The PIN names of a LEF view, in order.
 proc dt::lef_pins {file} {
     set fh [open $file r]
     set text [read $fh]
@@ -147,7 +121,7 @@ proc dt::lef_pins {file} {
     return $out
 }
 
-# The tiles of a .mag file as a dict: layer -> list of {x0 y0 x1 y1} in um.
+# mag tiles in um
 proc dt::tiles {file} {
     if {![file exists $file]} { error "no file $file" }
     set fh [open $file r]
@@ -173,8 +147,7 @@ proc dt::tiles {file} {
     return $out
 }
 
-# Extract CELL with Magic into DIR and return the .spice written there;
-# with GDS, the cell is first read from that file, as signoff reads it.
+# extraction, from the gds as signoff reads it
 proc dt::extract {cell dir {gds ""}} {
     file mkdir $dir
     if {$gds ne ""} {
@@ -198,21 +171,17 @@ proc dt::extract {cell dir {gds ""}} {
     return [file join $dir $cell.ext.spice]
 }
 
-# ---- one file: the child ---------------------------------------------------
-
+# child: one test file
 if {[info exists ::env(DORIC_TEST_FILE)]} {
     set file $::env(DORIC_TEST_FILE)
     if {[catch {
         package require tcltest 2
-        # A file's own cleanupTests would reset the counts before they are
-        # read here: it is held back until the runner has read them. The
-        # real one stays in namespace tcltest, where its helpers resolve,
-        # and the import comes after, so that a file's call finds the stub.
+        # hold back cleanupTests: it resets the counts before they are read.
+        # the import comes after the rename, so a file's call finds the stub
         rename tcltest::cleanupTests tcltest::real_cleanup
         proc tcltest::cleanupTests {args} {}
         namespace import tcltest::*
-        # Each failed case is named to the parent, which holds it against
-        # the listed misses of signoff/pending.
+        # failed case names for the parent
         rename ::test {}
         proc ::test {name args} {
             set before $tcltest::numTests(Failed)
@@ -245,17 +214,14 @@ if {[info exists ::env(DORIC_TEST_FILE)]} {
     exit 0
 }
 
-# ---- every file: the parent ------------------------------------------------
-
+# parent: every test file
 if {[catch {
     package require tcltest 2
     if {![info exists ::env(DORIC_MAGIC)]} {
         error "DORIC_MAGIC does not give the Magic command line (make test sets it)"
     }
-    # A line given in single quotes from a shell still holds $PDK_ROOT:
-    # Tcl's pipe does not expand it, and Magic would start without the
-    # kit. Each $NAME or ${NAME} is read from the environment here, and
-    # the expanded line is what every child gets.
+    # expand $NAME and ${NAME} here: a single-quoted $PDK_ROOT passes tcl's
+    # pipe as it is, and magic would start without the kit
     set line $::env(DORIC_MAGIC)
     foreach {all braced bare} [regexp -all -inline {\$(?:\{([A-Za-z_][A-Za-z0-9_]*)\}|([A-Za-z_][A-Za-z0-9_]*))} $line] {
         set name [expr {$braced ne "" ? $braced : $bare}]
@@ -273,10 +239,7 @@ if {[catch {
     exit 1
 }
 
-# The listed misses: rows 'miss:test:NAME  reason' of signoff/pending, each
-# a case that fails and stays in. A listed case fails without failing the
-# run; a listed case that does not fail fails the run, since its row must
-# go. A pending list that can't be read fails the run.
+# listed misses of signoff/pending
 set listed {}
 if {[catch {
     set fh [open [file join signoff pending] r]
@@ -290,6 +253,7 @@ if {[catch {
     exit 1
 }
 
+# one magic child per file
 set passed 0
 set failed 0
 set missed {}
@@ -315,13 +279,15 @@ foreach file $files {
         incr failed
         continue
     }
+    # a skipped case and a stopped file count as failed: a test that can't
+    # run fails
     lassign $out p f s b
     incr passed $p
     incr failed [expr {$f + $s + $b}]
     puts "$file: $p passed, [expr {$f + $s + $b}] failed"
 }
-# Failures that no miss: row lists fail the run; so does a row whose case
-# did not fail.
+
+# exit 1 on unlisted failures and stale rows
 set bad [expr {$failed - [llength [lmap n $missed {expr {$n in $listed ? $n : [continue]}}]]}]
 foreach n $missed {
     if {$n in $listed} { puts "listed miss: $n (signoff/pending, miss:test:$n)" }

@@ -1,22 +1,6 @@
-# The test runner itself (tests/run.tcl): what it counts, and how it ends.
-#
-# A scratch copy of the project root gets the runner, the doric package and
-# the files of tests/cases/runner/ as its tests; the runner is run there in
-# a Magic batch run of its own, and its output and exit are read.
-# By hand, over the four files:
-#   pass_fail_skip.test  1 passed, 2 failed (the skipped case fails)
-#   broken.test          1 passed, 1 failed (the file stops with an error)
-#   early_exit.test      0 passed, 1 failed (no count read)
-#   kit.test             1 passed (sky130A loaded in the child)
-# so the last line is '3 passed, 4 failed' and the exit is 1.
-#
-# Acceptance: every case passes.
-
 namespace eval rt {}
 
-# Lay out the scratch root; return its runner's path. TESTS: the files of
-# tests/cases/runner/ to copy in as tests (*.test, or listed.tcl, copied
-# as listed.test); PENDING: the text of its signoff/pending, or - for none.
+# scratch root from tests/cases/runner; PENDING - writes no signoff/pending
 proc rt::root {{tests *.test} {pending ""}} {
     set root [file normalize [file join $doric::build root]]
     file delete -force $root
@@ -36,13 +20,12 @@ proc rt::root {{tests *.test} {pending ""}} {
     return [file join $root tests run.tcl]
 }
 
-# Run the scratch runner with the Magic command line LINE; return its exit
-# code and its last line.
+# exit code and last line of the scratch runner
 proc rt::run {line {tests *.test} {pending ""}} {
     set runner [rt::root $tests $pending]
     set old $::env(DORIC_MAGIC)
-    # This file runs as a child of the runner: the scratch runner must
-    # start as a parent, without DORIC_TEST_FILE.
+    # unset DORIC_TEST_FILE: this file runs as a child, and the scratch
+    # runner must start as a parent
     set file $::env(DORIC_TEST_FILE)
     unset ::env(DORIC_TEST_FILE)
     set ::env(DORIC_MAGIC) $line
@@ -55,20 +38,20 @@ proc rt::run {line {tests *.test} {pending ""}} {
         if {[lindex $ec 0] ne "CHILDSTATUS"} { return [list "did not run" $out] }
         set code [lindex $ec 2]
     }
-    # Tcl's exec ends its error message, after the output, with a line of
-    # its own for the non-zero exit.
+    # drop the line that exec adds for a non-zero exit
     regsub {\n?child process exited abnormally$} $out {} out
     set last [lindex [split [string trimright $out \n] \n] end]
     return [list $code $last]
 }
 
+# by hand: pass_fail_skip 1 passed, 2 failed (the skip fails); broken
+# 1 passed, 1 failed; early_exit 0 passed, 1 failed; kit 1 passed; so
+# '3 passed, 4 failed' and exit 1
 test runner-counts "the runner counts passes, failures, skips, a broken file and an early exit; exit 1" -body {
     rt::run $::env(DORIC_MAGIC)
 } -result {1 {3 passed, 4 failed}}
 
-# make test passes the expanded line; a shell's single quotes keep
-# $PDK_ROOT as it is, which the runner must expand (else Magic starts
-# without the kit and kit.test fails).
+# $PDK_ROOT as a shell's single quotes keep it; unexpanded, kit.test fails
 test runner-pdk-root "a Magic command line that holds \$PDK_ROOT unexpanded counts the same" -body {
     if {![info exists ::env(PDK_ROOT)] || [string first $::env(PDK_ROOT) $::env(DORIC_MAGIC)] < 0} {
         return "DORIC_MAGIC does not hold PDK_ROOT's value"
@@ -76,9 +59,9 @@ test runner-pdk-root "a Magic command line that holds \$PDK_ROOT unexpanded coun
     rt::run [string map [list $::env(PDK_ROOT) {$PDK_ROOT}] $::env(DORIC_MAGIC)]
 } -result {1 {3 passed, 4 failed}}
 
-# The listed misses of signoff/pending (rows miss:test:NAME). By hand,
-# over listed.test: 1 passed, 1 failed, whatever the list says; the exit is
-# 0 only when the failed case is listed and no listed case passed.
+# listed misses. by hand over listed.test: 1 passed, 1 failed whatever the
+# list says; exit 0 only when the failed case is listed and no listed case
+# passed
 test runner-miss-listed "a failed case listed as a miss leaves the exit at 0" -body {
     rt::run $::env(DORIC_MAGIC) listed.tcl "miss:test:fixture-listed  a listed miss\n"
 } -result {0 {1 passed, 1 failed}}

@@ -1,15 +1,6 @@
-# Several cells in one Magic run, as a designer builds them: each
-# primitive twice with the same parameters and once with others, with the
-# first cell loaded and checked by Magic's DRC in between. Every build must
-# write its four views, and every cell must be clean in Magic's DRC.
-#
-# A res_generic_pd array built a second time after a DRC run of the first
-# once stopped with a wrong outline, because the kit's generator handed
-# back the unit cell it had drawn before.
-
 namespace eval ses {}
 
-# Magic's DRC count of cell NAME, loaded afresh.
+# magic drc count
 proc ses::drc {name} {
     magic::load $name
     magic::select top cell
@@ -20,8 +11,7 @@ proc ses::drc {name} {
     return $n
 }
 
-# Build each {cell params} of LIST with doric::PRIM in turn, each checked
-# by Magic's DRC before the next; returns what went wrong, empty if nothing.
+# build each in turn, drc between
 proc ses::build_all {prim list} {
     dt::clear
     set out {}
@@ -36,8 +26,7 @@ proc ses::build_all {prim list} {
     return $out
 }
 
-# The parameters of each primitive, from its first sweep entry, and a
-# second set that differs in one key.
+# first sweep entry twice, then one key changed
 foreach {prim key value} {
     guard_ring width 1.00
     pnp_array  ratio 4
@@ -50,7 +39,8 @@ foreach {prim key value} {
     } -result {}
 }
 
-# The res_generic_pd array of the sweep (the bandgap's R3) in particular.
+# a second res_generic_pd build after a drc run once stopped with a wrong
+# outline: the kit's generator handed back the unit cell it drew before
 test session-res_generic_pd "res_generic_pd: built twice in one run, DRC between" -body {
     set e {}
     foreach x [dt::entries res_array] {

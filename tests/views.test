@@ -1,20 +1,6 @@
-# The port order of the sweep's views (issue 2, Tests; DORIC architecture, section 4:
-# "The port order of the subcircuit and the LEF is the same").
-#
-# For every cell of the sweep, the ports of the .subckt in
-# build/spice/CELL.spice equal the PIN statements of build/lef/CELL.lef, in
-# order. Both views come from `make primitives`, which `make test` runs
-# first. A missing view fails its case: a cell of the sweep with no view is
-# a cell that did not build.
-#
-# Only the port order is held here. That the committed copies in views/
-# equal the build is signoff's [[rebuilt]] check, not repeated here.
-#
-# Acceptance: one case a sweep cell, every one passing.
-
 namespace eval vt {}
 
-# The port order of CELL's built views: ok, or what is wrong.
+# subckt ports against lef pins
 proc vt::ports {cell} {
     set spice [file join build spice $cell.spice]
     set lef [file join build lef $cell.lef]

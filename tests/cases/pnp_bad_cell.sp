@@ -1,5 +1,5 @@
 pnp bench with an error: it instantiates a cell that no netlist defines
-* ngspice stops on the unknown subcircuit; the measurement must fail.
+* an unknown subcircuit; ngspice stops and exits 1
 Vsup sup 0 1.8
 I1 sup e1 100n
 I2 sup e2 100n

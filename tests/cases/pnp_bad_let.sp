@@ -1,6 +1,5 @@
 pnp bench with an error in its control script
-* ngspice exits 0 here and only prints its errors, and no figure: the
-* measurement must fail on the error lines.
+* a control-script error; ngspice exits 0 and prints the error
 Vsup sup 0 1.8
 I1 sup e1 100n
 I2 sup e2 100n

@@ -1,5 +1,4 @@
 pnp bench that runs cleanly and prints no dveb_mv line
-* The measurement must fail: a figure that is not printed is not a pass.
 Vsup sup 0 1.8
 I1 sup e1 100n
 I2 sup e2 100n

@@ -1,4 +1,3 @@
-# A file for tests/runner.test: one case passes, then the file stops with
-# an error. The runner must count 1 passed, 1 failed.
+# a pass, then an error that stops the file: 1 passed, 1 failed
 test fixture-before-break "passes" -body {expr 1} -result 1
 error "this file stops here"

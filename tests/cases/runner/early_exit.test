@@ -1,3 +1,2 @@
-# A file for tests/runner.test: Magic ends before the runner reads a count.
-# The runner must count the file as 1 failed.
+# magic exits before the count: 1 failed
 exit 0

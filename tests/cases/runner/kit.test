@@ -1,4 +1,3 @@
-# A file for tests/runner.test: Magic in the child has the kit loaded, so
-# the Magic command line reached it with $PDK_ROOT expanded.
+# the kit loaded in the child: $PDK_ROOT reached it expanded
 test fixture-kit "sky130A is loaded" -body {magic::tech name} -result sky130A
 cleanupTests

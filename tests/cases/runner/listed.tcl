@@ -1,5 +1,4 @@
-# A file for tests/runner.test (copied in as listed.test): one case passes,
-# one fails. Whether the failure fails the run depends on signoff/pending.
+# a pass and a failure for the listed misses, copied in as listed.test
 test fixture-kept "passes" -body {expr {1 + 1}} -result 2
 test fixture-listed "fails" -body {expr {1 + 1}} -result 3
 cleanupTests
