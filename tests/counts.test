@@ -53,6 +53,41 @@ test counts-pnp_w3p40_n8 "pnp_w3p40_n8: 1 + 8 units and 16 dummies of pnp_05v5_W
     {XQ1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W3p40L3p40} 1 \
     {XQ2_* VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40} 8] duplicate_names 0]
 
+# pnp_w3p40_n4_d2: ratio 4, two dummy rings. the 3 x 3 core holds Q1 in the
+# centre, 4 units of Q2 on its edges and 4 corner dummies; two rings make it
+# 7 x 7 = 49 units, so 49 - 5 = 44 dummies
+test counts-pnp_w3p40_n4_d2 "pnp_w3p40_n4_d2: 1 + 4 units and 44 dummies of pnp_05v5_W3p40L3p40, ports {E1 E2 VSS}" -body {
+    lassign [ct::build pnp_w3p40_n4_d2] sub full
+    lassign $sub ports devices
+    list [dict get $full device] [dict get $full ratio] [dict get $full dummy_rings] \
+        $ports [llength $devices] {*}[ct::tally $devices]
+} -result [list W3p40L3p40 4 2 {E1 E2 VSS} 49 [list \
+    {XD* VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40} 44 \
+    {XQ1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W3p40L3p40} 1 \
+    {XQ2_* VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40} 4] duplicate_names 0]
+
+# pnp_w0p68_n8_nogr: as pnp_w3p40_n8 on the small unit, 25 units and 16 dummies
+test counts-pnp_w0p68_n8_nogr "pnp_w0p68_n8_nogr: 1 + 8 units and 16 dummies of pnp_05v5_W0p68L0p68, ports {E1 E2 VSS}" -body {
+    lassign [ct::build pnp_w0p68_n8_nogr] sub full
+    lassign $sub ports devices
+    list [dict get $full device] [dict get $full ratio] [dict get $full guard_ring] \
+        $ports [llength $devices] {*}[ct::tally $devices]
+} -result [list W0p68L0p68 8 none {E1 E2 VSS} 25 [list \
+    {XD* VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68} 16 \
+    {XQ1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W0p68L0p68} 1 \
+    {XQ2_* VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68} 8] duplicate_names 0]
+
+# the kit's units hold their own taps in subcells: p-tap in the top cell is the guard ring
+test counts-guard-ring-none "guard_ring none draws no p-tap in the top cell; guard_ring ptap draws one" -body {
+    set out {}
+    foreach cell {pnp_w0p68_n8_nogr pnp_w3p40_n8} {
+        ct::build $cell
+        set tiles [dt::tiles [file join $doric::build mag $cell.mag]]
+        lappend out $cell [dict exists $tiles psubdiff]
+    }
+    set out
+} -result {pnp_w0p68_n8_nogr 0 pnp_w3p40_n8 1}
+
 # units in series from FROM to TO
 proc ct::chain {units from to} {
     set n 0

@@ -257,16 +257,18 @@ if {[catch {
 set passed 0
 set failed 0
 set missed {}
+set lost {}
 foreach file $files {
     set ::env(DORIC_TEST_FILE) $file
     set out ""
+    set names {}
     set rc [catch {
         set ch [open "|$::env(DORIC_MAGIC) tests/run.tcl 2>@1" r]
         while {[gets $ch line] >= 0} {
             if {[regexp {^doric-test-count (\d+) (\d+) (\d+) (\d+)$} $line -> p f s b]} {
                 set out [list $p $f $s $b]
             } elseif {[regexp {^doric-test-failed (\S+)$} $line -> name]} {
-                lappend missed $name
+                lappend names $name
             } elseif {$out eq "" && ![regexp {^(Magic |Starting magic|Using the terminal|WARNING: RLIMIT|Processing system|Sourcing design|2 Magic|Input style|The following|  *(sky130|lambda|vendor|generic|rdl|sky130\(|sky130A)|Scaled tech|Loading|    |Type|Color|Magic|Please|Root cell|Debugging|Warning)} $line]} {
                 puts $line
             }
@@ -274,11 +276,14 @@ foreach file $files {
         close $ch
     } err]
     unset ::env(DORIC_TEST_FILE)
+    # a listed miss of a file that did not finish cancels nothing: its count is lost
     if {$out eq ""} {
         puts "$file: did not finish (Magic: $err): counted as 1 failed"
         incr failed
+        lappend lost {*}$names
         continue
     }
+    lappend missed {*}$names
     # a skipped case and a stopped file count as failed: a test that can't
     # run fails
     lassign $out p f s b
@@ -293,7 +298,7 @@ foreach n $missed {
     if {$n in $listed} { puts "listed miss: $n (signoff/pending, miss:test:$n)" }
 }
 foreach n $listed {
-    if {$n ni $missed} {
+    if {$n ni $missed && $n ni $lost} {
         puts "miss:test:$n is listed in signoff/pending, but the case did not fail: the row must go"
         incr bad
     }

@@ -74,6 +74,11 @@ test runner-miss-stale "a listed case that passes makes the exit 1" -body {
     rt::run $::env(DORIC_MAGIC) listed.tcl "miss:test:fixture-listed  a listed miss\nmiss:test:fixture-kept  it passes now\n"
 } -result {1 {1 passed, 1 failed}}
 
+# the file's one failure is lost with its count, so the listed miss must not cancel it
+test runner-miss-then-crash "a listed miss in a file that ends before its count makes the exit 1" -body {
+    rt::run $::env(DORIC_MAGIC) listed_crash.tcl "miss:test:fixture-listed  a listed miss\n"
+} -result {1 {0 passed, 1 failed}}
+
 test runner-no-pending "no signoff/pending: the run fails" -body {
     rt::run $::env(DORIC_MAGIC) listed.tcl -
 } -result {1 {0 passed, 1 failed}}

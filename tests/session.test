@@ -11,7 +11,7 @@ proc ses::drc {name} {
     return $n
 }
 
-# build each in turn, drc between
+# build each in turn, views and drc checked between
 proc ses::build_all {prim list} {
     dt::clear
     set out {}
@@ -19,6 +19,10 @@ proc ses::build_all {prim list} {
         if {[catch {doric::$prim $cell $params} err]} {
             lappend out "$cell refused: $err"
             continue
+        }
+        foreach {dir ext} {mag mag gds gds spice spice lef lef} {
+            set f [file join $doric::build $dir $cell.$ext]
+            if {![file isfile $f] || [file size $f] == 0} { lappend out "$cell: no $dir view" }
         }
         set n [ses::drc $cell]
         if {$n} { lappend out "$cell: $n DRC errors" }
