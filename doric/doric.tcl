@@ -1,22 +1,9 @@
-# doric: SKY130 layout primitives for matched structures, drawn in Magic.
-#
-#   lappend auto_path doric; package require doric
-#   doric::pnp_array NAME PARAMS    ;# PARAMS is a Tcl dict
-#
-# Each primitive checks every key and value of PARAMS before it draws, then
-# draws cell NAME, labels each port on metal in NAME itself, writes
-# build/mag/NAME.mag, build/gds/NAME.gds, build/spice/NAME.spice (a .subckt
-# written from the parameters) and build/lef/NAME.lef (Magic's lef write),
-# and returns a dict of ports and their boxes in um. A bad key or value is an
-# error that names the key; then nothing is written.
-
 package provide doric 0.1
 
 namespace eval doric {
     variable dir [file dirname [file normalize [info script]]]
-    # Where the views go; a relative path is taken from Magic's working folder.
+    # views folder, relative to magic's working folder
     variable build build
-    # The one kit that DORIC draws for.
     variable kit sky130A
 }
 
@@ -25,10 +12,7 @@ foreach f {rules.tcl draw.tcl netlist.tcl lef.tcl guard_ring.tcl pnp_array.tcl r
 }
 unset f
 
-# Check PARAMS against SPEC and return PARAMS with defaults filled in.
-# SPEC is a list of {key type range default}: type is enum (range: the
-# allowed words), int (range: min max), um (range: min max, on the 5 nm
-# grid), word (any one word) or net (a net name); a default of - marks a required key.
+# params against spec, defaults filled
 proc doric::check_params {prim params spec} {
     if {[catch {dict size $params}]} {
         error "doric::$prim: the parameters are not a dict: $params"
@@ -62,8 +46,7 @@ proc doric::check_params {prim params spec} {
             }
             um {
                 lassign $range lo hi
-                # A plain decimal only: Tcl also reads nan and inf as
-                # doubles, and no length is either.
+                # take a plain decimal only, since tcl reads nan and inf as doubles
                 if {![regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $v]} {
                     error "doric::$prim: key $key is $v, not a length in um"
                 }
@@ -97,8 +80,7 @@ proc doric::check_params {prim params spec} {
     return $out
 }
 
-# The kit check, shared by every primitive: the key kit must name sky130A,
-# and Magic must have sky130A loaded.
+# kit named and loaded
 proc doric::check_kit {prim params} {
     set k [dict get $params kit]
     if {$k ne $doric::kit} {
@@ -109,7 +91,7 @@ proc doric::check_kit {prim params} {
     }
 }
 
-# Start cell NAME afresh in Magic, as the cell being edited.
+# cell drawn afresh
 proc doric::begin_cell {name} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "doric: '$name' is not a cell name"
@@ -123,11 +105,7 @@ proc doric::begin_cell {name} {
     magic::select top cell
 }
 
-# Write the four views of the cell being edited. A failure part way removes
-# what was written, so no half set of views is left.
-#   ports:   the port names in order (subcircuit and LEF alike)
-#   netlist: the body of the .subckt (device lines), from the parameters
-#   about:   one line that says what the cell is, for the headers
+# four views, or none
 proc doric::write_views {name ports netlist about} {
     set b [file normalize $doric::build]
     set files [list [file join $b mag $name.mag] [file join $b gds $name.gds] \
@@ -137,8 +115,7 @@ proc doric::write_views {name ports netlist about} {
         magic::gds write [file join $b gds $name.gds]
         doric::netlist::write [file join $b spice $name.spice] $name $ports $netlist $about
         doric::lef::write [file join $b lef $name.lef] $name $ports $about
-        # Magic's save names the cell after its argument, so it is given
-        # the bare name from inside the folder.
+        # save from inside the folder, since magic names the cell after save's argument
         set here [pwd]
         cd [file join $b mag]
         set rc [catch {magic::save $name} serr]

@@ -1,12 +1,9 @@
-# Drawing in Magic: the grid, boxes, contacts, wires and port labels.
-# Every coordinate here is in um, on the 5 nm grid; Magic's internal unit in
-# sky130A is 5 nm (magscale 1 2), so one grid step is one internal unit.
-
 namespace eval doric::draw {
+    # um, one internal unit of sky130A (magscale 1 2)
     variable grid 0.005
 }
 
-# um -> internal units; a value off the 5 nm grid is an error.
+# um to internal units
 proc doric::draw::i {um} {
     set n [expr {$um / 0.005}]
     set r [expr {round($n)}]
@@ -16,8 +13,7 @@ proc doric::draw::i {um} {
     return $r
 }
 
-# Snap a computed coordinate to the grid (rounding half away from zero),
-# for positions derived from other grid values by division.
+# snap to grid, half away from zero
 proc doric::draw::snap {um} {
     return [expr {round($um / 0.005) * 0.005}]
 }
@@ -34,10 +30,7 @@ proc doric::draw::rect {layer x0 y0 x1 y1} {
     magic::paint $layer
 }
 
-# A contact centred on (cx, cy), at least w by h um of cut area as Magic
-# draws it, with both metals grown around it so that the one-direction
-# enclosure rules hold in every direction.
-#   kind: mcon (li-m1), via1 (m1-m2), via2 (m2-m3)
+# contact centred on cx cy
 proc doric::draw::via {kind cx cy {w 0} {h 0}} {
     switch -- $kind {
         mcon { set lo locali; set hi metal1; set min [doric::rule mcon.magic]
@@ -56,6 +49,7 @@ proc doric::draw::via {kind cx cy {w 0} {h 0}} {
     set y0 [snap [expr {$cy - $h / 2.0}]]
     set x1 [snap [expr {$x0 + $w}]]
     set y1 [snap [expr {$y0 + $h}]]
+    # grow both metals all round, so that one-direction enclosure rules hold every way
     if {$elo > 0} {
         rect $lo [expr {$x0 - $elo}] [expr {$y0 - $elo}] [expr {$x1 + $elo}] [expr {$y1 + $elo}]
     } else {
@@ -65,12 +59,7 @@ proc doric::draw::via {kind cx cy {w 0} {h 0}} {
     rect $kind $x0 $y0 $x1 $y1
 }
 
-# A tap strip: diffusion of kind ptap or ntap over the box, a row of contacts,
-# local interconnect and metal1 over its length. The box is the diffusion.
-# endgap: a larger inset of the contacts at the strip's ends, where they
-# meet another strip's contacts.
-# metal: 0 leaves out the mcon and metal1, for a strip that other metal1
-# crosses and that reaches its net through its local interconnect.
+# tap strip over the box
 proc doric::draw::tap_strip {kind x0 y0 x1 y1 {endgap 0} {metal 1}} {
     switch -- $kind {
         ptap { set diff psubdiff; set cont psubdiffcont }
@@ -78,8 +67,7 @@ proc doric::draw::tap_strip {kind x0 y0 x1 y1 {endgap 0} {metal 1}} {
         default { error "doric: unknown tap kind $kind" }
     }
     rect $diff $x0 $y0 $x1 $y1
-    # The contact stops licon.7 short of the strip's ends and licon.5c
-    # short of its sides; the long axis takes licon.7.
+    # contact inset, licon.7 at the ends
     set e7 [expr {max([doric::rule licon.7], $endgap)}]
     set e5 [doric::rule licon.5c]
     if {($x1 - $x0) >= ($y1 - $y0)} {
@@ -97,10 +85,9 @@ proc doric::draw::tap_strip {kind x0 y0 x1 y1 {endgap 0} {metal 1}} {
     }
 }
 
-# A port: a label on layer over the box, made a port with the given index,
-# in the cell being edited. The shape under it is drawn here too, so that
-# the label always sits on metal of the top cell itself.
+# port label
 proc doric::draw::pin {name layer index x0 y0 x1 y1} {
+    # paint the shape under the label too, so that it sits on metal of the top cell
     rect $layer $x0 $y0 $x1 $y1
     setbox $x0 $y0 $x1 $y1
     magic::label $name FreeSans 80 0 0 0 c $layer

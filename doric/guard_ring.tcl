@@ -1,17 +1,4 @@
-# guard_ring: a closed tap ring with contacts, local interconnect and metal1
-# all round, on one net. The inner clear area runs from (0, 0) to
-# (width, height); the ring lies outside it.
-#
-#   kind    ptap (p+ tap on the substrate) or ntap (n+ tap in an n-well)
-#   width   inner width, um;  height: inner height, um
-#   ring    ring width (the tap diffusion), um
-#   net     the net the ring ties, and the cell's one port
-#   well    ntap only: ring (an n-well ring) or fill (the well fills the inside)
-#   kit     sky130A
-
 namespace eval doric::guard_ring_spec {
-    # An ntap ring's well must be nwell.1 wide: ring + 2 * difftap.10.
-    # A well ring's hole must be nwell.2a wide: inner - 2 * difftap.10.
     variable spec {
         {kind   enum {ptap ntap}  -}
         {width  um   {0.27 2000}  -}
@@ -30,7 +17,7 @@ proc doric::guard_ring {name params} {
     begin_cell $name
     set box [draw_ring $p 0 0]
     set net [dict get $p net]
-    # The port shape: the bottom side's metal1.
+    # port on the bottom metal1
     lassign $box x0 y0 x1 y1
     set r [dict get $p ring]
     doric::draw::pin $net metal1 1 $x0 $y0 $x1 [expr {$y0 + $r}]
@@ -39,13 +26,12 @@ proc doric::guard_ring {name params} {
     return [dict create $net [list $x0 $y0 $x1 [expr {$y0 + $r}]] bbox $box]
 }
 
-# The limits that tie one key to another (each still names its key).
+# cross-key limits
 proc doric::guard_ring_limits {prim p} {
     set kind [dict get $p kind]
     set ring [dict get $p ring]
     set e [doric::rule difftap.10]
-    # The metal1 of the ring encloses the inner area as a hole, which must
-    # have m1.7's area.
+    # metal1 hole area, m1.7
     set hole [expr {[dict get $p width] * [dict get $p height]}]
     if {$hole < [doric::rule m1.7] - 1e-9} {
         error "doric::$prim: keys width and height give an inner area of $hole um2; the metal1 hole needs [doric::rule m1.7] um2 (m1.7)"
@@ -56,6 +42,7 @@ proc doric::guard_ring_limits {prim p} {
         }
         return
     }
+    # n-well width nwell.1, hole nwell.2a
     set wmin [expr {[doric::rule nwell.1] - 2 * $e}]
     if {$ring < $wmin - 1e-9} {
         error "doric::$prim: key ring is $ring um; an ntap ring needs $wmin um (nwell.1)"
@@ -70,8 +57,7 @@ proc doric::guard_ring_limits {prim p} {
     }
 }
 
-# Paint the ring of P into the cell being edited, its inner area's lower
-# left corner at (ox, oy). Returns the ring's outer box.
+# ring round the inner area at ox oy
 proc doric::draw_ring {p ox oy} {
     set kind [dict get $p kind]
     set w [dict get $p width]
@@ -81,8 +67,7 @@ proc doric::draw_ring {p ox oy} {
     set x1 [expr {$ox + $w + $r}];  set y1 [expr {$oy + $h + $r}]
     set ix0 $ox; set iy0 $oy
     set ix1 [expr {$ox + $w}]; set iy1 [expr {$oy + $h}]
-    # Bottom and top run the full width; the sides fit between them, with
-    # their contacts held ct.2 clear of the corners' contacts.
+    # sides between bottom and top, contacts ct.2 apart
     set gap [expr {max([doric::rule licon.7], [doric::rule ct.2] - [doric::rule licon.5c])}]
     doric::draw::tap_strip $kind $x0 $y0 $x1 $iy0
     doric::draw::tap_strip $kind $x0 $iy1 $x1 $y1

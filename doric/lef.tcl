@@ -1,9 +1,6 @@
-# The LEF view, by Magic's own `lef write`, with a first line that says which
-# command wrote it. Magic orders the pins by port index, which the
-# primitives set in the order of the subcircuit's ports.
-
 namespace eval doric::lef {}
 
+# lef view by magic's lef write
 proc doric::lef::write {file name ports about} {
     set tmp $file.magic
     magic::lef write $tmp
@@ -11,7 +8,7 @@ proc doric::lef::write {file name ports about} {
     set text [read $fh]
     close $fh
     file delete $tmp
-    # The order of PIN statements must be the subcircuit's.
+    # check the pin order, since magic orders pins by port index
     set order [regexp -all -inline -line {^\s*PIN\s+(\S+)} $text]
     set pins {}
     foreach {all p} $order { lappend pins $p }

@@ -1,37 +1,3 @@
-# pnp_array: a common-centroid 1:N array of the kit's vertical PNP
-# (sky130_fd_pr pnp_05v5), with rings of dummy units and a p-tap guard ring.
-#
-#   device       W0p68L0p68 or W3p40L3p40 (the emitter's side)
-#   ratio        N: 4, 8 or 24 units of Q2 against the one unit of Q1
-#   pattern      centre: Q1 in the middle of the core, Q2 all round it
-#   dummy_rings  rings of dummy units around the core
-#   guard_ring   ptap (a p-tap ring on VSS around the whole array) or none
-#   ring         the guard ring's width, um
-#   kit          sky130A
-#
-# Ports, in order: E1 (Q1's emitter), E2 (the N emitters of Q2), VSS (the
-# collector, which is the substrate, with every base tied to it).
-#
-# The core is a square grid: N = 8 on 3 x 3, N = 4 on 3 x 3 with dummies in
-# its corners, N = 24 on 5 x 5. Q1 sits in the centre, so both devices have
-# their centroid at the centre of the array, and any linear gradient moves
-# their mean VEB alike.
-#
-# The unit is the kit's fixed-layout device, placed by Magic's device
-# generator. Its collector (a p-tap ring on locali) and its base (an n-tap
-# ring on locali) abut their neighbours' rings at the kit's step, so the
-# collector rings of the whole array merge into one mesh. DORIC adds:
-#  - a locali bridge from each unit's base ring to its collector ring, so
-#    that every base is on VSS;
-#  - in a dummy, a second bridge from the base ring to the emitter, so that
-#    emitter and base sit on the collector's net (LVS drops the dummy);
-#  - a metal1 stub from each active emitter into the channel right of its
-#    column, a via1, and a metal2 track up through the array to a metal3
-#    bus above the guard ring, one bus a port: E2 below, E1 above it;
-#  - the guard ring, held difftap.3 clear of the array's outer collector
-#    rings, joined to them by locali bridges at every outer unit, with the
-#    VSS port on its metal1.
-
 namespace eval doric::pnp_array_spec {
     variable spec {
         {device      enum {W0p68L0p68 W3p40L3p40} -}
@@ -42,27 +8,22 @@ namespace eval doric::pnp_array_spec {
         {ring        um   {0.29 10}               0.34}
         {kit         word {}                      sky130A}
     }
-    # The kit's unit, in um: the cell's side, the step at which two units'
-    # collector rings abut (the cell less the 0.13 um margin at each side),
-    # and the emitter's metal1 pad, from the cell's lower left corner.
+    # kit unit, um: side, abutting step (side less 0.13 a side), emitter pad x
     variable unit {
         W0p68L0p68 {cell 3.98 step 3.72 pad0 1.575 pad1 2.405}
         W3p40L3p40 {cell 6.70 step 6.44 pad0 1.825 pad1 4.875}
     }
-    # Locali rings of both kit cells, from the cell's edge, in um: the
-    # collector ring's inner edge, the base ring's outer and inner edges,
-    # and the emitter's locali outer edge (read from the kit's cells).
+    # locali ring edges from the cell edge, um, read from the kit's cells
     variable coll_in  0.635
     variable base_out 0.945
     variable base_in  1.305
     variable emit_out 1.615
-    # Track and stub widths, um.
+    # track and bus widths, um
     variable wire 0.40
     variable bus  0.60
 }
 
-# The core grid of ratio N: a list of rows, bottom first, of unit roles
-# (E1 the 1x unit, E2 a unit of the N, D a dummy).
+# core roles, rows bottom first
 proc doric::pnp_core {n} {
     switch -- $n {
         4  { return {{D E2 D} {E2 E1 E2} {D E2 D}} }
@@ -82,7 +43,7 @@ proc doric::pnp_core {n} {
     error "doric::pnp_array: key ratio is $n, not one of: 4, 8, 24"
 }
 
-# The whole grid: the core wrapped in dummy rings.
+# core wrapped in dummy rings
 proc doric::pnp_grid {n rings} {
     set core [pnp_core $n]
     set k [llength $core]
@@ -122,9 +83,8 @@ proc doric::pnp_array {name params} {
     set half [expr {$wire / 2.0}]
 
     begin_cell $name
-    # Units, bridges and emitter stubs. Unit (r, c) has its lower left
-    # corner at (c * step, r * step).
-    set tracks [dict create]   ;# channel column -> {E1|E2 -> lowest y}
+    # units, bridges, emitter stubs
+    set tracks [dict create]   ;# column,role -> track x and lowest y
     set body {}
     set nd 0
     set nq2 0
@@ -136,20 +96,19 @@ proc doric::pnp_array {name params} {
             doric::draw::setbox $ux $uy $ux $uy
             magic::gencell sky130::$model u_${r}_$c nx 1 ny 1
             set cy [expr {$uy + $cell / 2.0}]
-            # Base to collector, on the unit's left side.
+            # base to collector bridge
             doric::draw::rect locali [expr {$ux + $coll_in - 0.05}] [expr {$cy - 0.25}] \
                 [expr {$ux + $base_out + 0.05}] [expr {$cy + 0.25}]
             switch -- $role {
                 D {
-                    # Emitter to base, so the dummy is shorted to VSS.
+                    # dummy emitter to base
                     doric::draw::rect locali [expr {$ux + $base_in - 0.05}] [expr {$cy - 0.25}] \
                         [expr {$ux + $emit_out + 0.05}] [expr {$cy + 0.25}]
                     incr nd
                     lappend body "XD$nd VSS VSS VSS $model"
                 }
                 E1 - E2 {
-                    # The stub runs from the pad to the track in the
-                    # channel right of this column.
+                    # stub to the channel track
                     set chx [expr {$ux + $pad1 + ($step - ($pad1 - $pad0)) / 2.0}]
                     set tx [doric::draw::snap [expr {$role eq "E2" ? $chx - 0.45 : $chx + 0.45}]]
                     set sy [doric::draw::snap $cy]
@@ -174,7 +133,7 @@ proc doric::pnp_array {name params} {
         error "doric::pnp_array: the grid holds $nq2 units of Q2, not $n"
     }
 
-    # The array's outer collector edge (its p-tap), and the guard ring.
+    # outer collector edge, guard ring
     set a0 0.13
     set a1 [expr {$g * $step + 0.13}]
     set top $a1
@@ -189,7 +148,7 @@ proc doric::pnp_array {name params} {
         set rp [dict create kind ptap width [expr {$i1 - $i0}] height [expr {$i1 - $i0}] \
                     ring $r net VSS well ring kit [dict get $p kit]]
         set rbox [draw_ring $rp $i0 $i0]
-        # Locali bridges from the ring to each outer unit's collector.
+        # ring to outer collectors
         for {set k 0} {$k < $g} {incr k} {
             set m [expr {$k * $step + $cell / 2.0}]
             foreach {x0 y0 x1 y1} [list \
@@ -201,12 +160,11 @@ proc doric::pnp_array {name params} {
             }
         }
         lassign $rbox left y0 right top
-        # VSS: the ring's bottom side, on metal1.
+        # VSS on the ring's bottom metal1
         doric::draw::pin VSS metal1 3 $left $y0 $right [expr {$y0 + $r}]
         dict set ports VSS [list $left $y0 $right [expr {$y0 + $r}]]
     } else {
-        # No guard ring: VSS is a locali and metal1 strip over the array's
-        # bottom collector ring, tied down by contacts.
+        # VSS strip over bottom collectors
         set y0 0.13
         set y1 [expr {0.13 + 0.40}]
         doric::draw::rect locali $a0 $y0 $a1 $y1
@@ -216,8 +174,7 @@ proc doric::pnp_array {name params} {
         dict set ports VSS [list $a0 $y0 $a1 $y1]
     }
 
-    # Buses above everything: E2 first, E1 above it, both across the
-    # array's width, on metal3.
+    # metal3 buses, E1 above E2
     set e2y0 [doric::draw::snap [expr {$top + 0.60}]]
     set e2y1 [expr {$e2y0 + $bus}]
     set e1y0 [expr {$e2y1 + 0.60}]

@@ -1,9 +1,5 @@
-# Design-rule numbers of sky130A that DORIC draws to, in um, keyed by the
-# kit's rule names (SkyWater SKY130 design rules, periphery section).
-# Names ending in .magic are the smallest contact areas that Magic's sky130A
-# technology accepts: Magic draws a contact as its cut plus the metal enclosure.
-
 namespace eval doric::rules {
+    # sky130A periphery rules, um
     variable r [dict create \
         nwell.1      0.84 \
         nwell.2a     1.27 \
@@ -46,16 +42,13 @@ namespace eval doric::rules {
         via1.magic   0.26 \
         via2.magic   0.28 \
     ]
-    # xhrpoly.gap and rdp.gap: the body-to-body gap that the kit's device
-    # generator (magic::gencell, nx 2) leaves between two resistors of a kind.
-    # poly.9: a poly resistor (xhrpoly, uhrpoly and their contacts) to any
-    # diffusion or tap.
-    # LU.3: the greatest distance from p+ diffusion to an n-tap, spelt as
-    # the kit's Magic deck names it ("P-diff distance to N-tap must be <
-    # 15.0um"); the deck checks it only under the chip's top-level marker.
+    # xhrpoly.gap and rdp.gap are no kit rules: the generator's gap at nx 2
+    # poly.9: poly resistor to diffusion or tap
+    # LU.3: p+ diffusion to n-tap; the kit's deck checks it only under the chip's top marker
+    # *.magic: the smallest contact magic accepts, cut plus metal enclosure
 }
 
-# The value of rule NAME in um; an unknown name is an error.
+# rule value, um
 proc doric::rule {name} {
     variable rules::r
     if {![dict exists $rules::r $name]} {
