@@ -11,8 +11,8 @@ by file and case), a bench of a ``signoff run``, or a study run of
 ``benches/study``. Where the part is not built yet, the row says so and names
 the row of ``signoff/pending`` that stands for it, with the tests that are to
 come. The tests and signoff benches run in CI (``.ci/run``, through
-``make test`` and ``make -j2``), and the study runs are run by hand from their
-folder. A figure in a failing case that names no run is a hand
+``make test`` and ``make -j2``). The study runs are not part of CI, and each
+is run from its folder. A figure in a failing case that names no run is a hand
 estimate of the finding.
 
 The three cases of the second review of the plan are numbered case 1 to
@@ -174,8 +174,8 @@ Findings and guards
        (finding 2).
      - The bench pnp (``benches/primitives/pnp.sp``) meets pnp_ratio on the
        extracted 1:8 array in ``signoff run signoff/primitives.toml``, 54.556
-       to 54.647 mV over tt, ss and ff (the CI run on commit d2562ea, as "The
-       primitives of the sweep: datasheet" records it). ``tests/pnp_bench.test`` holds the
+       to 54.647 mV over tt, ss and ff (``signoff run
+       signoff/primitives.toml`` on commit e5645f6). ``tests/pnp_bench.test`` holds the
        figure to VT ln 8 and to a second simulation (cases
        ``pnp_bench-2.1`` to ``pnp_bench-2.5`` and ``pnp_bench-3.1``).
        ``signoff/bandgap.toml`` runs in CI and ends OPEN. azbuf has no
@@ -466,5 +466,7 @@ finding 12.
 - With rs set to 0 in both diodes (``altermod``), it reads 0.3367 V, and the
   two currents agree (336.669 and 336.671 nA).
 
-For this reason the study decks that hold res_generic_pd read its current at
-the grounded end only.
+The study decks that hold res_generic_pd (``res_tc.sp`` and
+``res_ratio.cir``) set rs = 0 on both diodes of each unit and read its current
+at the grounded end. Their printed figures are the same in each digit with and
+without the rs = 0 lines (runs of both forms of the decks on 2026-12-25).

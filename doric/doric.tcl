@@ -37,7 +37,8 @@ proc doric::check_params {prim params spec} {
             }
             int {
                 lassign $range lo hi
-                if {![string is integer -strict $v]} {
+                # decimal only, since tcl reads 010 as octal 8 and 0x4 as hex
+                if {![regexp {^[+-]?(0|[1-9][0-9]*)$} $v]} {
                     error "doric::$prim: key $key is $v, not a whole number"
                 }
                 if {$v < $lo || $v > $hi} {

@@ -50,8 +50,10 @@ proc pt::bad_values {type range} {
         }
         int {
             lassign $range lo hi
+            # 0$lo and 0x$lo read as whole numbers in tcl, octal and hex
             return [list below [expr {$lo - 1}] above [expr {$hi + 1}] \
-                         word many fraction [expr {$lo + 0.5}] nan nan]
+                         word many fraction [expr {$lo + 0.5}] nan nan \
+                         leading_zero 0$lo hex 0x$lo]
         }
         um {
             lassign $range lo hi
