@@ -1,11 +1,6 @@
 core_tc: V_R3 of the bandgap core from -40 to 85 C under five R1, R3 cases
 * ideal amplifier and resistors round the kit's pnps: I = dVEB / R1, V_R3 = I R3
 * r1 flat as ngspice simulates it; r3 at the coefficients ngspice applies
-*   a  r1 tt, r3 tt
-*   b  r1 tt with its card coefficient, r3 tt
-*   c  r1 ff, r3 tt
-*   d  r1 ff, r3 ss
-*   e  r1 ss, r3 ff
 
 .lib corners.lib tt
 
@@ -26,6 +21,7 @@ Xq2  0 0 y sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
 .ends core
 
 Vdd vdd 0 1.8
+* cases a to e: r1 and r3 at tt, r1 with its card coefficient, then the extremes
 Xa vdd ca core r1val={r1tt} r3val={r3tt}
 Xb vdd cb core r1val={r1tt} r3val={r3tt} r1tc1=-2.4714e-3 r1tc2=2.7134e-6
 Xc vdd cc core r1val={r1ff} r3val={r3tt}

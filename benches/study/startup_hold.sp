@@ -1,8 +1,6 @@
 startup_hold: the nodes at t = 0 under uic, against a switch that holds V_BIAS
-* a stand-in block, no kit device: v_bias on 1 pF, and a start-up sense node sn
+* stand-in block, no kit device: v_bias on 1 pF, and a start-up sense node sn
 * that vdd charges through 1 Mohm into 10 pF, so sn sits at vdd with the core off
-*   xa  .ic v_bias = vdd with uic
-*   xb  a switch holds v_bias at vdd until 1 us, no uic
 
 .subckt standin vdd vss
 Cb  vbias vss 1p
@@ -13,9 +11,10 @@ Cs  sn vss 10p
 Vdd vdd 0 1.8
 Xa  vdd 0 standin
 Xb  vdd 0 standin
+* xa: v_bias held by .ic with uic
 .ic v(xa.vbias)=1.8
 
-* the hold; roff 1e12 loads v_bias by 1.8 pA
+* xb: v_bias held by a switch until 1 us, no uic; roff 1e12 loads v_bias by 1.8 pA
 Vhold hold 0 pwl(0 1.8 1u 1.8 1.01u 0)
 Sb    xb.vbias vdd hold 0 swhold
 .model swhold sw vt=0.9 vh=0.1 ron=100 roff=1e12
