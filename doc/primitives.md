@@ -2,19 +2,22 @@
 
 DORIC is a Magic Tcl library of SKY130 layout primitives for matched
 structures: guard rings, common-centroid PNP arrays and resistor arrays. It
-draws for one kit, sky130A under `$PDK_ROOT`. This manual gives the design
-that all primitives share, then one section a primitive: what it draws, its
-parameters, its ports, its special cases and the cells of the sweep: the
-fixed parameter sets of `sweeps/primitives.tcl`, each built by `make
-primitives` and judged by `signoff run signoff/primitives.toml`.
+draws for one kit, sky130A under `$PDK_ROOT`. The design that all
+primitives share is given first. Each primitive then has a section, which
+ends with its cells of the sweep. These cells are the fixed parameter sets
+of `sweeps/primitives.tcl`, at least three for each primitive (the
+smallest legal, a typical one, and a large or odd one), among them the
+cells of the bandgap. Each is built by `make primitives` and judged by
+`signoff run signoff/primitives.toml`.
 
 ## Design
 
 ### Calling a primitive
 
-Each primitive is one Tcl proc of package `doric` (version 0.1), run in
-Magic with the sky130A technology loaded (in batch, `magic -dnull
--noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`):
+Each primitive is one Tcl proc of package `doric` (version 0.1). It is run
+in Magic with the sky130A technology loaded, in batch as `magic -dnull
+-noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`. A
+call takes this form:
 
 ```tcl
 lappend auto_path doric
@@ -22,10 +25,10 @@ package require doric
 doric::NAME CELL PARAMS
 ```
 
-NAME is `guard_ring`, `pnp_array` or `res_array`. CELL is the cell to draw:
-a letter, then letters, digits and underscores. A cell of that name already
-in Magic is deleted and drawn afresh. PARAMS is a Tcl dict of the
-primitive's keys, e.g.
+NAME is `guard_ring`, `pnp_array` or `res_array`. CELL is the name of the
+cell to draw, a letter followed by letters, digits and underscores. A cell
+of that name already in Magic is deleted and drawn afresh. PARAMS is a Tcl
+dict of the keys of the primitive, for example:
 
 ```tcl
 doric::pnp_array pnp_w3p40_n8 {device W3p40L3p40 ratio 8}
@@ -33,119 +36,133 @@ doric::pnp_array pnp_w3p40_n8 {device W3p40L3p40 ratio 8}
 
 ### What a call writes
 
-One call writes four views of CELL under the folder `$doric::build`
-(default `build`; a relative path is taken from Magic's working folder):
+One call writes four views of CELL under the folder `$doric::build`. The
+folder is `build` by default, and a relative path is taken from the working
+folder of Magic.
 
 | view | file | how |
 |---|---|---|
 | layout | `build/mag/CELL.mag` | Magic's save |
 | layout | `build/gds/CELL.gds` | Magic's gds write |
-| SPICE | `build/spice/CELL.spice` | a `.subckt` written from the parameters, never extracted, so that LVS compares the layout against what was asked for |
+| SPICE | `build/spice/CELL.spice` | a `.subckt` written from the parameters and not extracted, so that LVS compares the layout against what was asked for |
 | LEF | `build/lef/CELL.lef` | Magic's `lef write` |
 
-The SPICE view and the LEF view hold one port order. Magic orders the LEF's
-PIN statements by port index, and each primitive numbers its ports in the
-order of its subcircuit; a LEF whose pins come in another order is an
-error. The first line of both views names the writer and the cell, e.g.
-`* CELL: written by doric (make primitives); ABOUT` in the SPICE view and
-`# CELL: ...` in the LEF, where ABOUT says what the cell is.
+The SPICE view and the LEF view hold the same port order. Magic orders the
+PIN statements of the LEF by port index, and each primitive numbers its
+ports in the order of its subcircuit. A LEF whose pins come in another
+order is an error. The first line of both views names the writer and the
+cell. In the SPICE view it reads `* CELL: written by doric (make
+primitives); ABOUT`, and in the LEF `# CELL: ...`, where ABOUT says what
+the cell is.
 
 ### What a call returns
 
-A dict: each port name to its box `{x0 y0 x1 y1}` in um, and the key `bbox`
-to the cell's outline (see each primitive for what it covers).
+A call returns a dict that maps each port name to its box `{x0 y0 x1 y1}`
+in um. The key `bbox` maps to the outline of the cell, and the section of
+each primitive says what the outline covers.
 
 ### Parameter checking
 
-Every key and value is checked before anything is drawn. A refused call is
-a Tcl error whose message names the primitive and the key
-(`doric::PRIM: key KEY is ...`) and writes nothing. Refused are:
+Each key and value is checked before anything is drawn. A refused call
+raises a Tcl error whose message names the primitive and the key (most
+read `doric::PRIM: key KEY is ...`), and nothing is written. These are
+refused:
 
-- PARAMS that is not a dict;
-- an unknown key (the message lists the known keys) or a missing required key;
-- an enum value not listed; an int that is not a whole number or lies out
-  of range; a length (um) that is not a plain decimal (`nan` and `inf` are
-  refused), lies out of range or is off the 5 nm grid; a word that is not
-  one word; a net that is not a letter followed by letters, digits and
-  underscores;
-- a limit that ties one key to another (each primitive's table);
-- a key `kit` other than `sky130A`, or Magic with another technology loaded.
+- PARAMS that is not a dict
+- an unknown key (the message lists the known keys), or a missing required
+  key
+- an enum value that is not listed
+- an int that is not a whole number or lies out of range
+- a length (um) that is not a plain decimal, lies out of range or is off
+  the 5 nm grid (`nan` and `inf` are refused)
+- a word that is not one word
+- a net that is not a letter followed by letters, digits and underscores
+- a value that breaks a limit tying one key to another (given with the
+  parameters of each primitive)
+- a key `kit` other than `sky130A`, or Magic with another technology
+  loaded.
 
-A write that fails part way removes the views already written, so no half
-set of views is left (`doric: writing the views of CELL failed: ...`).
+A write that fails part way removes the views already written, and no
+partial set of views is left. The error then reads `doric: writing the
+views of CELL failed: ...`.
 
 ### Units and grid
 
-Every length is in um on the 5 nm grid. Magic's internal unit in sky130A is
-5 nm (magscale 1 2), so one grid step is one internal unit. Design-rule
-numbers come from `doric/rules.tcl`, keyed by the kit's rule names
-(SkyWater SKY130 design rules, periphery section) and read with
-`doric::rule NAME`; an unknown name is an error. Names ending in `.magic`
-are the smallest contact areas that Magic's sky130A technology accepts
-(Magic draws a contact as its cut plus the metal enclosure). `xhrpoly.gap`
-(0.48 um) and `rdp.gap` (0.28 um) are no rules of the kit: they are the
-body-to-body gap that the kit's device generator (`magic::gencell`, nx 2)
-leaves between two resistors of a kind.
+All lengths are in um on the 5 nm grid. Magic's internal unit in sky130A is
+5 nm (magscale 1 2), which makes one grid step one internal unit. Design-rule
+numbers come from `doric/rules.tcl`. They are keyed by the rule names of
+the kit (SkyWater SKY130 design rules, periphery section) and read with
+`doric::rule NAME`. An unknown name is an error. Names ending in `.magic`
+are the smallest contact areas that Magic's sky130A technology accepts,
+since Magic draws a contact as its cut plus the metal enclosure.
+`xhrpoly.gap` (0.48 um) and `rdp.gap` (0.28 um) are not rules of the kit.
+They are the body-to-body gap that the kit's device generator
+(`magic::gencell`, nx 2) leaves between two resistors of one kind.
 
 ### Conventions
 
-- Ports are labels on metal in the top cell itself: the shape under each
-  label is drawn with it, so a label never rests on a subcell's metal.
-  Every port has class inout and use signal.
-- Dummy units have all their terminals on one net (VSS for a PNP array,
-  the body net for a resistor array), so signoff's LVS drops them; the
-  SPICE view lists them with every pin on that net.
-- Contacts grow both metals all round, so that the one-direction
-  enclosure rules hold in every direction.
+- Ports are labels on metal in the top cell itself. The shape under each
+  label is drawn with it, and no label rests on the metal of a subcell. Each
+  port has class inout and use signal.
+- Dummy units have all their terminals on one net (VSS for a PNP array, the
+  body net for a resistor array). The SPICE view lists them with all pins
+  on that net, and signoff's LVS matches them with the active units
+  (pnp_w3p40_n8: 25 devices, 16 of them dummies, in the signoff run on
+  commit e5645f6).
+- The upper metal of each contact is grown on all sides (for via1 and via2
+  the lower metal too), so that the one-direction enclosure rules hold in
+  all directions.
 
 ## guard_ring
 
-A closed tap ring on one net: tap diffusion with contacts, local
-interconnect and metal1 all round. `ptap` is p+ tap on the substrate;
-`ntap` is n+ tap in an n-well. The inner clear area runs from (0, 0) to
-(width, height) and the ring lies outside it. The bottom and top sides run
-the full width; the left and right sides fit between them, with their
-contacts held ct.2 clear of the corners' contacts. For ntap the n-well
-reaches difftap.10 (0.18 um) beyond the tap: with `well ring` it follows
-the ring and leaves a hole inside, with `well fill` it covers the ring and
-the whole inside.
+guard_ring draws a closed tap ring on one net, with tap diffusion,
+contacts, local interconnect and metal1 on all four sides. `ptap` is p+ tap
+on the substrate, and `ntap` is n+ tap in an n-well. The inner clear area
+runs from (0, 0) to (width, height), and the ring lies outside it. The
+bottom and top sides run the full width. The left and right sides fit
+between them, and their contacts are held ct.2 clear of the contacts of the
+corners. For ntap the n-well reaches difftap.10 (0.18 um) beyond the tap.
+With `well ring` the well follows the ring and leaves a hole inside. With
+`well fill` it covers the ring and the whole inside.
 
 ### Parameters
 
 | key | range | grid | default | meaning |
 |---|---|---|---|---|
-| kind | ptap, ntap | | required | ptap: p+ tap on the substrate; ntap: n+ tap in an n-well |
+| kind | ptap, ntap | | required | p+ tap on the substrate (ptap) or n+ tap in an n-well (ntap) |
 | width | 0.27 to 2000 um | 5 nm | required | inner width |
 | height | 0.27 to 2000 um | 5 nm | required | inner height |
-| ring | 0.29 to 10 um; ntap: 0.48 um at least (nwell.1: 0.84 - 2 x 0.18) | 5 nm | required | width of the ring's tap diffusion |
-| net | net name | | required | the net the ring ties, and the cell's one port |
-| well | ring, fill | | ring | ntap only: an n-well ring, or the well filling the inside; a ptap ring takes only ring (it has no well of its own) |
+| ring | 0.29 to 10 um, and 0.48 um at least for ntap (nwell.1, 0.84 - 2 x 0.18) | 5 nm | required | width of the tap diffusion of the ring |
+| net | net name | | required | the net the ring ties, and the one port of the cell |
+| well | ring, fill | | ring | For ntap, an n-well ring or a well that fills the inside. A ptap ring has no well of its own and takes only ring. |
 | kit | sky130A | | sky130A | |
 
 Limits between keys:
-- width x height >= 0.14 um2 (m1.7): the ring's metal1 holds the inner
-  area as a hole.
-- ntap with `well ring`: width and height >= 1.63 um each (nwell.2a: 1.27
-  + 2 x 0.18), the hole in the n-well.
+- width x height >= 0.14 um2 (m1.7), since the metal1 of the ring holds the
+  inner area as a hole.
+- For ntap with `well ring`, width and height >= 1.63 um each (nwell.2a,
+  1.27 + 2 x 0.18), for the hole in the n-well.
 
 ### Ports
 
 | order | name | layer | where |
 |---|---|---|---|
-| 1 | value of `net` | metal1 | the ring's bottom side, `{-ring -ring width+ring 0}` |
+| 1 | value of `net` | metal1 | the bottom side of the ring, `{-ring -ring width+ring 0}` |
 
-`bbox` is the ring's outer box, `{-ring -ring width+ring height+ring}`.
+`bbox` is the outer box of the ring, `{-ring -ring width+ring
+height+ring}`.
 
 ### Notes
 
-- The SPICE view is a `.subckt` with the one port and no device.
-  signoff's lvs stops on a schematic that holds no device, so it does not
-  judge the guard rings (the 'tool:' row `primitives:lvs:gr_*` of
-  `signoff/pending`); `tests/rings.test` stands in: it extracts each guard
-  ring of the sweep in Magic, finds its one port net and no device, and
-  finds tap, local interconnect and metal1 unbroken along all four sides.
-- For ntap the n-well reaches 0.18 um beyond `bbox`; the LEF's SIZE
-  includes it (gr_ntap_typ: 4.00 + 2 x 0.48 + 2 x 0.18 = 5.32 um).
+- The SPICE view is a `.subckt` with the one port and no device. signoff's
+  lvs stops on a schematic that holds no device and does not judge the
+  guard rings. This is the 'tool:' row `primitives:lvs:gr_*` of
+  `signoff/pending`, and `tests/rings.test` stands in for it. The test
+  extracts each guard ring of the sweep in Magic and finds its one port net
+  and no device. It also finds tap, local interconnect and metal1 unbroken
+  along all four sides.
+- For ntap the n-well reaches 0.18 um beyond `bbox`, and the SIZE of the
+  LEF includes it (for gr_ntap_typ, 4.00 + 2 x 0.48 + 2 x 0.18 = 5.32 um).
 
 ### Cells of the sweep
 
@@ -155,87 +172,95 @@ Limits between keys:
 | gr_ntap_typ | ntap, well ring, inner 4.00 x 3.00, ring 0.48, VDD | 5.32 x 4.32 | 22.98 | |
 | gr_ptap_odd | ptap, inner 12.35 x 1.005, ring 0.41, GND | 13.17 x 1.825 | 27.85 | |
 
-Sources of the figures: at the end of this manual.
+The sources of the figures are given at the end of this manual.
 
 ## pnp_array
 
-A common-centroid 1:N array of the kit's vertical PNP,
-`sky130_fd_pr__pnp_05v5_W0p68L0p68` or `sky130_fd_pr__pnp_05v5_W3p40L3p40`:
-Q1 (one unit) against Q2 (N units in parallel), with rings of dummy units
-and a p-tap guard ring.
+pnp_array draws a common-centroid 1:N array of the kit's vertical PNP,
+`sky130_fd_pr__pnp_05v5_W0p68L0p68` or `sky130_fd_pr__pnp_05v5_W3p40L3p40`.
+Q1 (one unit) is set against Q2 (N units in parallel), with rings of dummy
+units and a p-tap guard ring.
 
-The core is a square grid: N = 8 on 3 x 3, N = 4 on 3 x 3 with dummies in
-its corners, N = 24 on 5 x 5. Q1 sits in the centre and Q2 all round it,
-so both devices have their centroid at the centre of the array and any
-linear gradient moves their mean VEB alike. `dummy_rings` rings of dummy
-units wrap the core, so the grid is (3 + 2 x dummy_rings) units a side, or
-(5 + 2 x dummy_rings) for N = 24.
+The core is a square grid of 3 x 3 units for N = 8, of 3 x 3 units with
+dummies in its corners for N = 4, and of 5 x 5 units for N = 24. Q1 is
+placed in the centre and Q2 around it. Both devices then have their
+centroid at the centre of the array, and any linear gradient moves their
+mean VEB alike. The core is wrapped in `dummy_rings` rings of dummy units.
+The grid is then (3 + 2 x dummy_rings) units on a side, or (5 + 2 x
+dummy_rings) for N = 24.
 
 Each unit is the kit's fixed-layout device, placed by Magic's device
-generator (`magic::gencell`) as an instance `u_R_C`; unit (r, c) has its
-lower left corner at (c x step, r x step), row 0 at the bottom. Its
-collector (a p-tap ring on local interconnect) and its base (an n-tap ring
-on local interconnect) abut their neighbours' rings at the kit's step, so
-the collector rings of the whole array merge into one mesh. DORIC adds:
+generator (`magic::gencell`) as an instance `u_R_C`. Unit (r, c) has its
+lower left corner at (c x step, r x step), with row 0 at the bottom. The
+collector of a unit (a p-tap ring on local interconnect) and its base (an
+n-tap ring on local interconnect) abut the rings of the neighbours at the
+kit's step. The collector rings of the whole array thus merge into one
+mesh. DORIC adds the following:
 
-- a local-interconnect bridge from each unit's base ring to its collector
-  ring, on the unit's left side, so that every base is on VSS;
-- in a dummy, a second bridge from the base ring to the emitter, so that
-  emitter and base sit on the collector's net (LVS drops the dummy);
-- from each active emitter a metal1 stub (0.40 um) into the channel right
-  of its column, a via1, and a metal2 track (0.40 um) up through the array
-  to a metal3 bus (0.60 um) above everything, one bus a port: E2 0.60 um
-  above the top, E1 0.60 um above E2, both across the cell's width;
-- with `guard_ring ptap`, a p-tap guard ring (`guard_ring` below) 0.30 um
-  (difftap.3 + 0.03) clear of the array's outer collector rings, joined to
-  them by local-interconnect bridges at every outer unit on all four sides,
-  with the VSS port on its metal1;
-- with `guard_ring none`, VSS as a local-interconnect and metal1 strip,
-  0.40 um tall, over the array's bottom collector ring, tied down by mcon.
+- A local-interconnect bridge runs from the base ring of each unit to its
+  collector ring, on the left side of the unit, so that all bases are on
+  VSS.
+- In a dummy, a second bridge runs from the base ring to the emitter.
+  Emitter and base then sit on the net of the collector.
+- From each active emitter, a metal1 stub (0.40 um) runs into the channel
+  to the right of its column and ends in a via1. A metal2 track (0.40 um)
+  rises from there through the array to a metal3 bus (0.60 um) above
+  everything, one bus for each port. E2 lies 0.60 um above the top and E1
+  0.60 um above E2, and both run across the width of the cell.
+- With `guard_ring ptap`, a p-tap guard ring (as the guard_ring section
+  describes it) is placed 0.30 um (difftap.3 + 0.03) clear of the outer
+  collector rings of the array. Local-interconnect bridges join the two at
+  each outer unit on all four sides, and the VSS port lies on the metal1 of
+  the guard ring.
+- With `guard_ring none`, VSS is a local-interconnect and metal1 strip,
+  0.40 um tall, over the bottom collector ring of the array, tied down by
+  mcon.
 
-The kit's units, read from the kit's cells (um, from the cell's lower left
-corner):
+The units of the kit, as read from its cells, are given below in um from
+the lower left corner of the cell.
 
 | device | cell side | step (side less 0.13 a side) | emitter's metal1 pad, x |
 |---|---|---|---|
 | W0p68L0p68 | 3.98 | 3.72 | 1.575 to 2.405 |
 | W3p40L3p40 | 6.70 | 6.44 | 1.825 to 4.875 |
 
-In both, from the cell's edge: the collector ring's inner edge 0.635, the
-base ring 0.945 to 1.305, the emitter's local interconnect from 1.615.
+In both devices, measured from the edge of the cell, the inner edge of the
+collector ring lies at 0.635, the base ring spans 0.945 to 1.305, and the
+local interconnect of the emitter starts at 1.615.
 
 ### Parameters
 
 | key | range | grid | default | meaning |
 |---|---|---|---|---|
-| device | W0p68L0p68, W3p40L3p40 | | required | the unit: the emitter's side |
+| device | W0p68L0p68, W3p40L3p40 | | required | the unit, named by the side of its emitter |
 | ratio | 4, 8, 24 | | required | N, the units of Q2 against the one unit of Q1 |
-| pattern | centre | | centre | Q1 in the middle of the core, Q2 all round it |
+| pattern | centre | | centre | Q1 in the middle of the core, Q2 around it |
 | dummy_rings | 1 to 2 | whole | 1 | rings of dummy units around the core |
-| guard_ring | ptap, none | | ptap | ptap: a p-tap ring on VSS around the whole array |
-| ring | 0.29 to 10 um | 5 nm | 0.34 | the guard ring's width (not used with guard_ring none) |
+| guard_ring | ptap, none | | ptap | ptap draws a p-tap ring on VSS around the whole array |
+| ring | 0.29 to 10 um | 5 nm | 0.34 | the width of the guard ring (not used with guard_ring none) |
 | kit | sky130A | | sky130A | |
 
 ### Ports
 
 | order | name | layer | where |
 |---|---|---|---|
-| 1 | E1 | metal3 | the upper bus, across the cell: Q1's emitter |
-| 2 | E2 | metal3 | the bus below E1: the N emitters of Q2 |
-| 3 | VSS | metal1 | the guard ring's bottom side; with guard_ring none, the strip over the bottom collector ring. The collector, which is the substrate, with every base tied to it |
+| 1 | E1 | metal3 | the emitter of Q1, on the upper bus across the cell |
+| 2 | E2 | metal3 | the N emitters of Q2, on the bus below E1 |
+| 3 | VSS | metal1 | The collector, which is the substrate, with all bases tied to it. The port lies on the bottom side of the guard ring, or with guard_ring none on the strip over the bottom collector ring. |
 
-The SPICE view lists each unit as `X... C B E MODEL`: `XQ1 VSS VSS E1`,
-`XQ2_1` .. `XQ2_N` on `VSS VSS E2`, and the dummies `XD1` .. on `VSS VSS
-VSS`, in grid order from the bottom row.
+The SPICE view lists each unit as `X... C B E MODEL`, in grid order from
+the bottom row. Q1 is `XQ1 VSS VSS E1`, the units of Q2 are `XQ2_1` ..
+`XQ2_N` on `VSS VSS E2`, and the dummies `XD1` .. are on `VSS VSS VSS`.
 
-`bbox` is `{left left right top}`: the guard ring's outer left and right
-edges (with guard_ring none, the array's collector edge, 0.13 um inside the
-kit cells' edge) and the top of the E1 bus.
+`bbox` is `{left left right top}`. Here left and right are the outer left
+and right edges of the guard ring, and top is the top of the E1 bus. With
+guard_ring none, left and right are the collector edge of the array,
+0.13 um inside the edge of the kit's cells.
 
 ### Notes
 
-- With a ptap ring the cell is g x step + 0.60 + 2 x ring wide (g units a
-  side) and 2.40 um taller than wide (the buses).
+- With a ptap ring, the cell is g x step + 0.60 + 2 x ring wide, for g
+  units on a side. The buses make it 2.40 um taller than wide.
 - The bench pnp (`benches/primitives/pnp.sp`) drives 100 nA into each
   emitter port of the extracted pnp_w3p40_n8 at 27 C and reads VEB(1x) -
   VEB(8x), the locked row pnp_ratio (53.5 to 55.7 mV).
@@ -245,212 +270,248 @@ kit cells' edge) and the top of the E1 bus.
 | cell | parameters | size (um) | area (um2) | figure |
 |---|---|---|---|---|
 | pnp_w0p68_n4 | W0p68L0p68, ratio 4, one dummy ring, ptap ring 0.34 | 19.88 x 22.28 | 451.0 | |
-| pnp_w3p40_n8 | W3p40L3p40, ratio 8, one dummy ring, ptap ring 0.34: the bandgap's | 33.48 x 35.88 | 1214.4 | pnp_ratio 54.556 to 54.647 mV over tt, ss, ff (row 53.5 to 55.7 mV) |
+| pnp_w3p40_n8 | W3p40L3p40, ratio 8, one dummy ring, ptap ring 0.34 (the bandgap's array) | 33.48 x 35.88 | 1214.4 | pnp_ratio 54.556 to 54.647 mV over tt, ss, ff (row 53.5 to 55.7 mV) |
 | pnp_w0p68_n24 | W0p68L0p68, ratio 24, two dummy rings, ptap ring 0.515 | 35.11 x 37.51 | 1330.8 | |
-| pnp_w0p68_n8_nogr | W0p68L0p68, ratio 8, one dummy ring, guard_ring none | 18.86 x 21.13 | 398.5 | lvs: 25 devices and 3 ports match |
-| pnp_w3p40_n4_d2 | W3p40L3p40, ratio 4, two dummy rings, ptap ring 0.34 | 46.36 x 48.76 | 2278.5 | lvs: 49 devices and 3 ports match |
+| pnp_w0p68_n8_nogr | W0p68L0p68, ratio 8, one dummy ring, guard_ring none | 18.86 x 21.13 | 398.5 | lvs matches 25 devices and 3 ports |
+| pnp_w3p40_n4_d2 | W3p40L3p40, ratio 4, two dummy rings, ptap ring 0.34 | 46.36 x 48.76 | 2278.5 | lvs matches 49 devices and 3 ports |
 
-pnp_ratio of pnp_w3p40_n8: 54.605 mV (tt), 54.647 mV (ss), 54.556 mV (ff).
+The pnp_ratio of pnp_w3p40_n8 reads 54.605 mV at tt, 54.647 mV at ss and
+54.556 mV at ff, all at 27 C, in the signoff run given under Sources of the
+figures.
 
 ## res_array
 
-Two matched resistors A and B of the kit's precision resistors, each of
-`units` equal units in series, interdigitated along one row, with dummy
-units at both ends and a guard ring around.
+res_array draws two matched resistors A and B of the kit's precision
+resistors. Each is made of `units` equal units in series. The units are
+interdigitated along one row, with dummy units at both ends and a guard
+ring around them.
 
 Each unit is the kit's device, drawn by Magic's device generator
 (`magic::gencell`, nx 1, m 1, guard 0), so its body, heads, contacts and
-metal1 pads are the kit's own; each is then flattened into the cell, so the
-.mag needs no other file. The units stand upright (the body along y), side
-by side at the generator's own step: the device width plus xhrpoly.gap
-(0.48 um) for poly, plus rdp.gap (0.28 um) for diffusion, save where an
-n-tap strip of res_generic_pd stands between two units (Tap distance,
-below). The row is the dummies, then the pattern, then the dummies. Unit k
-of a resistor runs up for k odd and down for k even, so the links alternate
-between the top and the bottom of the row. DORIC adds:
+metal1 pads are those of the kit. Each unit is then flattened into the
+cell, and the .mag needs no other file. The units stand upright (the body
+along y), side by side at the step of the generator. The step is the
+device width plus xhrpoly.gap (0.48 um) for poly, or plus rdp.gap (0.28 um)
+for diffusion, except where an n-tap strip of res_generic_pd stands between
+two units (see Tap distance, below). The row holds the dummies, then the
+pattern, then the dummies again. Unit k of a resistor runs up for odd k and
+down for even k. The links therefore alternate between the top and the
+bottom of the row. DORIC adds the following:
 
-- a metal1 stub from each active head outwards, past the end of the row;
-- two metal2 tracks along each end of the row, A's nearer the heads and B's
-  beyond it, a via1 where a stub meets its own resistor's track, one track
-  segment a link, so the links of A and of B never cross;
-- a third row, beyond both tracks, where the ports' stubs rise to metal2
-  and cross the guard ring, so no port crosses a track;
-- a metal1 strap over the heads of the dummies of each end, at the bottom
-  and the top, into the guard ring's metal1, so both ends of every dummy
-  are on the body net (signoff's LVS drops a dummy so shorted);
-- the guard ring (as `guard_ring` draws it), poly.9 (0.48 um) clear of a
-  poly unit and difftap.3 (0.27 um) of a diffusion one: a p-tap ring for
-  poly; for res_generic_pd an n-tap ring whose n-well fills it;
-- for res_generic_pd with long units, n-tap strips across the row (Tap
+- A metal1 stub runs outwards from each active head, past the end of the
+  row.
+- Two metal2 tracks run along each end of the row, the track of A nearer
+  the heads and the track of B beyond it. A via1 joins a stub to the track
+  of its own resistor, and each link is one segment of track. The links of
+  A and of B therefore do not cross.
+- In a third row, beyond both tracks, the stubs of the ports rise to metal2
+  and cross the guard ring, so no port crosses a track.
+- A metal1 strap runs over the heads of the dummies at each end of the row,
+  at the bottom and at the top, into the metal1 of the guard ring. Both
+  ends of each dummy are then on the body net.
+- The guard ring (as `guard_ring` draws it) stands poly.9 (0.48 um) clear
+  of a poly unit and difftap.3 (0.27 um) clear of a diffusion unit. It is a
+  p-tap ring for poly, and for res_generic_pd an n-tap ring whose n-well
+  fills it.
+- For res_generic_pd with long units, n-tap strips cross the row (see Tap
   distance, below).
 
-Stubs, tracks and vias are 0.32 um wide with 0.20 um between rows of
-metal2; the last row keeps m1.3b (0.28 um) from the ring's metal1, which is
-over 3 um wide for a ring over 3 um. The zone of tracks at each end of the
-row is 1.84 um.
+Stubs, tracks and vias are 0.32 um wide, with 0.20 um between rows of
+metal2. The last row keeps m1.3b (0.28 um) from the metal1 of the ring,
+which is over 3 um wide for a ring over 3 um. The zone of tracks at each
+end of the row is 1.84 um.
 
-Centroids along the row, in unit steps: ABAB puts B one step right of A;
-ABBA puts them together for an even number of units and 1/units step apart
-for an odd one. The n-tap strips keep this exactly (Tap distance, below).
+Along the row, ABAB places the centroid of B one unit step to the right of
+that of A. ABBA places the two centroids together for an even number of
+units and 1/units step apart for an odd one. The n-tap strips leave these
+distances unchanged (see Tap distance, below).
 
 ### Parameters
 
 | key | range | grid | default | meaning |
 |---|---|---|---|---|
-| device | res_xhigh_po_0p35, _0p69, _1p41, _2p85, _5p73; res_high_po_0p35, _0p69, _1p41, _2p85, _5p73; res_generic_pd | | required | p+ poly of fixed width (0.35, 0.69, 1.41, 2.85, 5.73 um), or p+ diffusion in an n-well |
-| w | 0.35 to 10 um; res_generic_pd: 0.42 um at least | 10 nm | 0.42 | unit width, res_generic_pd only; a poly device's width is in its name, and a w other than it is refused (leave w out) |
-| l | 0.51 to 100 um; poly: 0.51 um at least; res_generic_pd: 2.10 um at least | 10 nm | required | unit length |
+| device | res_xhigh_po_W and res_high_po_W (W one of 0p35, 0p69, 1p41, 2p85, 5p73), res_generic_pd | | required | p+ poly of fixed width (0.35, 0.69, 1.41, 2.85, 5.73 um), or p+ diffusion in an n-well |
+| w | 0.35 to 10 um, and 0.42 um at least for res_generic_pd | 10 nm | 0.42 | Unit width, for res_generic_pd only. A poly device has its width in its name, and another w is refused (leave w out). |
+| l | 0.51 to 100 um. Poly needs 0.51 um at least, res_generic_pd 2.10 um at least. | 10 nm | required | unit length |
 | units | 1 to 32 | whole | required | units of each resistor |
-| pattern | ABAB, ABBA | | ABAB | ABAB alternating; ABBA mirrored pairs, two units at least |
+| pattern | ABAB, ABBA | | ABAB | ABAB alternates. ABBA mirrors pairs and needs two units at least. |
 | dummies | 1 to 4 | whole | 1 | dummy units at each end of the row |
-| body | net name, not A1, A2, B1, B2, A_n, B_n (in any case) nor bbox | | required | the body net and the name of the fifth port: the guard ring, the third pin of every unit, both ends of every dummy, and for res_generic_pd the n-well under the whole array |
-| ring | 0.29 to 10 um; res_generic_pd: 0.48 um at least (nwell.1) | 5 nm | 0.34 | the guard ring's width |
+| body | net name, not A1, A2, B1, B2, A_n, B_n (in any case) nor bbox | | required | The body net, which is also the name of the fifth port. It ties the guard ring, the third pin of each unit, both ends of each dummy and, for res_generic_pd, the n-well under the whole array. |
+| ring | 0.29 to 10 um, and 0.48 um at least for res_generic_pd (nwell.1) | 5 nm | 0.34 | the width of the guard ring |
 | kit | sky130A | | sky130A | |
 
 w and l are on the 10 nm grid because the kit's generator centres the unit
-on its origin: a width or a body of an odd number of 5 nm steps would be
+on its origin. A width or a body of an odd number of 5 nm steps would be
 drawn 5 nm larger. The poly minimum of l is 0.51 um because the generator
-draws the body 0.16 um shorter and poly.1a wants 0.35 um of it; 2.10 um is
-the generator's own minimum for res_generic_pd. `body` may not be a net of
-the resistors themselves, compared in any case since SPICE reads names in
-any case, nor `bbox`, the key of the returned outline.
+draws the body 0.16 um shorter and poly.1a requires 0.35 um of it. The
+minimum of 2.10 um for res_generic_pd is that of the generator. `body` may
+not be a net of the resistors themselves, and the names are compared in
+any case, since SPICE reads names in any case. Nor may `body` be `bbox`,
+the key of the returned outline.
 
 ### Ports
 
 | order | name | layer | where |
 |---|---|---|---|
-| 1 | A1 | metal2 | resistor A's first end: a strap across the bottom of the ring, labelled over the ring |
-| 2 | A2 | metal2 | resistor A's second end: at the bottom for an even number of units, at the top for an odd one |
-| 3 | B1 | metal2 | resistor B's first end, at the bottom |
-| 4 | B2 | metal2 | resistor B's second end, as A2 |
-| 5 | value of `body` | metal1 | the ring's left side, which no port strap crosses |
+| 1 | A1 | metal2 | the first end of resistor A, a strap across the bottom of the ring, labelled over the ring |
+| 2 | A2 | metal2 | the second end of resistor A, at the bottom for an even number of units and at the top for an odd one |
+| 3 | B1 | metal2 | the first end of resistor B, at the bottom |
+| 4 | B2 | metal2 | the second end of resistor B, placed as A2 |
+| 5 | value of `body` | metal1 | the left side of the ring, which no port strap crosses |
 
-A port strap's box is the strap over the ring: 0.32 um wide, from y = -ring
-to 0 at the bottom, from the ring's inner top edge to its outer one at the
-top. `bbox` is the ring's outer box, and for res_generic_pd the n-well's,
-0.18 um (difftap.10) beyond it. The boxes are returned rounded to the 5 nm
-grid, written without trailing zeros.
+The box of a port is the part of its strap over the ring. It is 0.32 um
+wide and runs from y = -ring to 0 at the bottom, or from the inner top edge
+of the ring to its outer top edge at the top. `bbox` is the outer box of
+the ring, or for res_generic_pd the outer box of the n-well, 0.18 um
+(difftap.10) beyond the ring. The boxes are returned rounded to the 5 nm
+grid and written without trailing zeros.
 
-The SPICE view holds one line a unit, in the form that Magic's extraction
-gives the kit's device (poly: `l` only, the width being in the device's
-name; diffusion: `w` and `l`): `XA1` .. `XAn` and `XB1` .. `XBn` in
-series through nodes `A_1` .. `A_{n-1}` and `B_1` .. `B_{n-1}`, the third
-pin on the body net, and dummies `XD1` .. with all three pins on it.
+The SPICE view holds one line for each unit, in the form that Magic's
+extraction gives the kit's device. A poly unit carries `l` only, since its
+width is in the device name, and a diffusion unit carries `w` and `l`.
+`XA1` .. `XAn` and `XB1` .. `XBn` run in series through the nodes `A_1` ..
+`A_{n-1}` and `B_1` .. `B_{n-1}`, with the third pin on the body net. The
+dummies `XD1` .. have all three pins on the body net.
 
 ### Kit-generator quirks
 
-- The generator centres the unit on its origin (the 10 nm grid above).
-- Its outline, from the generator's origin, is half the width plus xo
-  across and half the body plus yo along, the body being l + dl long:
-  poly xo 0, dl -0.16, yo 2.16 (the head, the poly contact, 2.16 um beyond
-  the body, which the generator draws 0.08 um short at each end);
-  diffusion xo 0.02, dl 0, yo 0.515 (the head's local interconnect, 0.02
-  um beside and 0.515 um beyond the diffusion). These are read from the
-  kit's generator (`res_device` and the `*_draw` procs of the kit's Magic
-  Tcl) and checked against the drawn outline on every call; a mismatch is
-  an error (`the kit's generator drew DEV over ... not ...`).
-- Its unit cell of res_generic_pd holds no n-well. Magic reading the GDS
-  back took such a unit for a p-tap and flagged every unit (a scratch read
-  of res_bgr_r3 drawn with instances); so the units are flattened, and the
-  n-well and p+ diffusion lie in one cell.
-- It names a unit's cell after its parameters and hands back one drawn
-  before in the same Magic run. Loaded and checked since, such a cell has
-  come back with an n-well 0.18 um round the unit, which the outline check
-  stops on (a scratch run that built one res_generic_pd array, ran DRC on
-  it and built it again). Each call of res_array deletes the unit cells
-  that res_array drew earlier in the run and draws every unit afresh; a
-  unit cell that res_array did not draw (the designer's own) is kept.
+- The generator centres the unit on its origin, hence the 10 nm grid
+  above.
+- Measured from the origin of the generator, the outline of a unit extends
+  half the width plus xo across and half the body plus yo along, where the
+  body is l + dl long. For poly, xo is 0, dl is -0.16 and yo is 2.16. The
+  head, which holds the poly contact, reaches 2.16 um beyond the body, and
+  the generator draws the body 0.08 um short at each end. For diffusion, xo
+  is 0.02, dl is 0 and yo is 0.515. There the local interconnect of the
+  head lies 0.02 um beside and 0.515 um beyond the diffusion. These values
+  are read from the kit's generator (`res_device` and the `*_draw` procs of
+  the kit's Magic Tcl) and checked against the drawn outline on each call.
+  A mismatch is an error (`the kit's generator drew DEV over ... not
+  ...`).
+- The unit cell of res_generic_pd that the generator draws holds no n-well.
+  When Magic read the GDS back, it took such a unit for a p-tap and flagged
+  all units (a scratch read of res_bgr_r3 drawn with instances). The units
+  are therefore flattened, and the n-well and the p+ diffusion lie in one
+  cell.
+- The generator names the cell of a unit after its parameters and hands
+  back a cell drawn earlier in the same Magic run. Once loaded and checked,
+  such a cell has come back with an n-well 0.18 um round the unit, on which
+  the outline check stops (a scratch run that built one res_generic_pd
+  array, ran DRC on it and built it again). Each call of res_array
+  therefore deletes the unit cells that res_array drew earlier in the run
+  and draws all units afresh. A unit cell that res_array did not draw, such
+  as one drawn by the designer, is kept.
 
 ### Tap distance (LU.3) and the n-tap strips
 
-The kit's LU.3 holds every point of p+ diffusion within 15 um of an n-tap;
-the kit's Magic deck names it "P-diff distance to N-tap must be < 15.0um"
-and checks it only under the chip's top-level marker, so a cell can pass
-its own DRC and break the rule at the chip. The project's latch-up test
-(`tests/latchup.test`, cases latchup-CELL) reads it from the .mag. The poly
-devices hold no diffusion here (their ring is p+ tap), so this concerns
-res_generic_pd alone.
+The kit's rule LU.3 requires each point of p+ diffusion to lie within 15 um
+of an n-tap. The kit's Magic deck names it "P-diff distance to N-tap must
+be < 15.0um" and checks it only under the top-level marker of the chip, so
+a cell can pass its own DRC and break the rule at the chip. The project's
+latch-up test (`tests/latchup.test`, cases latchup-CELL) reads the distance
+from the .mag. The poly devices hold no diffusion here (their ring is p+
+tap), and the rule concerns res_generic_pd alone.
 
-res_array draws to 14 um, 1 um inside LU.3, since the kit's deck grows the
-n-tap's contacts, not its diffusion, and the contacts stand licon.5c to
-licon.7 inside it.
+res_array keeps the distance within 14 um, 1 um inside LU.3, since the
+kit's deck grows the contacts of the n-tap and not its diffusion, and the
+contacts stand licon.5c to licon.7 inside the diffusion.
 
-Every tap of the cell runs the ring's whole inner width or height, so a
-point of diffusion lies from the nearest tap at the lesser of its distance
-across the row (to a side of the ring or a strip) and its distance along it
-(to the ring's bottom or top). Along, the middle of a unit lies ih / 2
-away, ih = l + 1.03 um (body and heads) + 2 x 1.84 um (the track zone at
-each end). A row needs strips only where ih / 2 is over 14 um, that is for
-l over about 23.3 um; then the distance across alone decides.
+Each tap of the cell runs the whole inner width or height of the ring. The
+distance of a point of diffusion from the nearest tap is therefore the
+lesser of its distance across the row (to a side of the ring or to a
+strip) and its distance along the row (to the bottom or top of the ring).
+Along the row, the middle of a unit lies ih / 2 from a tap, where ih = l +
+1.03 um (body and heads) + 2 x 1.84 um (the track zone at each end). A row
+needs strips only where ih / 2 is over 14 um, that is for l over about
+23.3 um. The distance across the row then decides alone.
 
-A strip is n-tap diffusion, one contact (licon) along it and local
-interconnect over it, the ring's whole inner height, merging with the
-ring's tap and local interconnect at bottom and top, so on the body net
-through the ring and in the n-well that fills it. Its contact stops
-licon.7 short of the ring's inner edge. It is licon.1 + 2 x licon.5c = 0.29
-um wide and stands difftap.3 (0.27 um) from the units' diffusion, so 0.25
-um from their heads' local interconnect (li.3, 0.17 um). The bodies on
-either side stand 0.27 + 0.29 + 0.27 = 0.83 um apart instead of rdp.gap
-(0.28 um): the row grows by g = 0.55 um a strip. A strip has no mcon and
-no metal1: it carries only the n-well's leakage, which its local
-interconnect takes to the ring at both ends, and what crosses it is the
-metal2 tracks of the links and, for a strip among the dummies, the
-dummies' metal1 straps.
+A strip is n-tap diffusion with one contact (licon) along it and local
+interconnect over it, over the whole inner height of the ring. It merges
+with the tap and the local interconnect of the ring at the bottom and the
+top. It is therefore on the body net through the ring, and it lies in the
+n-well that fills the ring. Its contact stops licon.7 short of the inner
+edge of the ring. A strip is licon.1 + 2 x licon.5c = 0.29 um wide and
+stands difftap.3 (0.27 um) from the diffusion of the units, which puts it
+0.25 um from the local interconnect of their heads (li.3, 0.17 um). The
+bodies on either side stand 0.27 + 0.29 + 0.27 = 0.83 um apart instead of
+rdp.gap (0.28 um), and the row grows by g = 0.55 um for each strip. A strip
+has no mcon and no metal1. It carries only the leakage of the n-well, which
+its local interconnect takes to the ring at both ends. The metal2 tracks of
+the links cross it, and for a strip among the dummies, the metal1 straps
+of the dummies cross it too.
 
-Where the strips stand, and how they keep the centroids. A strip may stand
-only at a boundary with as many units of A as of B to its left: every
-second boundary of the pattern (ABAB and ABBA alike hold one A and one B in
-each pair), and any boundary among the dummies or between them and the
-pattern. With a units of each to its left, a strip moves the n - a units
-of A and the n - a of B on its right by g, so both centroids move by
-g (n - a) / n and their distance stays what it was. The strips stand
-mirrored about the row's centre, so the row stays symmetric: ABAB's A and B
-lie step/2 either side of the centre (step = w + rdp.gap), ABBA's both on
-it for an even number of units and step/(2n) either side for an odd one, as
-without strips. An odd number of strips puts one at the centre, after n
-units of the pattern: allowed only for even n, so for odd n the count rises
-by one. For k strips, the left half's k / 2 stand at the allowed boundaries
-nearest cnt x j / (k + 1), j = 1 .. k / 2 (cnt units in the row), mirrored
-into the right half, and an odd k adds the centre; k rises from 0 until no
-unit lies more than 14 um across from a tap, so the count is the fewest
-that this placement allows. If no count does, the call is refused.
+A strip may stand only at a boundary with as many units of A as of B to its
+left, and this keeps the centroids. Such boundaries are every second
+boundary of the pattern (ABAB and ABBA alike hold one A and one B in each
+pair) and any boundary among the dummies or between them and the pattern.
+With a units of each resistor to its left, a strip moves the n - a units of
+A and the n - a units of B on its right by g. Both centroids then move by
+g (n - a) / n, and their distance stays what it was. The strips stand
+mirrored about the centre of the row, so the row stays symmetric. As
+without strips, A and B of ABAB lie step/2 either side of the centre (step
+= w + rdp.gap). Those of ABBA both lie on the centre for an even number of
+units and step/(2n) either side of it for an odd one. An odd number of
+strips puts one at the centre, after n units of the pattern. This is
+allowed only for even n, and for odd n the count rises by one. For k
+strips, the k / 2 strips of the left half stand at the allowed boundaries
+nearest cnt x j / (k + 1), j = 1 .. k / 2, where cnt is the number of units
+in the row. They are mirrored into the right half, and an odd k adds the
+centre. k rises from 0 until no unit lies more than 14 um across from a
+tap. The count is thus the fewest that this placement allows. If no count
+does, the call is refused.
 
-res_bgr_r3 (66 units of w 0.42 um, l 74 um): without strips the ring is
-46.50 um wide inside and the farthest diffusion lies 23.11 um from a tap
-across (39.36 um along). One strip at the centre, after the 32nd unit of
-the pattern (16 A, 16 B), makes it 47.05 um wide inside, 48.01 x 79.67 um
-over the ring (48.37 x 80.03 um over the n-well), and the farthest
-diffusion 11.68 um from a tap (the latch-up test's lu::check, 0.25 um
-sampling, on the .mag of make primitives).
+res_bgr_r3 has 66 units of w 0.42 um and l 74 um. Without strips, the ring
+is 46.50 um wide inside, and the farthest diffusion lies 23.11 um from a
+tap across the row (39.36 um along it). One strip at the centre, after the
+32nd unit of the pattern (16 A, 16 B), makes the ring 47.05 um wide inside.
+The cell is then 48.01 x 79.67 um over the ring (48.37 x 80.03 um over the
+n-well), and the farthest diffusion lies 11.68 um from a tap. This distance
+was found by lu::check of the latch-up test, with 0.25 um sampling, on the
+.mag of make primitives.
 
 ### The DC solution of res_generic_pd (hazard)
 
 Through the kit's full res_generic_pd subcircuit on the combined models
 (`libs.tech/combined/sky130.lib.spice`), ngspice 45 gives no sound DC
-solution in a long chain: the parasitic pd2nw diodes carry rs = 900e-12
-Ohm. In the resistance run below, the 32-unit chain of res_bgr_r3 read
-170.7 and 87.4 kOhm (SPARSE) or 102.7 kOhm (KLU) with the kit's
-subcircuit; a chain with plain diodes in their place read 1.1008 MOhm, and
-the older models (`libs.tech/ngspice/sky130.lib.spice`) read 1.097 MOhm
-with either solver. A bench through res_generic_pd on the combined models
-is not to be trusted; the 1.100 MOhm of res_bgr_r3 below is read from a
-chain of 32 bodies of the kit's rpdiff model alone. The run
-`benches/study/pd_dc.sp` in `doc/design_review.rst` shows the same break
-on one 1 x 5500 um device.
+solution in a long chain. The parasitic pd2nw diodes, which carry the
+card's rs = 900e-12 divided by an area in um2, are the cause. In the resistance run below, the 32-unit chain
+of res_bgr_r3 read 170.7 and 87.4 kOhm with the SPARSE solver, or 102.7
+kOhm with KLU, through the kit's subcircuit. A chain with plain diodes in
+their place read 1.1008 MOhm, and the older models
+(`libs.tech/ngspice/sky130.lib.spice`) read 1.097 MOhm with either solver.
+The "Design review table", study run pd_dc.sp, shows the same break on one
+1 x 5500 um device.
+
+A bench that simulates res_generic_pd sets rs = 0 on both junction diode
+models of each unit with ngspice's `altermod`. For an instance X3 at the
+top level, the lines are `altermod x3.xd0:diodeint rs=0` and `altermod
+x3.xd1:diodeint rs=0`. ngspice has no wildcard for altermod, so the bench
+lists all units of the netlist it reads. The lines are lost at each
+`reset`, and they are written again after one. With them, the run pd_dc.sp
+reads 0.3367 V, the value that the body resistance of the device (1.0792
+MOhm) gives (the "Design review table", study run pd_dc.sp). The junctions
+are reverse-biased, so rs = 0 changes nothing else (DORIC architecture,
+section 2).
+
+The resistance run below did not set rs = 0. A bench through
+res_generic_pd on the combined models without these lines is not to be
+trusted, and the 1.100 MOhm of res_bgr_r3 below is read from a chain of 32
+bodies of the kit's rpdiff model alone.
 
 ### Resistance
 
-One ngspice 45 run on the cells' SPICE views: one thread, the kit's models
-(`.lib libs.tech/combined/sky130.lib.spice tt`, as signoff's benches load
-them), `.option temp=27`, 100 nA forced into A1 and into B1 with A2 and B2
-at 0 V, poly bodies at 0 V, the n-well at 1.8 V.
+The resistances below come from one ngspice 45 run on the SPICE views of
+the cells. The run used one thread, the kit's models (`.lib
+libs.tech/combined/sky130.lib.spice tt`, as signoff's benches load them)
+and `.option temp=27`. It forced 100 nA into A1 and into B1, with A2 and B2
+at 0 V, the poly bodies at 0 V and the n-well at 1.8 V.
 
 | cell | resistance, each of A and B |
 |---|---|
 | res_xhigh_min | 3.549 kOhm (1 unit of res_xhigh_po_0p35, l 0.51) |
-| res_bgr_r1 | 540.8 kOhm (4 units of res_xhigh_po_0p35, l 18.36; one unit of l 20 um reads 147.3 kOhm: 7.37 kOhm/um with its heads) |
+| res_bgr_r1 | 540.8 kOhm (4 units of res_xhigh_po_0p35, l 18.36). One unit of l 20 um reads 147.3 kOhm, which is 7.37 kOhm/um with its heads. |
 | res_high_odd | 11.99 kOhm (3 units of res_high_po_0p69, l 7.37) |
-| res_bgr_r3 | 1.100 MOhm (32 units of res_generic_pd, w 0.42, l 74): the body model alone (the hazard above) |
+| res_bgr_r3 | 1.100 MOhm (32 units of res_generic_pd, w 0.42, l 74), from the body model alone (see the hazard above) |
 
 The older models (`.lib libs.tech/ngspice/sky130.lib.spice`) read
 res_xhigh_po_0p35 some 22 % lower (422.0 kOhm for res_bgr_r1).
@@ -460,44 +521,44 @@ res_xhigh_po_0p35 some 22 % lower (422.0 kOhm for res_bgr_r1).
 | cell | parameters | size (um) | area (um2) | figure |
 |---|---|---|---|---|
 | res_xhigh_min | res_xhigh_po_0p35, l 0.51, 1 unit each, ABAB, 1 dummy a side, VSS | 4.48 x 9.03 | 43.89 | 3.549 kOhm each |
-| res_bgr_r1 | res_xhigh_po_0p35, l 18.36, 4 units each, ABBA, 1 dummy a side, VSS: the bandgap's R1 | 9.46 x 26.88 | 263.4 | 540.8 kOhm each |
-| res_bgr_r3 | res_generic_pd, w 0.42, l 74, 32 units each, ABAB, 1 dummy a side, n-well on VDD, ring 0.48, one n-tap strip: the bandgap's R3 | 48.37 x 80.03 | 3871.1 | 1.100 MOhm each (body model alone) |
+| res_bgr_r1 | res_xhigh_po_0p35, l 18.36, 4 units each, ABBA, 1 dummy a side, VSS (the bandgap's R1) | 9.46 x 26.88 | 263.4 | 540.8 kOhm each |
+| res_bgr_r3 | res_generic_pd, w 0.42, l 74, 32 units each, ABAB, 1 dummy a side, n-well on VDD, ring 0.48, one n-tap strip (the bandgap's R3) | 48.37 x 80.03 | 3871.1 | 1.100 MOhm each (body model alone) |
 | res_high_odd | res_high_po_0p69, l 7.37, 3 units each, ABBA, two dummies a side, ring 0.41, GND | 13.00 x 16.03 | 215.7 | 11.99 kOhm each |
 
 ## Sources of the figures
 
-- size: the LEF's SIZE; area: the layout area that signoff's lvs reports
-  (CELL.area_um2). Both from `signoff run signoff/primitives.toml` on
-  commit e5645f6, 2026-12-25.
-- pnp_ratio: the bench pnp on the extracted array, 54.556 to 54.647 mV
-  over tt, ss, ff, from the CI run of commit ba5ffb1; `signoff sim
-  signoff/primitives.toml pnp` at each corner read 54.605 mV (tt), 54.647
-  mV (ss), 54.556 mV (ff).
-- resistance: the one ngspice 45 run described under res_array,
+- Size is the SIZE of the LEF, and area is the layout area that signoff's
+  lvs reports (CELL.area_um2). Both come from `signoff run
+  signoff/primitives.toml` on commit e5645f6 (2026-12-25).
+- pnp_ratio comes from the bench pnp on the extracted array in the same
+  run. It read 54.605 mV at tt, 54.647 mV at ss and 54.556 mV at ff
+  (27 C). The row limit is 53.5 to 55.7 mV, and the row is met.
+- Resistance comes from the one ngspice 45 run described under res_array,
   Resistance.
-- lvs device and port counts of pnp_w0p68_n8_nogr and pnp_w3p40_n4_d2: the
-  signoff run on commit e5645f6.
+- The lvs device and port counts of pnp_w0p68_n8_nogr and pnp_w3p40_n4_d2
+  come from the same signoff run on commit e5645f6.
 
-Verdict of the signoff run on e5645f6: SIGNOFF OPEN. drc, pex, lef,
-rebuilt and spec pass on all 12 cells; lvs passes on the nine PNP and
-resistor cells and stops on the three guard rings, whose schematics hold
-no device (the 'tool:' row primitives:lvs:gr_* of `signoff/pending`;
-`tests/rings.test` stands in).
+The signoff run on e5645f6 ends SIGNOFF OPEN. drc, pex, lef and rebuilt
+pass on all 12 cells. spec passes with the row pnp_ratio met on
+pnp_w3p40_n8, and no bench measures the other 11 cells. lvs passes on the
+nine PNP and resistor cells and stops on the three guard rings, whose
+schematics hold no device. This is the 'tool:' row primitives:lvs:gr_* of
+`signoff/pending`, and `tests/rings.test` stands in for it.
 
-The bandgap's cells of the sweep together: 1214.4 + 263.4 + 3871.1 = 5348.9
-um2 (areas of that run), against the stretch row area of 50,000 um2 for
-the whole bandgap.
+The bandgap's cells of the sweep take 1214.4 + 263.4 + 3871.1 = 5348.9 um2
+together (areas of that run), against the stretch row area of 50,000 um2
+for the whole bandgap.
 
 ## Known limits
 
-- res_bgr_r3 through the kit's full res_generic_pd subcircuit on the
-  combined models gives no sound DC solution in a long chain (its
-  parasitic diodes): its 1.100 MOhm is from the body model alone. The
-  sizing of the bandgap may not rest on a megohm of res_generic_pd while
-  that holds (the pending row brief:bandgap:sizing; the run
-  `benches/study/pd_dc.sp` in `doc/design_review.rst`).
-- R1 here is res_xhigh_po, whose body ngspice simulates with no
-  temperature coefficient; the sizing chooses R1's material (the same
-  pending row; case 1 of `doc/design_review.rst`).
-- signoff's lvs compares the resistors as two-pin devices; the third pin
-  of every unit is held to the body net by `tests/body.test`.
+- Through the kit's full res_generic_pd subcircuit on the combined models,
+  res_bgr_r3 gives no sound DC solution in a long chain because of its
+  parasitic diodes. Its 1.100 MOhm is from the
+  body model alone. The sizing of the bandgap may not rest on a megohm of
+  res_generic_pd while that holds (the pending row brief:bandgap:sizing,
+  and the "Design review table", study run pd_dc.sp).
+- R1 here is res_xhigh_po, whose body ngspice simulates with no temperature
+  coefficient. The sizing chooses the material of R1 (the same pending
+  row, and the "Design review table", case 1).
+- signoff's lvs compares the resistors as two-pin devices. The third pin of
+  each unit is held to the body net by `tests/body.test`.
