@@ -12,7 +12,7 @@ foreach f {rules.tcl draw.tcl netlist.tcl lef.tcl guard_ring.tcl pnp_array.tcl r
 }
 unset f
 
-# params against spec, defaults filled
+# params against spec, defaults filled; spec items {key type range default}, default - for a required key
 proc doric::check_params {prim params spec} {
     if {[catch {dict size $params}]} {
         error "doric::$prim: the parameters are not a dict: $params"

@@ -49,7 +49,8 @@ proc doric::draw::via {kind cx cy {w 0} {h 0}} {
     set y0 [snap [expr {$cy - $h / 2.0}]]
     set x1 [snap [expr {$x0 + $w}]]
     set y1 [snap [expr {$y0 + $h}]]
-    # grow both metals all round, so that one-direction enclosure rules hold every way
+    # grow the metals round the cut (mcon: metal1 only), so that one-direction
+    # enclosure rules hold every way
     if {$elo > 0} {
         rect $lo [expr {$x0 - $elo}] [expr {$y0 - $elo}] [expr {$x1 + $elo}] [expr {$y1 + $elo}]
     } else {
@@ -59,7 +60,7 @@ proc doric::draw::via {kind cx cy {w 0} {h 0}} {
     rect $kind $x0 $y0 $x1 $y1
 }
 
-# tap strip over the box
+# tap strip over the box; endgap: contact inset at the ends, metal 0: no mcon or metal1
 proc doric::draw::tap_strip {kind x0 y0 x1 y1 {endgap 0} {metal 1}} {
     switch -- $kind {
         ptap { set diff psubdiff; set cont psubdiffcont }

@@ -38,16 +38,21 @@ proc ct::tally {devices} {
     return [list [lsort -stride 2 -index 0 $t] duplicate_names $dup]
 }
 
+# device, ratio, one more key, ports, device count and tally
+proc ct::pnp_counts {cell key} {
+    lassign [ct::build $cell] sub full
+    lassign $sub ports devices
+    list [dict get $full device] [dict get $full ratio] [dict get $full $key] \
+        $ports [llength $devices] {*}[ct::tally $devices]
+}
+
 # pnp_w3p40_n8: ratio 8, one dummy ring. a 3 x 3 core (Q1 in the centre,
 # 8 units of Q2 round it) in 5 x 5 = 25 units, so 25 - 9 = 16 dummies.
 # kit pins (c b e), base and collector on VSS: Q1 (VSS VSS E1), Q2 (VSS VSS
 # E2), dummy (VSS VSS VSS). the size is in the model name, no size
 # parameter. by name: XQ1 1, XQ2_* 8, XD* 16; ports {E1 E2 VSS}
 test counts-pnp_w3p40_n8 "pnp_w3p40_n8: 1 + 8 units and 16 dummies of pnp_05v5_W3p40L3p40, ports {E1 E2 VSS}" -body {
-    lassign [ct::build pnp_w3p40_n8] sub full
-    lassign $sub ports devices
-    list [dict get $full device] [dict get $full ratio] [dict get $full dummy_rings] \
-        $ports [llength $devices] {*}[ct::tally $devices]
+    ct::pnp_counts pnp_w3p40_n8 dummy_rings
 } -result [list W3p40L3p40 8 1 {E1 E2 VSS} 25 [list \
     {XD* VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40} 16 \
     {XQ1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W3p40L3p40} 1 \
@@ -57,10 +62,7 @@ test counts-pnp_w3p40_n8 "pnp_w3p40_n8: 1 + 8 units and 16 dummies of pnp_05v5_W
 # centre, 4 units of Q2 on its edges and 4 corner dummies; two rings make it
 # 7 x 7 = 49 units, so 49 - 5 = 44 dummies
 test counts-pnp_w3p40_n4_d2 "pnp_w3p40_n4_d2: 1 + 4 units and 44 dummies of pnp_05v5_W3p40L3p40, ports {E1 E2 VSS}" -body {
-    lassign [ct::build pnp_w3p40_n4_d2] sub full
-    lassign $sub ports devices
-    list [dict get $full device] [dict get $full ratio] [dict get $full dummy_rings] \
-        $ports [llength $devices] {*}[ct::tally $devices]
+    ct::pnp_counts pnp_w3p40_n4_d2 dummy_rings
 } -result [list W3p40L3p40 4 2 {E1 E2 VSS} 49 [list \
     {XD* VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40} 44 \
     {XQ1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W3p40L3p40} 1 \
@@ -68,10 +70,7 @@ test counts-pnp_w3p40_n4_d2 "pnp_w3p40_n4_d2: 1 + 4 units and 44 dummies of pnp_
 
 # pnp_w0p68_n8_nogr: as pnp_w3p40_n8 on the small unit, 25 units and 16 dummies
 test counts-pnp_w0p68_n8_nogr "pnp_w0p68_n8_nogr: 1 + 8 units and 16 dummies of pnp_05v5_W0p68L0p68, ports {E1 E2 VSS}" -body {
-    lassign [ct::build pnp_w0p68_n8_nogr] sub full
-    lassign $sub ports devices
-    list [dict get $full device] [dict get $full ratio] [dict get $full guard_ring] \
-        $ports [llength $devices] {*}[ct::tally $devices]
+    ct::pnp_counts pnp_w0p68_n8_nogr guard_ring
 } -result [list W0p68L0p68 8 none {E1 E2 VSS} 25 [list \
     {XD* VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68} 16 \
     {XQ1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W0p68L0p68} 1 \
