@@ -1,0 +1,446 @@
+namespace eval size {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable kq [expr {1.380649e-23 / 1.602176634e-19}]
+    variable kelvin 273.15
+    variable t0 27.0
+    variable temps {}
+    for {set t -40} {$t <= 85} {incr t 5} { lappend temps $t }
+    variable fit_limit 0.10
+    variable current_limit 1.6e-6
+    variable box_limit 60.0
+    variable runs 0
+    variable scratch [file join $root build sizing]
+}
+
+# kit card coefficients of the resistor bodies, each about its own tnom
+namespace eval size {
+    variable card {
+        res_high_po    {tc1 0.514e-3  tc2 1.22e-6  tnom 30}
+        res_generic_pd {tc1 1.259e-3  tc2 2.204e-6 tnom 30}
+        res_xhigh_po   {tc1 -2.47e-3  tc2 2.7e-6   tnom 25}
+    }
+}
+
+# least squares
+proc size::solve {matrix vector} {
+    set n [llength $vector]
+    for {set i 0} {$i < $n} {incr i} {
+        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
+    }
+    for {set c 0} {$c < $n} {incr c} {
+        set pivot $c
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $matrix $r $c]) > abs([lindex $matrix $pivot $c])} { set pivot $r }
+        }
+        if {abs([lindex $matrix $pivot $c]) < 1e-300} {
+            error "least squares: the normal equations are singular"
+        }
+        set row [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $c]
+        lset matrix $c $row
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $c} continue
+            set f [expr {[lindex $matrix $r $c] / [lindex $matrix $c $c]}]
+            set new {}
+            foreach a [lindex $matrix $r] b [lindex $matrix $c] {
+                lappend new [expr {$a - $f * $b}]
+            }
+            lset matrix $r $new
+        }
+    }
+    set x {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend x [expr {[lindex $matrix $i $n] / [lindex $matrix $i $i]}]
+    }
+    return $x
+}
+
+# y against basis columns; coefficients and rms residual
+proc size::lsq {columns ys} {
+    set k [llength $columns]
+    set n [llength $ys]
+    if {$n < $k + 1} {
+        error "least squares: $n points for $k coefficients"
+    }
+    foreach c $columns {
+        if {[llength $c] != $n} { error "least squares: a column of [llength $c] points against $n values" }
+    }
+    set a {}
+    set b {}
+    for {set i 0} {$i < $k} {incr i} {
+        set row {}
+        for {set j 0} {$j < $k} {incr j} {
+            set s 0.0
+            foreach u [lindex $columns $i] v [lindex $columns $j] { set s [expr {$s + $u * $v}] }
+            lappend row $s
+        }
+        lappend a $row
+        set s 0.0
+        foreach u [lindex $columns $i] y $ys { set s [expr {$s + $u * $y}] }
+        lappend b $s
+    }
+    set x [size::solve $a $b]
+    set ss 0.0
+    for {set p 0} {$p < $n} {incr p} {
+        set f 0.0
+        for {set i 0} {$i < $k} {incr i} {
+            set f [expr {$f + [lindex $x $i] * [lindex $columns $i $p]}]
+        }
+        set ss [expr {$ss + ($f - [lindex $ys $p]) ** 2}]
+    }
+    return [list $x [expr {sqrt($ss / $n)}]]
+}
+
+# relative temperature coefficient about t0 (eq. 5 and 6 before their signs)
+proc size::tc_fit {temps values} {
+    variable t0
+    set ones {}
+    set dt {}
+    foreach t $temps {
+        lappend ones 1.0
+        lappend dt [expr {$t - $t0}]
+    }
+    lassign [size::lsq [list $ones $dt] $values] x rms
+    lassign $x r0 slope
+    if {$r0 <= 0} { error "temperature fit: R($t0 C) = $r0 is not positive" }
+    return [dict create r0 $r0 k [expr {$slope / $r0}] residual [expr {$rms / $r0}]]
+}
+
+# the card's body over the same points, through the same fit
+proc size::card_k {kind} {
+    variable card
+    variable temps
+    if {![dict exists $card $kind]} { error "no card coefficients for $kind" }
+    dict with card $kind {}
+    set values {}
+    foreach t $temps {
+        set d [expr {$t - $tnom}]
+        lappend values [expr {1.0 + $tc1 * $d + $tc2 * $d * $d}]
+    }
+    return [dict get [size::tc_fit $temps $values] k]
+}
+
+# stop when a fit departs from its card by more than fit_limit
+proc size::card_check {kind k_fit k_card} {
+    variable fit_limit
+    set off [expr {($k_fit - $k_card) / abs($k_card)}]
+    if {abs($off) > $fit_limit} {
+        error [format "%s: fitted %.4g /K departs from the card's %.4g /K by %+.1f %%, past %.0f %%" \
+            $kind $k_fit $k_card [expr {100 * $off}] [expr {100 * $fit_limit}]]
+    }
+    return $off
+}
+
+# eq. 1: V_EB = V_BG + b T - (eta - m) (k/q) T ln(T/Tr); returns V_BG, eta - m, V_EB(Tr), rms
+proc size::eq1_fit {temps veb} {
+    variable kq
+    variable kelvin
+    variable t0
+    set tr [expr {$t0 + $kelvin}]
+    set ones {}
+    set lin {}
+    set curve {}
+    foreach t $temps {
+        set tk [expr {$t + $kelvin}]
+        lappend ones 1.0
+        lappend lin $tk
+        lappend curve [expr {-$kq * $tk * log($tk / $tr)}]
+    }
+    lassign [size::lsq [list $ones $lin $curve] $veb] x rms
+    lassign $x vbg b eta_m
+    return [dict create vbg $vbg eta_m $eta_m veb_tr [expr {$vbg + $b * $tr}] residual $rms]
+}
+
+# straight line: value at t0 and slope per K
+proc size::line_fit {temps values} {
+    variable t0
+    set ones {}
+    set dt {}
+    foreach t $temps {
+        lappend ones 1.0
+        lappend dt [expr {$t - $t0}]
+    }
+    lassign [size::lsq [list $ones $dt] $values] x rms
+    return [dict create at_t0 [lindex $x 0] slope [lindex $x 1] residual $rms]
+}
+
+# eq. 4 with an offset: V_PTAT = eta (k/q) T ln(K2/K1) + V_0; eta from the slope
+proc size::eq4_fit {temps vptat ratio} {
+    variable kq
+    variable kelvin
+    if {$ratio <= 1} { error "eq. 4: the pair's ratio $ratio is not above 1" }
+    set x {}
+    set ones {}
+    foreach t $temps {
+        lappend x [expr {$kq * ($t + $kelvin) * log($ratio)}]
+        lappend ones 1.0
+    }
+    lassign [size::lsq [list $x $ones] $vptat] coef rms
+    return [dict create eta [lindex $coef 0] offset [lindex $coef 1] residual $rms]
+}
+
+# eq. 8: R3/R1 whose T^2 term of V_R3 cancels eq. 1's curvature at Tr
+proc size::eq8 {eta_m dveb_slope k1 k3} {
+    variable kq
+    variable kelvin
+    variable t0
+    set ks [expr {$k1 + $k3}]
+    if {$ks <= 0} { error "eq. 8: K1 + K3 = $ks leaves no T^2 term to cancel the curvature" }
+    if {$dveb_slope <= 0} { error "eq. 8: Delta V_EB falls with temperature ($dveb_slope V/K)" }
+    return [expr {$eta_m * $kq / (2.0 * ($t0 + $kelvin) * $dveb_slope * $ks)}]
+}
+
+# eq. 11: the PTAT product for zero slope of VREF at t0
+proc size::eq11 {ctat_slope eta} {
+    variable kq
+    if {$eta <= 0} { error "eq. 11: eta $eta is not positive" }
+    set lnp [expr {-$ctat_slope / 2.0 / ($eta * $kq)}]
+    if {$lnp <= 0} { error "eq. 11: V_CTAT/2 rises with temperature ($ctat_slope V/K), no PTAT product cancels it" }
+    return [expr {exp($lnp)}]
+}
+
+# three stages of whole fingers f1:f2 nearest the product, in log
+proc size::ratios {product {f1_max 2} {f2_max 24}} {
+    set best {}
+    set goal [expr {log($product)}]
+    set pairs {}
+    for {set a 1} {$a <= $f1_max} {incr a} {
+        for {set b [expr {$a + 1}]} {$b <= $f2_max} {incr b} {
+            lappend pairs [list $a $b]
+        }
+    }
+    foreach p $pairs {
+        foreach q $pairs {
+            foreach r $pairs {
+                set ln [expr {log(double([lindex $p 1]) / [lindex $p 0]) + log(double([lindex $q 1]) / [lindex $q 0]) + log(double([lindex $r 1]) / [lindex $r 0])}]
+                set err [expr {abs($ln - $goal)}]
+                set size [expr {[lindex $p 0] + [lindex $p 1] + [lindex $q 0] + [lindex $q 1] + [lindex $r 0] + [lindex $r 1]}]
+                set spread [expr {max([lindex $p 1], [lindex $q 1], [lindex $r 1]) - min([lindex $p 1], [lindex $q 1], [lindex $r 1])}]
+                set key [list [format %.6f $err] $size $spread]
+                if {$best eq "" || [size::before $key [lindex $best 0]]} {
+                    set best [list $key [list $p $q $r] $ln]
+                }
+            }
+        }
+    }
+    return [dict create stages [lindex $best 1] product [expr {exp([lindex $best 2])}]]
+}
+
+proc size::before {a b} {
+    foreach x $a y $b {
+        if {$x < $y} { return 1 }
+        if {$x > $y} { return 0 }
+    }
+    return 0
+}
+
+# slope at t0 of a curve, from a quadratic fit
+proc size::slope_at_t0 {temps values} {
+    variable t0
+    set ones {}
+    set d {}
+    set d2 {}
+    foreach t $temps {
+        lappend ones 1.0
+        lappend d [expr {$t - $t0}]
+        lappend d2 [expr {($t - $t0) ** 2}]
+    }
+    return [lindex [lindex [size::lsq [list $ones $d $d2] $values] 0] 1]
+}
+
+# box of a curve, ppm/C
+proc size::box {values span} {
+    set lo [tcl::mathfunc::min {*}$values]
+    set hi [tcl::mathfunc::max {*}$values]
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + $v}] }
+    set mean [expr {$sum / [llength $values]}]
+    return [expr {($hi - $lo) / ($mean * $span) * 1e6}]
+}
+
+# the worse of named boxes, in any order
+proc size::worst {cases} {
+    set name {}
+    set value {}
+    foreach {n v} $cases {
+        if {$value eq "" || $v > $value} {
+            set name $n
+            set value $v
+        }
+    }
+    if {$name eq ""} { error "worst of no case" }
+    return [list $name $value]
+}
+
+# supply current of the planned branches
+proc size::current_sum {unit branches} {
+    variable current_limit
+    set sum 0.0
+    foreach {name fraction} $branches { set sum [expr {$sum + $fraction * $unit}] }
+    if {$sum > $current_limit} {
+        error [format "supply current %.3f uA of the planned branches is past %.2f uA" [expr {$sum * 1e6}] [expr {$current_limit * 1e6}]]
+    }
+    return $sum
+}
+
+# VREF decoupling bound: the last tail slews it 0.6 V in 150 us
+proc size::decap_max {tail} {
+    return [expr {$tail * 150e-6 / 0.6}]
+}
+
+# ngspice output: 'temp T' then 'name = value' lines; dict T -> name -> value
+proc size::table {text names {temps {}}} {
+    set out [dict create]
+    set t {}
+    foreach line [split $text \n] {
+        if {[regexp {^temp\s+(\S+)\s*$} $line -> tv]} {
+            if {![string is double -strict $tv]} { error "ngspice output: garbled temperature '$tv'" }
+            set t [expr {double($tv)}]
+            if {[dict exists $out $t]} { error "ngspice output: temperature $tv twice" }
+            dict set out $t [dict create]
+            continue
+        }
+        if {$t ne "" && [regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            if {[lsearch -exact $names $name] < 0} continue
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "ngspice output: garbled value '$value' of $name at $t C"
+            }
+            dict set out $t $name [expr {double($value)}]
+        }
+    }
+    if {[dict size $out] == 0} { error "ngspice output: no 'temp' line" }
+    if {[llength $temps]} {
+        foreach want $temps {
+            if {![dict exists $out [expr {double($want)}]]} { error "ngspice output: no data at $want C" }
+        }
+    }
+    dict for {tv row} $out {
+        foreach name $names {
+            if {![dict exists $row $name]} { error "ngspice output: no $name at $tv C" }
+        }
+    }
+    return $out
+}
+
+# one column of a table at the sweep's temperatures
+proc size::column {table name} {
+    variable temps
+    set out {}
+    foreach t $temps { lappend out [dict get $table [expr {double($t)}] $name] }
+    return $out
+}
+
+# one value at t0
+proc size::at_t0 {table name} {
+    variable t0
+    return [dict get $table [expr {double($t0)}] $name]
+}
+
+proc size::slurp {file} {
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+proc size::spit {file text} {
+    set fh [open $file w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# model header: a corner section of the kit, file by file, with the
+# resistor parameters of res and override lines after them
+proc size::header {process res {overrides {}}} {
+    set dir [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set out {}
+    set in 0
+    foreach line [split [size::slurp [file join $dir sky130.lib.spice]] \n] {
+        if {[regexp "^\\.lib $process\\s*\$" $line]} {
+            set in 1
+        } elseif {$in && [string match .endl* $line]} {
+            set in 0
+            break
+        } elseif {$in && [regexp {^\.include\s+"?([^"\s]+)} $line -> f]} {
+            if {[regexp {parameters_res_\w+\.spice} $f]} {
+                set f [regsub {parameters_res_\w+} $f parameters_res_$res]
+                lappend out ".include [file join $dir $f]"
+                foreach {name from} $overrides {
+                    lappend out [size::res_param $name $from]
+                }
+            } else {
+                lappend out ".include [file join $dir $f]"
+            }
+        } elseif {$in && [string match .* $line]} {
+            lappend out $line
+        }
+    }
+    if {![llength $out]} { error "the kit's combined library has no section $process" }
+    return [join $out \n]
+}
+
+# one resistor parameter line of the kit's res_low, res_nom or res_high file
+proc size::res_param {name from} {
+    set file [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_res_$from.spice]
+    foreach line [split [size::slurp $file] \n] {
+        if {[regexp "^\\.param\\s+[string map {. \\.} $name]\\s*=" $line]} { return $line }
+    }
+    error "parameters_res_$from has no $name"
+}
+
+# ngspice batch run in its own folder
+proc size::ngspice {name deck {cmd ngspice}} {
+    variable scratch
+    variable runs
+    set dir [file join $scratch $name]
+    file delete -force $dir
+    file mkdir $dir
+    size::spit [file join $dir $name.sp] $deck
+    size::spit [file join $dir .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    set saved [array get ::env]
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(SPICE_USERINIT_DIR) $dir
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec -ignorestderr -- $cmd -b $name.sp 2>@1} out opts]
+    cd $here
+    array unset ::env OMP_NUM_THREADS
+    array unset ::env SPICE_USERINIT_DIR
+    array set ::env $saved
+    incr runs
+    size::spit [file join $dir $name.out] $out
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "ngspice exited with [lindex $code 2] on $name: [size::first_error $out]"
+        }
+        error "ngspice could not be run as '$cmd': $out"
+    }
+    set bad [size::first_error $out]
+    if {$bad ne ""} { error "ngspice reported an error on $name: $bad" }
+    return $out
+}
+
+proc size::first_error {text} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters|singular matrix|gmin stepping failed|source stepping failed|Warning: Transient op} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# a deck template with @key@ fields
+proc size::fill {template fields} {
+    set text $template
+    dict for {k v} $fields { set text [string map [list "@$k@" $v] $text] }
+    if {[regexp {@([a-z_0-9]+)@} $text -> left]} { error "deck template: field @$left@ is not filled" }
+    return $text
+}
+
+# ngspice loop over the temperatures and t0
+proc size::temp_loop {body} {
+    variable temps
+    variable t0
+    return "foreach t $temps [expr {int($t0)}]\n  option temp=\$t\n  op\n  echo \"temp \$t\"\n$body\nend"
+}
