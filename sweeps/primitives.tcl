@@ -9,7 +9,7 @@ set sweep {
     {pnp_w0p68_n8_nogr pnp_array {device W0p68L0p68 ratio 8 guard_ring none}}
     {pnp_w3p40_n4_d2   pnp_array {device W3p40L3p40 ratio 4 dummy_rings 2}}
     {res_xhigh_min     res_array {device res_xhigh_po_0p35 l 0.51 units 1 pattern ABAB dummies 1 body VSS}}
-    {res_bgr_r1        res_array {device res_xhigh_po_0p35 l 18.36 units 4 pattern ABBA dummies 1 body VSS}}
+    {res_bgr_r1        res_array {device res_high_po_0p35 l 66.88 units 8 pattern ABBA dummies 1 body VSS}}
     {res_bgr_r3        res_array {device res_generic_pd w 0.42 l 74.00 units 32 pattern ABAB dummies 1 body VDD ring 0.48}}
     {res_high_odd      res_array {device res_high_po_0p69 l 7.37 units 3 pattern ABBA dummies 2 body GND ring 0.41}}
 }

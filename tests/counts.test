@@ -133,15 +133,15 @@ proc ct::res_summary {ports devices} {
         sizes [lsort -unique $sizes]
 }
 
-# res_bgr_r1: the bandgap's R1, about 540 kOhm in about 210 squares of
-# res_xhigh_po_0p35. units 4, ABBA, dummies 1: 4 units in series A1 to A2,
-# 4 from B1 to B2, one dummy at each end with both ends on one net;
-# 4 + 4 + 2 = 10 lines. each unit l=18.36, 0.35 um wide by its name
-# (4 x 18.36 um is 73.4 um, 210 squares of 0.35 um). kit pins (r0 r1 sub),
+# res_bgr_r1: the bandgap's R1, about 540 kOhm in about 1530 squares of
+# res_high_po_0p35. units 8, ABBA, dummies 1: 8 units in series A1 to A2,
+# 8 from B1 to B2, one dummy at each end with both ends on one net;
+# 8 + 8 + 2 = 18 lines. each unit l=66.88, 0.35 um wide by its name
+# (8 x 66.88 um is 535.04 um, 1529 squares of 0.35 um). kit pins (r0 r1 sub),
 # sub on the body port: ports {A1 A2 B1 B2 VSS}, every body pin on VSS
-test counts-res_bgr_r1 "res_bgr_r1: 4 + 4 units and 2 dummies of res_xhigh_po_0p35, ports {A1 A2 B1 B2 VSS}" -body {
+test counts-res_bgr_r1 "res_bgr_r1: 8 + 8 units and 2 dummies of res_high_po_0p35, ports {A1 A2 B1 B2 VSS}" -body {
     lassign [ct::build res_bgr_r1] sub full
     list {*}[dict filter $full key device l units pattern dummies body] {*}[ct::res_summary {*}$sub]
-} -result {device res_xhigh_po_0p35 l 18.36 units 4 pattern ABBA dummies 1 body VSS ports {A1 A2 B1 B2 VSS} A 4 B 4 dummies 2 lines 10 models sky130_fd_pr__res_xhigh_po_0p35 bodies VSS sizes l=18.36}
+} -result {device res_high_po_0p35 l 66.88 units 8 pattern ABBA dummies 1 body VSS ports {A1 A2 B1 B2 VSS} A 8 B 8 dummies 2 lines 18 models sky130_fd_pr__res_high_po_0p35 bodies VSS sizes l=66.88}
 
 cleanupTests
