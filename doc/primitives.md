@@ -410,7 +410,10 @@ be < 15.0um" and checks it only under the top-level marker of the chip, so
 a cell can pass its own DRC and break the rule at the chip. The project's
 latch-up test (`tests/latchup.test`, cases latchup-CELL) reads the distance
 from the .mag. The poly devices hold no diffusion here (their ring is p+
-tap), and the rule concerns res_generic_pd alone.
+tap), and the rule concerns res_generic_pd alone. On the .mag of make
+primitives, lu::check finds no n+ or p+ diffusion in res_xhigh_min,
+res_bgr_r1 and res_high_odd, so LU.2 and LU.3 have nothing to measure there
+at any length of the row (res_bgr_r1 is 75.40 um tall).
 
 res_array keeps the distance within 14 um, 1 um inside LU.3, since the
 kit's deck grows the contacts of the n-tap and not its diffusion, and the
@@ -474,11 +477,12 @@ was found by lu::check of the latch-up test, with 0.25 um sampling, on the
 Through the kit's full res_generic_pd subcircuit on the combined models
 (`libs.tech/combined/sky130.lib.spice`), ngspice 45 gives no sound DC
 solution in a long chain. The parasitic pd2nw diodes, which carry the
-card's rs = 900e-12 divided by an area in um2, are the cause. In the resistance run below, the 32-unit chain
-of res_bgr_r3 read 170.7 and 87.4 kOhm with the SPARSE solver, or 102.7
-kOhm with KLU, through the kit's subcircuit. A chain with plain diodes in
-their place read 1.1008 MOhm, and the older models
-(`libs.tech/ngspice/sky130.lib.spice`) read 1.097 MOhm with either solver.
+card's rs = 900e-12 divided by an area in um2, are the cause. In the first
+resistance run below, the 32-unit chain of res_bgr_r3 read 170.7 and 87.4
+kOhm with the SPARSE solver, or 102.7 kOhm with KLU, through the kit's
+subcircuit. A chain with plain diodes in their place read 1.1008 MOhm, and
+the older models (`libs.tech/ngspice/sky130.lib.spice`) read 1.097 MOhm
+with either solver.
 The "Design review table", study run pd_dc.sp, shows the same break on one
 1 x 5500 um device.
 
@@ -493,35 +497,61 @@ MOhm) gives (the "Design review table", study run pd_dc.sp). The junctions
 are reverse-biased, so rs = 0 changes nothing else (DORIC architecture,
 section 2).
 
-The resistance run below did not set rs = 0. A bench through
+The first resistance run below did not set rs = 0. A bench through
 res_generic_pd on the combined models without these lines is not to be
 trusted, and the 1.100 MOhm of res_bgr_r3 below is read from a chain of 32
 bodies of the kit's rpdiff model alone.
 
 ### Resistance
 
-The resistances below come from one ngspice 45 run on the SPICE views of
-the cells. The run used one thread, the kit's models (`.lib
-libs.tech/combined/sky130.lib.spice tt`, as signoff's benches load them)
-and `.option temp=27`. It forced 100 nA into A1 and into B1, with A2 and B2
-at 0 V, the poly bodies at 0 V and the n-well at 1.8 V.
+The resistances below come from ngspice 45 runs on the SPICE views of the
+cells. The runs used one thread (`set num_threads=1`), the kit's models
+(`.lib libs.tech/combined/sky130.lib.spice tt`, as signoff's benches load
+them) and `.option temp=27`. They forced 100 nA into A1 and into B1, with
+A2 and B2 at 0 V, the poly bodies at 0 V and the n-well at 1.8 V, and read
+the resistance as V(A1) / 100 nA and V(B1) / 100 nA from an `op`. A first
+run took all four cells. A second run took the three poly cells together on
+the views of commit b10dc45, where res_bgr_r1 is made of res_high_po_0p35.
+The figures of the poly cells below are those of the second run, and that
+of res_bgr_r3 is from the first.
 
 | cell | resistance, each of A and B |
 |---|---|
 | res_xhigh_min | 3.549 kOhm (1 unit of res_xhigh_po_0p35, l 0.51) |
-| res_bgr_r1 | 540.8 kOhm (4 units of res_xhigh_po_0p35, l 18.36). One unit of l 20 um reads 147.3 kOhm, which is 7.37 kOhm/um with its heads. |
+| res_bgr_r1 | 540.0 kOhm (8 units of res_high_po_0p35, l 66.88) |
 | res_high_odd | 11.99 kOhm (3 units of res_high_po_0p69, l 7.37) |
 | res_bgr_r3 | 1.100 MOhm (32 units of res_generic_pd, w 0.42, l 74), from the body model alone (see the hazard above) |
 
-The older models (`.lib libs.tech/ngspice/sky130.lib.spice`) read
-res_xhigh_po_0p35 some 22 % lower (422.0 kOhm for res_bgr_r1).
+One unit of res_high_po_0p35 read 20.86 kOhm at l 20 um and 60.66 kOhm at
+l 60 um in a run under the same conditions, which is 994.9 Ohm/um and
+0.963 kOhm at l = 0 (heads and the model's length offset). l 66.88 um was
+chosen on the 10 nm grid for 67.5 kOhm a unit, 540 kOhm for eight. Under
+the same conditions, Magic's extraction of the GDS of make primitives and
+the netlist of signoff's pex on b10dc45 each read 540.0 kOhm, as the view
+does.
+
+The third pin of res_high_po holds only the poly-to-substrate capacitance
+of the kit's model and takes no part in its DC resistance. res_bgr_r1 read
+540.0 kOhm with the body at 0 V and at -1.8 V, where res_xhigh_min moved
+from 3.549 to 3.546 kOhm through the substrate term of res_xhigh_po. The
+third pin is tied to the ring all the same, and `tests/body.test` holds it
+to the body net.
+
+ngspice applies the temperature coefficient of the res_high_po card to the
+body. res_bgr_r1 read 524.8 kOhm at -40 C and 558.0 kOhm at 85 C
+(`option temp` set before each `op`), which is +4.91e-4 /K over the range.
+The heads carry no coefficient in the card.
+
+The older models (`.lib libs.tech/ngspice/sky130.lib.spice`) read the poly
+cells differently in the second run. res_bgr_r1 read 600.3 kOhm (11.2 %
+higher), res_high_odd 12.13 kOhm and res_xhigh_min 3.502 kOhm.
 
 ### Cells of the sweep
 
 | cell | parameters | size (um) | area (um2) | figure |
 |---|---|---|---|---|
 | res_xhigh_min | res_xhigh_po_0p35, l 0.51, 1 unit each, ABAB, 1 dummy a side, VSS | 4.48 x 9.03 | 43.89 | 3.549 kOhm each |
-| res_bgr_r1 | res_xhigh_po_0p35, l 18.36, 4 units each, ABBA, 1 dummy a side, VSS (the bandgap's R1) | 9.46 x 26.88 | 263.4 | 540.8 kOhm each |
+| res_bgr_r1 | res_high_po_0p35, l 66.88, 8 units each, ABBA, 1 dummy a side, VSS (the bandgap's R1) | 16.10 x 75.40 | 1236.9 | 540.0 kOhm each |
 | res_bgr_r3 | res_generic_pd, w 0.42, l 74, 32 units each, ABAB, 1 dummy a side, n-well on VDD, ring 0.48, one n-tap strip (the bandgap's R3) | 48.37 x 80.03 | 3871.1 | 1.100 MOhm each (body model alone) |
 | res_high_odd | res_high_po_0p69, l 7.37, 3 units each, ABBA, two dummies a side, ring 0.41, GND | 13.00 x 16.03 | 215.7 | 11.99 kOhm each |
 
@@ -529,11 +559,13 @@ res_xhigh_po_0p35 some 22 % lower (422.0 kOhm for res_bgr_r1).
 
 - Size is the SIZE of the LEF, and area is the layout area that signoff's
   lvs reports (CELL.area_um2). Both come from `signoff run
-  signoff/primitives.toml` on commit e5645f6 (2026-12-25).
+  signoff/primitives.toml` on commit e5645f6 (2026-12-25), except those of
+  res_bgr_r1, which come from the same command on commit b10dc45
+  (2026-12-25).
 - pnp_ratio comes from the bench pnp on the extracted array in the same
   run. It read 54.605 mV at tt, 54.647 mV at ss and 54.556 mV at ff
   (27 C). The row limit is 53.5 to 55.7 mV, and the row is met.
-- Resistance comes from the one ngspice 45 run described under res_array,
+- Resistance comes from the ngspice 45 runs described under res_array,
   Resistance.
 - The lvs device and port counts of pnp_w0p68_n8_nogr and pnp_w3p40_n4_d2
   come from the same signoff run on commit e5645f6.
@@ -545,8 +577,15 @@ nine PNP and resistor cells and stops on the three guard rings, whose
 schematics hold no device. This is the 'tool:' row primitives:lvs:gr_* of
 `signoff/pending`, and `tests/rings.test` stands in for it.
 
-The bandgap's cells of the sweep take 1214.4 + 263.4 + 3871.1 = 5348.9 um2
-together (areas of that run), against the stretch row area of 50,000 um2
+The signoff run on b10dc45 ends the same way, SIGNOFF OPEN with 5 checks
+passed and lvs open. drc, pex, lef (36 of 36 items) and rebuilt (24 of 24)
+pass, and lvs passes on 9 of 12 cells and stops on the three guard rings.
+On res_bgr_r1, drc finds no violation, lvs matches 18 devices and 5 ports,
+and pex extracts 19.26 fF of wiring. The pnp_ratio figures of that run are
+those given above.
+
+The bandgap's cells of the sweep take 1214.4 + 1236.9 + 3871.1 = 6322.4 um2
+together (areas of these runs), against the stretch row area of 50,000 um2
 for the whole bandgap.
 
 ## Known limits
@@ -557,8 +596,10 @@ for the whole bandgap.
   body model alone. The sizing of the bandgap may not rest on a megohm of
   res_generic_pd while that holds (the pending row brief:bandgap:sizing,
   and the "Design review table", study run pd_dc.sp).
-- R1 here is res_xhigh_po, whose body ngspice simulates with no temperature
-  coefficient. The sizing chooses the material of R1 (the same pending
-  row, and the "Design review table", case 1).
+- R1 here is res_high_po, whose card temperature coefficient ngspice
+  applies. ngspice simulates the body of res_xhigh_po with none (the
+  "Design review table", case 1). The l of 66.88 um gives 540 kOhm at tt
+  and 27 C, and the sizing sets the final value (the pending row
+  brief:bandgap:sizing).
 - signoff's lvs compares the resistors as two-pin devices. The third pin of
   each unit is held to the body net by `tests/body.test`.
