@@ -21,9 +21,9 @@ endif
 DESIGNS := primitives bandgap
 
 BUILT := $(foreach c,$(CELLS),build/mag/$(c).mag build/gds/$(c).gds build/spice/$(c).spice build/lef/$(c).lef)
-LIBRARY := $(wildcard doric/*.tcl) sweeps/primitives.tcl sweeps/build.tcl
+LIBRARY := $(wildcard doric/*.tcl) sweeps/primitives.tcl sweeps/build.tcl blocks/bandgap/sizes.tcl
 
-.PHONY: all primitives views test clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all primitives views test sizing clean $(addprefix signoff-,$(DESIGNS))
 
 all: $(addprefix signoff-,$(DESIGNS))
 
@@ -56,6 +56,10 @@ views: primitives
 test: primitives
 	@mkdir -p build/test
 	DORIC_MAGIC='$(MAGIC)' $(MAGIC) tests/run.tcl
+
+# the bandgap's sizing study, outside all: it rewrites blocks/bandgap/sizes.tcl
+sizing:
+	tclsh sizing/size.tcl
 
 clean:
 	rm -rf build

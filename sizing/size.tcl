@@ -169,13 +169,13 @@ proc size::step2 {} {
     size::say [format "step 2: V_EB1 %.4f V at -40 C, %.4f V at 27 C, %.4f V at 85 C; eq. 1 fit V_BG %.4f V, eta - m %.3f (residual %.1f uV)" \
         [lindex $veb1 0] [size::at_t0 $table veb1] [lindex $veb1 end] \
         [dict get $eq1 vbg] [dict get $eq1 eta_m] [expr {[dict get $eq1 residual] * 1e6}]]
-    set result [dict create eq1 $eq1 veb1 $veb1]
+    set result [dict create eq1 $eq1 veb1 $veb1 veb1_t0 [size::at_t0 $table veb1]]
     foreach n [size::drawable_ratios] {
         set dveb {}
         foreach a $veb1 b [size::column $table veb$n] { lappend dveb [expr {$a - $b}] }
         set line [size::line_fit $temps $dveb]
         dict set line at_t0 [expr {[size::at_t0 $table veb1] - [size::at_t0 $table veb$n]}]
-        dict set result dveb $n [dict create values $dveb line $line]
+        dict set result dveb $n [dict create values $dveb line $line at_t0 [dict get $line at_t0]]
         size::say [format "step 2: N = %2d: Delta V_EB %.3f mV at -40 C, %.3f mV at 27 C, %.3f mV at 85 C; slope %.4f mV/K against VT ln N / T %.4f mV/K" \
             $n [expr {1e3 * [lindex $dveb 0]}] [expr {1e3 * [dict get $line at_t0]}] [expr {1e3 * [lindex $dveb end]}] \
             [expr {1e3 * [dict get $line slope]}] [expr {1e3 * $kq * log($n)}]]
@@ -440,6 +440,29 @@ proc size::main {} {
             [expr {1e3 * [lindex $vr3 0]}] [expr {1e3 * [size::at_t0 $table vr3_$k_def]}] [expr {1e3 * [lindex $vr3 end]}] \
             [size::vref $table $k_def $ptat_a [list $t0]] [lindex $boxes $c_def] $code $box]
     }
+    # hand figures at tt beside the run: I from Delta V_EB and R1, V_R3 by eq. 8's product, the tap
+    set table [dict get $final tt]
+    set r3_def [expr {$k_def * ($fixed3 + $per_um3 * $l3)}]
+    foreach t [list -40 $t0 85] {
+        set i [lsearch -exact [concat $temps [list $t0]] $t]
+        if {$t == $t0} {
+            set veb1 [dict get $pnp veb1_t0]
+            set dveb [dict get $pnp dveb $n at_t0]
+        } else {
+            set veb1 [lindex [dict get $pnp veb1] $i]
+            set dveb [lindex [dict get $pnp dveb $n values] $i]
+        }
+        set dt [expr {$t - $t0}]
+        set i_hand [expr {$dveb / ($r1 * (1 - $k1 * $dt))}]
+        set vr3_hand [expr {$i_hand * $r3_def * (1 + $k3 * $dt)}]
+        set row [dict get $table [expr {double($t)}]]
+        size::say [format "hand at %3.0f C: I %.2f nA (run %.2f), V_R3 %.2f mV (run %.2f), tap V_EB1 + V_R3 %.4f V (run %.4f)" \
+            $t [expr {$i_hand * 1e9}] [expr {[dict get $row i_core] * 1e9}] [expr {$vr3_hand * 1e3}] [expr {[dict get $row vr3_$k_def] * 1e3}] \
+            [expr {$veb1 + $vr3_hand}] [expr {[dict get $row veb1] + [dict get $row vr3_$k_def]}]]
+    }
+    size::say [format "trim: taps span %+.1f %% to %+.1f %% of the default R3 (%.1f kOhm at 27 C), %.1f %% a code" \
+        [expr {100.0 * ($k_min - $k_def) / $k_def}] [expr {100.0 * ($k_max - $k_def) / $k_def}] [expr {$r3_def / 1e3}] [expr {100.0 * $step / $k_def}]]
+
     lassign [size::worst [list r1low_r3high [dict get $results r1low_r3high best] r1high_r3low [dict get $results r1high_r3low best]]] worst_name worst_box
     size::say [format "trim: the worse opposite extreme is %s, best code at %.2f ppm/C against %.0f ppm/C" $worst_name $worst_box $box_limit]
     if {$worst_box > $box_limit} { error "trim: the best code at $worst_name reads $worst_box ppm/C, past $box_limit ppm/C" }

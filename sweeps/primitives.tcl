@@ -1,15 +1,20 @@
+# the bandgap's R1 as the sizing sets it
+source [file join [file dirname [file dirname [file normalize [info script]]]] blocks bandgap sizes.tcl]
+set r1 [list device [dict get $sizes r1_device] l [dict get $sizes r1_l] units [dict get $sizes r1_units] \
+    pattern ABBA dummies 1 body VSS]
+
 # cell, primitive, parameter dict
-set sweep {
-    {gr_ptap_min       guard_ring {kind ptap width 0.27 height 0.52 ring 0.29 net VSS}}
-    {gr_ntap_typ       guard_ring {kind ntap width 4.00 height 3.00 ring 0.48 net VDD}}
-    {gr_ptap_odd       guard_ring {kind ptap width 12.35 height 1.005 ring 0.41 net GND}}
-    {pnp_w0p68_n4      pnp_array {device W0p68L0p68 ratio 4}}
-    {pnp_w3p40_n8      pnp_array {device W3p40L3p40 ratio 8}}
-    {pnp_w0p68_n24     pnp_array {device W0p68L0p68 ratio 24 dummy_rings 2 ring 0.515}}
-    {pnp_w0p68_n8_nogr pnp_array {device W0p68L0p68 ratio 8 guard_ring none}}
-    {pnp_w3p40_n4_d2   pnp_array {device W3p40L3p40 ratio 4 dummy_rings 2}}
-    {res_xhigh_min     res_array {device res_xhigh_po_0p35 l 0.51 units 1 pattern ABAB dummies 1 body VSS}}
-    {res_bgr_r1        res_array {device res_high_po_0p35 l 66.88 units 8 pattern ABBA dummies 1 body VSS}}
-    {res_bgr_r3        res_array {device res_generic_pd w 0.42 l 74.00 units 32 pattern ABAB dummies 1 body VDD ring 0.48}}
-    {res_high_odd      res_array {device res_high_po_0p69 l 7.37 units 3 pattern ABBA dummies 2 body GND ring 0.41}}
-}
+set sweep [list \
+    {gr_ptap_min       guard_ring {kind ptap width 0.27 height 0.52 ring 0.29 net VSS}} \
+    {gr_ntap_typ       guard_ring {kind ntap width 4.00 height 3.00 ring 0.48 net VDD}} \
+    {gr_ptap_odd       guard_ring {kind ptap width 12.35 height 1.005 ring 0.41 net GND}} \
+    {pnp_w0p68_n4      pnp_array {device W0p68L0p68 ratio 4}} \
+    {pnp_w3p40_n8      pnp_array {device W3p40L3p40 ratio 8}} \
+    {pnp_w0p68_n24     pnp_array {device W0p68L0p68 ratio 24 dummy_rings 2 ring 0.515}} \
+    {pnp_w0p68_n8_nogr pnp_array {device W0p68L0p68 ratio 8 guard_ring none}} \
+    {pnp_w3p40_n4_d2   pnp_array {device W3p40L3p40 ratio 4 dummy_rings 2}} \
+    {res_xhigh_min     res_array {device res_xhigh_po_0p35 l 0.51 units 1 pattern ABAB dummies 1 body VSS}} \
+    [list res_bgr_r1   res_array $r1] \
+    {res_bgr_r3        res_array {device res_generic_pd w 0.42 l 74.00 units 32 pattern ABAB dummies 1 body VDD ring 0.48}} \
+    {res_high_odd      res_array {device res_high_po_0p69 l 7.37 units 3 pattern ABBA dummies 2 body GND ring 0.41}} \
+]

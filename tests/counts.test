@@ -133,15 +133,17 @@ proc ct::res_summary {ports devices} {
         sizes [lsort -unique $sizes]
 }
 
-# res_bgr_r1: the bandgap's R1, about 540 kOhm in about 1530 squares of
-# res_high_po_0p35. units 8, ABBA, dummies 1: 8 units in series A1 to A2,
-# 8 from B1 to B2, one dummy at each end with both ends on one net;
-# 8 + 8 + 2 = 18 lines. each unit l=66.88, 0.35 um wide by its name
-# (8 x 66.88 um is 535.04 um, 1529 squares of 0.35 um). kit pins (r0 r1 sub),
-# sub on the body port: ports {A1 A2 B1 B2 VSS}, every body pin on VSS
+# res_bgr_r1: the bandgap's R1 of res_high_po_0p35 as blocks/bandgap/sizes.tcl
+# sets it. units 8, ABBA, dummies 1: 8 units in series A1 to A2, 8 from B1
+# to B2, one dummy at each end with both ends on one net; 8 + 8 + 2 = 18
+# lines, each of the unit length in sizes.tcl. kit pins (r0 r1 sub), sub on
+# the body port: ports {A1 A2 B1 B2 VSS}, every body pin on VSS
 test counts-res_bgr_r1 "res_bgr_r1: 8 + 8 units and 2 dummies of res_high_po_0p35, ports {A1 A2 B1 B2 VSS}" -body {
+    source [file join $::dt::root blocks bandgap sizes.tcl]
+    set l [dict get $sizes r1_l]
     lassign [ct::build res_bgr_r1] sub full
-    list {*}[dict filter $full key device l units pattern dummies body] {*}[ct::res_summary {*}$sub]
-} -result {device res_high_po_0p35 l 66.88 units 8 pattern ABBA dummies 1 body VSS ports {A1 A2 B1 B2 VSS} A 8 B 8 dummies 2 lines 18 models sky130_fd_pr__res_high_po_0p35 bodies VSS sizes l=66.88}
+    set got [list {*}[dict filter $full key device l units pattern dummies body] {*}[ct::res_summary {*}$sub]]
+    string map [list $l L] $got
+} -result {device res_high_po_0p35 l L units 8 pattern ABBA dummies 1 body VSS ports {A1 A2 B1 B2 VSS} A 8 B 8 dummies 2 lines 18 models sky130_fd_pr__res_high_po_0p35 bodies VSS sizes l=L}
 
 cleanupTests
