@@ -23,7 +23,7 @@ DESIGNS := primitives bandgap
 BUILT := $(foreach c,$(CELLS),build/mag/$(c).mag build/gds/$(c).gds build/spice/$(c).spice build/lef/$(c).lef)
 LIBRARY := $(wildcard doric/*.tcl) sweeps/primitives.tcl sweeps/build.tcl
 
-.PHONY: all primitives views test clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all primitives views test study clean $(addprefix signoff-,$(DESIGNS))
 
 all: $(addprefix signoff-,$(DESIGNS))
 
@@ -56,6 +56,11 @@ views: primitives
 test: primitives
 	@mkdir -p build/test
 	DORIC_MAGIC='$(MAGIC)' $(MAGIC) tests/run.tcl
+
+# the study decks of the design review, with the rs = 0 lines of pd_rs0
+# written at their marks; ngspice alone, not part of all
+study:
+	tclsh benches/study/run.tcl
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 pd_dc: a long res_generic_pd at DC, as signoff's models load it
 * r3's kind, 1 x 5500 um in an n-well on 1.8 V, under 1 Mohm from 0.7 V
-* the second op sets rs = 0 on both junction diodes, which removes their internal nodes
+* the second op has rs = 0 on both junction diodes, which removes their internal nodes;
+* run.tcl writes the lines of pd_rs0 at the marks below
 
 .lib corners.lib tt
 
@@ -19,13 +20,13 @@ let i_supply = -i(va) * 1e9
 let i_load = v(b) / 1e6 * 1e9
 echo "card as given: v(b) = $&sim V; from R3 = $&r3 ohm it should be $&ideal V"
 echo "card as given: current from the 0.7 V source $&i_supply nA, through the 1 Mohm $&i_load nA"
-altermod x3.xd0:diodeint rs=0
-altermod x3.xd1:diodeint rs=0
+* pd_rs0 lines 1
 op
 let sim = v(b)
 let i_supply = -i(va) * 1e9
 let i_load = v(b) / 1e6 * 1e9
 echo "diode rs set to 0: v(b) = $&sim V; $&i_supply nA from the source, $&i_load nA through the 1 Mohm"
+* pd_rs0 probe
 .endc
 
 .end

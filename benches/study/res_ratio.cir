@@ -11,9 +11,9 @@ Vm3  r3b 0 0
 
 .control
 set num_threads=1
-* rs = 0 on r3's junction diodes, without which the dc solution loses the nanoamps
-altermod x3.xd0:diodeint rs=0
-altermod x3.xd1:diodeint rs=0
+* rs = 0 on r3's junction diodes, without which the dc solution loses the nanoamps;
+* run.tcl writes the lines of pd_rs0 at the marks
+* pd_rs0 lines 1
 op
 let r1_kohm = 0.1 / i(vm1) / 1e3
 let r3_kohm = 0.1 / i(vm3) / 1e3
@@ -21,4 +21,5 @@ let ratio = r3_kohm / r1_kohm
 * r3 from the device itself, against the ammeter
 let r3_own_kohm = @r.x3.r0[resistance] / 1e3
 print r1_kohm r3_kohm ratio r3_own_kohm
+* pd_rs0 probe
 .endc

@@ -23,9 +23,9 @@ Vpd0  pb 0 0
 
 .control
 set num_threads=1
-* rs = 0 on the junction diodes, without which the dc solution loses the nanoamps
-altermod xp.xd0:diodeint rs=0
-altermod xp.xd1:diodeint rs=0
+* rs = 0 on the junction diodes, without which the dc solution loses the nanoamps;
+* run.tcl writes the lines of pd_rs0 at the marks
+* pd_rs0 lines 1
 dc temp -40 85 1
 let rx = 0.1 / (-i(vx))
 let rh = 0.1 / (-i(vh))
@@ -67,6 +67,8 @@ let r1_hot = 1 + (-2.47e-3) * 60 + 2.7e-6 * 60 * 60
 let r1_cold_rel = r1_cold / r1_27
 let r1_hot_rel = r1_hot / r1_27
 echo "card res_xhigh_po body: R(-40 C)/R(27 C) = $&r1_cold_rel, R(85 C)/R(27 C) = $&r1_hot_rel"
+* junction currents at the last point, 85 C
+* pd_rs0 probe
 .endc
 
 .end
