@@ -11,8 +11,8 @@ by file and case), a bench of a ``signoff run``, or a study run of
 ``benches/study``. Where the part is not built yet, the row says so and names
 the row of ``signoff/pending`` that stands for it, with the tests that are to
 come. The tests and signoff benches run in CI (``.ci/run``, through
-``make test`` and ``make -j2``). The study runs are not part of CI, and each
-is run from its folder. A figure in a failing case that names no run is a hand
+``make test`` and ``make -j2``). The study runs are not part of CI, and
+``make study`` runs them. A figure in a failing case that names no run is a hand
 estimate of the finding.
 
 The three cases of the second review of the plan are numbered case 1 to
@@ -190,9 +190,13 @@ Findings and guards
        leaves its rows pending as 'tool:', with the rs = 0 bench standing
        in. The sizing takes no megohm R3 of res_generic_pd on a solution that
        these diodes break.
-     - Shown by ``benches/study/pd_dc.sp`` (below). Not built yet: the rule
-       in the sizing (``brief:bandgap:sizing``) and a test that runs the
-       chain with and without rs = 0.
+     - Shown by ``benches/study/pd_dc.sp`` (below). ``tests/pd_rs0.test``
+       runs a chain two subcircuits deep with and without rs = 0 (cases
+       ``pd_rs0-3.1`` and ``pd_rs0-3.2``). The bench r3_string of ``signoff
+       run signoff/primitives.toml`` sets rs = 0 on the 66 units of the
+       extracted res_bgr_r3 and holds its A string within 5 % of the body
+       resistance of the card.
+       Not built yet: the rule in the sizing (``brief:bandgap:sizing``).
    * - 13
      - R1 of res_xhigh_po simulates flat
      - ngspice applies none of the body coefficient of res_xhigh_po
@@ -216,9 +220,17 @@ Findings and guards
        compares its count of units with ``sizes.tcl`` and exits non-zero on a
        difference. Each run prints the largest junction current of an R3 unit
        and fails above 1 nA.
-     - Not built yet (``brief:bandgap:trim``, ``bandgap:spec:tc_box*``). To
-       come: an empty, a garbled and a nested netlist, and a deck with the
-       rs = 0 lines lost, each of which must fail.
+     - ``benches/pd_rs0.tcl`` walks the whole hierarchy, checks the count of
+       units and reads the junctions after the run. Its junction check also
+       reads the rs of each diode, since the junction current reads 1 to
+       2 pA on the broken solution too (case ``pd_rs0-3.4``, and ``pd_dc.sp``
+       below).
+       ``tests/pd_rs0.test`` holds an empty, a garbled and a nested netlist
+       with one unit fewer, a netlist with no unit, and a deck whose lines a
+       reset loses, each of which fails (cases ``pd_rs0-2.1`` to
+       ``pd_rs0-2.7`` and ``pd_rs0-3.3``). Not built yet: the trim bench and
+       its count from ``sizes.tcl`` (``brief:bandgap:trim``,
+       ``bandgap:spec:tc_box*``).
    * - 15
      - A dc temp sweep of the loop walks off its solution
      - A ``dc temp`` sweep of the core loop can land on a wrong point with no
@@ -281,8 +293,13 @@ Study runs
 ==========
 
 The study decks of ``benches/study`` are short runs that show findings 12 and
-13 and the three cases. Each is run from that folder as
-``ngspice -b NAME.sp`` with PDK_ROOT set, in ngspice 45 with one thread. The
+13 and the three cases. ``make study`` runs each through
+``benches/study/run.tcl`` with PDK_ROOT set, in ngspice 45 with one thread.
+The driver writes the rs = 0 lines of ``benches/pd_rs0.tcl`` and their probe
+where a deck that holds res_generic_pd marks them (``* pd_rs0 lines N`` and
+``* pd_rs0 probe``), and fails on an ngspice error, a count of units other
+than N or a failed junction check. A deck without res_generic_pd runs as
+``ngspice -b NAME.sp`` would run it. The
 decks that use the kit load its combined models of one corner file by file
 through ``corners.lib``, as signoff does. The corners are those of the bandgap
 specification: tt, ss with resistors and capacitors high, and ff with them
@@ -292,7 +309,7 @@ its section.
 res_tc.sp
 ---------
 
-``ngspice -b res_tc.sp`` applies 0.1 V across one resistor of each kind and
+``res_tc.sp`` applies 0.1 V across one resistor of each kind and
 sweeps it from -40 to 85 C at tt. It prints R at -40, 27 and 85 C, the tc1 of
 the parabola through those three points about 27 C, and the body coefficient
 of the model card moved to 27 C. It shows case 1 and finding 13.
@@ -342,7 +359,7 @@ The same run prints the card ratios of the res_xhigh_po body, R1(-40)/R1(27)
 res_ratio_tt.sp, res_ratio_ss.sp, res_ratio_ff.sp
 -------------------------------------------------
 
-``ngspice -b res_ratio_tt.sp`` and its ss and ff twins (body in
+``res_ratio_tt.sp`` and its ss and ff twins (body in
 ``res_ratio.cir``) read R1 as res_xhigh_po 0.35 x 73.2 um (209 squares drawn)
 and R3 as res_generic_pd 1 x 5500 um, with 0.1 V across each at 27 C. R3 is
 read by an ammeter at its grounded end. The resistance of the device, also
@@ -453,7 +470,7 @@ run shows case 3.
 pd_dc.sp
 --------
 
-``ngspice -b pd_dc.sp`` places res_generic_pd 1 x 5500 um in an n-well on
+``pd_dc.sp`` places res_generic_pd 1 x 5500 um in an n-well on
 1.8 V, in series with an ideal 1 Mohm from 0.7 V, at tt and 27 C. Each of the
 two parasitic p-diffusion to n-well diodes of the device carries the series
 resistance of the card, rs = 900e-12, scaled by area. The run shows
@@ -470,3 +487,18 @@ The study decks that hold res_generic_pd (``res_tc.sp`` and
 ``res_ratio.cir``) set rs = 0 on both diodes of each unit and read its current
 at the grounded end. Their printed figures are the same in each digit with and
 without the rs = 0 lines (runs of both forms of the decks on 2026-12-25).
+
+The junction currents do not show the break. With the card as given and
+with rs = 0 alike, each diode of the nested chain of ``tests/pd_rs0.test``
+reads 1 to 2 pA, most of it the 1e-12 S of gmin across the reverse bias
+(cases ``pd_rs0-3.1`` and ``pd_rs0-3.4``). The probe of pd_rs0 therefore
+prints the rs of each diode with its current, and its check fails on a
+diode whose rs is not 0.
+
+Since commit 2b872d2 the rs = 0 lines of the three decks are written by
+pd_rs0 at their marks. ``make study`` on commit 77cad0e printed each figure
+of the seven decks the same in each digit as ``ngspice -b`` on the decks
+with the hand-written lines of commit d27209a. Its largest junction
+currents were 1.49 pA (``pd_dc.sp``, second op), 1.82 pA (``res_ratio``, at
+each corner) and 3.23 pA (``res_tc.sp``, at 85 C, the last point of the
+sweep).

@@ -28,6 +28,8 @@ what is not met or not built yet stands in `signoff/pending`.
 and, while working:
 
     make views    the committed copies of the SPICE and LEF views (views/)
+    make study    the study decks of benches/study, with the rs = 0 lines
+                  of res_generic_pd written by benches/pd_rs0.tcl
     make clean    removes build/
 
 `make test` fails when any case fails, except a case that `signoff/pending`
@@ -87,7 +89,7 @@ itself on that day.
 
 ```
 README.md      this file
-Makefile       all (default), primitives, views, test, clean
+Makefile       all (default), primitives, views, test, study, clean
 .ci/run        CI: installs, then make test and make, then signoff/pending
 doric/         the primitives library (package doric), one file a primitive;
                rules.tcl: design-rule numbers by kit rule name; draw.tcl,
@@ -97,8 +99,10 @@ sweeps/        primitives.tcl: the fixed parameter sets of the sweep;
                cells, for make
 views/         the committed SPICE and LEF views, compared by signoff with
                the fresh build
-benches/       plain ngspice decks: benches/primitives/ (signoff runs them),
-               benches/study/ (the study runs of doc/design_review.rst)
+benches/       plain ngspice decks and tclsh benches: benches/primitives/
+               (signoff runs them), benches/study/ (the study runs of
+               doc/design_review.rst, run by run.tcl); pd_rs0.tcl: the
+               rs = 0 lines of every res_generic_pd unit of a netlist
 signoff/       the signoff configurations, the locked *.limits.toml, pending
 tests/         run.tcl (the runner) and *.test; tests/cases/: inputs that
                the project writes

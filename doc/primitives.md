@@ -493,10 +493,87 @@ MOhm) gives (the "Design review table", study run pd_dc.sp). The junctions
 are reverse-biased, so rs = 0 changes nothing else (DORIC architecture,
 section 2).
 
-The resistance run below did not set rs = 0. A bench through
-res_generic_pd on the combined models without these lines is not to be
-trusted, and the 1.100 MOhm of res_bgr_r3 below is read from a chain of 32
-bodies of the kit's rpdiff model alone.
+The current that the broken solution loses passes no junction. The
+junction current of each diode (`@d.PATH.xd0.dsky130_fd_pr__model__parasitic__diode_pd2nw[id]`)
+reads 1 to 2 pA with the lines and without them in the nested chain of the
+tests at 27 C, most of it the 1e-12 S of gmin across the reverse bias (`tests/pd_rs0.test`, cases pd_rs0-3.1 and
+pd_rs0-3.4). A check of the junction currents alone therefore passes a
+broken solution, and the probe below reads the rs in effect of each diode
+as well.
+
+The resistance run below did not set rs = 0, and its 1.100 MOhm of
+res_bgr_r3 is read from a chain of 32 bodies of the kit's rpdiff model
+alone. The bench r3_string (below) measures the extracted cell through the
+kit's full subcircuit with rs = 0 on every unit.
+
+### The rs = 0 lines (pd_rs0)
+
+`benches/pd_rs0.tcl` writes the lines. It is sourced by the benches, the
+tests (in Magic's Tcl) and the study driver, and runs as a command:
+
+    tclsh benches/pd_rs0.tcl -expect N [-path PATH] NETLIST...
+
+The command prints the altermod lines of the units under PATH of the
+netlists taken together, and exits 1 with a message on any error below.
+`-expect` is required. The procedures of namespace pdrs0 are:
+
+| procedure | returns | raises an error on |
+|---|---|---|
+| `units TEXT PATH` | the dotted lower-case paths of all instances of sky130_fd_pr__res_generic_pd under PATH, at any depth | an empty text, a garbled one (a .subckt without .ends, an .ends without .subckt, nested .subckt definitions, an X line with no subcircuit name, a node count unlike the ports, an unclosed brace or quote, a continuation line with nothing before it, a subcircuit defined twice or holding itself, an instance name used twice in one subcircuit), PATH not found, m or mult other than 1 on a unit or an instance above it, no unit |
+| `lines UNITS` | two altermod lines a unit | an empty list, a path that is not dotted lower case, a unit listed twice |
+| `check UNITS EXPECTED` | the count | a count other than EXPECTED (the message gives both) |
+| `probe UNITS` | control lines that print, for each diode, its junction current and the rs of its model | as `lines` |
+| `junction_max OUTPUT UNITS` | the largest junction current in the output, in A | a probe line missing or unparsed, a garbled number, a diode whose rs is not 0 |
+| `judge IMAX` | IMAX | IMAX above `pdrs0::limit` (1e-9 A) |
+
+PATH is an instance path from the top level, such as `xbg.xcore`, and the
+empty path is the top level. TEXT is read as ngspice reads it: in any case,
+with '+' continuation lines, '*' comment lines and ';' tails. The
+subcircuit of an X line is its last word without '='. Instances of
+subcircuits that TEXT does not define are other devices of the kit and are
+passed over. A `.control` block is skipped, and reading stops at `.end`.
+The probe reads the state of the circuit when it runs, so it is placed
+after the last analysis (and after the last `reset`) of a deck.
+
+The study decks that hold res_generic_pd mark the place of the lines with a
+comment `* pd_rs0 lines N`, where N is their count of units, and the place
+of the probe with `* pd_rs0 probe`. `benches/study/run.tcl` (`make study`)
+writes the lines there, runs each deck, and fails on an ngspice error, a
+count other than N or a failed junction check. A deck that holds
+res_generic_pd and has no mark fails too.
+
+### The bench r3_string
+
+The signoff bench r3_string (`benches/primitives/r3_string.tcl`, a
+command bench of `signoff/primitives.toml`) instantiates the extracted
+res_bgr_r3 with 0.7 V across A (A1 to an ammeter at A2), B1 and B2 at 0 V
+and the n-well on VDD. It finds the units with pdrs0 and checks their count
+against 2 x units + 2 x dummies of the sweep entry (66). It prints the
+resistance of A (r_a_kohm), the hand value (r_hand_kohm), their departure
+(r_departure_pct), the current lost between A1 and A2 (a_lost_na) and the
+largest junction current (junction_max_a). It exits 1 on an ngspice error,
+a failed junction check, or more than 1 nA lost between A1 and A2.
+
+The hand value is units x rsh x l / weff. The card of rpdiff has rsh =
+sw_rdp and dw = -sw_activecd - pfom_dw/2, and ngspice takes dw off both
+edges, so weff = w + 2 sw_activecd + pfom_dw. The width term follows the
+process corner of the transistors. The hand value holds nothing else, since
+the kit's subcircuit and the extraction add no resistance at the heads,
+contacts or wiring, and at 27 C the temperature coefficients of the card
+add nothing (ngspice ignores its tref and takes tnom, 27 C).
+
+| corner | rsh (ohm/sq) | weff (um) | hand (kOhm) | r_a_kohm | departure | a_lost_na | junction_max_a |
+|---|---|---|---|---|---|---|---|
+| tt | 197 | 0.424 | 1100.226 | 1100.140 | -0.0079 % | 0.0928 | 1.8e-12 |
+| ss (res high) | 228 | 0.469 | 1151.181 | 1151.086 | -0.0082 % | 0.0928 | 1.8e-12 |
+| ff (res low) | 166 | 0.379 | 1037.172 | 1037.094 | -0.0074 % | 0.0928 | 1.8e-12 |
+
+The row r3_string of `signoff/primitives.toml` holds the departure within
+-5 to 5 % at each corner. The figures come from `signoff run
+signoff/primitives.toml` on commit 77cad0e, where the row is met. A run of
+a copy of the bench at ff that wrote no altermod lines read -220.3 kOhm and
+lost 4.67 uA between A1 and A2, and it stopped on the rs of the first
+unit.
 
 ### Resistance
 
@@ -511,7 +588,7 @@ at 0 V, the poly bodies at 0 V and the n-well at 1.8 V.
 | res_xhigh_min | 3.549 kOhm (1 unit of res_xhigh_po_0p35, l 0.51) |
 | res_bgr_r1 | 540.8 kOhm (4 units of res_xhigh_po_0p35, l 18.36). One unit of l 20 um reads 147.3 kOhm, which is 7.37 kOhm/um with its heads. |
 | res_high_odd | 11.99 kOhm (3 units of res_high_po_0p69, l 7.37) |
-| res_bgr_r3 | 1.100 MOhm (32 units of res_generic_pd, w 0.42, l 74), from the body model alone (see the hazard above) |
+| res_bgr_r3 | 1.100 MOhm (32 units of res_generic_pd, w 0.42, l 74), from the body model alone (see the hazard above). The bench r3_string reads 1100.1 kOhm for A on the extracted cell with rs = 0. |
 
 The older models (`.lib libs.tech/ngspice/sky130.lib.spice`) read
 res_xhigh_po_0p35 some 22 % lower (422.0 kOhm for res_bgr_r1).
@@ -522,7 +599,7 @@ res_xhigh_po_0p35 some 22 % lower (422.0 kOhm for res_bgr_r1).
 |---|---|---|---|---|
 | res_xhigh_min | res_xhigh_po_0p35, l 0.51, 1 unit each, ABAB, 1 dummy a side, VSS | 4.48 x 9.03 | 43.89 | 3.549 kOhm each |
 | res_bgr_r1 | res_xhigh_po_0p35, l 18.36, 4 units each, ABBA, 1 dummy a side, VSS (the bandgap's R1) | 9.46 x 26.88 | 263.4 | 540.8 kOhm each |
-| res_bgr_r3 | res_generic_pd, w 0.42, l 74, 32 units each, ABAB, 1 dummy a side, n-well on VDD, ring 0.48, one n-tap strip (the bandgap's R3) | 48.37 x 80.03 | 3871.1 | 1.100 MOhm each (body model alone) |
+| res_bgr_r3 | res_generic_pd, w 0.42, l 74, 32 units each, ABAB, 1 dummy a side, n-well on VDD, ring 0.48, one n-tap strip (the bandgap's R3) | 48.37 x 80.03 | 3871.1 | 1.100 MOhm each (A 1100.1 kOhm in r3_string) |
 | res_high_odd | res_high_po_0p69, l 7.37, 3 units each, ABBA, two dummies a side, ring 0.41, GND | 13.00 x 16.03 | 215.7 | 11.99 kOhm each |
 
 ## Sources of the figures
@@ -534,7 +611,8 @@ res_xhigh_po_0p35 some 22 % lower (422.0 kOhm for res_bgr_r1).
   run. It read 54.605 mV at tt, 54.647 mV at ss and 54.556 mV at ff
   (27 C). The row limit is 53.5 to 55.7 mV, and the row is met.
 - Resistance comes from the one ngspice 45 run described under res_array,
-  Resistance.
+  Resistance. The figures of r3_string come from `signoff run
+  signoff/primitives.toml` on commit 77cad0e.
 - The lvs device and port counts of pnp_w0p68_n8_nogr and pnp_w3p40_n4_d2
   come from the same signoff run on commit e5645f6.
 
@@ -543,7 +621,9 @@ pass on all 12 cells. spec passes with the row pnp_ratio met on
 pnp_w3p40_n8, and no bench measures the other 11 cells. lvs passes on the
 nine PNP and resistor cells and stops on the three guard rings, whose
 schematics hold no device. This is the 'tool:' row primitives:lvs:gr_* of
-`signoff/pending`, and `tests/rings.test` stands in for it.
+`signoff/pending`, and `tests/rings.test` stands in for it. The signoff run
+on 77cad0e ends SIGNOFF OPEN on the same lvs items, and spec passes with
+the rows pnp_ratio and r3_string met.
 
 The bandgap's cells of the sweep take 1214.4 + 263.4 + 3871.1 = 5348.9 um2
 together (areas of that run), against the stretch row area of 50,000 um2
@@ -552,11 +632,12 @@ for the whole bandgap.
 ## Known limits
 
 - Through the kit's full res_generic_pd subcircuit on the combined models,
-  res_bgr_r3 gives no sound DC solution in a long chain because of its
-  parasitic diodes. Its 1.100 MOhm is from the
-  body model alone. The sizing of the bandgap may not rest on a megohm of
-  res_generic_pd while that holds (the pending row brief:bandgap:sizing,
-  and the "Design review table", study run pd_dc.sp).
+  res_bgr_r3 gives no sound DC solution in a long chain unless rs = 0 is set
+  on its junction diodes (see the hazard above). A deck that leaves out the
+  lines of pd_rs0, or loses them at a reset after its probe, reads wrong
+  figures. The sizing of the bandgap may not rest on a megohm of
+  res_generic_pd without them (the pending row brief:bandgap:sizing, and
+  the "Design review table", study run pd_dc.sp).
 - R1 here is res_xhigh_po, whose body ngspice simulates with no temperature
   coefficient. The sizing chooses the material of R1 (the same pending
   row, and the "Design review table", case 1).
