@@ -178,6 +178,9 @@ proc pdrs0::visit {net inst path stack} {
     set sub [dict get $inst sub]
     if {$sub eq $device} {
         pdrs0::single $inst $path
+        if {[llength [dict get $inst nodes]] != 3} {
+            error "line [dict get $inst line]: unit $path has [llength [dict get $inst nodes]] nodes; $device has 3 (t1 t2 b)"
+        }
         return [list $path]
     }
     if {![dict exists $net subs $sub]} { return {} }

@@ -139,6 +139,12 @@ test pd_rs0-2.7 {m or mult other than 1, on a unit or above it, fails} -body {
     }
 } -result {{1 {instance xbg.xp1.xr1 has m=2; pd_rs0 takes m and mult of 1 only}} {1 {instance xbg.xp2 has mult=2; pd_rs0 takes m and mult of 1 only}}}
 
+test pd_rs0-2.8 {a unit with other than three nodes fails} -body {
+    set n [regsub -line {^Xr1 t1 mid nw } [pdt::nested] "Xr1 t1 mid " changed]
+    if {$n != 1} { error "no unit to change" }
+    list [catch {pdrs0::units $changed ""} msg] $msg
+} -result {1 {line 6: unit xbg.xp1.xr1 has 2 nodes; sky130_fd_pr__res_generic_pd has 3 (t1 t2 b)}}
+
 # the chain both ways. this file's run at tt read 0.33667 V (1079.17 kohm)
 # with the lines and 9.0e-8 V (7.8e6 Mohm) without them
 test pd_rs0-3.1 {with the lines the chain agrees with the hand value within 1 %} -body {

@@ -519,7 +519,7 @@ netlists taken together, and exits 1 with a message on any error below.
 
 | procedure | returns | raises an error on |
 |---|---|---|
-| `units TEXT PATH` | the dotted lower-case paths of all instances of sky130_fd_pr__res_generic_pd under PATH, at any depth | an empty text, a garbled one (a .subckt without .ends, an .ends without .subckt, nested .subckt definitions, an X line with no subcircuit name, a node count unlike the ports, an unclosed brace or quote, a continuation line with nothing before it, a subcircuit defined twice or holding itself, an instance name used twice in one subcircuit), PATH not found, m or mult other than 1 on a unit or an instance above it, no unit |
+| `units TEXT PATH` | the dotted lower-case paths of all instances of sky130_fd_pr__res_generic_pd under PATH, at any depth | an empty text, a garbled one (a .subckt without .ends, an .ends without .subckt, nested .subckt definitions, an X line with no subcircuit name, a node count unlike the ports or a unit with other than three nodes, an unclosed brace or quote, a continuation line with nothing before it, a subcircuit defined twice or holding itself, an instance name used twice in one subcircuit), PATH not found, m or mult other than 1 on a unit or an instance above it, no unit |
 | `lines UNITS` | two altermod lines a unit | an empty list, a path that is not dotted lower case, a unit listed twice |
 | `check UNITS EXPECTED` | the count | a count other than EXPECTED (the message gives both) |
 | `probe UNITS` | control lines that print, for each diode, its junction current and the rs of its model | as `lines` |
