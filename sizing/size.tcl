@@ -1,10 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
-if {[info exists ::env(DORIC_PD_RS0)]} {
-    source $::env(DORIC_PD_RS0)
-} else {
-    source [file join $size::root benches pd_rs0.tcl]
-}
+source [file join $size::root benches pd_rs0.tcl]
 
 # plan
 namespace eval size {
@@ -298,6 +294,7 @@ proc size::main {} {
     variable l_probe
     variable t0
     variable kq
+    variable kelvin
     variable temps
     variable codes
     variable margin
@@ -380,6 +377,18 @@ proc size::main {} {
     size::say [format "eq. 11: V_CTAT slope %.4f mV/K at 27 C, PTAT product %.1f; whole fingers %s give %.1f, a PTAT term of %.4f mV/K" \
         [expr {[dict get $design ctat_slope] * 1e3}] [dict get $design product] [dict get $design stages] [dict get $design whole] [expr {[dict get $design a] * 1e3}]]
     set ptat_a [dict get $design a]
+    # R3/R1 against the box at tt, the PTAT term for zero slope at 27 C
+    set tt [dict get $probe tt]
+    foreach ratio {1 2 3 4 5 6} {
+        set f [expr {$ratio * $r1 / ($n_probe * $r_probe)}]
+        set tap [lmap a [size::column $tt veb1] b [size::column $tt vr3_$n_probe] {expr {$a + $f * $b}}]
+        set a [expr {-[size::slope_at_t0 $temps $tap] / 2.0}]
+        set vref [size::vref_scaled $tt $n_probe $f $a]
+        size::say [format "R3/R1 %.0f at tt: tap %.4f V at -40 C, box %.2f ppm/C (%.3f mV), VREF %.4f V at 27 C" \
+            $ratio [lindex $tap 0] [size::box $vref 125.0] [expr {1e3 * ([tcl::mathfunc::max {*}$vref] - [tcl::mathfunc::min {*}$vref])}] \
+            [expr {([size::at_t0 $tt veb1] + $f * [size::at_t0 $tt vr3_$n_probe]) / 2.0 + $a * ($t0 + $kelvin)}]]
+    }
+
     foreach corner {r1low_r3high r1high_r3low} {
         dict set probe $corner [size::core probe_$corner $corner $l1 $w $l_probe $n_probe [list $n_probe]]
     }
@@ -459,6 +468,11 @@ proc size::main {} {
         size::say [format "hand at %3.0f C: I %.2f nA (run %.2f), V_R3 %.2f mV (run %.2f), tap V_EB1 + V_R3 %.4f V (run %.4f)" \
             $t [expr {$i_hand * 1e9}] [expr {[dict get $row i_core] * 1e9}] [expr {$vr3_hand * 1e3}] [expr {[dict get $row vr3_$k_def] * 1e3}] \
             [expr {$veb1 + $vr3_hand}] [expr {[dict get $row veb1] + [dict get $row vr3_$k_def]}]]
+        # a solution that loses current in R3 reads V_R3 off the hand value
+        if {$t == $t0 && abs([dict get $row vr3_$k_def] / $vr3_hand - 1) > 0.01} {
+            error [format "core at tt: V_R3 %.2f mV departs from I R3 = %.2f mV by more than 1 %%" \
+                [expr {[dict get $row vr3_$k_def] * 1e3}] [expr {$vr3_hand * 1e3}]]
+        }
     }
     size::say [format "trim: taps span %+.1f %% to %+.1f %% of the default R3 (%.1f kOhm at 27 C), %.1f %% a code" \
         [expr {100.0 * ($k_min - $k_def) / $k_def}] [expr {100.0 * ($k_max - $k_def) / $k_def}] [expr {$r3_def / 1e3}] [expr {100.0 * $step / $k_def}]]
