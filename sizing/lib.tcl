@@ -184,6 +184,7 @@ proc size::eq8 {eta_m dveb_slope k1 k3} {
     variable kq
     variable kelvin
     variable t0
+    if {$eta_m <= 0} { error "eq. 8: eta - m = $eta_m leaves no curvature to cancel" }
     set ks [expr {$k1 + $k3}]
     if {$ks <= 0} { error "eq. 8: K1 + K3 = $ks leaves no T^2 term to cancel the curvature" }
     if {$dveb_slope <= 0} { error "eq. 8: Delta V_EB falls with temperature ($dveb_slope V/K)" }
@@ -223,7 +224,11 @@ proc size::ratios {product {f1_max 2} {f2_max 24}} {
             }
         }
     }
-    return [dict create stages [lindex $best 1] product [expr {exp([lindex $best 2])}]]
+    set reached [expr {exp([lindex $best 2])}]
+    if {abs(log($reached / $product)) > log(1.1)} {
+        error [format "eq. 11: whole fingers up to %d:%d reach %.4g, not the product %.4g" $f1_max $f2_max $reached $product]
+    }
+    return [dict create stages [lindex $best 1] product $reached]
 }
 
 proc size::before {a b} {
@@ -250,16 +255,31 @@ proc size::slope_at_t0 {temps values} {
 
 # box of a curve, ppm/C
 proc size::box {values span} {
+    if {![llength $values]} { error "box of no value" }
     set lo [tcl::mathfunc::min {*}$values]
     set hi [tcl::mathfunc::max {*}$values]
     set sum 0.0
     foreach v $values { set sum [expr {$sum + $v}] }
     set mean [expr {$sum / [llength $values]}]
+    if {$mean <= 0} { error "box of a curve whose mean $mean is not positive" }
     return [expr {($hi - $lo) / ($mean * $span) * 1e6}]
+}
+
+# best of the codes: code, box
+proc size::best_code {boxes} {
+    if {![llength $boxes]} { error "best code of no code" }
+    set best {}
+    set i 0
+    foreach b $boxes {
+        if {$best eq "" || $b < [lindex $best 1]} { set best [list $i $b] }
+        incr i
+    }
+    return $best
 }
 
 # the worse of named boxes, in any order
 proc size::worst {cases} {
+    if {[llength $cases] % 2} { error "worst of {$cases}: a name without its value" }
     set name {}
     set value {}
     foreach {n v} $cases {
@@ -276,7 +296,11 @@ proc size::worst {cases} {
 proc size::current_sum {unit branches} {
     variable current_limit
     set sum 0.0
-    foreach {name fraction} $branches { set sum [expr {$sum + $fraction * $unit}] }
+    if {$unit < 0} { error "current of a branch unit $unit is negative" }
+    foreach {name fraction} $branches {
+        if {$fraction < 0} { error "branch $name has a negative share $fraction" }
+        set sum [expr {$sum + $fraction * $unit}]
+    }
     if {$sum > $current_limit} {
         error [format "supply current %.3f uA of the planned branches is past %.2f uA" [expr {$sum * 1e6}] [expr {$current_limit * 1e6}]]
     }
@@ -305,6 +329,7 @@ proc size::table {text names {temps {}}} {
             if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
                 error "ngspice output: garbled value '$value' of $name at $t C"
             }
+            if {[dict exists $out $t $name]} { error "ngspice output: $name twice at $t C" }
             dict set out $t $name [expr {double($value)}]
         }
     }
@@ -352,6 +377,7 @@ proc size::spit {file text} {
 # model header: a corner section of the kit, file by file, with the
 # resistor parameters of res and override lines after them
 proc size::header {process res {overrides {}}} {
+    if {$res ni {nom high low}} { error "resistor corner $res is not one of nom, high, low" }
     set dir [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set out {}
     set in 0
@@ -434,7 +460,7 @@ proc size::first_error {text} {
 proc size::fill {template fields} {
     set text $template
     dict for {k v} $fields { set text [string map [list "@$k@" $v] $text] }
-    if {[regexp {@([a-z_0-9]+)@} $text -> left]} { error "deck template: field @$left@ is not filled" }
+    if {[regexp {@([A-Za-z_0-9-]+)@} $text -> left]} { error "deck template: field @$left@ is not filled" }
     return $text
 }
 

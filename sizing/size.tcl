@@ -266,17 +266,6 @@ proc size::vref_scaled {table k_probe fraction a} {
     return $out
 }
 
-# best of the codes: code, box
-proc size::best_code {boxes} {
-    set best {}
-    set i 0
-    foreach b $boxes {
-        if {$best eq "" || $b < [lindex $best 1]} { set best [list $i $b] }
-        incr i
-    }
-    return $best
-}
-
 proc size::sizes_text {plan} {
     set out "# written by make sizing (tclsh sizing/size.tcl); the schematic and the layout read it, nothing is retyped\n"
     append out "set sizes {\n"

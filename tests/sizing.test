@@ -9,15 +9,6 @@ namespace eval sizing {
 
 source [file join $sizing::root sizing lib.tcl]
 
-# size.tcl for best_code: benches/pd_rs0.tcl is not on this branch, so
-# DORIC_PD_RS0 names an empty pdrs0 in its place. best_code calls none of it
-set sizing::saved [array get ::env DORIC_PD_RS0]
-set ::env(DORIC_PD_RS0) [file join $sizing::cases pd_rs0_none.tcl]
-if {[catch {source [file join $sizing::root sizing size.tcl]} sizing::failed]} {
-    puts "sizing/size.tcl did not load: $sizing::failed"
-}
-unset ::env(DORIC_PD_RS0)
-array set ::env $sizing::saved
 set size::scratch [file normalize [file join $doric::build ngspice]]
 
 # a figure against its hand value
@@ -372,15 +363,43 @@ test sizing-10.2 {a filled template keeps no @field@} -body {
 # the script
 
 test sizing-11.1 {size.tcl loads with the files of this tree, benches/pd_rs0.tcl among them} -setup {
-    set saved [array get ::env DORIC_PD_RS0]
-    array unset ::env DORIC_PD_RS0
     set child [interp create]
 } -body {
     $child eval [list source [file join $sizing::root sizing size.tcl]]
-    $child eval {info commands size::main}
+    $child eval {info commands ::size::main}
 } -cleanup {
     interp delete $child
-    array set ::env $saved
-} -result size::main
+} -result ::size::main
+
+# refusals of the edges
+
+# 24:1 cubed is 13824, the largest product of whole fingers up to 2:24;
+# 13000 is nearest 24 x 23 x 24 = 13248 (ln error 0.019, against 0.062)
+test sizing-12.1 {ratios refuse a product past what whole fingers reach} -body {
+    list [lindex [sizing::refused {size::ratios 1e6}] 0] [lindex [sizing::refused {size::ratios 1.01}] 0] \
+        [format %.0f [dict get [size::ratios 13000] product]]
+} -result {1 1 13248}
+
+test sizing-12.2 {box refuses a curve whose mean is zero or below, and no curve} -body {
+    list [lindex [sizing::refused {size::box {-1 1} 125.0}] 0] [lindex [sizing::refused {size::box {-2 -1} 125.0}] 0] \
+        [lindex [sizing::refused {size::box {} 125.0}] 0]
+} -result {1 1 1}
+
+test sizing-12.3 {worst refuses a name without its value, best_code no code} -body {
+    list [lindex [sizing::refused {size::worst {a 5 b}}] 0] [lindex [sizing::refused {size::best_code {}}] 0]
+} -result {1 1}
+
+test sizing-12.4 {current_sum refuses a negative share or unit} -body {
+    list [lindex [sizing::refused {size::current_sum 100e-9 {a 1 b -5}}] 0] \
+        [lindex [sizing::refused {size::current_sum -100e-9 {a 1}}] 0]
+} -result {1 1}
+
+test sizing-12.5 {header refuses a resistor corner the kit has no file for} -body {
+    sizing::refused {size::header tt nokit}
+} -result {1 {resistor corner nokit is not one of nom, high, low}}
+
+test sizing-12.6 {fill refuses an unfilled field in capitals or with a dash} -body {
+    list [lindex [sizing::refused {size::fill "a @Header@ b" {}}] 0] [lindex [sizing::refused {size::fill "a @x-y@ b" {}}] 0]
+} -result {1 1}
 
 cleanupTests

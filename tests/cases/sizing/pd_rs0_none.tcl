@@ -1,1 +1,0 @@
-namespace eval pdrs0 {}
