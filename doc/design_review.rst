@@ -116,9 +116,14 @@ Findings and guards
      - The sizing script simulates the real Q1/Q2 array and one PTAT pair at
        its W, L, bias and V_SB = 0, and corrects the ratios against the slope
        of the simulated schematic before it writes ``sizes.tcl``.
-     - Not built yet (``brief:bandgap:sizing``). To come: a test of the
-       correction step at one point, and the table of each predicted figure
-       beside the simulated one.
+     - ``sizing/size.tcl`` simulates Q1 and the N-unit Q2 (Delta V_EB rises
+       0.1807 mV/K against 0.1792 mV/K of VT ln 8) and one PTAT pair (eta
+       1.1033), and sizes on both (``doc/sizing.md``). ``tests/sizing.test``
+       holds eq. 8, eq. 11 and the fits to hand values (cases
+       ``sizing-1.1``, ``sizing-2.1``, ``sizing-3.1``, ``sizing-8.1`` and
+       ``sizing-8.2``). Not built yet (``brief:bandgap:sizing``): the
+       correction of the ratios against the simulated schematic, with its
+       test at one point.
    * - 7
      - PTAT pairs with their well on VDD
      - A supply drop from 1.8 to 1.5 V lowers the V_SB of each pair and moves
@@ -150,8 +155,12 @@ Findings and guards
      - I is about 100 nA at tt, with tails and buffers at I/2 to I/4. The
        sizing sums each branch at ff with resistors low and stops above
        1.6 uA.
-     - Not built yet. To come: the iq row at ff (``bandgap:spec:iq*``) and
-       the stop of the sizing script (``brief:bandgap:sizing``).
+     - ``sizing/size.tcl`` sums the planned branches at ff with resistors
+       low and stops above 1.6 uA. Its run sets I at 150 nA at tt, and the
+       branches sum to 1.062 uA at ff (``doc/sizing.md``).
+       ``tests/sizing.test`` holds the stop just inside and just past the limit (cases
+       ``sizing-5.1`` and ``sizing-5.2``). Not built yet: the iq row at ff
+       (``bandgap:spec:iq*``).
    * - 10
      - Decoupling
      - A 100 Hz pole at the last PTAT stage needs about 2.2 nF of MiM. A
@@ -195,8 +204,10 @@ Findings and guards
        ``pd_rs0-3.1`` and ``pd_rs0-3.2``). The bench r3_string of ``signoff
        run signoff/primitives.toml`` sets rs = 0 on the 66 units of the
        extracted res_bgr_r3 and holds its A string within 5 % of the body
-       resistance of the card.
-       Not built yet: the rule in the sizing (``brief:bandgap:sizing``).
+       resistance of the card. ``sizing/size.tcl`` writes the lines of
+       pd_rs0 into each of its runs that holds res_generic_pd, stops on a
+       diode at another rs, and holds V_R3 of the core at tt, 27 C within
+       1 % of I R3 by hand (``make sizing``, ``doc/sizing.md``).
    * - 13
      - R1 of res_xhigh_po simulates flat
      - ngspice applies none of the body coefficient of res_xhigh_po
@@ -205,9 +216,15 @@ Findings and guards
      - R1 is res_high_po, whose coefficient ngspice applies. The sizing fits
        K1 and K3, stops when a fit departs from its card, and sizes R3/R1 and
        the trim span on the smaller K1 + K3.
-     - Shown by ``benches/study/res_tc.sp`` and ``core_tc.sp`` (below). Not
-       built yet: the rules in ``brief:bandgap:sizing`` and
-       ``brief:bandgap:trim``.
+     - Shown by ``benches/study/res_tc.sp`` and ``core_tc.sp`` (below).
+       ``sizing/size.tcl`` fits K1 and K3 and stops past 10 % of the card;
+       its run reads res_xhigh_po 100 % off its card and takes R1 of
+       res_high_po (``doc/sizing.md``, Resistors). ``tests/sizing.test``
+       holds the stop just inside and just past on both sides (cases
+       ``sizing-4.1`` and ``sizing-4.2``) and on a simulated res_xhigh_po
+       unit (``sizing-9.1``). The sweep cell res_bgr_r1 is res_high_po_0p35
+       as ``blocks/bandgap/sizes.tcl`` sets it. Not built yet: the trim
+       bench (``brief:bandgap:trim``).
    * - 14
      - rs = 0 is lost at a reset and misses nested units
      - The trim bench changes codes by alterparam and reset, and the reset
@@ -228,9 +245,10 @@ Findings and guards
        ``tests/pd_rs0.test`` holds an empty, a garbled and a nested netlist
        with one unit fewer, a netlist with no unit, and a deck whose lines a
        reset loses, each of which fails (cases ``pd_rs0-2.1`` to
-       ``pd_rs0-2.7`` and ``pd_rs0-3.3``). Not built yet: the trim bench and
-       its count from ``sizes.tcl`` (``brief:bandgap:trim``,
-       ``bandgap:spec:tc_box*``).
+       ``pd_rs0-2.7`` and ``pd_rs0-3.3``). ``sizing/size.tcl`` checks the
+       count of each of its runs and changes temperature with ``option``,
+       with no reset. Not built yet: the trim bench and its count from
+       ``sizes.tcl`` (``brief:bandgap:trim``, ``bandgap:spec:tc_box*``).
    * - 15
      - A dc temp sweep of the loop walks off its solution
      - A ``dc temp`` sweep of the core loop can land on a wrong point with no
@@ -249,7 +267,9 @@ Findings and guards
      - The sizing script sets the VREF capacitance from the simulated tail
        current at ss, -40 C (C at most I_tail x 150 us / 0.6 V) and prints
        it. Zero capacitance is acceptable.
-     - Not built yet (``bandgap:spec:startup*``, ``brief:bandgap:sizing``).
+     - ``sizing/size.tcl`` prints the bound from the core run at ss, -40 C
+       (27.34 nA in the last tail, at most 6.84 pF, ``doc/sizing.md``) and
+       writes it to ``sizes.tcl``. Not built yet (``bandgap:spec:startup*``).
        To come: the startup row at ss, -40 C and 1.5 V.
    * - case 1
      - R1 is sized on a coefficient that silicon does not have
@@ -261,7 +281,9 @@ Findings and guards
        R3/R1 is refitted on it. The sizing compares each fitted K1 and K3
        with the card and stops when they disagree.
      - Shown by ``benches/study/res_tc.sp`` and ``core_tc.sp``, cases a and
-       b (below). Not built yet: the rule in ``brief:bandgap:sizing``.
+       b (below). ``sizing/size.tcl`` sizes R1 of res_high_po and R3/R1 on
+       the fitted K1 and K3 (``doc/sizing.md``), and stops when either
+       departs from its card by more than 10 %.
    * - case 2
      - No corner moves R3 against R1, and the trim has no stated span
      - R1 (poly) and R3 (p-diffusion) spread apart on silicon, but the ss and
@@ -272,9 +294,13 @@ Findings and guards
        that the best code meets 60 ppm/C in each, and the trim bench reports
        the best code at both.
      - Shown by ``benches/study/res_ratio_tt.sp``, ``res_ratio_ss.sp``,
-       ``res_ratio_ff.sp`` and ``core_tc.sp``, cases c to e (below). Not
-       built yet: the rules in ``brief:bandgap:sizing`` and
-       ``brief:bandgap:trim``.
+       ``res_ratio_ff.sp`` and ``core_tc.sp``, cases c to e (below).
+       ``sizing/size.tcl`` runs the core at both opposite extremes and sets
+       the 16 taps so that the best code holds 30 ppm/C in each (10.19 and
+       7.43 ppm/C in its run, ``doc/sizing.md``). ``tests/sizing.test``
+       picks the worse of two extremes given in both orders (case
+       ``sizing-6.1``). Not built yet: the trim bench
+       (``brief:bandgap:trim``).
    * - case 3
      - The zero-current start-up case is only another power-up
      - The planned case holds V_BIAS at VDD by ``.ic`` with ``uic``. All

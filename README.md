@@ -30,6 +30,8 @@ and, while working:
     make views    the committed copies of the SPICE and LEF views (views/)
     make study    the study decks of benches/study, with the rs = 0 lines
                   of res_generic_pd written by benches/pd_rs0.tcl
+    make sizing   the bandgap's sizing study (sizing/size.tcl, about 30 s
+                  of ngspice); it rewrites blocks/bandgap/sizes.tcl
     make clean    removes build/
 
 `make test` fails when any case fails, except a case that `signoff/pending`
@@ -89,11 +91,15 @@ itself on that day.
 
 ```
 README.md      this file
-Makefile       all (default), primitives, views, test, study, clean
+Makefile       all (default), primitives, views, test, study, sizing, clean
 .ci/run        CI: installs, then make test and make, then signoff/pending
 doric/         the primitives library (package doric), one file a primitive;
                rules.tcl: design-rule numbers by kit rule name; draw.tcl,
                netlist.tcl, lef.tcl: drawing and the views
+sizing/        size.tcl: the bandgap's sizing script (tclsh, drives ngspice);
+               lib.tcl: its fits, equations and parsing; *.sp: its decks
+blocks/        bandgap/sizes.tcl: the bandgap's sizes, written by make sizing
+               and read by the sweep (res_bgr_r1)
 sweeps/        primitives.tcl: the fixed parameter sets of the sweep;
                build.tcl: one cell in a Magic batch run; cells.tcl: the
                cells, for make
@@ -107,6 +113,7 @@ signoff/       the signoff configurations, the locked *.limits.toml, pending
 tests/         run.tcl (the runner) and *.test; tests/cases/: inputs that
                the project writes
 doc/           primitives.md (reference manual and datasheet of the sweep),
+               sizing.md (the bandgap's sizing and its figures),
                design_review.rst (the one table of the design reviews, with
                the study runs)
 build/         everything generated (ignored): .mag, GDS, netlists, logs

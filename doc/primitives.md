@@ -413,7 +413,7 @@ from the .mag. The poly devices hold no diffusion here (their ring is p+
 tap), and the rule concerns res_generic_pd alone. On the .mag of make
 primitives, lu::check finds no n+ or p+ diffusion in res_xhigh_min,
 res_bgr_r1 and res_high_odd, so LU.2 and LU.3 have nothing to measure there
-at any length of the row (res_bgr_r1 is 75.40 um tall).
+at any length of the row (res_bgr_r1 is 53.24 um tall).
 
 res_array keeps the distance within 14 um, 1 um inside LU.3, since the
 kit's deck grows the contacts of the n-tap and not its diffusion, and the
@@ -588,47 +588,52 @@ them) and `.option temp=27`. They forced 100 nA into A1 and into B1, with
 A2 and B2 at 0 V, the poly bodies at 0 V and the n-well at 1.8 V, and read
 the resistance as V(A1) / 100 nA and V(B1) / 100 nA from an `op`. A first
 run took all four cells. A second run took the three poly cells together on
-the views of commit b10dc45, where res_bgr_r1 is made of res_high_po_0p35.
-The figures of the poly cells below are those of the second run, and that
-of res_bgr_r3 is from the first.
+the views of commit b10dc45, where res_bgr_r1 was made of res_high_po_0p35
+with l 66.88 um. A third run took res_bgr_r1 alone on the view of commit
+a2c10eb, with R1 as `blocks/bandgap/sizes.tcl` sets it. The figures of
+res_xhigh_min and res_high_odd below are those of the second run, that of
+res_bgr_r1 is from the third, and that of res_bgr_r3 is from the first.
 
 | cell | resistance, each of A and B |
 |---|---|
 | res_xhigh_min | 3.549 kOhm (1 unit of res_xhigh_po_0p35, l 0.51) |
-| res_bgr_r1 | 540.0 kOhm (8 units of res_high_po_0p35, l 66.88) |
+| res_bgr_r1 | 363.66 kOhm (8 units of res_high_po_0p35, l 44.72) |
 | res_high_odd | 11.99 kOhm (3 units of res_high_po_0p69, l 7.37) |
 | res_bgr_r3 | 1.100 MOhm (32 units of res_generic_pd, w 0.42, l 74), from the body model alone (see the hazard above). The bench r3_string reads 1100.1 kOhm for A on the extracted cell with rs = 0. |
 
 One unit of res_high_po_0p35 read 20.86 kOhm at l 20 um and 60.66 kOhm at
 l 60 um in a run under the same conditions, which is 994.9 Ohm/um and
-0.963 kOhm at l = 0 (heads and the model's length offset). l 66.88 um was
-chosen on the 10 nm grid for 67.5 kOhm a unit, 540 kOhm for eight. Under
-the same conditions, Magic's extraction of the GDS of make primitives and
-the netlist of signoff's pex on b10dc45 each read 540.0 kOhm, as the view
-does.
+0.963 kOhm at l = 0 (heads and the model's length offset). The sizing
+(`doc/sizing.md`) finds the same line and takes l 44.72 um on the 10 nm
+grid for 363.66 kOhm in eight units. On the 66.88 um cell of b10dc45,
+Magic's extraction of the GDS and the netlist of signoff's pex each read
+the same resistance as the view (540.0 kOhm).
 
 The third pin of res_high_po holds only the poly-to-substrate capacitance
 of the kit's model and takes no part in its DC resistance. res_bgr_r1 read
-540.0 kOhm with the body at 0 V and at -1.8 V, where res_xhigh_min moved
+363.66 kOhm with the body at 0 V and at -1.8 V in the third run, where
+res_xhigh_min moved
 from 3.549 to 3.546 kOhm through the substrate term of res_xhigh_po. The
 third pin is tied to the ring all the same, and `tests/body.test` holds it
 to the body net.
 
 ngspice applies the temperature coefficient of the res_high_po card to the
-body. res_bgr_r1 read 524.8 kOhm at -40 C and 558.0 kOhm at 85 C
-(`option temp` set before each `op`), which is +4.91e-4 /K over the range.
+body. In the third run res_bgr_r1 read 353.45 kOhm at -40 C and 375.66 kOhm
+at 85 C (`option temp` set before each `op`, every 5 C), a least-squares
+slope of +4.88e-4 /K of R(27 C).
 The heads carry no coefficient in the card.
 
 The older models (`.lib libs.tech/ngspice/sky130.lib.spice`) read the poly
-cells differently in the second run. res_bgr_r1 read 600.3 kOhm (11.2 %
-higher), res_high_odd 12.13 kOhm and res_xhigh_min 3.502 kOhm.
+cells differently in the second run. The 66.88 um res_bgr_r1 read
+600.3 kOhm (11.2 % higher), res_high_odd 12.13 kOhm and res_xhigh_min
+3.502 kOhm.
 
 ### Cells of the sweep
 
 | cell | parameters | size (um) | area (um2) | figure |
 |---|---|---|---|---|
 | res_xhigh_min | res_xhigh_po_0p35, l 0.51, 1 unit each, ABAB, 1 dummy a side, VSS | 4.48 x 9.03 | 43.89 | 3.549 kOhm each |
-| res_bgr_r1 | res_high_po_0p35, l 66.88, 8 units each, ABBA, 1 dummy a side, VSS (the bandgap's R1) | 16.10 x 75.40 | 1236.9 | 540.0 kOhm each |
+| res_bgr_r1 | res_high_po_0p35, l 44.72, 8 units each, ABBA, 1 dummy a side, VSS (the bandgap's R1, from `blocks/bandgap/sizes.tcl`) | 16.10 x 53.24 | 874.56 | 363.66 kOhm each |
 | res_bgr_r3 | res_generic_pd, w 0.42, l 74, 32 units each, ABAB, 1 dummy a side, n-well on VDD, ring 0.48, one n-tap strip (the bandgap's R3) | 48.37 x 80.03 | 3871.1 | 1.100 MOhm each (A 1100.1 kOhm in r3_string) |
 | res_high_odd | res_high_po_0p69, l 7.37, 3 units each, ABBA, two dummies a side, ring 0.41, GND | 13.00 x 16.03 | 215.7 | 11.99 kOhm each |
 
@@ -637,14 +642,15 @@ higher), res_high_odd 12.13 kOhm and res_xhigh_min 3.502 kOhm.
 - Size is the SIZE of the LEF, and area is the layout area that signoff's
   lvs reports (CELL.area_um2). Both come from `signoff run
   signoff/primitives.toml` on commit e5645f6 (2026-12-25), except those of
-  res_bgr_r1, which come from the same command on commit b10dc45
+  res_bgr_r1, which come from the same command on commit a2c10eb
   (2026-12-25).
 - pnp_ratio comes from the bench pnp on the extracted array in the same
   run. It read 54.605 mV at tt, 54.647 mV at ss and 54.556 mV at ff
   (27 C). The row limit is 53.5 to 55.7 mV, and the row is met.
-- Resistance comes from the one ngspice 45 run described under res_array,
+- Resistance comes from the ngspice 45 runs described under res_array,
   Resistance. The figures of r3_string come from `signoff run
-  signoff/primitives.toml` on commit 77cad0e.
+  signoff/primitives.toml` on commit 77cad0e, and the run on a2c10eb
+  read the same (-0.0079, -0.0082 and -0.0074 % at tt, ss and ff).
 - The lvs device and port counts of pnp_w0p68_n8_nogr and pnp_w3p40_n4_d2
   come from the same signoff run on commit e5645f6.
 
@@ -657,14 +663,13 @@ schematics hold no device. This is the 'tool:' row primitives:lvs:gr_* of
 on 77cad0e ends SIGNOFF OPEN on the same lvs items, and spec passes with
 the rows pnp_ratio and r3_string met.
 
-The signoff run on b10dc45 ends the same way, SIGNOFF OPEN with 5 checks
-passed and lvs open. drc, pex, lef (36 of 36 items) and rebuilt (24 of 24)
-pass, and lvs passes on 9 of 12 cells and stops on the three guard rings.
-On res_bgr_r1, drc finds no violation, lvs matches 18 devices and 5 ports,
-and pex extracts 19.26 fF of wiring. The pnp_ratio figures of that run are
+The signoff run on a2c10eb ends the same way, SIGNOFF OPEN with 6 checks
+passed and lvs open. drc (12 of 12), pex (12 of 12), lef (36 of 36),
+rebuilt (24 of 24) and spec (3 of 3) pass, and lvs passes on 9 of 12 cells
+and stops on the three guard rings. The pnp_ratio figures of that run are
 those given above.
 
-The bandgap's cells of the sweep take 1214.4 + 1236.9 + 3871.1 = 6322.4 um2
+The bandgap's cells of the sweep take 1214.4 + 874.56 + 3871.1 = 5960.1 um2
 together (areas of these runs), against the stretch row area of 50,000 um2
 for the whole bandgap.
 
@@ -674,13 +679,15 @@ for the whole bandgap.
   res_bgr_r3 gives no sound DC solution in a long chain unless rs = 0 is set
   on its junction diodes (see the hazard above). A deck that leaves out the
   lines of pd_rs0, or loses them at a reset after its probe, reads wrong
-  figures. The sizing of the bandgap may not rest on a megohm of
-  res_generic_pd without them (the pending row brief:bandgap:sizing, and
-  the "Design review table", study run pd_dc.sp).
+  figures (the "Design review table", study run pd_dc.sp). The sizing
+  writes them into each of its runs.
 - R1 here is res_high_po, whose card temperature coefficient ngspice
   applies. ngspice simulates the body of res_xhigh_po with none (the
-  "Design review table", case 1). The l of 66.88 um gives 540 kOhm at tt
-  and 27 C, and the sizing sets the final value (the pending row
-  brief:bandgap:sizing).
+  "Design review table", case 1). The sizing sets its l from the design
+  current (`doc/sizing.md`).
+- res_bgr_r3 is a sweep cell of 32 + 32 units of w 0.42 um. The bandgap's
+  R3 that the sizing sets (89 units of 0.70 x 98.75 um with 16 taps) is
+  wider and longer than one resistor of res_array can draw (32 units), and
+  its layout is not drawn yet.
 - signoff's lvs compares the resistors as two-pin devices. The third pin of
   each unit is held to the body net by `tests/body.test`.
