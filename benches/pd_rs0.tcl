@@ -349,7 +349,7 @@ proc pdrs0::first_error {text} {
 }
 
 # batch run in the deck's folder, one thread; init holds the .spiceinit lines
-proc pdrs0::ngspice {deck init} {
+proc pdrs0::ngspice {deck init {cmd ngspice}} {
     set dir [file dirname [file normalize $deck]]
     set fh [open [file join $dir .spiceinit] w]
     puts $fh [join [linsert $init 0 "set num_threads=1"] \n]
@@ -359,7 +359,7 @@ proc pdrs0::ngspice {deck init} {
     set ::env(SPICE_USERINIT_DIR) $dir
     set here [pwd]
     cd $dir
-    set rc [catch {exec -ignorestderr -- ngspice -b [file tail $deck] 2>@1} out opts]
+    set rc [catch {exec -ignorestderr -- $cmd -b [file tail $deck] 2>@1} out opts]
     cd $here
     array unset ::env OMP_NUM_THREADS
     array unset ::env SPICE_USERINIT_DIR
@@ -369,7 +369,7 @@ proc pdrs0::ngspice {deck init} {
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             error "ngspice exited with [lindex $code 2] on $deck: [pdrs0::first_error $out]"
         }
-        error "ngspice could not be run: $out"
+        error "ngspice could not be run as '$cmd': $out"
     }
     set bad [pdrs0::first_error $out]
     if {$bad ne ""} { error "ngspice reported an error on $deck: $bad" }

@@ -12,6 +12,8 @@ namespace eval size {
     variable scratch [file join $root build sizing]
 }
 
+source [file join $size::root benches pd_rs0.tcl]
+
 # kit card coefficients of the resistor bodies, each about its own tnom
 namespace eval size {
     variable card {
@@ -93,17 +95,10 @@ proc size::lsq {columns ys} {
 
 # relative temperature coefficient about t0 (eq. 5 and 6 before their signs)
 proc size::tc_fit {temps values} {
-    variable t0
-    set ones {}
-    set dt {}
-    foreach t $temps {
-        lappend ones 1.0
-        lappend dt [expr {$t - $t0}]
-    }
-    lassign [size::lsq [list $ones $dt] $values] x rms
-    lassign $x r0 slope
-    if {$r0 <= 0} { error "temperature fit: R($t0 C) = $r0 is not positive" }
-    return [dict create r0 $r0 k [expr {$slope / $r0}] residual [expr {$rms / $r0}]]
+    set line [size::line_fit $temps $values]
+    set r0 [dict get $line at_t0]
+    if {$r0 <= 0} { error "temperature fit: R(27 C) = $r0 is not positive" }
+    return [dict create r0 $r0 k [expr {[dict get $line slope] / $r0}] residual [expr {[dict get $line residual] / $r0}]]
 }
 
 # the card's body over the same points, through the same fit
@@ -414,7 +409,7 @@ proc size::res_param {name from} {
     error "parameters_res_$from has no $name"
 }
 
-# ngspice batch run in its own folder
+# ngspice batch run in its own folder, with the stepping failures of a loop
 proc size::ngspice {name deck {cmd ngspice}} {
     variable scratch
     variable runs
@@ -422,26 +417,12 @@ proc size::ngspice {name deck {cmd ngspice}} {
     file delete -force $dir
     file mkdir $dir
     size::spit [file join $dir $name.sp] $deck
-    size::spit [file join $dir .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-    set saved [array get ::env]
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(SPICE_USERINIT_DIR) $dir
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec -ignorestderr -- $cmd -b $name.sp 2>@1} out opts]
-    cd $here
-    array unset ::env OMP_NUM_THREADS
-    array unset ::env SPICE_USERINIT_DIR
-    array set ::env $saved
     incr runs
-    size::spit [file join $dir $name.out] $out
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "ngspice exited with [lindex $code 2] on $name: [size::first_error $out]"
-        }
-        error "ngspice could not be run as '$cmd': $out"
+    set init [list "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"]
+    if {[catch {pdrs0::ngspice [file join $dir $name.sp] $init $cmd} out]} {
+        error [string map [list [file join $dir $name.sp] $name] $out]
     }
+    size::spit [file join $dir $name.out] $out
     set bad [size::first_error $out]
     if {$bad ne ""} { error "ngspice reported an error on $name: $bad" }
     return $out
@@ -449,7 +430,7 @@ proc size::ngspice {name deck {cmd ngspice}} {
 
 proc size::first_error {text} {
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters|singular matrix|gmin stepping failed|source stepping failed|Warning: Transient op} $line]} {
+        if {[regexp {singular matrix|gmin stepping failed|source stepping failed|Warning: Transient op} $line]} {
             return [string trim $line]
         }
     }

@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
-source [file join $size::root benches pd_rs0.tcl]
 
 # plan
 namespace eval size {
