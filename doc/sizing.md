@@ -128,7 +128,12 @@ of the tap voltage, -0.9071 mV/K at 27 C, and the eta of step 3 (1.1033),
 and asks for a PTAT product of 117.9. The nearest whole fingers are 2:7,
 2:9 and 2:15, a product of 118.1 and a PTAT term of 0.4537 mV/K.
 
-The design current is 150 nA at tt, 27 C. R1 is 8 units of
+The design current is 150 nA at tt, 27 C, above the 100 nA of DORIC
+architecture, section 5. R3 at the design value scales as 1/I (Delta V_EB
+and R3/R1 are fixed), so 100 nA would ask for 2.69 MOhm, about 98 units of
+0.70 x 98.75 um at the default tap and about 134 with the trim, where
+150 nA asks for 65 and 89. The current sum below stays under its stop at
+150 nA. R1 is 8 units of
 res_high_po_0p35 of l 44.72 um (363.66 kOhm at 27 C). R3 is a string of
 89 units of res_generic_pd, 0.70 x 98.75 um, with the 16 taps of the trim
 at 44 to 89 units from Q1 in steps of 3. The default code 7 takes the tap at
