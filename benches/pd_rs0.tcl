@@ -341,7 +341,7 @@ proc pdrs0::judge {imax} {
 # first ngspice error line of a run, or ""
 proc pdrs0::first_error {text} {
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|PPerror|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|PPerror|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters|singular matrix|gmin stepping failed|source stepping failed|Warning: Transient op} $line]} {
             return [string trim $line]
         }
     }

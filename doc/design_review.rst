@@ -477,6 +477,19 @@ The tc_box limit is 60 ppm/C. Case d is 1.7 times case c, and case e is 1.3
 times case c. By the same arithmetic the 3.7 % of the ss and ff corners of the
 kit moves VREF by about 1.1 mV, 15 ppm/C.
 
+These operating points are not sound by the rule of finding 15. In a plain
+``ngspice -b core_tc.sp`` run on commit 074536d, the first op of each
+temperature ends by a transient op after dynamic gmin, true gmin and source
+stepping have failed. The same core run alone (case a only) reads dVEB
+65.1238 mV at 85 C where the five-case deck reads 65.0944 mV, and V_R3
+140.666 mV where it reads 140.602 mV. A ``.nodeset`` of the loop, a larger
+amplifier gain or more iterations (``itl1``) did not remove the fallback in
+scratch runs. The driver of ``make study`` rejects a log that shows failed
+stepping or a transient op, so ``make study`` fails on ``core_tc.sp`` and
+runs the other six decks. The core runs of the sizing (``sizing/core.sp``,
+with kit resistor strings and a gain of 1e6) converge without either in
+the run of ``doc/sizing.md``, and the same rule applies to them.
+
 startup_hold.sp
 ---------------
 

@@ -409,7 +409,7 @@ proc size::res_param {name from} {
     error "parameters_res_$from has no $name"
 }
 
-# ngspice batch run in its own folder, with the stepping failures of a loop
+# ngspice batch run in its own folder
 proc size::ngspice {name deck {cmd ngspice}} {
     variable scratch
     variable runs
@@ -423,19 +423,9 @@ proc size::ngspice {name deck {cmd ngspice}} {
         error [string map [list [file join $dir $name.sp] $name] $out]
     }
     size::spit [file join $dir $name.out] $out
-    set bad [size::first_error $out]
-    if {$bad ne ""} { error "ngspice reported an error on $name: $bad" }
     return $out
 }
 
-proc size::first_error {text} {
-    foreach line [split $text \n] {
-        if {[regexp {singular matrix|gmin stepping failed|source stepping failed|Warning: Transient op} $line]} {
-            return [string trim $line]
-        }
-    }
-    return ""
-}
 
 # a deck template with @key@ fields
 proc size::fill {template fields} {

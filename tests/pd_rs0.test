@@ -268,4 +268,13 @@ test pd_rs0-6.3 {the study driver refuses a deck with no marks and one whose mar
     set out
 } -result {}
 
+# a loop that walks off its solution prints these with no error line
+test pd_rs0-7.1 {the run's error check takes failed stepping, a singular matrix and a transient op, and passes a clean log} -body {
+    list [pdrs0::first_error "Note: ok\nWarning: gmin stepping failed\n"] \
+        [pdrs0::first_error "Warning: source stepping failed\n"] \
+        [pdrs0::first_error "Warning: singular matrix:  check node x\n"] \
+        [pdrs0::first_error "Warning: Transient op started\n"] \
+        [pdrs0::first_error "Note: ok\nr_a_kohm = 1100.14\n"]
+} -result {{Warning: gmin stepping failed} {Warning: source stepping failed} {Warning: singular matrix:  check node x} {Warning: Transient op started} {}}
+
 cleanupTests

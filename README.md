@@ -29,7 +29,9 @@ and, while working:
 
     make views    the committed copies of the SPICE and LEF views (views/)
     make study    the study decks of benches/study, with the rs = 0 lines
-                  of res_generic_pd written by benches/pd_rs0.tcl
+                  of res_generic_pd written by benches/pd_rs0.tcl; it fails
+                  on core_tc.sp, whose ops fall back to a transient op
+                  (doc/design_review.rst, study run core_tc.sp)
     make sizing   the bandgap's sizing study (sizing/size.tcl, about 30 s
                   of ngspice); it rewrites blocks/bandgap/sizes.tcl
     make clean    removes build/
