@@ -7,12 +7,13 @@ namespace eval doric {
     variable kit sky130A
 }
 
-foreach f {rules.tcl draw.tcl netlist.tcl lef.tcl guard_ring.tcl pnp_array.tcl res_array.tcl} {
+foreach f {rules.tcl draw.tcl netlist.tcl lef.tcl guard_ring.tcl pnp_array.tcl res_array.tcl mos.tcl diff_pair.tcl mirror_array.tcl} {
     source [file join $doric::dir $f]
 }
 unset f
 
-# params against spec, defaults filled; spec items {key type range default}, default - for a required key
+# params against spec, defaults filled; spec items {key type range default},
+# default - for a required key, =KEY for the value of an earlier key
 proc doric::check_params {prim params spec} {
     if {[catch {dict size $params}]} {
         error "doric::$prim: the parameters are not a dict: $params"
@@ -26,6 +27,8 @@ proc doric::check_params {prim params spec} {
             set v [dict get $params $key]
         } elseif {$default eq "-"} {
             error "doric::$prim: missing key $key"
+        } elseif {[string index $default 0] eq "="} {
+            set v [dict get $out [string range $default 1 end]]
         } else {
             set v $default
         }
@@ -68,6 +71,24 @@ proc doric::check_params {prim params spec} {
                 if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $v]} {
                     error "doric::$prim: key $key is '$v', not a net name"
                 }
+            }
+            ints {
+                lassign $range lo hi nlo nhi
+                if {[catch {llength $v} n]} {
+                    error "doric::$prim: key $key is '$v', not a list"
+                }
+                if {$n < $nlo || $n > $nhi} {
+                    error "doric::$prim: key $key holds $n values, not $nlo to $nhi"
+                }
+                foreach x $v {
+                    if {![regexp {^[+-]?(0|[1-9][0-9]*)$} $x]} {
+                        error "doric::$prim: key $key holds $x, not a whole number"
+                    }
+                    if {$x < $lo || $x > $hi} {
+                        error "doric::$prim: key $key holds $x, out of range $lo to $hi"
+                    }
+                }
+                set v [lmap x $v {expr {$x}}]
             }
             default { error "doric::$prim: bad spec type $type for key $key" }
         }

@@ -63,8 +63,10 @@ proc doric::draw::via {kind cx cy {w 0} {h 0}} {
 # tap strip over the box; endgap: contact inset at the ends, metal 0: no mcon or metal1
 proc doric::draw::tap_strip {kind x0 y0 x1 y1 {endgap 0} {metal 1}} {
     switch -- $kind {
-        ptap { set diff psubdiff; set cont psubdiffcont }
-        ntap { set diff nsubdiff; set cont nsubdiffcont }
+        ptap   { set diff psubdiff;   set cont psubdiffcont }
+        ntap   { set diff nsubdiff;   set cont nsubdiffcont }
+        mvptap { set diff mvpsubdiff; set cont mvpsubdiffcont }
+        mvntap { set diff mvnsubdiff; set cont mvnsubdiffcont }
         default { error "doric: unknown tap kind $kind" }
     }
     rect $diff $x0 $y0 $x1 $y1

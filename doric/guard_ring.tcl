@@ -57,9 +57,11 @@ proc doric::guard_ring_limits {prim p} {
     }
 }
 
-# ring round the inner area at ox oy
+# ring round the inner area at ox oy; key hv 1 draws the 5 V taps
 proc doric::draw_ring {p ox oy} {
     set kind [dict get $p kind]
+    set hv [expr {[dict exists $p hv] && [dict get $p hv]}]
+    set strip [expr {$hv ? "mv$kind" : $kind}]
     set w [dict get $p width]
     set h [dict get $p height]
     set r [dict get $p ring]
@@ -69,12 +71,12 @@ proc doric::draw_ring {p ox oy} {
     set ix1 [expr {$ox + $w}]; set iy1 [expr {$oy + $h}]
     # sides between bottom and top, contacts ct.2 apart
     set gap [expr {max([doric::rule licon.7], [doric::rule ct.2] - [doric::rule licon.5c])}]
-    doric::draw::tap_strip $kind $x0 $y0 $x1 $iy0
-    doric::draw::tap_strip $kind $x0 $iy1 $x1 $y1
-    doric::draw::tap_strip $kind $x0 $iy0 $ix0 $iy1 $gap
-    doric::draw::tap_strip $kind $ix1 $iy0 $x1 $iy1 $gap
+    doric::draw::tap_strip $strip $x0 $y0 $x1 $iy0
+    doric::draw::tap_strip $strip $x0 $iy1 $x1 $y1
+    doric::draw::tap_strip $strip $x0 $iy0 $ix0 $iy1 $gap
+    doric::draw::tap_strip $strip $ix1 $iy0 $x1 $iy1 $gap
     if {$kind eq "ntap"} {
-        set e [doric::rule difftap.10]
+        set e [doric::rule [expr {$hv ? "difftap.19" : "difftap.10"}]]
         if {[dict get $p well] eq "fill"} {
             doric::draw::rect nwell [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x1 + $e}] [expr {$y1 + $e}]
         } else {

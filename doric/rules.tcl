@@ -5,7 +5,13 @@ namespace eval doric::rules {
         nwell.2a     1.27 \
         difftap.1    0.15 \
         difftap.3    0.27 \
+        difftap.8    0.18 \
         difftap.10   0.18 \
+        difftap.15a  0.30 \
+        difftap.15b  0.37 \
+        difftap.17   0.33 \
+        difftap.19   0.33 \
+        poly.2       0.21 \
         licon.1      0.17 \
         licon.2      0.17 \
         licon.5c     0.06 \

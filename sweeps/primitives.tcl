@@ -3,6 +3,16 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 set r1 [list device [dict get $sizes r1_device] l [dict get $sizes r1_l] units [dict get $sizes r1_units] \
     pattern ABBA dummies 1 body VSS]
 
+# the bandgap's three ptat pairs, each in its own n-well on its common source
+foreach k {1 2 3} ratio [dict get $sizes ptat_fingers] {
+    set ptat$k [list device [dict get $sizes ptat_fet] w [dict get $sizes ptat_w] l [dict get $sizes ptat_l] \
+        fingers [lindex $ratio 0] fingers_b [lindex $ratio 1] pattern ABBA dummies 1 body S]
+}
+
+# the bandgap's pmos mirror, one output a branch in the order of mirror_fingers
+set mirror [list device pfet_01v8 w 4.00 l 4.00 ratios [dict values [dict get $sizes mirror_fingers]] \
+    pattern symmetric dummies 1 body VDD]
+
 # cell, primitive, parameter dict
 set sweep [list \
     {gr_ptap_min       guard_ring {kind ptap width 0.27 height 0.52 ring 0.29 net VSS}} \
@@ -17,4 +27,13 @@ set sweep [list \
     [list res_bgr_r1   res_array $r1] \
     {res_bgr_r3        res_array {device res_generic_pd w 0.42 l 74.00 units 32 pattern ABAB dummies 1 body VDD ring 0.48}} \
     {res_high_odd      res_array {device res_high_po_0p69 l 7.37 units 3 pattern ABBA dummies 2 body GND ring 0.41}} \
+    {dp_n_min          diff_pair {device nfet_01v8 w 0.42 l 0.15 fingers 1 fingers_b 2 dummies 0 body VSS ring 0.29}} \
+    [list dp_bgr_ptat1 diff_pair $ptat1] \
+    [list dp_bgr_ptat2 diff_pair $ptat2] \
+    [list dp_bgr_ptat3 diff_pair $ptat3] \
+    {dp_a1_in          diff_pair {device pfet_01v8 w 4.00 l 2.00 fingers 4 pattern cc2x2 dummies 1 body VDD}} \
+    {dp_hv_odd         diff_pair {device nfet_g5v0d10v5 w 2.00 l 0.50 fingers 3 fingers_b 6 pattern ABBA dummies 2 body GND ring 0.41}} \
+    {mir_n_min         mirror_array {device nfet_01v8 w 0.42 l 0.15 ratios {1 1} pattern interleaved dummies 0 body VSS ring 0.29}} \
+    [list mir_bgr      mirror_array $mirror] \
+    {mir_hv_il         mirror_array {device pfet_g5v0d10v5 w 3.00 l 1.00 ratios {1 2 3} unit 2 pattern interleaved dummies 2 body S}} \
 ]
