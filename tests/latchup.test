@@ -49,8 +49,8 @@ proc lu::farthest {tiles diff tap} {
 # p+ to n-tap, n+ to p-tap
 proc lu::check {file} {
     set tiles [dt::tiles $file]
-    set p [lu::farthest $tiles {pdiff pdiffc pdiffres} {nsubdiff nsubdiffcont}]
-    set n [lu::farthest $tiles {ndiff ndiffc ndiffres} {psubdiff psubdiffcont}]
+    set p [lu::farthest $tiles {pdiff pdiffc pdiffres mvpdiff mvpdiffc} {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}]
+    set n [lu::farthest $tiles {ndiff ndiffc ndiffres mvndiff mvndiffc} {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}]
     return [list $p $n]
 }
 
@@ -109,6 +109,12 @@ test latchup-nearer-last {two taps, the nearer listed last} -body {
 test latchup-ndiff {n+ diffusion counts against a p-tap} -body {
     set f [lu::write ndiff "<< ndiff >>\nrect 0 0 200 200\n<< psubdiff >>\nrect 1000 0 1200 200\n<< nsubdiff >>\nrect 200 0 300 200"]
     format %.2f [lindex [lu::check $f] 1]
+} -result 5.00
+
+# the 5 V layers count alike
+test latchup-mv {5 V p+ diffusion against a 5 V n-tap 5 um away} -body {
+    set f [lu::write mv "<< mvpdiff >>\nrect 0 0 200 200\n<< mvnsubdiff >>\nrect 1000 0 1200 200"]
+    format %.2f [lindex [lu::check $f] 0]
 } -result 5.00
 
 test latchup-no-tap {diffusion with no tap fails} -body {

@@ -15,9 +15,12 @@ proc pt::base {prim} {
 #   res_array w 10: only res_generic_pd takes a w (a poly device's width
 #   is in its name), with l 2.10 um at least and the 0.48 um n-tap ring
 #   of nwell.1
+#   diff_pair fingers_b 1: the first entry has fingers 1, and ABBA takes
+#   no pair of odd counts, so fingers 2
 variable pt::partner {
     guard_ring {height,lo {width 0.52}}
     res_array  {w,hi {device res_generic_pd l 2.10 ring 0.48}}
+    diff_pair  {fingers_b,lo {fingers 2}}
 }
 
 proc pt::at_limit {prim base key case v} {
@@ -62,6 +65,13 @@ proc pt::bad_values {type range} {
                          above [pt::um [expr {$hi + 0.005}]] \
                          offgrid [format %.4f [expr {$lo + 0.0025}]] \
                          word wide nan nan]
+        }
+        ints {
+            lassign $range lo hi nlo nhi
+            return [list below [list [expr {$lo - 1}] $lo] above [list $lo [expr {$hi + 1}]] \
+                         short [lrepeat [expr {$nlo - 1}] $lo] long [lrepeat [expr {$nhi + 1}] $lo] \
+                         word [list $lo many] fraction [list $lo [expr {$lo + 0.5}]] \
+                         leading_zero [list $lo 0$lo] no_list "$lo \{"]
         }
         net  { return {slash A/B digit 1net} }
         word { return {space {two words}} }
