@@ -10,7 +10,7 @@ foreach k {1 2 3} ratio [dict get $sizes ptat_fingers] {
 }
 
 # the bandgap's pmos mirror, one output a branch in the order of mirror_fingers
-set mirror [list device pfet_01v8 w 4.00 l 4.00 ratios [dict values [dict get $sizes mirror_fingers]] \
+set mirror [list device pfet_01v8 w 4.00 l 2.00 ratios [dict values [dict get $sizes mirror_fingers]] \
     pattern symmetric dummies 1 body VDD]
 
 # cell, primitive, parameter dict

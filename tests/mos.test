@@ -67,7 +67,7 @@ test mos-counts-mir_n_min "mir_n_min: 1 + 1 units of nfet_01v8, no dummy, ports 
 # mir_bgr: mirror_fingers of sizes.tcl, 4 4 4 4 2 2 2 2 1, is 25 units, one dummy at each end
 test mos-counts-mir_bgr "mir_bgr: 4, 4, 4, 4, 2, 2, 2, 2, 1 units and 2 dummies of pfet_01v8, ports {G S D1 .. D9 VDD}" -body {
     mt::counts mir_bgr
-} -result {{G S D1 D2 D3 D4 D5 D6 D7 D8 D9 VDD} 27 {{XD* VDD VDD VDD VDD} 2 {XM1_* D1 G S VDD} 4 {XM2_* D2 G S VDD} 4 {XM3_* D3 G S VDD} 4 {XM4_* D4 G S VDD} 4 {XM5_* D5 G S VDD} 2 {XM6_* D6 G S VDD} 2 {XM7_* D7 G S VDD} 2 {XM8_* D8 G S VDD} 2 {XM9_* D9 G S VDD} 1} sizes {{sky130_fd_pr__pfet_01v8 w=4 l=4}} duplicate_names 0}
+} -result {{G S D1 D2 D3 D4 D5 D6 D7 D8 D9 VDD} 27 {{XD* VDD VDD VDD VDD} 2 {XM1_* D1 G S VDD} 4 {XM2_* D2 G S VDD} 4 {XM3_* D3 G S VDD} 4 {XM4_* D4 G S VDD} 4 {XM5_* D5 G S VDD} 2 {XM6_* D6 G S VDD} 2 {XM7_* D7 G S VDD} 2 {XM8_* D8 G S VDD} 2 {XM9_* D9 G S VDD} 1} sizes {{sky130_fd_pr__pfet_01v8 w=4 l=2}} duplicate_names 0}
 
 # mir_hv_il: ratios 1:2:3 of 2 units, 2 + 4 + 6, two dummies at each end, body on S
 test mos-counts-mir_hv_il "mir_hv_il: 2 + 4 + 6 units and 4 dummies of pfet_g5v0d10v5, body on S, ports {G S D1 D2 D3}" -body {
