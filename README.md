@@ -97,14 +97,17 @@ Makefile       all (default), primitives, views, test, study, sizing, clean
 .ci/run        CI: installs, then make test and make, then signoff/pending
 doric/         the primitives library (package doric), one file a primitive;
                rules.tcl: design-rule numbers by kit rule name; draw.tcl,
-               netlist.tcl, lef.tcl: drawing and the views
+               netlist.tcl, lef.tcl: drawing and the views; mos.tcl: the
+               MOS row of diff_pair and mirror_array
 sizing/        size.tcl: the bandgap's sizing script (tclsh, drives ngspice);
                lib.tcl: its fits, equations and parsing; *.sp: its decks
 blocks/        bandgap/sizes.tcl: the bandgap's sizes, written by make sizing
-               and read by the sweep (res_bgr_r1)
+               and read by the sweep (res_bgr_r1, the PTAT pairs and the
+               PMOS mirror)
 sweeps/        primitives.tcl: the fixed parameter sets of the sweep;
                build.tcl: one cell in a Magic batch run; cells.tcl: the
-               cells, for make
+               cells, for make; geometry.toml: what the geometry checker
+               must find in each cell
 views/         the committed SPICE and LEF views, compared by signoff with
                the fresh build
 benches/       plain ngspice decks and tclsh benches: benches/primitives/

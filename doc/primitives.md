@@ -1,8 +1,8 @@
 # DORIC primitives: reference manual
 
 DORIC is a Magic Tcl library of SKY130 layout primitives for matched
-structures: guard rings, common-centroid PNP arrays and resistor arrays. It
-draws for one kit, sky130A under `$PDK_ROOT`. The design that all
+structures: guard rings, common-centroid PNP arrays, resistor arrays,
+differential pairs and current-mirror arrays. It draws for one kit, sky130A under `$PDK_ROOT`. The design that all
 primitives share is given first. Each primitive then has a section, which
 ends with its cells of the sweep. These cells are the fixed parameter sets
 of `sweeps/primitives.tcl`, at least three for each primitive (the
@@ -25,7 +25,8 @@ package require doric
 doric::NAME CELL PARAMS
 ```
 
-NAME is `guard_ring`, `pnp_array` or `res_array`. CELL is the name of the
+NAME is `guard_ring`, `pnp_array`, `res_array`, `diff_pair` or
+`mirror_array`. CELL is the name of the
 cell to draw, a letter followed by letters, digits and underscores. A cell
 of that name already in Magic is deleted and drawn afresh. PARAMS is a Tcl
 dict of the keys of the primitive, for example:
@@ -77,6 +78,9 @@ refused:
   the 5 nm grid (`nan` and `inf` are refused)
 - a word that is not one word
 - a net that is not a letter followed by letters, digits and underscores
+- a list of whole numbers (ints) that is no Tcl list, holds too few or too
+  many values, or holds a value that is not a whole number or lies out of
+  range
 - a value that breaks a limit tying one key to another (given with the
   parameters of each primitive)
 - a key `kit` other than `sky130A`, or Magic with another technology
@@ -105,8 +109,9 @@ They are the body-to-body gap that the kit's device generator
   label is drawn with it, and no label rests on the metal of a subcell. Each
   port has class inout and use signal.
 - Dummy units have all their terminals on one net (VSS for a PNP array, the
-  body net for a resistor array). The SPICE view lists them with all pins
-  on that net, and signoff's LVS matches them with the active units
+  body net for a resistor array, a differential pair or a mirror array).
+  The SPICE view lists them with all pins on that net, and signoff's LVS
+  matches them with the active units
   (pnp_w3p40_n8: 25 devices, 16 of them dummies, in the signoff run on
   commit e5645f6).
 - The upper metal of each contact is grown on all sides (for via1 and via2
@@ -637,6 +642,261 @@ cells differently in the second run. The 66.88 um res_bgr_r1 read
 | res_bgr_r3 | res_generic_pd, w 0.42, l 74, 32 units each, ABAB, 1 dummy a side, n-well on VDD, ring 0.48, one n-tap strip (the bandgap's R3) | 48.37 x 80.03 | 3871.1 | 1.100 MOhm each (A 1100.1 kOhm in r3_string) |
 | res_high_odd | res_high_po_0p69, l 7.37, 3 units each, ABBA, two dummies a side, ring 0.41, GND | 13.00 x 16.03 | 215.7 | 11.99 kOhm each |
 
+## diff_pair
+
+diff_pair draws two matched MOS devices of one kind, A and B, each made of
+equal units with their sources common on S. A unit is one gate finger of
+width `w` and length `l`. A holds `fingers` units and B holds `fingers_b`
+units, so the pair may be ratioed (1:K, as the PTAT generators of the
+bandgap need). The units lie in one mirror-symmetric row (ABBA) or in two
+point-symmetric rows (cc2x2), with dummy units at both ends of each row and
+a tap ring that is also the body contact.
+
+### The MOS row
+
+diff_pair and mirror_array share one row engine (`doric/mos.tcl`).
+
+Each unit is the kit's device, drawn by Magic's device generator
+(`magic::gencell sky130::sky130_fd_pr__DEVICE`, nf 1, m 1, guard 0, with
+the gate contact at one end only: topc 0, botc 1), so its diffusion, gate,
+contacts and metal1 are those of the kit. Each unit is then flattened into
+the cell. The top cell thus holds the diffusion that the latch-up test
+reads, and for a PMOS the n-well of the unit and that of the ring lie in
+one cell. As in res_array, each call deletes the unit cells that the row
+engine drew earlier in the run, and the outline of each unit is checked
+against the table below. A mismatch is an error (`the kit's generator drew
+DEV at ... not at ...`).
+
+The units stand side by side with the gate along y. The diffusion of a unit
+is l + 0.58 um wide (0.29 um beyond the gate on each side), and the
+diffusions stand difftap.3 (0.27 um) apart, or difftap.15a (0.30 um) for
+the 5 V devices. The first and the last diffusion stand 0.50 um inside the
+ring. In the lower row the gate contact faces down. Each unit of the right
+half of a row is drawn mirrored, so that the row is symmetric in its source
+and drain sides as well as in its gates. The upper row of cc2x2 is the
+lower row turned half round the centre of the array, and its gate contacts
+face up.
+
+| kind | devices | diffusion from the unit's lower left corner | gate pad (metal1), y | unit outline |
+|---|---|---|---|---|
+| n | nfet_01v8, nfet_01v8_lvt, nfet_g5v0d10v5 | x 0, y 0.44 | 0.05 to 0.28 | (l + 0.58) x (w + 0.57) |
+| p | pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt, pfet_g5v0d10v5 | x 0.18, y 0.50 | 0.065 to 0.295 | (l + 0.94) x (w + 0.81), the unit's n-well 0.18 um round the diffusion |
+
+These values are read from the cells that the generator draws, in um. The
+source and drain metal1 columns of the kit's unit lie 0.145 um (centre)
+inside the two edges of the diffusion.
+
+DORIC adds the following:
+
+- The metal1 column of each source and drain continues as a stub (0.23 um)
+  away from the gate, past the end of the unit, to a metal2 track of its
+  net (0.32 um, 0.20 um apart), where a via1 joins them.
+- The gate pad continues as a stub (0.23 um) the other way, to a metal2
+  track of its gate net.
+- The tracks of the source and drain side are, nearest the row first, the
+  drain nets (D1, D2, ...), S, and the body net when there are dummies.
+  Those of the gate side are the gate nets and then the body net. Each row
+  has its own tracks.
+- Where a net has two tracks (cc2x2), a metal1 spine (0.32 um, 0.52 um
+  pitch) in the left margin joins them, with a via1 at each. The body net
+  has no spine, since each of its tracks meets the ring through a via1
+  over the left side of the ring.
+- Every track runs left over the left side of the ring to its outer edge.
+  The port label of a net lies there, on the lowest track of the net.
+- The ring is drawn as `guard_ring` draws it, on the body net. It is a
+  p-tap ring for NMOS, and for PMOS an n-tap ring whose n-well fills it and so lies
+  under the whole array. The 5 V devices take the 5 V taps (mvpsubdiff,
+  mvnsubdiff), and their n-well reaches difftap.19 (0.33 um) beyond the
+  n-tap. The tracks keep m1.3b (0.28 um) from the metal1 of the ring.
+
+A dummy unit has its drain, source and gate stubs on the body tracks, so all
+four terminals are on the body net. With `body S` the dummies and the ring
+are on S, and a PMOS pair then sits in an n-well of its own on its common
+source.
+
+The tap distance is checked on the plan before anything is drawn. The
+farthest point of any diffusion lies at most 14 um from the ring
+(LU.2 and LU.3, 15 um, less 1 um), or the call is refused naming `w`. The
+distance is taken across and along the ring apart, since the ring is a
+rectangle round the units. In one row this seldom binds (w 20 um gives
+12.4 um in a 16:16 ABBA pair of nfet_01v8), but two rows stand one above
+the other between the same two sides of the ring. A 16:16 cc2x2 pair of
+nfet_01v8 with l 1 um takes w 11.72 um at most.
+
+### Patterns
+
+ABBA places the units in one row that is mirror-symmetric about its centre.
+The left half holds half of the units of each device (rounded down). Each
+slot of it goes in turn to the device furthest behind its share of the half,
+the earlier device (A) on a tie. An odd count takes the centre, and the
+right half mirrors the left. Both centroids then lie on the centre of the
+row. A pair whose counts are both odd has no mirror-symmetric row, and it
+is refused. For example, 2:2 gives A B B A, 2:7 gives B A B B B B B A B and
+3:6 gives B A B B A B B A B.
+
+cc2x2 places half of the units of each device in the lower row, dealt the
+same way, and the upper row is the lower row reversed. Each device then has
+its units point-symmetric about the centre of the array, and the two
+devices cross in the manner of a cross-coupled quad. For 4:4 the lower row
+is A B A B and the upper row B A B A. Both counts must be even.
+
+### Parameters
+
+| key | range | grid | default | meaning |
+|---|---|---|---|---|
+| device | nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt, nfet_g5v0d10v5, pfet_g5v0d10v5 | | required | the kit's device (sky130_fd_pr__DEVICE) |
+| w | 0.42 to 20 um | 5 nm | required | width of one unit (one finger) |
+| l | 0.15 to 20 um, and at least the generator's least length of the device (0.35 um for pfet_01v8_lvt, 0.50 um for the 5 V devices) | 5 nm | required | gate length |
+| fingers | 1 to 16 | whole | required | units of device A |
+| fingers_b | 1 to 16 | whole | fingers | units of device B |
+| pattern | ABBA, cc2x2 | | ABBA | one mirror-symmetric row, or two point-symmetric rows |
+| dummies | 0 to 4 | whole | 1 | dummy units at each end of each row |
+| body | net name, not D1, D2, G1, G2 or bbox (in any case), and S only as S | | required | The body net, which is the p-tap ring's net for NMOS and the net of the n-well and the n-tap ring for PMOS. S puts the body on the common source. |
+| ring | 0.29 to 10 um | 5 nm | 0.34 | the width of the tap ring |
+| kit | sky130A | | sky130A | |
+
+Limits between keys:
+- ABBA refuses fingers and fingers_b both odd (the message names
+  `pattern`).
+- cc2x2 refuses an odd fingers or fingers_b (the message names the key).
+- l at least the least length of the device (the message names `l`).
+- The tap distance above, at most 14 um (the message names `w`).
+- body may not be a net of the pair itself. A lower-case s is refused,
+  since SPICE reads it as S.
+
+### Ports
+
+| order | name | layer | where |
+|---|---|---|---|
+| 1 | D1 | metal2 | the drains of A, on its lowest track where it crosses the left side of the ring |
+| 2 | D2 | metal2 | the drains of B, placed as D1 |
+| 3 | G1 | metal2 | the gates of A, placed as D1 |
+| 4 | G2 | metal2 | the gates of B, placed as D1 |
+| 5 | S | metal2 | the common sources, placed as D1 |
+| 6 | value of `body` | metal1 | The bottom side of the ring. There is no body port when body is S. |
+
+The box of a track port is `{-ring y0 0 y0+0.32}`, and that of the body
+port `{-ring -ring width+ring 0}`. `bbox` is the outer box of the ring, or
+for PMOS the outer box of the n-well, 0.18 um (difftap.10) or for
+pfet_g5v0d10v5 0.33 um (difftap.19) beyond the ring. The boxes are
+returned rounded to the 5 nm grid.
+
+The SPICE view holds one line for each unit in the form that Magic's
+extraction gives the kit's device, `XA1 D1 G1 S BODY
+sky130_fd_pr__DEVICE w=W l=L`. The units of A are `XA1` .. `XAn`, those of
+B `XB1` .. `XBn` on `D2 G2 S BODY`, and the dummies `XD1` .. on `BODY BODY
+BODY BODY`, where BODY is the body net (S with body S).
+
+### Notes
+
+- When Magic extracts a cell with dummies, it warns once for each dummy
+  ("device missing 1 terminal; connecting remainder to node ..."), since
+  the source and the drain of a dummy are one net. signoff's lvs drops the
+  dummies as shorted devices on both sides.
+- The units of ABBA lie on one row, so the first-order centroid error is
+  zero in x and in y. Those of cc2x2 lie on two rows, and their centroid
+  error is zero in both directions too. `tests/mos.test` reads the rows
+  back from the extracted .mag of each cell of the sweep and checks these
+  symmetries (cases mos-rows-CELL and mos-symmetry-CELL).
+- dp_a1_in stands for the input pair of the bandgap's amplifier A1, which
+  is not sized yet. It is a PMOS cc2x2 pair of long-channel devices (4 + 4
+  units of pfet_01v8, w 4 um, l 2 um) on the body VDD. The bandgap's
+  schematic will set its device, w, l and fingers, and the sweep entry will
+  then read them from `blocks/bandgap/sizes.tcl`.
+
+### Cells of the sweep
+
+| cell | parameters | size (um) | area (um2) | lvs |
+|---|---|---|---|---|
+| dp_n_min | nfet_01v8, w 0.42, l 0.15, 1:2 ABBA (B A B), no dummies, ring 0.29, VSS | 4.31 x 4.73 | 22.71 | 3 devices, 6 ports |
+| dp_bgr_ptat1 | pfet_01v8_lvt, w 20, l 1, 2:7 ABBA, 1 dummy at each end, body S (the bandgap's first PTAT pair, from `blocks/bandgap/sizes.tcl`) | 22.12 x 25.53 | 564.72 | 11 devices, 5 ports |
+| dp_bgr_ptat2 | as dp_bgr_ptat1, 2:9 (the second PTAT pair) | 25.82 x 25.53 | 659.18 | 13 devices, 5 ports |
+| dp_bgr_ptat3 | as dp_bgr_ptat1, 2:15 (the third PTAT pair) | 36.92 x 25.53 | 942.57 | 19 devices, 5 ports |
+| dp_a1_in | pfet_01v8, w 4, l 2, 4:4 cc2x2, 1 dummy at each end of each row, VDD (A1's input pair, see the notes) | 21.47 x 18.70 | 401.49 | 12 devices, 6 ports |
+| dp_hv_odd | nfet_g5v0d10v5, w 2, l 0.5, 3:6 ABBA, 2 dummies at each end, ring 0.41, GND | 19.46 x 7.59 | 158.92 | 13 devices, 6 ports |
+
+## mirror_array
+
+mirror_array draws a current mirror of k outputs (2 to 10) of one MOS
+device, with a common gate G and a common source S. Output k holds `unit`
+x ratio_k units, each one gate finger of width `w` and length `l`. The
+units lie in one row with dummy units at both ends and a tap ring that is
+also the body contact. The row, its routing and its ring are those of the
+MOS row described under diff_pair, with one gate net (G) and one drain net
+an output (D1 .. Dk). Which output carries the diode-connected input is the
+block's choice, made by its wiring outside the cell.
+
+### Patterns
+
+symmetric places the units in one mirror-symmetric row, as ABBA does for
+diff_pair, with k devices. The left half holds half of the units of each
+output, each slot goes to the output furthest behind its share (the lower
+output on a tie), an odd count takes the centre, and the right half mirrors
+the left. All centroids then lie on the centre of the row, and at most one
+output may have an odd count. For ratios {4 4 4 4 2 2 2 2 1} the row is
+D1 D2 D3 D4 D5 D6 D7 D8 D1 D2 D3 D4 D9 D4 D3 D2 D1 D8 D7 D6 D5 D4 D3 D2 D1
+between its dummies.
+
+interleaved deals the units in turn, one to each output that has units
+left, from D1 upwards. Its centroids differ. For ratios {1 2 3} of 2 units
+the row is D1 D2 D3 D1 D2 D3 D2 D3 D2 D3 D3 D3, and the centroids of D1
+and D3 lie 35/6 unit pitches apart.
+
+### Parameters
+
+| key | range | grid | default | meaning |
+|---|---|---|---|---|
+| device | as diff_pair | | required | the kit's device |
+| w | 0.42 to 20 um | 5 nm | required | width of one unit |
+| l | 0.15 to 20 um, and at least the least length of the device (as diff_pair) | 5 nm | required | gate length |
+| ratios | a Tcl list of 2 to 10 whole numbers, each 1 to 16 | | required | the ratio of each output, D1 first |
+| unit | 1 to 4 | whole | 1 | units a ratio step |
+| pattern | symmetric, interleaved | | symmetric | one mirror-symmetric row, or the units dealt in turn |
+| dummies | 0 to 4 | whole | 1 | dummy units at each end of the row |
+| body | net name, not G, D1 .. Dk or bbox (in any case), and S only as S | | required | the body net, as for diff_pair |
+| ring | 0.29 to 10 um | 5 nm | 0.34 | the width of the tap ring |
+| kit | sky130A | | sky130A | |
+
+Limits between keys:
+- unit x (sum of ratios) at most 64 units (the message names `ratios` and
+  `unit`).
+- symmetric refuses more than one odd count unit x ratio_k (the message
+  names `ratios`).
+- l at least the least length of the device, and the tap distance at most
+  14 um, as for diff_pair (ten outputs of 2 units of nfet_01v8 with l 0.5
+  um take w 19.59 um at most).
+- body may not be a net of the mirror itself. D3 is a legal body of a
+  mirror of two outputs.
+
+### Ports
+
+| order | name | layer | where |
+|---|---|---|---|
+| 1 | G | metal2 | the common gate, on its track where it crosses the left side of the ring |
+| 2 | S | metal2 | the common source, placed as G |
+| 3 .. k + 2 | D1 .. Dk | metal2 | the drain of each output, placed as G |
+| k + 3 | value of `body` | metal1 | The bottom side of the ring. There is no body port when body is S. |
+
+The boxes and `bbox` are those of diff_pair. The SPICE view holds one line
+a unit, `XMk_j Dk G S BODY sky130_fd_pr__DEVICE w=W l=L` for unit j of
+output k, and the dummies `XD1` .. on `BODY BODY BODY BODY`.
+
+### Notes
+
+- The tracks of the source and drain side number k + 2 with dummies, so
+  a mirror of ten outputs has 12 tracks (6.24 um at 0.52 um a track) on
+  that side.
+- The row grows by one unit pitch (l + 0.85 um, or l + 0.88 um for the 5 V
+  devices) a unit. mir_bgr is 78.72 um long for 27 units of l 2 um.
+
+### Cells of the sweep
+
+| cell | parameters | size (um) | area (um2) | lvs |
+|---|---|---|---|---|
+| mir_n_min | nfet_01v8, w 0.42, l 0.15, ratios {1 1}, interleaved, no dummies, ring 0.29, VSS | 3.31 x 4.21 | 15.88 | 2 devices, 5 ports |
+| mir_bgr | pfet_01v8, w 4, l 2, ratios {4 4 4 4 2 2 2 2 1} (the values of mirror_fingers of `blocks/bandgap/sizes.tcl`, in the order q1, q2, amp_a, amp_b, divider, buffer, ptat1, ptat2, ptat3), symmetric, 1 dummy at each end, VDD (the bandgap's PMOS mirror) | 78.72 x 13.17 | 1036.7 | 27 devices, 12 ports |
+| mir_hv_il | pfet_g5v0d10v5, w 3, l 1, ratios {1 2 3} of 2 units, interleaved, 2 dummies at each end, body S | 32.12 x 8.83 | 283.62 | 16 devices, 5 ports |
+
 ## Sources of the figures
 
 - Size is the SIZE of the LEF, and area is the layout area that signoff's
@@ -669,9 +929,20 @@ rebuilt (24 of 24) and spec (3 of 3) pass, and lvs passes on 9 of 12 cells
 and stops on the three guard rings. The pnp_ratio figures of that run are
 those given above.
 
+The sizes, areas and lvs counts of the diff_pair and mirror_array cells
+come from `signoff run signoff/primitives.toml` on commit 1210c8e
+(2026-12-25), after `make primitives` and `make views`. That run ends
+SIGNOFF OPEN with 5 checks passed and lvs open. drc (21 of 21), pex (21 of
+21), lef (63 of 63), rebuilt (42 of 42) and spec (3 of 3) pass, and lvs
+passes on 18 of 21 cells and stops on the three guard rings. All nine
+diff_pair and mirror_array cells pass drc, lvs, pex, lef and rebuilt. No
+bench measures them, and their mismatch is not simulated.
+
 The bandgap's cells of the sweep take 1214.4 + 874.56 + 3871.1 = 5960.1 um2
 together (areas of these runs), against the stretch row area of 50,000 um2
-for the whole bandgap.
+for the whole bandgap. With the three PTAT pairs and the PMOS mirror
+(564.72 + 659.18 + 942.57 + 1036.7 um2) they take 9163.2 um2. A1's input
+pair is not counted, since it is not sized yet.
 
 ## Known limits
 
@@ -691,3 +962,12 @@ for the whole bandgap.
   its layout is not drawn yet.
 - signoff's lvs compares the resistors as two-pin devices. The third pin of
   each unit is held to the body net by `tests/body.test`.
+- The tap distance of diff_pair and mirror_array is held to 14 um by
+  refusing a w that breaks it. No tap strip is drawn inside the array, so
+  a tall cc2x2 pair or a mirror of many outputs is limited in w (see the
+  MOS row under diff_pair).
+- The input pair of A1 (dp_a1_in) is a placeholder of the sweep until the
+  bandgap's schematic sizes it.
+- The pattern of each diff_pair and mirror_array cell is held by
+  `tests/mos.test` on the extracted .mag. The geometry checker's
+  declarations of these cells stand in `sweeps/geometry.toml`.
