@@ -65,7 +65,7 @@ proc doric::diff_pair {name params} {
     set roles [diff_pair_roles]
     set plan [mos::plan $p $rows $roles]
     set ports [diff_pair_ports $p]
-    lassign [mos::build diff_pair $name $p $plan $roles $ports {}] out rbox
+    lassign [mos::build diff_pair $name $p $plan $roles $ports] out rbox
 
     # spice view, A then B then the dummies
     set body [dict get $p body]

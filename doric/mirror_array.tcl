@@ -84,7 +84,7 @@ proc doric::mirror_array {name params} {
     set roles [mirror_array_roles $p]
     set plan [mos::plan $p $rows $roles]
     set ports [mirror_array_ports $p]
-    lassign [mos::build mirror_array $name $p $plan $roles $ports {}] out rbox
+    lassign [mos::build mirror_array $name $p $plan $roles $ports] out rbox
 
     # spice view, output by output, then the dummies
     set body [dict get $p body]

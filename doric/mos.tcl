@@ -278,16 +278,22 @@ proc doric::mos::body_check {prim p ports} {
     }
 }
 
-# l against the device
+# l against the device, w and l on 10 nm
 proc doric::mos::l_check {prim p} {
     set lmin [dict get [device [dict get $p device]] lmin]
     if {[dict get $p l] < $lmin - 1e-9} {
         error "doric::$prim: key l is [dict get $p l] um; [dict get $p device] needs $lmin um at least"
     }
+    # the generator centres the unit and draws an odd number of 5 nm steps 5 nm larger
+    foreach key {w l} {
+        if {round([dict get $p $key] / 0.005) % 2} {
+            error "doric::$prim: key $key is [dict get $p $key] um; the kit's generator centres the unit, so $key must be on the 10 nm grid"
+        }
+    }
 }
 
 # draw the cell from its plan; ports in order, body last unless it is S
-proc doric::mos::build {prim name p plan roles ports about} {
+proc doric::mos::build {prim name p plan roles ports} {
     variable units_drawn
     variable wire
     variable stub
@@ -372,6 +378,13 @@ proc doric::mos::build {prim name p plan roles ports about} {
             }
             doric::draw::via via1 $x [expr {$ty + $half}] [expr {$wire - 0.06}] [expr {$wire - 0.06}]
             if {![dict exists $reach $k] || [dict get $reach $k] < $x} { dict set reach $k $x }
+        }
+        # a dummy's source and drain pads share a track; bridge them, since
+        # at small l the gap between them is under m1.2
+        if {$snet eq $dnet} {
+            set ty [lindex $tracks [track_of $tracks $snet $rr d] 3]
+            set xs [lsort -real [list [dict get $un sx] [dict get $un dx]]]
+            doric::draw::rect metal1 [expr {[lindex $xs 0] - $half}] $ty [expr {[lindex $xs 1] + $half}] [expr {$ty + $wire}]
         }
     }
 

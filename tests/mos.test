@@ -54,6 +54,11 @@ test mos-counts-dp_a1_in "dp_a1_in: 4 + 4 units and 4 dummies of pfet_01v8, port
     mt::counts dp_a1_in
 } -result {{D1 D2 G1 G2 S VDD} 12 {{XA* D1 G1 S VDD} 4 {XB* D2 G2 S VDD} 4 {XD* VDD VDD VDD VDD} 4} sizes {{sky130_fd_pr__pfet_01v8 w=4 l=2}} duplicate_names 0}
 
+# dp_lvt_cc: 2:2 cc2x2, body S, two rows with one dummy at each end of each
+test mos-counts-dp_lvt_cc "dp_lvt_cc: 2 + 2 units and 4 dummies of nfet_01v8_lvt, body on S, ports {D1 D2 G1 G2 S}" -body {
+    mt::counts dp_lvt_cc
+} -result {{D1 D2 G1 G2 S} 8 {{XA* D1 G1 S S} 2 {XB* D2 G2 S S} 2 {XD* S S S S} 4} sizes {{sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15}} duplicate_names 0}
+
 # dp_hv_odd: 3:6 ABBA (the 3 holds the centre), two dummies at each end
 test mos-counts-dp_hv_odd "dp_hv_odd: 3 + 6 units and 4 dummies of nfet_g5v0d10v5, ports {D1 D2 G1 G2 S GND}" -body {
     mt::counts dp_hv_odd
@@ -179,13 +184,16 @@ test mos-rows-dp_bgr_ptat1 "dp_bgr_ptat1: one row D B A B B B B B A B D" -body {
 test mos-rows-dp_a1_in "dp_a1_in: rows D A B A B D under D B A B A D" -body {
     mt::rows dp_a1_in
 } -result {{D A B A B D} {D B A B A D}}
+test mos-rows-dp_lvt_cc "dp_lvt_cc: rows D A B D under D B A D" -body {
+    mt::rows dp_lvt_cc
+} -result {{D A B D} {D B A D}}
 test mos-rows-mir_hv_il "mir_hv_il: the units dealt in turn, 1 2 3 1 2 3 2 3 2 3 3 3, between two dummies a side" -body {
     mt::rows mir_hv_il
 } -result {{D D D1 D2 D3 D1 D2 D3 D2 D3 D2 D3 D3 D3 D D}}
 
 foreach {cell kind} {
     dp_n_min mirror dp_bgr_ptat1 mirror dp_bgr_ptat2 mirror dp_bgr_ptat3 mirror
-    dp_hv_odd mirror dp_a1_in point mir_bgr mirror
+    dp_hv_odd mirror dp_a1_in point dp_lvt_cc point mir_bgr mirror
 } {
     lassign [dt::entry $cell] cell prim params
     set want [expr {$prim eq "diff_pair" ? {A 1 B 1} : {}}]
@@ -244,6 +252,32 @@ test mos-l-lvt-past "mirror_array: pfet_01v8_lvt with l 0.345 um, under 0.35 um,
 test mos-l-lvt-at "mirror_array: pfet_01v8_lvt with l 0.35 um is accepted" -body {
     dt::accepted mirror_array l_lvt_at [dict merge $mir {device pfet_01v8_lvt l 0.35 body VDD}]
 } -result ok
+
+# w and l on 10 nm, since the generator centres the unit
+test mos-grid-l-past "diff_pair: l 0.255 um, off the 10 nm grid, is refused, named" -body {
+    dt::refused diff_pair [dict merge $dp {l 0.255}] l
+} -result ok
+test mos-grid-l-at "diff_pair: l 0.26 um is accepted" -body {
+    dt::accepted diff_pair grid_l_at [dict merge $dp {l 0.26}]
+} -result ok
+test mos-grid-w-past "mirror_array: w 0.425 um, off the 10 nm grid, is refused, named" -body {
+    dt::refused mirror_array [dict merge $mir {w 0.425}] w
+} -result ok
+test mos-grid-w-at "mirror_array: w 0.43 um is accepted" -body {
+    dt::accepted mirror_array grid_w_at [dict merge $mir {w 0.43}]
+} -result ok
+
+# dummies at the least l: their source and drain pads are bridged
+test mos-dummy-bridge-drc "diff_pair: nfet_01v8 at l 0.15 um with two dummies a side passes Magic's full DRC" -body {
+    dt::clear
+    doric::diff_pair bridge [dict merge $dp {dummies 2 pattern cc2x2}]
+    magic::load bridge
+    magic::select top cell
+    magic::drc style drc(full)
+    magic::drc check
+    magic::drc catchup
+    magic::drc list count total
+} -result 0
 
 # body against the cell's own nets
 foreach {case v} {d1 D1 lower_g2 g2 lower_s s bbox bbox} {
