@@ -710,7 +710,9 @@ DORIC adds the following:
   n-tap. The tracks keep m1.3b (0.28 um) from the metal1 of the ring.
 
 A dummy unit has its drain, source and gate stubs on the body tracks, so all
-four terminals are on the body net. With `body S` the dummies and the ring
+four terminals are on the body net. Its source and drain pads on the body
+track are joined by a metal1 bridge, since at l 0.15 um the two pads stand
+0.12 um apart, under m1.2 (0.14 um). With `body S` the dummies and the ring
 are on S, and a PMOS pair then sits in an n-well of its own on its common
 source.
 
@@ -745,8 +747,8 @@ is A B A B and the upper row B A B A. Both counts must be even.
 | key | range | grid | default | meaning |
 |---|---|---|---|---|
 | device | nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, pfet_01v8_lvt, nfet_g5v0d10v5, pfet_g5v0d10v5 | | required | the kit's device (sky130_fd_pr__DEVICE) |
-| w | 0.42 to 20 um | 5 nm | required | width of one unit (one finger) |
-| l | 0.15 to 20 um, and at least the generator's least length of the device (0.35 um for pfet_01v8_lvt, 0.50 um for the 5 V devices) | 5 nm | required | gate length |
+| w | 0.42 to 20 um | 10 nm | required | width of one unit (one finger) |
+| l | 0.15 to 20 um, and at least the generator's least length of the device (0.35 um for pfet_01v8_lvt, 0.50 um for the 5 V devices) | 10 nm | required | gate length |
 | fingers | 1 to 16 | whole | required | units of device A |
 | fingers_b | 1 to 16 | whole | fingers | units of device B |
 | pattern | ABBA, cc2x2 | | ABBA | one mirror-symmetric row, or two point-symmetric rows |
@@ -760,6 +762,9 @@ Limits between keys:
   `pattern`).
 - cc2x2 refuses an odd fingers or fingers_b (the message names the key).
 - l at least the least length of the device (the message names `l`).
+- w and l on the 10 nm grid. The kit's generator centres the unit on its
+  origin and draws an odd number of 5 nm steps 5 nm larger, which the
+  outline check would then refuse.
 - The tap distance above, at most 14 um (the message names `w`).
 - body may not be a net of the pair itself. A lower-case s is refused,
   since SPICE reads it as S.
@@ -813,6 +818,7 @@ BODY BODY`, where BODY is the body net (S with body S).
 | dp_bgr_ptat2 | as dp_bgr_ptat1, 2:9 (the second PTAT pair) | 25.82 x 25.53 | 659.18 | 13 devices, 5 ports |
 | dp_bgr_ptat3 | as dp_bgr_ptat1, 2:15 (the third PTAT pair) | 36.92 x 25.53 | 942.57 | 19 devices, 5 ports |
 | dp_a1_in | pfet_01v8, w 4, l 2, 4:4 cc2x2, 1 dummy at each end of each row, VDD (A1's input pair, see the notes) | 21.47 x 18.70 | 401.49 | 12 devices, 6 ports |
+| dp_lvt_cc | nfet_01v8_lvt, w 0.42, l 0.15, 2:2 cc2x2 (A B under B A), 1 dummy at each end of each row, body S | 7.49 x 9.66 | 76.70 | 8 devices, 5 ports |
 | dp_hv_odd | nfet_g5v0d10v5, w 2, l 0.5, 3:6 ABBA, 2 dummies at each end, ring 0.41, GND | 19.46 x 7.59 | 158.92 | 13 devices, 6 ports |
 
 ## mirror_array
@@ -847,8 +853,8 @@ and D3 lie 35/6 unit pitches apart.
 | key | range | grid | default | meaning |
 |---|---|---|---|---|
 | device | as diff_pair | | required | the kit's device |
-| w | 0.42 to 20 um | 5 nm | required | width of one unit |
-| l | 0.15 to 20 um, and at least the least length of the device (as diff_pair) | 5 nm | required | gate length |
+| w | 0.42 to 20 um | 10 nm | required | width of one unit |
+| l | 0.15 to 20 um, and at least the least length of the device (as diff_pair) | 10 nm | required | gate length |
 | ratios | a Tcl list of 2 to 10 whole numbers, each 1 to 16 | | required | the ratio of each output, D1 first |
 | unit | 1 to 4 | whole | 1 | units a ratio step |
 | pattern | symmetric, interleaved | | symmetric | one mirror-symmetric row, or the units dealt in turn |
@@ -930,11 +936,11 @@ and stops on the three guard rings. The pnp_ratio figures of that run are
 those given above.
 
 The sizes, areas and lvs counts of the diff_pair and mirror_array cells
-come from `signoff run signoff/primitives.toml` on commit 1210c8e
+come from `signoff run signoff/primitives.toml` on commit 1fba241
 (2026-12-25), after `make primitives` and `make views`. That run ends
-SIGNOFF OPEN with 5 checks passed and lvs open. drc (21 of 21), pex (21 of
-21), lef (63 of 63), rebuilt (42 of 42) and spec (3 of 3) pass, and lvs
-passes on 18 of 21 cells and stops on the three guard rings. All nine
+SIGNOFF OPEN with 5 checks passed and lvs open. drc (22 of 22), pex (22 of
+22), lef (66 of 66), rebuilt (44 of 44) and spec (3 of 3) pass, and lvs
+passes on 19 of 22 cells and stops on the three guard rings. All ten
 diff_pair and mirror_array cells pass drc, lvs, pex, lef and rebuilt. No
 bench measures them, and their mismatch is not simulated.
 
