@@ -181,6 +181,21 @@ test mos-rows-dp_n_min "dp_n_min: one row B A B read back from the .mag" -body {
 test mos-rows-dp_bgr_ptat1 "dp_bgr_ptat1: one row D B A B B B B B A B D" -body {
     mt::rows dp_bgr_ptat1
 } -result {{D B A B B B B B A B D}}
+test mos-rows-dp_bgr_ptat2 "dp_bgr_ptat2: one row D B B A B B B B B A B B D" -body {
+    mt::rows dp_bgr_ptat2
+} -result {{D B B A B B B B B A B B D}}
+test mos-rows-dp_bgr_ptat3 "dp_bgr_ptat3: one row D B B B A B B B B B B B B B A B B B D" -body {
+    mt::rows dp_bgr_ptat3
+} -result {{D B B B A B B B B B B B B B A B B B D}}
+test mos-rows-dp_hv_odd "dp_hv_odd: one row of 3:6, B A B B A B B A B, between two dummies a side" -body {
+    mt::rows dp_hv_odd
+} -result {{D D B A B B A B B A B D D}}
+test mos-rows-mir_n_min "mir_n_min: one row D1 D2, no dummies" -body {
+    mt::rows mir_n_min
+} -result {{D1 D2}}
+test mos-rows-mir_bgr "mir_bgr: D1 .. D8, D1 .. D4, D9 at the centre, then the mirror image, between one dummy a side" -body {
+    mt::rows mir_bgr
+} -result {{D D1 D2 D3 D4 D5 D6 D7 D8 D1 D2 D3 D4 D9 D4 D3 D2 D1 D8 D7 D6 D5 D4 D3 D2 D1 D}}
 test mos-rows-dp_a1_in "dp_a1_in: rows D A B A B D under D B A B A D" -body {
     mt::rows dp_a1_in
 } -result {{D A B A B D} {D B A B A D}}
