@@ -237,18 +237,23 @@ proc doric::mos::plan {p rows roles} {
         }
     }
 
-    # tap distance: the farthest point of a diffusion from the ring, taken
-    # across and along apart, since the ring is a rectangle round them
+    set far [farthest [lmap un $units {dict get $un box}] $iw $ih]
+    return [dict create units $units tracks $tracks spines $spines iw $iw ih $ih \
+        wu $wu hu $hu far $far pitch $pitch]
+}
+
+# farthest point of the boxes from a ring round 0 0 IW IH, taken across
+# and along apart, since the ring is a rectangle round them
+proc doric::mos::farthest {boxes iw ih} {
     set far 0.0
-    foreach un $units {
-        lassign [dict get $un box] xa ya xb yb
+    foreach box $boxes {
+        lassign $box xa ya xb yb
         set cx [expr {min(max($iw / 2.0, $xa), $xb)}]
         set cy [expr {min(max($ih / 2.0, $ya), $yb)}]
         set d [expr {min(min($cx, $iw - $cx), min($cy, $ih - $cy))}]
         set far [expr {max($far, $d)}]
     }
-    return [dict create units $units tracks $tracks spines $spines iw $iw ih $ih \
-        wu $wu hu $hu far $far pitch $pitch]
+    return $far
 }
 
 # tap distance against LU.2 and LU.3

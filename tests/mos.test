@@ -98,6 +98,11 @@ proc mt::units {cell} {
     set fh [open [file join $dir $cell.ext] r]
     set text [read $fh]
     close $fh
+    return [mt::parse_ext $cell $text]
+}
+
+# devices of an .ext as {x y gate {terminals} substrate}
+proc mt::parse_ext {cell text} {
     set out {}
     foreach line [split $text \n] {
         if {![string match "device *" $line]} continue
@@ -232,6 +237,33 @@ test mos-symmetry-cc-not-mirror "dp_a1_in, cross-coupled, is not mirror-symmetri
 test mos-units-missing "a cell with no .mag fails" -body {
     mt::units no_such_cell
 } -returnCodes error -match glob -result {no *no_such_cell.mag*}
+test mos-ext-garbled "an .ext device line cut short fails" -body {
+    mt::parse_ext cut "device msubckt sky130_fd_pr__nfet_01v8 558 352 559 353 l=30 w=84 \"VSS\" \"G2\" 60 0"
+} -returnCodes error -match glob -result {cut.ext: unparsed device line*}
+test mos-ext-empty "an .ext with no device fails" -body {
+    mt::parse_ext empty "scale 1000 1 500000\nport \"D1\" 1 -58 502 0 566 m2"
+} -returnCodes error -match glob -result {empty.ext holds no device}
+test mos-ext-line "an .ext device line gives the gate's centre in half internal units, its gate and its other nets" -body {
+    mt::parse_ext one "device msubckt sky130_fd_pr__nfet_01v8 558 352 559 353 l=30 w=84 \"VSS\" \"G2\" 60 0 \"D2\" 84 4872,284 \"S\" 84 4872,284"
+} -result {{1146 788 G2 {D2 S} VSS}}
+
+# the farthest diffusion from the ring, by hand: in a ring 10 x 30 um
+# inside, a box at x 4 to 6, y 2 to 3 lies 3 um from the bottom at most,
+# and one at x 4 to 6, y 14 to 16 lies 5 um from the sides; in both orders
+test mos-farthest-first "the farthest of two boxes, listed first" -body {
+    doric::mos::farthest {{4 14 6 16} {4 2 6 3}} 10 30
+} -result 5.0
+test mos-farthest-last "the farthest of two boxes, listed last" -body {
+    doric::mos::farthest {{4 2 6 3} {4 14 6 16}} 10 30
+} -result 5.0
+
+# the deal breaks a tie to the earlier role, in both orders
+test mos-deal-ab "two roles of one unit each, A listed first: A B" -body {
+    doric::mos::deal {{A 1} {B 1}} 2
+} -result {A B}
+test mos-deal-ba "two roles of one unit each, B listed first: B A" -body {
+    doric::mos::deal {{B 1} {A 1}} 2
+} -result {B A}
 
 # cross-key limits, a case past each and one at it
 
