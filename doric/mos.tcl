@@ -27,7 +27,7 @@ namespace eval doric::mos {
     variable wire  0.32
     variable space 0.20
     variable stub  0.23
-    # first diffusion from the ring, spine pitch
+    # first and last diffusion from the ring
     variable edge  0.50
     # draw 1 um inside LU.2 and LU.3
     variable lu_margin 1.0
@@ -351,8 +351,6 @@ proc doric::mos::build {prim name p plan roles ports} {
     # stubs to the tracks
     set reach [dict create]   ;# track index -> rightmost x
     set tracks [dict get $plan tracks]
-    set lines {}
-    set count [dict create]
     foreach un [dict get $plan units] {
         set role [dict get $un role]
         set rr [dict get $un row]
