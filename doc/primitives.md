@@ -714,7 +714,9 @@ four terminals are on the body net. Its source and drain pads on the body
 track are joined by a metal1 bridge, since at l 0.15 um the two pads stand
 0.12 um apart, under m1.2 (0.14 um). With `body S` the dummies and the ring
 are on S, and a PMOS pair then sits in an n-well of its own on its common
-source.
+source. For NMOS, `body S` puts the p-tap ring, and with it the
+substrate, on S, which suits only a device whose source is the substrate's
+net (VSS).
 
 The tap distance is checked on the plan before anything is drawn. The
 farthest point of any diffusion lies at most 14 um from the ring
