@@ -7,7 +7,7 @@ namespace eval doric {
     variable kit sky130A
 }
 
-foreach f {rules.tcl draw.tcl netlist.tcl lef.tcl guard_ring.tcl pnp_array.tcl res_array.tcl} {
+foreach f {rules.tcl draw.tcl netlist.tcl lef.tcl guard_ring.tcl pnp_array.tcl res_array.tcl mim_array.tcl} {
     source [file join $doric::dir $f]
 }
 unset f
@@ -57,6 +57,24 @@ proc doric::check_params {prim params spec} {
                 set n [expr {$v / 0.005}]
                 if {abs($n - round($n)) > 1e-6} {
                     error "doric::$prim: key $key is $v um, off the 5 nm grid"
+                }
+            }
+            ints {
+                # range {lo hi least most}: each value lo to hi, least to most values
+                lassign $range lo hi least most
+                if {[catch {llength $v} n]} {
+                    error "doric::$prim: key $key is '$v', not a list of whole numbers"
+                }
+                if {$n < $least || $n > $most} {
+                    error "doric::$prim: key $key lists $n value(s), not $least to $most"
+                }
+                foreach e $v {
+                    if {![regexp {^[+-]?(0|[1-9][0-9]*)$} $e]} {
+                        error "doric::$prim: key $key holds $e, not a whole number"
+                    }
+                    if {$e < $lo || $e > $hi} {
+                        error "doric::$prim: key $key holds $e, out of range $lo to $hi"
+                    }
                 }
             }
             word {

@@ -41,6 +41,12 @@ proc doric::draw::via {kind cx cy {w 0} {h 0}} {
         via2 { set lo metal2; set hi metal3; set min [doric::rule via2.magic]
                set elo [expr {[doric::rule via2.5] - [doric::rule via2.4]}]
                set ehi [doric::rule m3.4] }
+        via3 { set lo metal3; set hi metal4; set min [doric::rule via3.magic]
+               set elo [expr {[doric::rule via3.5] - [doric::rule via3.4]}]
+               set ehi [expr {[doric::rule m4.3] - [doric::rule via3.4]}] }
+        via4 { set lo metal4; set hi metal5; set min [doric::rule via4.magic]
+               set elo 0.0
+               set ehi [expr {[doric::rule m5.3] - [doric::rule via4.4]}] }
         default { error "doric: unknown contact kind $kind" }
     }
     if {$w < $min} { set w $min }

@@ -33,6 +33,22 @@ namespace eval doric::rules {
         m3.1         0.30 \
         m3.2         0.30 \
         m3.4         0.065 \
+        capm.1       1.0 \
+        capm.2a      0.84 \
+        capm.3       0.14 \
+        capm.4       0.14 \
+        capm.5       0.14 \
+        via3.1       0.20 \
+        via3.4       0.06 \
+        via3.5       0.09 \
+        m4.1         0.30 \
+        m4.2         0.30 \
+        m4.3         0.065 \
+        via4.1       0.80 \
+        via4.4       0.19 \
+        m5.1         1.60 \
+        m5.2         1.60 \
+        m5.3         0.31 \
         xhrpoly.gap  0.48 \
         rdp.gap      0.28 \
         poly.9       0.48 \
@@ -41,6 +57,8 @@ namespace eval doric::rules {
         mcon.magic   0.17 \
         via1.magic   0.26 \
         via2.magic   0.28 \
+        via3.magic   0.32 \
+        via4.magic   1.18 \
     ]
     # xhrpoly.gap and rdp.gap are no kit rules: the generator's gap at nx 2
     # poly.9: poly resistor to diffusion or tap
