@@ -17,4 +17,8 @@ set sweep [list \
     [list res_bgr_r1   res_array $r1] \
     {res_bgr_r3        res_array {device res_generic_pd w 0.42 l 74.00 units 32 pattern ABAB dummies 1 body VDD ring 0.48}} \
     {res_high_odd      res_array {device res_high_po_0p69 l 7.37 units 3 pattern ABBA dummies 2 body GND ring 0.41}} \
+    {mim_min           mim_array {w 2.00 l 2.345 rows 1 columns 2 caps {1 1}}} \
+    {mim_w5_cc112      mim_array {w 5.00 l 5.00 rows 4 columns 4 caps {4 4 8}}} \
+    {mim_w3_cc144      mim_array {w 3.00 l 4.00 rows 3 columns 3 caps {1 4 4}}} \
+    {mim_w4_sp39       mim_array {w 4.00 l 3.00 rows 3 columns 4 caps {3 9}}} \
 ]
