@@ -15,9 +15,12 @@ proc pt::base {prim} {
 #   res_array w 10: only res_generic_pd takes a w (a poly device's width
 #   is in its name), with l 2.10 um at least and the 0.48 um n-tap ring
 #   of nwell.1
+#   mim_array: caps must add up to rows x columns, and l 2 um holds the
+#   track of one capacitor only (two need 2.345 um)
 variable pt::partner {
     guard_ring {height,lo {width 0.52}}
     res_array  {w,hi {device res_generic_pd l 2.10 ring 0.48}}
+    mim_array  {l,lo {caps 2} rows,hi {caps {8 8}} columns,lo {caps 1} columns,hi {caps {4 4}}}
 }
 
 proc pt::at_limit {prim base key case v} {
@@ -62,6 +65,13 @@ proc pt::bad_values {type range} {
                          above [pt::um [expr {$hi + 0.005}]] \
                          offgrid [format %.4f [expr {$lo + 0.0025}]] \
                          word wide nan nan]
+        }
+        ints {
+            lassign $range lo hi least most
+            return [list below [expr {$lo - 1}] above [expr {$hi + 1}] \
+                         word many fraction [expr {$lo + 0.5}] \
+                         leading_zero 0$lo hex 0x$lo empty {} \
+                         too_many [lrepeat [expr {$most + 1}] $lo] garbled "\{$lo"]
         }
         net  { return {slash A/B digit 1net} }
         word { return {space {two words}} }
