@@ -1,8 +1,8 @@
 # DORIC primitives: reference manual
 
 DORIC is a Magic Tcl library of SKY130 layout primitives for matched
-structures: guard rings, common-centroid PNP arrays and resistor arrays. It
-draws for one kit, sky130A under `$PDK_ROOT`. The design that all
+structures: guard rings, common-centroid PNP arrays, resistor arrays and
+MiM capacitor arrays. It draws for one kit, sky130A under `$PDK_ROOT`. The design that all
 primitives share is given first. Each primitive then has a section, which
 ends with its cells of the sweep. These cells are the fixed parameter sets
 of `sweeps/primitives.tcl`, at least three for each primitive (the
@@ -25,7 +25,7 @@ package require doric
 doric::NAME CELL PARAMS
 ```
 
-NAME is `guard_ring`, `pnp_array` or `res_array`. CELL is the name of the
+NAME is `guard_ring`, `pnp_array`, `res_array` or `mim_array`. CELL is the name of the
 cell to draw, a letter followed by letters, digits and underscores. A cell
 of that name already in Magic is deleted and drawn afresh. PARAMS is a Tcl
 dict of the keys of the primitive, for example:
@@ -73,6 +73,9 @@ refused:
   key
 - an enum value that is not listed
 - an int that is not a whole number or lies out of range
+- a list of whole numbers (mim_array's caps) that is no Tcl list, holds too
+  few or too many values, or holds a value that is not a whole number or
+  lies out of range
 - a length (um) that is not a plain decimal, lies out of range or is off
   the 5 nm grid (`nan` and `inf` are refused)
 - a word that is not one word
@@ -105,10 +108,12 @@ They are the body-to-body gap that the kit's device generator
   label is drawn with it, and no label rests on the metal of a subcell. Each
   port has class inout and use signal.
 - Dummy units have all their terminals on one net (VSS for a PNP array, the
-  body net for a resistor array). The SPICE view lists them with all pins
-  on that net, and signoff's LVS matches them with the active units
-  (pnp_w3p40_n8: 25 devices, 16 of them dummies, in the signoff run on
-  commit e5645f6).
+  body net for a resistor array, BOT for a MiM array). The SPICE view lists
+  them with all pins on that net, and signoff's LVS matches them with the
+  active units (pnp_w3p40_n8: 25 devices, 16 of them dummies, in the
+  signoff run on commit e5645f6). signoff's LVS drops shorted capacitors
+  from both netlists, and the dummies of a MiM array are counted by
+  `tests/mim.test` instead (see mim_array, Notes).
 - The upper metal of each contact is grown on all sides (for via1 and via2
   the lower metal too), so that the one-direction enclosure rules hold in
   all directions.
@@ -637,6 +642,168 @@ cells differently in the second run. The 66.88 um res_bgr_r1 read
 | res_bgr_r3 | res_generic_pd, w 0.42, l 74, 32 units each, ABAB, 1 dummy a side, n-well on VDD, ring 0.48, one n-tap strip (the bandgap's R3) | 48.37 x 80.03 | 3871.1 | 1.100 MOhm each (A 1100.1 kOhm in r3_string) |
 | res_high_odd | res_high_po_0p69, l 7.37, 3 units each, ABBA, two dummies a side, ring 0.41, GND | 13.00 x 16.03 | 215.7 | 11.99 kOhm each |
 
+## mim_array
+
+mim_array draws k matched capacitors C1 .. Ck of unit capacitors of the
+kit's `sky130_fd_pr__cap_mim_m3_1`, a MiM capacitor whose top plate (capm)
+lies over metal3 and is reached by via3 from metal4. The units stand on a
+grid of `rows` x `columns`, with one ring of dummy units around it. Each
+capacitor is made of the number of units that `caps` gives it, and the
+units of all capacitors share one bottom plate (BOT). There is no guard
+ring.
+
+The units are painted from Magic's layer types and are not drawn by the
+kit's generator. Each unit is a capm rectangle (`mimcap`) of w x l, with w
+along x and l along y. Magic extracts it as the kit's device with these w
+and l. The units stand capm.2a (0.84 um) apart in x and 1.05 um apart in
+y. The whole array lies on one metal3 sheet, which is the bottom plate and
+reaches 1.05 um beyond the outer units. DORIC adds the following:
+
+- Each capacitor has a metal4 track (0.45 um) across every active row of
+  units, over the top plates, from the left edge of the array to a metal5
+  spine (1.6 um) of its own at the right of the sheet. The tracks of one
+  row lie 1.115 um apart, C1 lowest, the first 0.765 um above the bottom
+  edge of the plate. A via4 joins each track to its spine. The spines
+  stand 3.2 um apart, C1 nearest the sheet, and run the height of the
+  cell. Each spine carries the port label of its capacitor.
+- An active unit has one contact strip (`mimcapcontact`, 0.32 um tall,
+  0.08 um inside the plate at its ends) under the track of its own
+  capacitor, and no contact under the other tracks. The via3 cuts of the
+  strip tie the top plate to the track.
+- A dummy unit has its contact strip at the bottom of the plate, under a
+  metal4 strap. A metal4 leg (0.45 um) runs from the strap down into the
+  gap below the unit and ends in a via3 to the sheet, so the top plate of
+  each dummy is on BOT.
+- The BOT port is labelled on a strip 0.30 um tall along the bottom edge
+  of the sheet.
+
+The tracks set the least plate length. The contact strip of the top track
+must stay 0.08 um inside the plate (capm.4 less via3.4), and the top track
+must stay m4.2 clear of the dummy legs of the row above. For k capacitors,
+l >= 1.23 + 1.115 (k - 1) um, or 2.345 um for two capacitors and 3.46 um
+for three.
+
+### Placement
+
+The placement is common-centroid where the counts allow it. The positions
+of the grid form pairs that are point-symmetric about its centre, and the
+centre unit of an odd by odd grid stands alone. When every count is even
+(on an even grid) or exactly one count is odd (on an odd by odd grid), the
+odd count takes the centre and all other units are placed in pairs. Every
+capacitor then has its centroid at the centre of the grid. Otherwise the
+units of the odd counts are placed singly, on the centre and the pairs
+nearest it, and the rest in pairs as before. This placement is called
+spread, and its centroid error follows from the grid.
+
+The pairs are dealt in order of distance from the centre, and within one
+distance in order of angle. Each pair goes to the capacitor with the
+largest shortfall against its share of the pairs dealt so far, the lower
+index first on a tie. The units of each capacitor therefore spread over
+the whole grid. `doric::mim_place ROWS COLUMNS CAPS` returns the placement
+(`common-centroid` or `spread`) and the grid, rows from the bottom, each
+unit given by its capacitor index. The about line of the views and the key
+`placement` of the returned dict name the placement that was made.
+
+### Parameters
+
+| key | range | grid | default | meaning |
+|---|---|---|---|---|
+| w | 2 to 30 um | 5 nm | required | width of the top plate of a unit, along x |
+| l | 2 to 30 um, and 1.23 + 1.115 (k - 1) um at least for k capacitors | 5 nm | required | length of the top plate of a unit, along y |
+| rows | 1 to 8 | whole | required | rows of active units |
+| columns | 1 to 8 | whole | required | columns of active units |
+| caps | a Tcl list of 1 to 8 whole numbers, each 1 to 64 | | required | the units of each capacitor, C1 first (for example `{4 4 8}`). Their sum must equal rows x columns. |
+| kit | sky130A | | sky130A | |
+
+Limits between keys:
+- The sum of caps equals rows x columns. A call that breaks it is refused
+  with a message that names caps.
+- l holds the tracks of all capacitors, as given above. A call that breaks
+  it is refused with a message that names l.
+
+### Ports
+
+| order | name | layer | where |
+|---|---|---|---|
+| 1 .. k | C1 .. Ck | metal5 | the top plates of each capacitor, on its spine at the right of the sheet |
+| k + 1 | BOT | metal3 | the common bottom plate, with the top plates of the dummies, on a strip along the bottom edge of the sheet |
+
+The SPICE view lists each unit as `X... TOP BOT sky130_fd_pr__cap_mim_m3_1
+w=W l=L`, in grid order from the bottom row. The units of capacitor i are
+`XCi_1` .. on `Ci BOT`, and the dummies `XD1` .. on `BOT BOT`. The top
+plate comes first, as in the kit's subcircuit.
+
+`bbox` is `{0 0 right top}`, where right is the right edge of the last
+spine and top is the top of the sheet. The returned dict also holds the key
+`placement`.
+
+### Capacitance of a unit
+
+The kit's card (`libs.tech/combined/continuous/models_capacitors.spice`,
+subcircuit sky130_fd_pr__cap_mim_m3_1) gives a unit the capacitance
+sw_cap_mim_ca x (w + sw_cap_mim_dw x 1e6) x (l + sw_cap_mim_dw x 1e6),
+with w and l in um. At tt the parameters
+(`libs.tech/combined/continuous/parameters_cap_nom.spice`) are
+sw_cap_mim_ca = 2e-15 F/um2 and sw_cap_mim_dw = 1.5e-7 m, so a unit of
+5 x 5 um is 2 fF/um2 x 5.15 um x 5.15 um = 53.045 fF. ngspice 45 reads the
+same from the card (one thread, `.lib libs.tech/combined/sky130.lib.spice
+tt`, 27 C, the current of a 1 V ac source at 1 MHz): 53.045 fF for 5 x 5
+um, 10.7285 fF for 2 x 2.345 um and 26.145 fF for 3 x 4 um.
+
+### Notes
+
+- signoff's lvs drops shorted devices from both netlists before it
+  compares them. The dummies of a MiM array, whose plates are both on BOT,
+  are therefore not compared, and the units of each capacitor are merged
+  into one device of their summed area. In the signoff run on commit
+  f6b712b, mim_w5_cc112 matched with 3 capacitors and 4 ports on each side.
+  `tests/mim.test` extracts each cell of the sweep from its GDS in Magic
+  and counts the dummies and the units of each top-plate net.
+- The tracks of all capacitors pass over every active unit of a row. Each
+  top plate thus couples to the tracks of the other capacitors, and the
+  wiring adds unequal capacitance to the capacitors of one size. In the
+  pex netlist of the same run, mim_w5_cc112 has 24.6, 16.3 and 21.4 fF
+  from C1, C2 and C3 to BOT, and 14.8 fF between C1 and C2, 16.1 fF
+  between C2 and C3 and 2.8 fF between C1 and C3. C1 and C2 (212.2 fF
+  each at tt) thus differ by about 8 fF (4 %) in their wiring to BOT.
+- The metal5 spines and the via4s make the cell 3.2 (k - 1) + 1.6 um
+  wider than the sheet.
+
+### Centroid error of the spread cells
+
+The centroid error is the largest difference, in x or in y, between the
+mean unit centres of two capacitors. The unit pitch is w + 0.84 um in x
+and l + 1.05 um in y.
+
+- mim_min (1 x 2, caps {1 1}) has C1 on the left and C2 on the right unit.
+  The centres differ by one pitch in x, 2 + 0.84 = 2.84 um, and the error
+  is 2840 nm. They do not differ in y.
+- mim_w4_sp39 (3 x 4, caps {3 9}) has C1 in the middle row at columns 0,
+  1 and 3 (counted from 0), and C2 on the other nine units. The mean column
+  of C1 is 4/3. The columns of all twelve units add up to 3 x (0 + 1 + 2
+  + 3) = 18, so the mean column of C2 is (18 - 4)/9 = 14/9. They differ by
+  2/9 of a pitch, 2/9 x (4 + 0.84) um = 1.0756 um, and the error is
+  1075.6 nm. The mean row is 1 for both, and the error in y is zero.
+
+The placements of the common-centroid cells are point-symmetric, and
+their error is zero. `tests/mim.test` reads each placement back from the
+layout and finds these figures.
+
+### Cells of the sweep
+
+| cell | parameters | placement (rows from the top) | size (um) | area (um2) | figure |
+|---|---|---|---|---|---|
+| mim_min | w 2, l 2.345, 1 x 2, caps {1 1} | spread: `1 2` | 17.42 x 11.235 | 195.71 | C1 = C2 = 10.73 fF at tt |
+| mim_w5_cc112 | w 5, l 5, 4 x 4, caps {4 4 8} | common-centroid: `3 3 3 2`, `1 1 3 2`, `2 3 1 1`, `2 3 3 3` | 44.30 x 37.35 | 1654.6 | C1 = C2 = 212.18 fF, C3 = 424.36 fF at tt |
+| mim_w3_cc144 | w 3, l 4, 3 x 3, caps {1 4 4} | common-centroid: `3 2 2`, `3 1 3`, `2 2 3` | 28.46 x 26.30 | 748.50 | C1 = 26.15 fF, C2 = C3 = 104.58 fF at tt |
+| mim_w4_sp39 | w 4, l 3, 3 x 4, caps {3 9} | spread: `2 2 2 2`, `1 1 2 1`, `2 2 2 2` | 35.10 x 21.30 | 747.63 | C1 = 78.44 fF, C2 = 235.31 fF at tt |
+
+Each cell has one ring of dummies on BOT. The capacitances are the unit
+capacitance of the card at tt times the units, without the wiring. The
+size is the SIZE of the LEF and the area is the one that signoff's lvs
+reports, both from the signoff run on commit f6b712b, where drc, lvs,
+pex, lef and rebuilt pass on all four cells.
+
 ## Sources of the figures
 
 - Size is the SIZE of the LEF, and area is the layout area that signoff's
@@ -669,6 +836,12 @@ rebuilt (24 of 24) and spec (3 of 3) pass, and lvs passes on 9 of 12 cells
 and stops on the three guard rings. The pnp_ratio figures of that run are
 those given above.
 
+The signoff run on f6b712b, the first with the four mim cells, ends
+SIGNOFF OPEN with 5 checks passed and lvs open. drc (16 of 16), pex (16 of
+16), lef (48 of 48), rebuilt (32 of 32) and spec (3 of 3) pass, and lvs
+passes on 13 of 16 cells and stops on the three guard rings. The sizes,
+areas and wiring capacitances of the mim cells come from this run.
+
 The bandgap's cells of the sweep take 1214.4 + 874.56 + 3871.1 = 5960.1 um2
 together (areas of these runs), against the stretch row area of 50,000 um2
 for the whole bandgap.
@@ -691,3 +864,8 @@ for the whole bandgap.
   its layout is not drawn yet.
 - signoff's lvs compares the resistors as two-pin devices. The third pin of
   each unit is held to the body net by `tests/body.test`.
+- The wiring of mim_array adds unequal capacitance to capacitors of one
+  size (about 4 % of C1 in mim_w5_cc112, see mim_array, Notes). The
+  placement matches the units, not the wiring.
+- signoff's lvs does not compare the dummies of a MiM array, since it drops
+  shorted devices. `tests/mim.test` counts them in the extracted layout.
