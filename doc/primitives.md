@@ -672,8 +672,8 @@ reaches 1.05 um beyond the outer units. DORIC adds the following:
   strip tie the top plate to the track.
 - A dummy unit has its contact strip at the bottom of the plate, under a
   metal4 strap. A metal4 leg (0.45 um) runs from the strap down into the
-  gap below the unit and ends in a via3 to the sheet, so the top plate of
-  each dummy is on BOT.
+  gap below the unit and ends in a via3 to the sheet. The top plate of
+  each dummy is thus on BOT.
 - The BOT port is labelled on a strip 0.30 um tall along the bottom edge
   of the sheet.
 
@@ -744,8 +744,8 @@ subcircuit sky130_fd_pr__cap_mim_m3_1) gives a unit the capacitance
 sw_cap_mim_ca x (w + sw_cap_mim_dw x 1e6) x (l + sw_cap_mim_dw x 1e6),
 with w and l in um. At tt the parameters
 (`libs.tech/combined/continuous/parameters_cap_nom.spice`) are
-sw_cap_mim_ca = 2e-15 F/um2 and sw_cap_mim_dw = 1.5e-7 m, so a unit of
-5 x 5 um is 2 fF/um2 x 5.15 um x 5.15 um = 53.045 fF. ngspice 45 reads the
+sw_cap_mim_ca = 2e-15 F/um2 and sw_cap_mim_dw = 1.5e-7 m. A unit of
+5 x 5 um then has 2 fF/um2 x 5.15 um x 5.15 um = 53.045 fF. ngspice 45 reads the
 same from the card (one thread, `.lib libs.tech/combined/sky130.lib.spice
 tt`, 27 C, the current of a 1 V ac source at 1 MHz): 53.045 fF for 5 x 5
 um, 10.7285 fF for 2 x 2.345 um and 26.145 fF for 3 x 4 um.
@@ -781,7 +781,7 @@ and l + 1.05 um in y.
 - mim_w4_sp39 (3 x 4, caps {3 9}) has C1 in the middle row at columns 0,
   1 and 3 (counted from 0), and C2 on the other nine units. The mean column
   of C1 is 4/3. The columns of all twelve units add up to 3 x (0 + 1 + 2
-  + 3) = 18, so the mean column of C2 is (18 - 4)/9 = 14/9. They differ by
+  + 3) = 18, and the mean column of C2 is (18 - 4)/9 = 14/9. They differ by
   2/9 of a pitch, 2/9 x (4 + 0.84) um = 1.0756 um, and the error is
   1075.6 nm. The mean row is 1 for both, and the error in y is zero.
 
