@@ -7,7 +7,7 @@ namespace eval doric {
     variable kit sky130A
 }
 
-foreach f {rules.tcl draw.tcl netlist.tcl lef.tcl guard_ring.tcl pnp_array.tcl res_array.tcl mos.tcl diff_pair.tcl mirror_array.tcl} {
+foreach f {rules.tcl draw.tcl netlist.tcl lef.tcl guard_ring.tcl pnp_array.tcl res_array.tcl mos.tcl diff_pair.tcl mirror_array.tcl mim_array.tcl} {
     source [file join $doric::dir $f]
 }
 unset f
@@ -62,6 +62,25 @@ proc doric::check_params {prim params spec} {
                     error "doric::$prim: key $key is $v um, off the 5 nm grid"
                 }
             }
+            ints {
+                # range {lo hi least most}: each value lo to hi, least to most values
+                lassign $range lo hi least most
+                if {[catch {llength $v} n]} {
+                    error "doric::$prim: key $key is '$v', not a list of whole numbers"
+                }
+                if {$n < $least || $n > $most} {
+                    error "doric::$prim: key $key lists $n value(s), not $least to $most"
+                }
+                foreach e $v {
+                    if {![regexp {^[+-]?(0|[1-9][0-9]*)$} $e]} {
+                        error "doric::$prim: key $key holds $e, not a whole number"
+                    }
+                    if {$e < $lo || $e > $hi} {
+                        error "doric::$prim: key $key holds $e, out of range $lo to $hi"
+                    }
+                }
+                set v [lmap e $v {expr {$e}}]
+            }
             word {
                 if {![regexp {^\S+$} $v]} {
                     error "doric::$prim: key $key is '$v', not one word"
@@ -71,24 +90,6 @@ proc doric::check_params {prim params spec} {
                 if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $v]} {
                     error "doric::$prim: key $key is '$v', not a net name"
                 }
-            }
-            ints {
-                lassign $range lo hi nlo nhi
-                if {[catch {llength $v} n]} {
-                    error "doric::$prim: key $key is '$v', not a list"
-                }
-                if {$n < $nlo || $n > $nhi} {
-                    error "doric::$prim: key $key holds $n values, not $nlo to $nhi"
-                }
-                foreach x $v {
-                    if {![regexp {^[+-]?(0|[1-9][0-9]*)$} $x]} {
-                        error "doric::$prim: key $key holds $x, not a whole number"
-                    }
-                    if {$x < $lo || $x > $hi} {
-                        error "doric::$prim: key $key holds $x, out of range $lo to $hi"
-                    }
-                }
-                set v [lmap x $v {expr {$x}}]
             }
             default { error "doric::$prim: bad spec type $type for key $key" }
         }

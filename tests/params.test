@@ -17,10 +17,13 @@ proc pt::base {prim} {
 #   of nwell.1
 #   diff_pair fingers_b 1: the first entry has fingers 1, and ABBA takes
 #   no pair of odd counts, so fingers 2
+#   mim_array: caps must add up to rows x columns, and l 2 um holds the
+#   track of one capacitor only (two need 2.345 um)
 variable pt::partner {
     guard_ring {height,lo {width 0.52}}
     res_array  {w,hi {device res_generic_pd l 2.10 ring 0.48}}
     diff_pair  {fingers_b,lo {fingers 2}}
+    mim_array  {l,lo {caps 2} rows,hi {caps {8 8}} columns,lo {caps 1} columns,hi {caps {4 4}}}
 }
 
 proc pt::at_limit {prim base key case v} {
@@ -67,11 +70,12 @@ proc pt::bad_values {type range} {
                          word wide nan nan]
         }
         ints {
-            lassign $range lo hi nlo nhi
+            lassign $range lo hi least most
             return [list below [list [expr {$lo - 1}] $lo] above [list $lo [expr {$hi + 1}]] \
-                         short [lrepeat [expr {$nlo - 1}] $lo] long [lrepeat [expr {$nhi + 1}] $lo] \
+                         short [lrepeat [expr {$least - 1}] $lo] long [lrepeat [expr {$most + 1}] $lo] \
                          word [list $lo many] fraction [list $lo [expr {$lo + 0.5}]] \
-                         leading_zero [list $lo 0$lo] no_list "$lo \{"]
+                         leading_zero [list $lo 0$lo] hex [list $lo 0x$lo] empty {} \
+                         garbled "$lo \{"]
         }
         net  { return {slash A/B digit 1net} }
         word { return {space {two words}} }
