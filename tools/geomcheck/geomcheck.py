@@ -287,6 +287,7 @@ class Unit:
         self.footprint = footprint
         self.terminals = terminals   # list of (conductor, net id)
         self.device = None
+        self.touched = set()
 
 
 def touching(conductors, polygon):
@@ -366,6 +367,7 @@ class Check:
                 hit = sorted({d for _, net in unit.terminals for d in devices
                               if net is not None and d in g.names(net)},
                              key=devices.index)
+                unit.touched = set(hit)
                 if len(hit) > 1:
                     self.finding(cell, f"unit at {um(unit.x)} {um(unit.y)} touches {' and '.join(hit)}")
                     unit.device = "*"
@@ -384,6 +386,7 @@ class Check:
                 frontier = set()
                 for unit in reached:
                     chain.add(id(unit))
+                    unit.touched.add(device)
                     if unit.device not in (None, device):
                         if unit.device != "*":
                             self.finding(cell, f"unit at {um(unit.x)} {um(unit.y)} touches {unit.device} and {device}")
@@ -400,24 +403,28 @@ class Check:
         cell, devices = entry["cell"], entry["devices"]
         centre = {}
         for device in devices:
-            own = [u for u in units if u.device == device]
-            if not own:
+            if not any(device in u.touched for u in units):
                 refuse(f"{cell}: device {device} has no unit in the layout")
-            centre[device] = (sum(u.x for u in own) / len(own), sum(u.y for u in own) / len(own))
+            own = [u for u in units if u.device == device]
+            if own:
+                centre[device] = (sum(u.x for u in own) / len(own), sum(u.y for u in own) / len(own))
         for i, a in enumerate(devices):
             for b in devices[i + 1:]:
+                # a device whose every unit touches another is a finding already
+                if a not in centre or b not in centre:
+                    continue
                 error = max(abs(centre[a][0] - centre[b][0]), abs(centre[a][1] - centre[b][1]))
                 if entry["pattern"] == "common-centroid":
-                    self.lines.append(f"{cell}: {a} {b} error_nm {error:.1f} (common-centroid)")
+                    self.lines.append(f"{cell}: {a} {b} error_nm {error:.3f} (common-centroid)")
                     if self.centroid_worst is None or error > self.centroid_worst:
                         self.centroid_worst = error
                     if error > CENTROID_LIMIT:
-                        self.finding(cell, f"centroid error {error:.1f} nm between {a} and {b}, declared common-centroid")
+                        self.finding(cell, f"centroid error {error:.3f} nm between {a} and {b}, declared common-centroid")
                 else:
                     declared = entry["error_nm"]
-                    self.lines.append(f"{cell}: {a} {b} error_nm {error:.1f} (interdigitated, declared {declared:.1f})")
+                    self.lines.append(f"{cell}: {a} {b} error_nm {error:.3f} (interdigitated, declared {declared:.3f})")
                     if abs(error - declared) > CENTROID_LIMIT:
-                        self.finding(cell, f"centroid error {error:.1f} nm between {a} and {b}, declared interdigitated at {declared:.1f} nm")
+                        self.finding(cell, f"centroid error {error:.3f} nm between {a} and {b}, declared interdigitated at {declared:.3f} nm")
 
     # a neighbour on each declared side, in the unit's row or column
     def dummies(self, entry, units):
@@ -517,7 +524,7 @@ def main(argv):
         return 2
     for line in check.lines:
         print(line)
-    worst = "none" if check.centroid_worst is None else f"{check.centroid_worst:.1f}"
+    worst = "none" if check.centroid_worst is None else f"{check.centroid_worst:.3f}"
     print(f"centroid_error_nm {worst}")
     print(f"units_without_dummy {check.units_without_dummy}")
     print(f"rings_open {check.rings_open}")
