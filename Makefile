@@ -23,9 +23,9 @@ DESIGNS := primitives bandgap
 BUILT := $(foreach c,$(CELLS),build/mag/$(c).mag build/gds/$(c).gds build/spice/$(c).spice build/lef/$(c).lef)
 LIBRARY := $(wildcard doric/*.tcl) sweeps/primitives.tcl sweeps/build.tcl blocks/bandgap/sizes.tcl
 
-.PHONY: all primitives views test sizing study clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all primitives views test geomcheck pytest-geomcheck sizing study clean $(addprefix signoff-,$(DESIGNS))
 
-all: $(addprefix signoff-,$(DESIGNS))
+all: geomcheck $(addprefix signoff-,$(DESIGNS))
 
 primitives: $(BUILT)
 
@@ -56,6 +56,25 @@ views: primitives
 test: primitives
 	@mkdir -p build/test
 	DORIC_MAGIC='$(MAGIC)' $(MAGIC) tests/run.tcl
+	@$(MAKE) --no-print-directory pytest-geomcheck
+
+# the python of the checker must carry klayout.db
+define need_python
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the python that holds the klayout module" >&2; exit 1; }
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "$(PYTHON_EXE) has no klayout.db" >&2; exit 1; }
+endef
+
+# the geometry checker over the whole sweep
+geomcheck: primitives
+	$(need_python)
+	@mkdir -p build/log
+	$(PYTHON_EXE) tools/geomcheck/geomcheck.py sweeps/geometry.toml build/gds 2>&1 | tee build/log/geomcheck.log
+
+# pytest lives in build/pytest, put there by .ci/run
+pytest-geomcheck:
+	$(need_python)
+	@test -d build/pytest/pytest || { echo "no pytest in build/pytest: $(PYTHON_EXE) -m pip install --no-cache-dir --target build/pytest pytest==9.2.0" >&2; exit 1; }
+	PYTHONPATH=build/pytest $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests/geomcheck
 
 # the bandgap's sizing study, outside all: it rewrites blocks/bandgap/sizes.tcl
 sizing:
