@@ -59,12 +59,19 @@ Findings and guards
        ``[[fault]]`` entries with a build step, each expecting the finding of
        the checker, planted on a common-centroid entry with dummies and a
        ring.
-     - Not built yet (``brief:geometry:checker``). The Makefile has no
-       geomcheck target. To come: the faults swap_two_units,
+     - The geometry checker (``tools/geomcheck/geomcheck.py``, ``make
+       geomcheck``, part of ``make``) judges the 12 cells of the sweep
+       against ``sweeps/geometry.toml`` and passes the clean sweep, with
+       the three ABAB and ABBA resistor rows at their hand figures (830,
+       700 and 390 nm). Its pytest cases (``tests/geomcheck``, run by
+       ``make test``) hold an ABAB pair to a hand calculation and refuse a
+       missing, an empty and a garbled GDS. The faults swap_two_units,
        guard_ring_removed and dummies_removed
-       (``brief:fault:swap_two_units``, ``brief:fault:guard_ring_removed``,
-       ``brief:fault:dummies_removed``), and an ABAB case held to a hand
-       calculation.
+       (``tests/faults/swap_two_units.patch``,
+       ``tests/faults/guard_ring_removed.patch``,
+       ``tests/faults/dummies_removed.patch``) are planted on
+       pnp_w3p40_n8, and each is caught by the finding it names in
+       ``signoff run signoff/primitives.toml`` (faults, 3 of 3).
    * - 3
      - divider_missized cannot fail the vref window
      - One divider device at half width moves VREF by about

@@ -21,13 +21,19 @@ what is not met or not built yet stands in `signoff/pending`.
 ## Commands
 
     make          every view from source (the primitives of the sweep into
-                  build/), then `signoff run` on every design, each run whole
+                  build/), the geometry checker over the sweep, then
+                  `signoff run` on every design, each run whole
     make test     the project's own tests: tcltest in Magic's batch Tcl,
-                  ending with a line 'N passed, N failed'
+                  ending with a line 'N passed, N failed', then the pytest
+                  cases of the geometry checker (tests/geomcheck)
 
 and, while working:
 
     make views    the committed copies of the SPICE and LEF views (views/)
+    make geomcheck
+                  the geometry checker (tools/geomcheck) over the GDS of
+                  the sweep, against sweeps/geometry.toml; the log is
+                  build/log/geomcheck.log
     make study    the study decks of benches/study, with the rs = 0 lines
                   of res_generic_pd written by benches/pd_rs0.tcl; it fails
                   on core_tc.sp, whose ops fall back to a transient op
@@ -40,7 +46,8 @@ and, while working:
 lists as a miss (a row `miss:test:NAME`): that case is still run and printed
 as failed. A listed case that passes fails `make test`, since its row must go.
 
-`make` fails when a primitive fails to build or when a `signoff run` fails.
+`make` fails when a primitive fails to build, when the geometry checker
+prints a finding or cannot read its inputs, or when a `signoff run` fails.
 The report of each run is also kept in build/log/signoff-NAME.log. A design
 is signed off only when the last line of its `signoff run` is `SIGNOFF
 PASS`. `SIGNOFF OPEN` (everything that failed is on `signoff/pending`) exits
@@ -51,8 +58,27 @@ example `make build/gds/pnp_w3p40_n8.gds`; the Magic log of the run is
 build/log/CELL.log.
 
 CI runs `.ci/run`: it installs the Debian packages below where they are
-missing, runs `make test`, then `make -j2`, then prints `signoff/pending`,
-and ends with the minutes taken. It reads nothing from HOME.
+missing, and pytest into build/pytest where it is missing, runs `make
+test`, then `make -j2`, then prints `signoff/pending`, and ends with the
+minutes taken. It reads nothing from HOME.
+
+## Geometry checker
+
+`tools/geomcheck/geomcheck.py DECLARATIONS GDS_FOLDER` reads the GDS of
+each cell that sweeps/geometry.toml declares, alone and with KLayout
+Python, and judges its units, centroids, dummies and guard ring against
+the declaration. It prints one line a device pair, then
+`centroid_error_nm`, `units_without_dummy` and `rings_open`, then one
+line a finding. It exits 1 on a finding, and 2 on an input that it cannot
+read (a missing, empty or garbled GDS or declaration, a declared cell
+missing from its GDS, a declared device with no unit). The declaration and
+the checks are described in "DORIC primitives: reference manual", section
+Geometry checker.
+
+`make test` runs its pytest cases with pytest from build/pytest:
+
+    $PYTHON_EXE -m pip install --no-cache-dir --target build/pytest pytest==9.2.0
+    PYTHONPATH=build/pytest $PYTHON_EXE -m pytest -q -p no:cacheprovider tests/geomcheck
 
 ## Tools
 
@@ -61,9 +87,10 @@ sign-off command, on PATH, never edited by the project. It runs the kit's
 DRC, LVS, parasitic extraction, the project's benches and the lock. Run it
 from the repository's root, e.g. `signoff run signoff/primitives.toml`.
 
-Magic, Netgen, ngspice and KLayout must be on PATH, and `$PDK_ROOT` must
-hold sky130A. `.ci/run` checks each and stops with a plain message if one is
-missing. Magic runs in batch mode as `magic -dnull -noconsole -rcfile
+Magic, Netgen, ngspice and KLayout must be on PATH, `$PDK_ROOT` must
+hold sky130A, and `$PYTHON_EXE` must name a Python 3.11 or later that holds
+the klayout module (klayout.db). `.ci/run` checks each and stops with a
+plain message if one is missing. Magic runs in batch mode as `magic -dnull -noconsole -rcfile
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`. The Makefile needs GNU
 make 4.3 or later, for its grouped targets (`&:`).
 
@@ -84,16 +111,17 @@ itself on that day.
 | Magic 8.3 | not served (Debian 13 has no magic package) | the machine's build on PATH, 8.3.629 |
 | Netgen | nearest served: Debian netgen-lvs 1.5.133 (Debian's netgen package is an unrelated mesh generator) | the machine's build on PATH, 1.5.321, run by signoff |
 | ngspice 45 | nearest served: Debian ngspice 44.2 | the machine's build on PATH, ngspice-45, on which the model facts of DORIC architecture, section 2, were measured |
-| KLayout and its Python module | Debian klayout 0.30.8; PyPI klayout | the machine's build on PATH, 0.30.8, and the klayout module of `$PYTHON_EXE`, 0.30.12 (not used yet) |
+| KLayout and its Python module | Debian klayout 0.30.8; PyPI klayout | the machine's build on PATH, 0.30.8, and the klayout module of `$PYTHON_EXE`, 0.30.12, which the geometry checker imports |
 | gnuplot-nox | Debian gnuplot-nox 6.0.2 | not used yet |
 | Icarus Verilog and Verilator | Debian iverilog 12.0 and verilator 5.032 | not used yet |
-| pytest | PyPI pytest; Debian python3-pytest 8.3.5 | not used yet |
+| pytest | PyPI pytest 9.2.0 (`pip index versions pytest` on 2026-12-25); Debian python3-pytest 8.3.5 | PyPI pytest 9.2.0, installed by `.ci/run` into build/pytest for `$PYTHON_EXE` (the Debian package serves the system Python, not `$PYTHON_EXE`) |
 
 ## Repository
 
 ```
 README.md      this file
-Makefile       all (default), primitives, views, test, study, sizing, clean
+Makefile       all (default), primitives, views, test, geomcheck, study,
+               sizing, clean
 .ci/run        CI: installs, then make test and make, then signoff/pending
 doric/         the primitives library (package doric), one file a primitive;
                rules.tcl: design-rule numbers by kit rule name; draw.tcl,
@@ -104,7 +132,9 @@ blocks/        bandgap/sizes.tcl: the bandgap's sizes, written by make sizing
                and read by the sweep (res_bgr_r1)
 sweeps/        primitives.tcl: the fixed parameter sets of the sweep;
                build.tcl: one cell in a Magic batch run; cells.tcl: the
-               cells, for make
+               cells, for make; geometry.toml: what the geometry checker
+               must find in each cell
+tools/         geomcheck/geomcheck.py: the geometry checker (KLayout Python)
 views/         the committed SPICE and LEF views, compared by signoff with
                the fresh build
 benches/       plain ngspice decks and tclsh benches: benches/primitives/
@@ -113,7 +143,9 @@ benches/       plain ngspice decks and tclsh benches: benches/primitives/
                rs = 0 lines of every res_generic_pd unit of a netlist
 signoff/       the signoff configurations, the locked *.limits.toml, pending
 tests/         run.tcl (the runner) and *.test; tests/cases/: inputs that
-               the project writes
+               the project writes; geomcheck/: the pytest cases of the
+               geometry checker; faults/: the planted faults of
+               signoff/primitives.toml, as patches
 doc/           primitives.md (reference manual and datasheet of the sweep),
                sizing.md (the bandgap's sizing and its figures),
                design_review.rst (the one table of the design reviews, with

@@ -637,6 +637,152 @@ cells differently in the second run. The 66.88 um res_bgr_r1 read
 | res_bgr_r3 | res_generic_pd, w 0.42, l 74, 32 units each, ABAB, 1 dummy a side, n-well on VDD, ring 0.48, one n-tap strip (the bandgap's R3) | 48.37 x 80.03 | 3871.1 | 1.100 MOhm each (A 1100.1 kOhm in r3_string) |
 | res_high_odd | res_high_po_0p69, l 7.37, 3 units each, ABBA, two dummies a side, ring 0.41, GND | 13.00 x 16.03 | 215.7 | 11.99 kOhm each |
 
+## Geometry checker
+
+LVS drops the dummy units and cannot see where a unit lies, so matching is
+judged on the GDS by `tools/geomcheck/geomcheck.py`, run by `make
+geomcheck` (part of `make`). It reads build/gds/CELL.gds of each cell that
+`sweeps/geometry.toml` declares, with KLayout Python (klayout.db) alone,
+and none of the generators. A cell is judged against its declaration, so
+that an ABAB row is held to its own first-order error and a cell drawn
+without a ring is not read as one whose ring was removed.
+
+### Declaration
+
+`sweeps/geometry.toml` holds one `[[entry]]` table a cell of the sweep.
+
+| key | values | required | meaning |
+|---|---|---|---|
+| cell | cell name | always | the cell, read from build/gds/CELL.gds |
+| units | pnp, res, mos, mim, none | always | how units are found; none for a guard ring cell with no array |
+| devices | list of two or more port nets | with units other than none | one net a matched device: the emitter (pnp), the start of the series chain (res), the drain (mos), the top plate (mim) |
+| pattern | common-centroid, interdigitated | with units other than none | the pattern class |
+| error_nm | nm, 0 or more | with interdigitated | the first-order error worked out by hand; 0 where given with common-centroid |
+| dummies | list of left, right, bottom, top | with units other than none | the sides on which each active unit must have a neighbour |
+| ring | ptap, ntap, none | always | the kind of the closed tap ring |
+| ring_net | port net | with a ring | the net the ring reaches |
+
+With units none, the keys devices and dummies may be left out or given
+empty, and pattern and error_nm are not given. An unknown key, a missing
+key, a value of the wrong kind and a cell declared twice are refused. The
+hand calculation of each interdigitated entry is written above it.
+
+### Units and nets
+
+Layers are read by their sky130 GDS numbers. A unit is:
+
+| units | unit | terminals |
+|---|---|---|
+| pnp | an emitter, diffusion (65/20) under the pnp marker (82/44) | the emitter |
+| res | a body, poly under poly.res (66/13) or diffusion under diff.res (65/13) | the two pieces of poly or diffusion that abut the body |
+| mos | a gate, poly over diffusion (not under a resistor marker) | the source and drain pieces of diffusion that abut the gate |
+| mim | a top plate, capm (89/44) | the top plate |
+
+Nets are traced flat through diffusion and tap (split by implant, and with
+poly and the resistor bodies taken out), poly, licon, li, mcon, metal1 to
+metal5 and their vias. capm joins metal4 through the via3 over it. A via3
+away from capm joins metal3 to metal4. A net is named by the port labels
+of the cell itself (purposes 5, 16 and 20 of poly, li and metal1 to
+metal5). The labels of subcells, such as those of the kit's PNP unit, are
+not read.
+
+A pnp, mos or mim unit belongs to the device whose net touches one of its
+terminals. For res, each chain is walked from its start net through the
+bodies, body by body, to its end. A unit that touches no device is a
+dummy. A unit that touches two devices is a finding, and its centroid is
+not counted.
+
+### Checks
+
+- Centroids. Each device's centroid is the mean of its unit centres (the
+  centre of the unit's box). Under a linear gradient in x and in y, the
+  first-order error of a pair is the larger of |dx| and |dy| of their
+  centroids. A common-centroid pair passes within 0.1 nm, and an
+  interdigitated pair passes within 0.1 nm of its declared error_nm.
+- Dummies. Rows and columns are the clusters of unit centres that lie
+  within 50 nm of the next. Each active unit must have another unit
+  (active or dummy) in its row on a declared left or right side, and in
+  its column on a declared bottom or top side.
+- Ring. Tap of the declared kind (p-tap: tap under psdm, n-tap: tap under
+  nsdm) is merged. One polygon of it must hold every unit (the pnp marker
+  of a PNP unit, the body, gate or top plate otherwise) inside its holes,
+  and reach ring_net. A gap in the ring opens its hole. The n-tap strips
+  of res_generic_pd merge with the ring and split its hole, which is
+  allowed. With units none, a polygon of that kind with a hole, on the
+  net, is needed.
+
+### Output
+
+One line a device pair (`CELL: A B error_nm X (common-centroid)`), then
+three figures for the whole file, then one line a finding:
+
+| line | meaning |
+|---|---|
+| centroid_error_nm | the largest first-order error of the entries declared common-centroid, nm (none without such an entry) |
+| units_without_dummy | active units that lack a neighbour on a declared side |
+| rings_open | entries whose ring is open or off its net |
+| finding: CELL: centroid error X nm between A and B, declared common-centroid | a common-centroid pair past 0.1 nm |
+| finding: CELL: centroid error X nm between A and B, declared interdigitated at Y nm | an interdigitated pair more than 0.1 nm from its declaration |
+| finding: CELL: unit without a dummy on its SIDE at X Y | the unit centre, um |
+| finding: CELL: unit at X Y touches A and B | a unit of two devices |
+| finding: CELL: ring open (KIND on NET) | no closed ring of the kind round the units |
+| finding: CELL: ring KIND not on NET | a closed ring on another net |
+
+It exits 1 on a finding. A missing, empty or garbled GDS, a declaration
+that cannot be read, a declared cell missing from its GDS and a declared
+device with no unit make it exit 2 with its own message, and no figure is
+printed.
+
+### Declarations of the sweep
+
+| cell | units | pattern | error_nm | dummies | ring |
+|---|---|---|---|---|---|
+| gr_ptap_min, gr_ptap_odd | none | | | | ptap on VSS, GND |
+| gr_ntap_typ | none | | | | ntap on VDD |
+| pnp_w0p68_n4, pnp_w3p40_n8, pnp_w0p68_n24, pnp_w3p40_n4_d2 | pnp | common-centroid | 0 | all four sides | ptap on VSS |
+| pnp_w0p68_n8_nogr | pnp | common-centroid | 0 | all four sides | none |
+| res_xhigh_min | res | interdigitated | 830 | left, right | ptap on VSS |
+| res_bgr_r1 | res | common-centroid | 0 | left, right | ptap on VSS |
+| res_bgr_r3 | res | interdigitated | 700 | left, right | ntap on VDD |
+| res_high_odd | res | interdigitated | 390 | left, right | ptap on GND |
+
+An ABAB row puts B one step right of A. In res_high_odd (ABBA with three
+units a resistor, D D A B B A A B D D) A lies in slots 2, 5 and 6 and B in
+3, 4 and 7, one third of a step apart. The one n-tap strip of res_bgr_r3
+lies between two AB pairs and moves 16 units of each resistor alike.
+
+### Faults
+
+Three faults of `signoff/primitives.toml` are planted on pnp_w3p40_n8
+(1:8, common-centroid, one ring of dummies, p-tap ring on VSS), each a
+patch of pnp_array in `tests/faults/`. Each is built with `make
+primitives` and judged by `make geomcheck`, which must print the finding
+given.
+
+| fault | patch | finding |
+|---|---|---|
+| swap_two_units | Q1 in a corner of the core and a Q2 unit in the centre | centroid error 7245.000 nm between E1 and E2 |
+| guard_ring_removed | the generator takes its no-ring branch | ring open (ptap on VSS) |
+| dummies_removed | no dummy unit is drawn or listed | unit without a dummy on its left at 9.790 9.790 |
+
+The swap moves E1 by one step (6.44 um) to the lower left and the mean of
+E2 by 1/8 step the other way, 9/8 x 6440 = 7245 nm in x and in y.
+
+### Tests
+
+`tests/geomcheck` (pytest, run by `make test`) draws its layouts with
+klayout.db into a temporary folder: an ABAB pair against its hand figure
+and 0.2 nm off it, a common-centroid array at zero, one unit of 48 moved by
+5 nm (0.104 nm, past the limit), two arrays of unequal error in both
+orders, a unit on two devices, a resistor chain walked across three units,
+a unit in both chains, MOS gates attributed by their drains and a gate
+between two drains, MiM top plates over one bottom plate, a missing dummy
+on a declared and on an undeclared side, a ring with a gap, a ring of the
+other kind and on another net, a ring split by n-tap strips with and
+without a gap, a guard ring alone, a missing, empty, truncated and garbled
+GDS, a cell missing from its GDS, a device with no unit, garbled
+declarations, and the sweep declared once a cell.
+
 ## Sources of the figures
 
 - Size is the SIZE of the LEF, and area is the layout area that signoff's
