@@ -2,6 +2,7 @@ import subprocess
 import sys
 import tomllib
 
+import klayout.db as db
 import pytest
 
 from conftest import CHECKER, ROOT
@@ -313,61 +314,73 @@ def test_guard_ring_alone(drawing, run):
 
 # inputs that must not pass
 
-def refused(done):
-    return done.returncode == 2 and "centroid_error_nm" not in done.stdout and done.stderr
+def refused(done, reason):
+    return done.returncode == 2 and "centroid_error_nm" not in done.stdout and reason in done.stderr
 
 
 def test_missing_gds(run):
-    assert refused(run(entry("absent")))
+    assert refused(run(entry("absent")), "no such gds file")
 
 
 def test_empty_gds(run):
     (run.gds / "empty.gds").write_bytes(b"")
-    assert refused(run(entry("empty")))
+    assert refused(run(entry("empty")), "empty file")
 
 
 def test_garbled_gds(drawing, run):
     path = pnp_array(drawing, "garbled", N8).write(run.gds)
     whole = path.read_bytes()
     path.write_bytes(whole[: len(whole) // 2])
-    assert refused(run(entry("garbled")))
+    assert refused(run(entry("garbled")), "not a readable gds file")
     path.write_bytes(b"\x07garbled" * 64)
-    assert refused(run(entry("garbled")))
+    assert refused(run(entry("garbled")), "not a gds file")
+
+
+def test_other_format_named_gds(drawing, run):
+    d = pnp_array(drawing, "oasis", N8)
+    d.write(run.gds)
+    assert run(entry("oasis")).returncode == 0
+    options = db.SaveLayoutOptions()
+    options.format = "OASIS"
+    d.layout.write(str(run.gds / "oasis.gds"), options)
+    assert refused(run(entry("oasis")), "not a gds file")
 
 
 def test_cell_missing_from_gds(drawing, run):
     path = pnp_array(drawing, "other", N8).write(run.gds)
     path.rename(run.gds / "named.gds")
-    assert refused(run(entry("named")))
+    assert refused(run(entry("named")), "holds no cell named")
 
 
 def test_declared_device_without_unit(drawing, run):
     pnp_array(drawing, "cc", N8).write(run.gds)
-    assert refused(run(entry("cc", devices=("E1", "E3"))))
+    assert refused(run(entry("cc", devices=("E1", "E3"))), "device E3 has no unit")
 
 
-@pytest.mark.parametrize("declaration", [
-    "[[entry]\ncell = 'cc'\n",
-    entry("cc") + "colour = 'red'\n",
-    entry("cc").replace('units = "pnp"\n', ""),
-    entry("cc", pattern="centroid"),
-    entry("cc", "interdigitated"),
-    entry("cc", "interdigitated", -1.0),
-    entry("cc", dummies=("left", "up")),
-    entry("cc", ring="ptap"),
-    entry("cc") + entry("cc"),
-    "",
+@pytest.mark.parametrize("declaration, reason", [
+    ("[[entry]\ncell = 'cc'\n", "not a toml file"),
+    (entry("cc") + "colour = 'red'\n", "unknown key colour"),
+    (entry("cc").replace('units = "pnp"\n', ""), "key units is missing"),
+    (entry("cc", pattern="centroid"), "key pattern is 'centroid'"),
+    (entry("cc", "interdigitated"), "key error_nm is missing"),
+    (entry("cc", "interdigitated", -1.0), "key error_nm is -1.0"),
+    (entry("cc", "common-centroid", 5.0), "key error_nm is 5.0 with pattern common-centroid"),
+    (entry("cc", dummies=("left", "up")), "key dummies is"),
+    (entry("cc", ring="ptap"), "key ring_net is missing"),
+    (entry("cc", devices=("E1",)), "key devices is"),
+    (entry("cc") + entry("cc"), "cell cc is declared twice"),
+    ("", "no [[entry]] table"),
 ])
-def test_garbled_declaration(drawing, run, declaration):
+def test_garbled_declaration(drawing, run, declaration, reason):
     pnp_array(drawing, "cc", N8).write(run.gds)
-    assert refused(run(declaration))
+    assert refused(run(declaration), reason)
 
 
 def test_missing_declaration(run, tmp_path):
     done = subprocess.run([sys.executable, str(CHECKER),
                            str(tmp_path / "none.toml"), str(run.gds)],
                           capture_output=True, text=True)
-    assert refused(done)
+    assert refused(done, "no such declaration file")
 
 
 # the sweep

@@ -164,13 +164,17 @@ def read_layout(folder, cell):
         refuse(f"{path}: no such gds file")
     if path.stat().st_size == 0:
         refuse(f"{path}: empty file")
+    # klayout reads other formats too; a gds stream opens with its header record
+    with open(path, "rb") as handle:
+        if handle.read(4) != b"\x00\x06\x00\x02":
+            refuse(f"{path}: not a gds file (no header record)")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
         refuse(f"{path}: not a readable gds file ({error})")
     if not layout.has_cell(cell):
-        refuse(f"{path}: holds no cell {cell}")
+        refuse(f"{path}: holds no cell named {cell}")
     top = layout.cell(cell)
     if top.bbox().empty():
         refuse(f"{path}: cell {cell} is empty")
@@ -491,7 +495,7 @@ def check_cell(entry, folder, check):
     Unit.nm = layout.dbu * 1000.0
     units = []
     if entry["units"] != "none":
-        units = FINDERS[entry["units"]](g)
+        units = sorted(FINDERS[entry["units"]](g), key=lambda u: (u.y, u.x))
         if not units:
             refuse(f"{entry['cell']}: no unit of kind {entry['units']} in the layout")
         check.attribute(entry, g, units)
