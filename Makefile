@@ -69,12 +69,15 @@ geomcheck: primitives
 	$(need_python)
 	@mkdir -p build/log
 	$(PYTHON_EXE) tools/geomcheck/geomcheck.py sweeps/geometry.toml build/gds 2>&1 | tee build/log/geomcheck.log
+	@grep -q '^rings_open ' build/log/geomcheck.log || { echo "the geometry checker printed no figures" >&2; exit 1; }
 
 # pytest lives in build/pytest, put there by .ci/run
 pytest-geomcheck:
 	$(need_python)
+	@mkdir -p build/log
 	@test -d build/pytest/pytest || { echo "no pytest in build/pytest: $(PYTHON_EXE) -m pip install --no-cache-dir --target build/pytest pytest==9.2.0" >&2; exit 1; }
-	PYTHONPATH=build/pytest $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests/geomcheck
+	PYTHONPATH=build/pytest $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests/geomcheck 2>&1 | tee build/log/pytest-geomcheck.log
+	@grep -Eq '^[0-9]+ passed' build/log/pytest-geomcheck.log || { echo "pytest ran no case of tests/geomcheck" >&2; exit 1; }
 
 # the bandgap's sizing study, outside all: it rewrites blocks/bandgap/sizes.tcl
 sizing:
