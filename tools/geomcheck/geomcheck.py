@@ -191,7 +191,7 @@ class Geometry:
             self.region[name] = (self.region[name] + self.read(layer, 16)).merged()
         self.connect()
 
-    def read(self, layer, datatype, depth=None):
+    def read(self, layer, datatype):
         index = self.layout.find_layer(layer, datatype)
         if index is None:
             return db.Region()
@@ -259,7 +259,7 @@ class Geometry:
                 found.append((shape.text.string, shape.text.trans.disp))
         return found
 
-    # net of a conductor polygon, as the set of its labels and its id
+    # net id of a conductor polygon
     def net(self, conductor, polygon):
         net = self.l2n.probe_net(self.conductor[conductor], inner_point(polygon))
         if net is None:
@@ -283,6 +283,8 @@ def pieces(region):
 
 
 class Unit:
+    nm = 1.0   # nm a database unit, set for each layout
+
     def __init__(self, polygon, footprint, terminals):
         box = polygon.bbox()
         self.x = (box.left + box.right) / 2.0 * Unit.nm
