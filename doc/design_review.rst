@@ -71,7 +71,8 @@ Findings and guards
        ``tests/faults/guard_ring_removed.patch``,
        ``tests/faults/dummies_removed.patch``) are planted on
        pnp_w3p40_n8, and each is caught by the finding it names in
-       ``signoff run signoff/primitives.toml`` (faults, 3 of 3).
+       ``signoff run signoff/primitives.toml`` (faults, 3 of 3, on commit
+       39deaec). LVS still matches pnp_w3p40_n8 under each of the three.
    * - 3
      - divider_missized cannot fail the vref window
      - One divider device at half width moves VREF by about

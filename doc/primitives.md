@@ -768,6 +768,19 @@ given.
 The swap moves E1 by one step (6.44 um) to the lower left and the mean of
 E2 by 1/8 step the other way, 9/8 x 6440 = 7245 nm in x and in y.
 
+`signoff run signoff/primitives.toml` on commit 39deaec catches all three
+(faults, 3 of 3). The clean copy passes `make geomcheck` in the same run.
+signoff's LVS (`--only lvs`, on copies patched with each fault) still
+matches pnp_w3p40_n8 under each of them, since the netlist is written from
+the same generator. Under dummies_removed it fails on pnp_w0p68_n8_nogr,
+whose VSS strip lay over the bottom row of dummies (an untied substrate
+net).
+
+The clean sweep passes `make geomcheck` on commit 39deaec with
+centroid_error_nm 0.000, units_without_dummy 0 and rings_open 0, and the
+three interdigitated rows at 830.000, 700.000 and 390.000 nm, equal to
+their hand figures.
+
 ### Tests
 
 `tests/geomcheck` (pytest, run by `make test`) draws its layouts with
