@@ -770,11 +770,11 @@ E2 by 1/8 step the other way, 9/8 x 6440 = 7245 nm in x and in y.
 
 `signoff run signoff/primitives.toml` on commit 39deaec catches all three
 (faults, 3 of 3). The clean copy passes `make geomcheck` in the same run.
-signoff's LVS (`--only lvs`, on copies patched with each fault) still
-matches pnp_w3p40_n8 under each of them, since the netlist is written from
-the same generator. Under dummies_removed it fails on pnp_w0p68_n8_nogr,
-whose VSS strip lay over the bottom row of dummies (an untied substrate
-net).
+signoff's LVS (`--only lvs`, on copies of commit 23ee649 patched with each
+fault) still matches pnp_w3p40_n8 under each of them (25, 25 and 9
+devices), since the netlist is written from the same generator. Under
+dummies_removed it fails on pnp_w0p68_n8_nogr, whose VSS strip lay over
+the bottom row of dummies (an untied substrate net).
 
 The clean sweep passes `make geomcheck` on commit 39deaec with
 centroid_error_nm 0.000, units_without_dummy 0 and rings_open 0, and the
