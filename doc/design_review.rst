@@ -60,10 +60,11 @@ Findings and guards
        the checker, planted on a common-centroid entry with dummies and a
        ring.
      - The geometry checker (``tools/geomcheck/geomcheck.py``, ``make
-       geomcheck``, part of ``make``) judges the 12 cells of the sweep
+       geomcheck``, part of ``make``) judges the 26 cells of the sweep
        against ``sweeps/geometry.toml`` and passes the clean sweep, with
-       the three ABAB and ABBA resistor rows at their hand figures (830,
-       700 and 390 nm). Its pytest cases (``tests/geomcheck``, run by
+       the seven interdigitated cells at their hand figures (the resistor
+       rows at 830, 700 and 390 nm, the mirrors at 1000 and 10966.7 nm, the
+       MiM arrays at 2840 and 1075.6 nm). Its pytest cases (``tests/geomcheck``, run by
        ``make test``) hold an ABAB pair to a hand calculation and refuse a
        missing, an empty and a garbled GDS. The faults swap_two_units,
        guard_ring_removed and dummies_removed

@@ -1128,8 +1128,9 @@ not counted.
 - Centroids. Each device's centroid is the mean of its unit centres (the
   centre of the unit's box). Under a linear gradient in x and in y, the
   first-order error of a pair is the larger of |dx| and |dy| of their
-  centroids. A common-centroid pair passes within 0.1 nm, and an
-  interdigitated pair passes within 0.1 nm of its declared error_nm.
+  centroids. A common-centroid pair passes within 0.1 nm. An
+  interdigitated entry passes when the largest error over its pairs lies
+  within 0.1 nm of its declared error_nm.
 - Dummies. Rows and columns are the clusters of unit centres that lie
   within 50 nm of the next. Each active unit must have another unit
   (active or dummy) in its row on a declared left or right side, and in
@@ -1153,7 +1154,7 @@ three figures for the whole file, then one line a finding:
 | units_without_dummy | active units that lack a neighbour on a declared side |
 | rings_open | entries whose ring is open or off its net |
 | finding: CELL: centroid error X nm between A and B, declared common-centroid | a common-centroid pair past 0.1 nm |
-| finding: CELL: centroid error X nm between A and B, declared interdigitated at Y nm | an interdigitated pair more than 0.1 nm from its declaration |
+| finding: CELL: centroid error X nm between A and B, declared interdigitated at Y nm | the largest pair error of an interdigitated entry more than 0.1 nm from its declaration |
 | finding: CELL: unit without a dummy on its SIDE at X Y | the unit centre, um |
 | finding: CELL: unit at X Y touches A and B | a unit of two devices |
 | finding: CELL: ring open (KIND on NET) | no closed ring of the kind round the units |
@@ -1176,11 +1177,28 @@ printed.
 | res_bgr_r1 | res | common-centroid | 0 | left, right | ptap on VSS |
 | res_bgr_r3 | res | interdigitated | 700 | left, right | ntap on VDD |
 | res_high_odd | res | interdigitated | 390 | left, right | ptap on GND |
+| dp_n_min | mos | common-centroid | 0 | none | ptap on VSS |
+| dp_bgr_ptat1, dp_bgr_ptat2, dp_bgr_ptat3 | mos | common-centroid | 0 | left, right | ntap on S |
+| dp_a1_in | mos | common-centroid | 0 | left, right | ntap on VDD |
+| dp_lvt_cc | mos | common-centroid | 0 | left, right | ptap on S |
+| dp_hv_odd | mos | common-centroid | 0 | left, right | ptap on GND |
+| mir_n_min | mos | interdigitated | 1000 | none | ptap on VSS |
+| mir_bgr | mos | common-centroid | 0 | left, right | ntap on VDD |
+| mir_hv_il | mos | interdigitated | 10966.7 | left, right | ntap on S |
+| mim_min | mim | interdigitated | 2840 | all four sides | none |
+| mim_w5_cc112, mim_w3_cc144 | mim | common-centroid | 0 | all four sides | none |
+| mim_w4_sp39 | mim | interdigitated | 1075.6 | all four sides | none |
 
 An ABAB row puts B one step right of A. In res_high_odd (ABBA with three
 units a resistor, D D A B B A A B D D) A lies in slots 2, 5 and 6 and B in
 3, 4 and 7, one third of a step apart. The one n-tap strip of res_bgr_r3
 lies between two AB pairs and moves 16 units of each resistor alike.
+A MOS row steps by l + 0.58 um plus the diffusion gap (0.27 um, or 0.30 um
+for the 5 V devices), which gives 1.00 um in mir_n_min and 1.88 um in
+mir_hv_il. mir_hv_il deals its 2, 4 and 6 units in turn (D1 D2 D3 D1 D2 D3
+D2 D3 D2 D3 D3 D3), with means in slots 1.5, 4.75 and 22/3, and D1 and D3
+lie 35/6 steps apart. The MiM figures are worked out under mim_array,
+Notes.
 
 ### Faults
 
@@ -1221,7 +1239,9 @@ and 0.2 nm off it, a common-centroid array at zero, one unit of 48 moved by
 orders, a unit on two devices, a resistor chain walked across three units,
 a unit in both chains, MOS gates attributed by their drains and a gate
 between two drains, MiM top plates over one bottom plate, a missing dummy
-on a declared and on an undeclared side, a ring with a gap, a ring of the
+on a declared and on an undeclared side, a mirror of three outputs held
+to its largest pair error (and off it) with its devices given in both
+orders, a ring with a gap, a ring of the
 other kind and on another net, a ring split by n-tap strips with and
 without a gap, a guard ring alone, a missing, empty, truncated and garbled
 GDS, a cell missing from its GDS, a device with no unit, garbled
@@ -1304,9 +1324,6 @@ pair is not counted, since it is not sized yet.
   MOS row under diff_pair).
 - The input pair of A1 (dp_a1_in) is a placeholder of the sweep until the
   bandgap's schematic sizes it.
-- The pattern of each diff_pair and mirror_array cell is held by
-  `tests/mos.test` on the extracted .mag. The geometry checker's
-  declarations of these cells stand in `sweeps/geometry.toml`.
 - The wiring of mim_array adds unequal capacitance to capacitors of one
   size (about 4 % of C1 in mim_w5_cc112, see mim_array, Notes). The
   placement matches the units, not the wiring.
