@@ -1225,10 +1225,12 @@ devices), since the netlist is written from the same generator. Under
 dummies_removed it fails on pnp_w0p68_n8_nogr, whose VSS strip lay over
 the bottom row of dummies (an untied substrate net).
 
-The clean sweep passes `make geomcheck` on commit 39deaec with
-centroid_error_nm 0.000, units_without_dummy 0 and rings_open 0, and the
-three interdigitated rows at 830.000, 700.000 and 390.000 nm, equal to
-their hand figures.
+The clean sweep of 26 cells passes `make geomcheck` in `.ci/run` on a
+clean clone of commit 6dc35d0, with centroid_error_nm 0.000,
+units_without_dummy 0 and rings_open 0. The seven interdigitated cells
+read their hand figures: 830.000, 700.000 and 390.000 nm (resistor
+arrays), 1000.000 and 10966.667 nm (mirrors) and 2840.000 and 1075.556 nm
+(MiM arrays). The same run catches the three faults (faults, 3 of 3).
 
 ### Tests
 
