@@ -54,16 +54,17 @@ proc doric::diff_pair_limits {prim p} {
         }
     }
     mos::body_check $prim $p {D1 D2 G1 G2}
-    mos::lu_check $prim $p [mos::plan $p [diff_pair_rows $p] [diff_pair_roles]]
+    set plan [mos::plan $p [diff_pair_rows $p] [diff_pair_roles]]
+    mos::lu_check $prim $p $plan
+    return $plan
 }
 
 proc doric::diff_pair {name params} {
     set p [check_params diff_pair $params $diff_pair_spec::spec]
     check_kit diff_pair $p
-    diff_pair_limits diff_pair $p
+    set plan [diff_pair_limits diff_pair $p]
     set rows [diff_pair_rows $p]
     set roles [diff_pair_roles]
-    set plan [mos::plan $p $rows $roles]
     set ports [diff_pair_ports $p]
     lassign [mos::build diff_pair $name $p $plan $roles $ports] out rbox
 

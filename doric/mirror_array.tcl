@@ -73,16 +73,17 @@ proc doric::mirror_array_limits {prim p} {
     set names {G}
     for {set k 1} {$k <= [llength [dict get $p ratios]]} {incr k} { lappend names D$k }
     mos::body_check $prim $p $names
-    mos::lu_check $prim $p [mos::plan $p [mirror_array_rows $p] [mirror_array_roles $p]]
+    set plan [mos::plan $p [mirror_array_rows $p] [mirror_array_roles $p]]
+    mos::lu_check $prim $p $plan
+    return $plan
 }
 
 proc doric::mirror_array {name params} {
     set p [check_params mirror_array $params $mirror_array_spec::spec]
     check_kit mirror_array $p
-    mirror_array_limits mirror_array $p
+    set plan [mirror_array_limits mirror_array $p]
     set rows [mirror_array_rows $p]
     set roles [mirror_array_roles $p]
-    set plan [mos::plan $p $rows $roles]
     set ports [mirror_array_ports $p]
     lassign [mos::build mirror_array $name $p $plan $roles $ports] out rbox
 

@@ -171,28 +171,24 @@ proc doric::mos::plan {p rows roles} {
     set rowy {}
     set y $zg
     for {set r 0} {$r < $nrows} {incr r} {
+        # row 0: gate tracks below, source and drain above; row 1 turned over
         if {$r == 0} {
-            # gate tracks below, source and drain tracks above
-            for {set j 0} {$j < $ng} {incr j} {
-                lappend tracks [list [lindex $gnets $j] 0 g [expr {$y - $space - $j * $step - $wire}]]
-            }
-            lappend rowy $y
-            set top [expr {$y + $hu}]
-            for {set j 0} {$j < $nd} {incr j} {
-                lappend tracks [list [lindex $dnets $j] 0 d [expr {$top + $space + $j * $step}]]
-            }
+            lassign [list $gnets g $dnets d] below kb above ka
+        } else {
+            set y [expr {$y + $nd * $step}]
+            lassign [list $dnets d $gnets g] below kb above ka
+        }
+        for {set j 0} {$j < [llength $below]} {incr j} {
+            lappend tracks [list [lindex $below $j] $r $kb [expr {$y - $space - $j * $step - $wire}]]
+        }
+        lappend rowy $y
+        set top [expr {$y + $hu}]
+        for {set j 0} {$j < [llength $above]} {incr j} {
+            lappend tracks [list [lindex $above $j] $r $ka [expr {$top + $space + $j * $step}]]
+        }
+        if {$r == 0} {
             set y [expr {$top + $space + $nd * $step}]
         } else {
-            # row 1 turned over: its own source and drain tracks below it, gate tracks above
-            set y [expr {$y + $nd * $step}]
-            for {set j 0} {$j < $nd} {incr j} {
-                lappend tracks [list [lindex $dnets $j] 1 d [expr {$y - $space - $j * $step - $wire}]]
-            }
-            lappend rowy $y
-            set top [expr {$y + $hu}]
-            for {set j 0} {$j < $ng} {incr j} {
-                lappend tracks [list [lindex $gnets $j] 1 g [expr {$top + $space + $j * $step}]]
-            }
             set y [expr {$top + $space + ($ng - 1) * $step + $wire + $ring_gap}]
         }
     }
