@@ -23,7 +23,7 @@ DESIGNS := primitives bandgap
 BUILT := $(foreach c,$(CELLS),build/mag/$(c).mag build/gds/$(c).gds build/spice/$(c).spice build/lef/$(c).lef)
 LIBRARY := $(wildcard doric/*.tcl) sweeps/primitives.tcl sweeps/build.tcl blocks/bandgap/sizes.tcl
 
-.PHONY: all primitives views test geomcheck pytest-geomcheck sizing study clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all primitives bandgap views test geomcheck pytest-geomcheck sizing study clean $(addprefix signoff-,$(DESIGNS))
 
 all: geomcheck $(addprefix signoff-,$(DESIGNS))
 
@@ -39,7 +39,16 @@ build/mag/%.mag build/gds/%.gds build/spice/%.spice build/lef/%.lef &: $(LIBRARY
 	@for f in build/mag/$*.mag build/gds/$*.gds build/spice/$*.spice build/lef/$*.lef; do \
 	  test -s $$f || { echo "magic wrote no $$f" >&2; exit 1; }; done
 
+# the bandgap's schematic, written from sizes.tcl
+bandgap: build/spice/bandgap.spice
+
+build/spice/bandgap.spice: blocks/bandgap/schematic.tcl blocks/bandgap/sizes.tcl
+	@mkdir -p build/spice
+	tclsh blocks/bandgap/schematic.tcl blocks/bandgap/sizes.tcl >$@
+
 # signoff gives each design its own folder, build/signoff/NAME
+signoff-bandgap: bandgap
+
 $(addprefix signoff-,$(DESIGNS)): signoff-%: primitives
 	@mkdir -p build/log
 	signoff run signoff/$*.toml 2>&1 | tee build/log/signoff-$*.log

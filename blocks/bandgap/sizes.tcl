@@ -9,14 +9,23 @@ set sizes {
     r3_device            res_generic_pd
     r3_w                 0.70
     r3_l                 98.75
-    r3_units             89
+    r3_units             128
     r3_dummies           2
-    trim_taps            {44 47 50 53 56 59 62 65 68 71 74 77 80 83 86 89}
+    trim_taps            {68 72 76 80 84 88 92 96 100 104 108 112 116 120 124 128}
     trim_default         7
     ptat_fet             pfet_01v8_lvt
-    ptat_w               20
-    ptat_l               1
-    ptat_fingers         {{2 7} {2 9} {2 15}}
-    mirror_fingers       {q1 4 q2 4 amp_a 4 amp_b 4 divider 2 buffer 2 ptat1 2 ptat2 2 ptat3 1}
+    ptat_w               2
+    ptat_l               16
+    ptat_fingers         {{8 18} {8 18} {8 19}}
+    mirror               {fet pfet_01v8_lvt w 2 l 20 series 2}
+    mirror_fingers       {q1 32 q2 32 amp 16 buffer 8 ptat1 8 ptat2 8 ptat3 8}
+    tail                 {fet nfet_01v8 w 2 l 8}
+    amp                  {fet nfet_01v8_lvt w 8 l 8 fingers 8}
+    buffer               {fet nfet_01v8_lvt w 2 l 2 fingers 2}
+    divider              {fet nfet_01v8 w 2 l 20 series 4}
+    ptat_load            {fet nfet_01v8 w 1 l 16 fingers 4}
+    startup              {pullup {fet pfet_01v8 w 1 l 20 count 2} sense {fet nfet_01v8 w 1 l 1} switch {fet nfet_01v8 w 1 l 1}}
+    trim_switch          {w 0.42 l 0.15}
+    vref_cap_pf          0
     vref_cap_max_pf      6.84
 }
