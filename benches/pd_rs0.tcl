@@ -338,14 +338,29 @@ proc pdrs0::judge {imax} {
     return $imax
 }
 
-# first ngspice error line of a run, or ""
+# first ngspice error line of a run, or "". a failed dynamic gmin stepping
+# passes only when the true gmin stepping that ngspice tries next completes;
+# source stepping and a transient op are never taken. notes come on stderr
+# and values on buffered stdout, so only notes are ordered among themselves
 proc pdrs0::first_error {text} {
+    set dynamic ""
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|PPerror|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters|singular matrix|gmin stepping failed|source stepping failed|Warning: Transient op} $line]} {
+        if {[regexp {Dynamic gmin stepping failed} $line]} {
+            set dynamic [string trim $line]
+            continue
+        }
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|PPerror|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters|singular matrix|gmin stepping failed|Starting source stepping|source stepping failed|Transient op} $line]} {
             return [string trim $line]
         }
+        if {$dynamic ne ""} {
+            if {[regexp {True gmin stepping completed} $line]} {
+                set dynamic ""
+            } elseif {[regexp {stepping} $line] && ![regexp {Starting true gmin stepping} $line]} {
+                return $dynamic
+            }
+        }
     }
-    return ""
+    return $dynamic
 }
 
 # batch run in the deck's folder, one thread; init holds the .spiceinit lines

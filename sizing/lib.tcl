@@ -195,35 +195,103 @@ proc size::eq11 {ctat_slope eta} {
     return [expr {exp($lnp)}]
 }
 
-# three stages of whole fingers f1:f2 nearest the product, in log
-proc size::ratios {product {f1_max 2} {f2_max 24}} {
+# three stages of small side f1 and whole large sides nearest the product,
+# within 0.5 % of it, and as even as the fingers allow
+proc size::ratios {product f1 {f2_max {}}} {
+    if {![string is integer -strict $f1] || $f1 < 1} { error "eq. 11: the small side $f1 is not a whole number of fingers" }
+    if {$f2_max eq ""} { set f2_max [expr {24 * $f1}] }
     set best {}
     set goal [expr {log($product)}]
-    set pairs {}
-    for {set a 1} {$a <= $f1_max} {incr a} {
-        for {set b [expr {$a + 1}]} {$b <= $f2_max} {incr b} {
-            lappend pairs [list $a $b]
-        }
-    }
-    foreach p $pairs {
-        foreach q $pairs {
-            foreach r $pairs {
-                set ln [expr {log(double([lindex $p 1]) / [lindex $p 0]) + log(double([lindex $q 1]) / [lindex $q 0]) + log(double([lindex $r 1]) / [lindex $r 0])}]
+    set sides {}
+    for {set b [expr {$f1 + 1}]} {$b <= $f2_max} {incr b} { lappend sides $b }
+    foreach p $sides {
+        foreach q $sides {
+            foreach r $sides {
+                set ln [expr {log(double($p) * $q * $r / ($f1 ** 3))}]
                 set err [expr {abs($ln - $goal)}]
-                set size [expr {[lindex $p 0] + [lindex $p 1] + [lindex $q 0] + [lindex $q 1] + [lindex $r 0] + [lindex $r 1]}]
-                set spread [expr {max([lindex $p 1], [lindex $q 1], [lindex $r 1]) - min([lindex $p 1], [lindex $q 1], [lindex $r 1])}]
-                set key [list [format %.6f $err] $size $spread]
+                set size [expr {$p + $q + $r}]
+                set spread [expr {max($p, $q, $r) - min($p, $q, $r)}]
+                set key [list [expr {round($err / 0.005)}] $spread $size]
                 if {$best eq "" || [size::before $key [lindex $best 0]]} {
-                    set best [list $key [list $p $q $r] $ln]
+                    set best [list $key [list [list $f1 $p] [list $f1 $q] [list $f1 $r]] $ln]
                 }
             }
         }
     }
     set reached [expr {exp([lindex $best 2])}]
     if {abs(log($reached / $product)) > log(1.1)} {
-        error [format "eq. 11: whole fingers up to %d:%d reach %.4g, not the product %.4g" $f1_max $f2_max $reached $product]
+        error [format "eq. 11: whole fingers %d:%d to %d:%d reach %.4g, not the product %.4g" $f1 [expr {$f1 + 1}] $f1 $f2_max $reached $product]
     }
     return [dict create stages [lindex $best 1] product $reached]
+}
+
+# VREF at t0 of a tap voltage whose slope the stages cancel. v0 is the
+# stages' offset of eq. 4 for each unit of ln P, which the kit's lvt pair
+# shows at about its PTAT term (doc/sizing.md)
+proc size::vref_at_t0 {tap slope eta v0} {
+    variable kq
+    variable t0
+    variable kelvin
+    set lnp [expr {-$slope / 2.0 / ($eta * $kq)}]
+    if {$lnp <= 0} { error "eq. 11: the tap rises with temperature ($slope V/K), no PTAT product cancels it" }
+    return [dict create lnp $lnp vref [expr {$tap / 2.0 + $lnp * ($eta * $kq * ($t0 + $kelvin) + $v0)}]]
+}
+
+# the fraction f of a probe string whose tap, V_EB1 + f V_R3, gives VREF at
+# the target; VREF falls as f grows, and f is bisected between lo and 0.9 of
+# the fraction whose tap is flat at t0
+proc size::target_fraction {temps veb1 vr3 target eta v0 lo} {
+    set rise [size::slope_at_t0 $temps $vr3]
+    if {$rise <= 0} { error "VREF target: V_R3 falls with temperature ($rise V/K)" }
+    set hi [expr {-0.9 * [size::slope_at_t0 $temps $veb1] / $rise}]
+    if {$hi <= $lo} { error "VREF target: the tap is flat at a fraction of [format %.3g [expr {$hi / 0.9}]], below $lo" }
+    set vref {}
+    foreach f [list $lo $hi] {
+        set tap [lmap a $veb1 b $vr3 {expr {$a + $f * $b}}]
+        lappend vref [dict get [size::vref_at_t0 [size::quadratic_at_t0 $temps $tap] [size::slope_at_t0 $temps $tap] $eta $v0] vref]
+    }
+    lassign $vref at_lo at_hi
+    if {!($at_lo >= $target && $at_hi <= $target)} {
+        error [format "VREF target %.4f V lies outside %.4f to %.4f V of the tap fractions %g to %g" $target $at_lo $at_hi $lo $hi]
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set f [expr {($lo + $hi) / 2.0}]
+        set tap [lmap a $veb1 b $vr3 {expr {$a + $f * $b}}]
+        set v [dict get [size::vref_at_t0 [size::quadratic_at_t0 $temps $tap] [size::slope_at_t0 $temps $tap] $eta $v0] vref]
+        if {$v > $target} { set lo $f } else { set hi $f }
+    }
+    return [expr {($lo + $hi) / 2.0}]
+}
+
+# the correction step: ln P less the simulated slope of VREF over the
+# stages' simulated eta
+proc size::correct {lnp slope eta} {
+    variable kq
+    if {$eta <= 0} { error "correction: eta $eta is not positive" }
+    set out [expr {$lnp - $slope / ($eta * $kq)}]
+    if {$out <= 0} { error [format "correction: a slope of %.4g V/K asks for ln P %.4g" $slope $out] }
+    return $out
+}
+
+# the vref row's window, from the locked limits file
+proc size::vref_window {file} {
+    set in ""
+    set window {}
+    foreach line [split [size::slurp $file] \n] {
+        set line [string trim $line]
+        if {$line eq {[[spec]]}} { set in spec; continue }
+        if {[string match {\[*} $line]} { set in ""; continue }
+        if {$in eq "" && $line ne ""} continue
+        if {[regexp {^name\s*=\s*"([^"]*)"} $line -> name]} { set in $name; continue }
+        if {$in eq "vref" && [regexp {^(min|max)\s*=\s*(\S+)} $line -> key value]} {
+            if {![string is double -strict $value]} { error "$file: the vref row's $key '$value' is no number" }
+            dict set window $key $value
+        }
+    }
+    foreach key {min max} {
+        if {![dict exists $window $key]} { error "$file: no vref row with a $key" }
+    }
+    return [list [dict get $window min] [dict get $window max]]
 }
 
 proc size::before {a b} {
@@ -246,6 +314,20 @@ proc size::slope_at_t0 {temps values} {
         lappend d2 [expr {($t - $t0) ** 2}]
     }
     return [lindex [lindex [size::lsq [list $ones $d $d2] $values] 0] 1]
+}
+
+# value at t0 of a curve, from the same fit
+proc size::quadratic_at_t0 {temps values} {
+    variable t0
+    set ones {}
+    set d {}
+    set d2 {}
+    foreach t $temps {
+        lappend ones 1.0
+        lappend d [expr {$t - $t0}]
+        lappend d2 [expr {($t - $t0) ** 2}]
+    }
+    return [lindex [lindex [size::lsq [list $ones $d $d2] $values] 0] 0]
 }
 
 # box of a curve, ppm/C

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join $size::root blocks bandgap schematic.tcl]
 
 # plan
 namespace eval size {
@@ -11,12 +12,31 @@ namespace eval size {
     variable r3_widths {0.42 0.70 1.00}
     variable l_probe 50
     variable l_short 20
-    variable ptat {fet pfet_01v8_lvt w 20 l 1 f1 1 f2 10 gate 0.45 share 0.25}
+    variable ptat {fet pfet_01v8_lvt w 2 l 16 f1 8 f2 28 gate 0.45 share 0.25}
     variable codes 16
-    variable max_units 128
+    variable max_units 256
     variable margin 30.0
-    variable branches {q1 1 q2 1 amp_a 1 amp_b 1 divider 0.5 buffer 0.5 ptat1 0.5 ptat2 0.5 ptat3 0.25}
-    variable fingers_per_current 4
+    # mirror outputs in units of I; the amplifier's and the buffer's legs
+    # feed nmos tails that copy them
+    variable branches {q1 1 q2 1 amp 0.5 buffer 0.5 ptat1 0.5 ptat2 0.5 ptat3 0.5}
+    variable tailed {amp buffer}
+    variable fingers_per_current 32
+    variable cells {
+        mirror      {fet pfet_01v8_lvt w 2 l 20 series 2}
+        tail        {fet nfet_01v8 w 2 l 8}
+        amp         {fet nfet_01v8_lvt w 8 l 8 fingers 8}
+        buffer      {fet nfet_01v8_lvt w 2 l 2 fingers 2}
+        divider     {fet nfet_01v8 w 2 l 20 series 4}
+        ptat_load   {fet nfet_01v8 w 1 l 16 fingers 4}
+        startup     {pullup {fet pfet_01v8 w 1 l 20 count 2} sense {fet nfet_01v8 w 1 l 1} switch {fet nfet_01v8 w 1 l 1}}
+        trim_switch {w 0.42 l 0.15}
+        vref_cap_pf 0
+    }
+    # q2's drain resistor matches R3 where q1's VSD is least
+    variable drain {device res_xhigh_po_0p35 units 8 match 85}
+    variable corrections 3
+    variable vref_limits [file join $root signoff bandgap.limits.toml]
+    variable vref_guard 0.030
     variable corners {
         tt            {process tt res nom overrides {}}
         ss            {process ss res high overrides {}}
@@ -81,7 +101,8 @@ proc size::step1 {} {
     set names {}
     set cases [list r_high [list sky130_fd_pr__res_high_po_0p35 0 "l=$l_probe"] \
         r_high_short [list sky130_fd_pr__res_high_po_0p35 0 "l=$l_short"] \
-        r_xhigh [list sky130_fd_pr__res_xhigh_po_0p35 0 "l=$l_probe"]]
+        r_xhigh [list sky130_fd_pr__res_xhigh_po_0p35 0 "l=$l_probe"] \
+        r_xhigh_short [list sky130_fd_pr__res_xhigh_po_0p35 0 "l=$l_short"]]
     foreach w $r3_widths {
         set tag [size::width_tag $w]
         lappend cases r_pd_$tag [list sky130_fd_pr__res_generic_pd nw "w=$w l=$l_probe"] \
@@ -118,7 +139,7 @@ proc size::step1 {} {
 
     # resistance against length at 27 C
     set row [dict get $table [expr {double($t0)}]]
-    foreach {column} [concat r_high [lmap w $r3_widths {string cat r_pd_ [size::width_tag $w]}]] {
+    foreach {column} [concat r_high r_xhigh [lmap w $r3_widths {string cat r_pd_ [size::width_tag $w]}]] {
         set per_um [expr {([dict get $row $column] - [dict get $row ${column}_short]) / ($l_probe - $l_short)}]
         set fixed [expr {[dict get $row $column] - $per_um * $l_probe}]
         dict set fits $column per_um $per_um
@@ -185,6 +206,7 @@ proc size::step3 {} {
     variable temps
     variable t0
     variable kelvin
+    variable kq
     dict with ptat {}
     set body "  let vsg1 = v(s1) - v(g)\n  let vsg2 = v(s2) - v(g)\n  let vptat = vsg1 - vsg2\n  print vsg1 vsg2 vptat"
     set deck [size::fill [size::template ptat_pair] [dict create header [size::corner_header tt] gate $gate \
@@ -194,9 +216,12 @@ proc size::step3 {} {
     set fit [size::eq4_fit $temps $vptat [expr {double($f2) / $f1}]]
     set slope [dict get [size::line_fit $temps $vptat] slope]
     dict set fit slope $slope
+    dict set fit v0 [expr {[dict get $fit offset] / log(double($f2) / $f1)}]
     size::say [format "step 3: %s %gx%g um, %d:%d fingers, %.1f nA a device at 27 C: V_PTAT %.3f mV at -40 C, %.3f mV at 85 C; eq. 4 eta %.4f and offset %.2f mV (residual %.1f uV); V_SG1 %.3f V at 27 C" \
         $fet $w $l $f1 $f2 [expr {$current * $share * 1e9}] [expr {1e3 * [lindex $vptat 0]}] [expr {1e3 * [lindex $vptat end]}] \
         [dict get $fit eta] [expr {1e3 * [dict get $fit offset]}] [expr {1e6 * [dict get $fit residual]}] [size::at_t0 $table vsg1]]
+    size::say [format "step 3: the offset is %.2f mV for each unit of ln(K2/K1), %.0f %% of the PTAT term eta VT ln(K2/K1) at 27 C" \
+        [expr {1e3 * [dict get $fit v0]}] [expr {100 * [dict get $fit v0] / ([dict get $fit eta] * $kq * ($t0 + $kelvin))}]]
     return $fit
 }
 
@@ -240,29 +265,155 @@ proc size::core {name corner l1 w3 l3 n3 taps} {
     return [size::table $out $names $temps]
 }
 
-# VREF of a tap: half the tap voltage plus the PTAT term a T
-proc size::vref {table k a {at {}}} {
+# VREF of a tap: half the tap voltage plus the PTAT term a T and its offset b
+proc size::vref {table k a b {at {}}} {
     variable kelvin
     variable temps
     if {$at eq ""} { set at $temps }
     set out {}
     foreach t $at {
         set row [dict get $table [expr {double($t)}]]
-        lappend out [expr {([dict get $row veb1] + [dict get $row vr3_$k]) / 2.0 + $a * ($t + $kelvin)}]
+        lappend out [expr {([dict get $row veb1] + [dict get $row vr3_$k]) / 2.0 + $a * ($t + $kelvin) + $b}]
     }
     return $out
 }
 
 # a tap at scaled resistance of a probe string: V_R3 x fraction
-proc size::vref_scaled {table k_probe fraction a} {
+proc size::vref_scaled {table k_probe fraction a b} {
     variable kelvin
     variable temps
     set out {}
     foreach t $temps {
         set row [dict get $table [expr {double($t)}]]
-        lappend out [expr {([dict get $row veb1] + $fraction * [dict get $row vr3_$k_probe]) / 2.0 + $a * ($t + $kelvin)}]
+        lappend out [expr {([dict get $row veb1] + $fraction * [dict get $row vr3_$k_probe]) / 2.0 + $a * ($t + $kelvin) + $b}]
     }
     return $out
+}
+
+# mirror outputs, and the nmos tails that copy the amplifier's and the buffer's legs
+proc size::branch_currents {} {
+    variable branches
+    variable tailed
+    set out {}
+    foreach {name share} $branches {
+        lappend out $name $share
+        if {$name in $tailed} { lappend out ${name}_tail $share }
+    }
+    return $out
+}
+
+proc size::mirror_fingers {per_current} {
+    variable branches
+    set out {}
+    foreach {name share} $branches {
+        set f [expr {$share * $per_current}]
+        if {abs($f - round($f)) > 1e-9} { error "mirror branch $name: $share of $per_current fingers is no whole number" }
+        lappend out $name [expr {int(round($f))}]
+    }
+    return $out
+}
+
+proc size::stage_product {stages} {
+    set p 1.0
+    foreach pair $stages {
+        lassign $pair f1 f2
+        set p [expr {$p * double($f2) / $f1}]
+    }
+    return $p
+}
+
+# the schematic over temperature at one corner, one op a point
+proc size::schematic {name plan corner} {
+    set fet [dict get $plan mirror fet]
+    set code [dict get $plan trim_default]
+    set bits [lmap b {0 1 2 3} {expr {($code >> $b) & 1 ? "vdd" : "0"}}]
+    set q1 [dict get $plan mirror_fingers q1]
+    set nodeset "v(xdut.vbias)=1.3 v(xdut.vctat)=1.0 v(xdut.vctat_half)=0.5 v(xdut.vptat1)=0.55 v(xdut.vptat2)=0.6 v(vref)=0.64"
+    set names {vref vhalf vctat vptat1 vptat2 idd i_core vr3}
+    set body "  let vref = v(vref)\n  let vhalf = v(xdut.vctat_half)\n  let vctat = v(xdut.vctat)\n"
+    append body "  let vptat1 = v(xdut.vptat1)\n  let vptat2 = v(xdut.vptat2)\n  let idd = -i(vdd)\n"
+    append body "  let i_core = $q1 * @m.xdut.xcore.xq1_1_1.msky130_fd_pr__$fet\[id\]\n"
+    append body "  let vr3 = v(xdut.vctat) - v(xdut.xcore.x)\n  print [join $names { }]"
+    set fields [dict create header [size::corner_header $corner] netlist [schematic::generate $plan] code [join $bits { }] nodeset $nodeset]
+    set draft [size::fill [size::template schematic] [dict merge $fields {rs0 {} loop {}}]]
+    lassign [size::pd_lines $draft [expr {[dict get $plan r3_units] + 2 * [dict get $plan r3_dummies]}]] units rs0 probe
+    set deck [size::fill [size::template schematic] [dict merge $fields [dict create rs0 $rs0 loop [size::temp_loop "$body\n$probe"]]]]
+    set out [size::ngspice $name $deck]
+    size::pd_judge $name $out $units
+    return [size::table $out $names $size::temps]
+}
+
+# step 5: the schematic at tt, and the ratios corrected against its slope at 27 C
+proc size::step5 {plan eta} {
+    variable corrections
+    variable temps
+    variable kq
+    set stages [dict get $plan ptat_fingers]
+    set f1 [lindex $stages 0 0]
+    set tried {}
+    for {set i 1} {$i <= $corrections} {incr i} {
+        set lnp [expr {log([size::stage_product $stages])}]
+        set table [size::schematic schematic_tt_$i $plan tt]
+        set vref [size::column $table vref]
+        set slope [size::slope_at_t0 $temps $vref]
+        set ptat [lmap a $vref b [size::column $table vhalf] {expr {$a - $b}}]
+        set eta_run [expr {[size::slope_at_t0 $temps $ptat] / ($kq * $lnp)}]
+        set box [size::box $vref 125.0]
+        size::say [format "step 5: run %d, stages %s: VREF %.4f V at 27 C, slope %+.4f mV/K, box %.2f ppm/C; eta of the simulated stages %.4f (step 3: %.4f)" \
+            $i $stages [size::at_t0 $table vref] [expr {$slope * 1e3}] $box $eta_run $eta]
+        dict set tried $stages [dict create slope $slope box $box table $table]
+        set next [dict get [size::ratios [expr {exp([size::correct $lnp $slope $eta_run])}] $f1] stages]
+        if {[dict exists $tried $next]} break
+        set stages $next
+    }
+    set pick {}
+    dict for {candidate run} $tried {
+        if {$pick eq "" || abs([dict get $run slope]) < abs([dict get $tried $pick slope])} { set pick $candidate }
+    }
+    size::say [format "step 5: stages %s kept, slope %+.4f mV/K at 27 C on the schematic" $pick [expr {[dict get $tried $pick slope] * 1e3}]]
+    dict set plan ptat_fingers $pick
+    return $plan
+}
+
+# step 7: every predicted figure beside the schematic's
+proc size::step7 {plan predicted} {
+    variable temps
+    variable kq
+    variable t0
+    variable kelvin
+    dict with predicted {}
+    set runs {}
+    foreach corner {tt ss ff} { dict set runs $corner [size::schematic schematic_final_$corner $plan $corner] }
+    set sim [dict get $runs tt]
+    set row [dict get $sim [expr {double($t0)}]]
+    set stage_in [dict get $row vhalf]
+    set stages {}
+    set sum 0.0
+    foreach pair [dict get $plan ptat_fingers] out {vptat1 vptat2 vref} {
+        lassign $pair f1 f2
+        set lnr [expr {log(double($f2) / $f1)}]
+        set hand [expr {$lnr * ($eta * $kq * ($t0 + $kelvin) + $v0)}]
+        set sum [expr {$sum + $hand}]
+        lappend stages [list $pair $hand [expr {[dict get $row $out] - $stage_in}]]
+        set stage_in [dict get $row $out]
+    }
+    size::say [format "step 7: I %.2f nA predicted, %.2f nA on the schematic at tt, 27 C" [expr {$i * 1e9}] [expr {[dict get $row i_core] * 1e9}]]
+    size::say [format "step 7: V_R3 at the default tap %.2f mV predicted, %.2f mV simulated" [expr {$v_r3 * 1e3}] [expr {[dict get $row vr3] * 1e3}]]
+    size::say [format "step 7: VCTAT_HALF %.4f V predicted, %.4f V simulated" [expr {$tap / 2.0}] [dict get $row vhalf]]
+    set k 0
+    foreach s $stages {
+        lassign $s pair hand run
+        size::say [format "step 7: stage %d (%s): V_PTAT %.2f mV predicted, %.2f mV simulated" [incr k] [join $pair :] [expr {$hand * 1e3}] [expr {$run * 1e3}]]
+    }
+    size::say [format "step 7: VREF %.4f V predicted, %.4f V simulated at tt, 27 C" [expr {$tap / 2.0 + $sum}] [dict get $row vref]]
+    foreach corner {tt ss ff} {
+        size::say [format "step 7: box %s ppm/C at %s on the schematic" [format %.2f [size::box [size::column [dict get $runs $corner] vref] 125.0]] $corner]
+    }
+    size::say [format "step 7: box %.2f ppm/C predicted at tt" $box]
+    size::say [format "step 7: supply current %.3f uA predicted, %.3f uA simulated at tt, 27 C; %.3f uA predicted, %.3f uA simulated at ff" \
+        [expr {$current * 1e6}] [expr {[dict get $row idd] * 1e6}] [expr {$current_ff * 1e6}] \
+        [expr {[dict get $runs ff [expr {double($t0)}] idd] * 1e6}]]
+    size::say [format "step 7: sigma/mean of VREF %.3f %% predicted by step 6; the mc row simulates it in signoff" [expr {$mismatch * 100}]]
 }
 
 proc size::sizes_text {plan} {
@@ -295,6 +446,10 @@ proc size::main {} {
     variable r1_device
     variable r3_widths
     variable fingers_per_current
+    variable cells
+    variable drain
+    variable vref_limits
+    variable vref_guard
     variable device
     variable box_limit
     variable current_limit
@@ -326,7 +481,9 @@ proc size::main {} {
     size::say [format "step 4: N = %d, the ratio of the bandgap's PNP array; eq. 8 R3/R1 = %.4f" $n $rho]
 
     # step 3
-    set eta [dict get [size::step3] eta]
+    set pair [size::step3]
+    set eta [dict get $pair eta]
+    set v0 [dict get $pair v0]
 
     # R1 from the design current
     set r1_target [expr {[dict get $line at_t0] / $current}]
@@ -336,45 +493,58 @@ proc size::main {} {
     set r1 [expr {$r1_units * ($fixed1 + $per_um1 * $l1)}]
     size::say [format "R1: %d units of %s, l %.2f um: %.2f kOhm at 27 C (target %.2f kOhm)" $r1_units $r1_device $l1 [expr {$r1 / 1e3}] [expr {$r1_target / 1e3}]]
 
-    # R3's width: the narrowest whose default tap holds the margin at tt, ss and ff
+    # R3's design value: the smallest whose VREF lies vref_guard inside the
+    # vref row's upper limit. the stages' offset lifts VREF, eq. 8's value
+    # would leave it above the window, and more R3 than this tilts the curvature
+    lassign [size::vref_window $vref_limits] vref_min vref_max
+    set target [expr {$vref_max - $vref_guard}]
+    size::say [format "step 4: VREF target %.4f V, %.0f mV inside the vref row (%.2f to %.2f V)" $target [expr {$vref_guard * 1e3}] $vref_min $vref_max]
+
+    # R3's width: the narrowest whose design value holds the margin at tt, ss and ff
     set chosen {}
     foreach w $r3_widths {
         set column r_pd_[size::width_tag $w]
         set r_probe [expr {[dict get $fits $column fixed] + [dict get $fits $column per_um] * $l_probe}]
         set n_probe [expr {max(1, round($rho * $r1 / $r_probe))}]
-        set fraction [expr {$rho * $r1 / ($n_probe * $r_probe)}]
         set probe {}
         foreach corner {tt ss ff} {
             dict set probe $corner [size::core probe_${corner}_[size::width_tag $w] $corner $l1 $w $l_probe $n_probe [list $n_probe]]
         }
-        set design [size::design [dict get $probe tt] $n_probe $fraction $eta]
+        set tt [dict get $probe tt]
+        set fraction [size::target_fraction $temps [size::column $tt veb1] [size::column $tt vr3_$n_probe] $target $eta $v0 0.2]
+        set rho_w [expr {$fraction * $n_probe * $r_probe / $r1}]
+        set design [size::design $tt $n_probe $fraction $eta $v0]
         set boxes {}
         foreach corner {tt ss ff} {
-            lappend boxes $corner [size::box [size::vref_scaled [dict get $probe $corner] $n_probe $fraction [dict get $design a]] 125.0]
+            lappend boxes $corner [size::box [size::vref_scaled [dict get $probe $corner] $n_probe $fraction [dict get $design a] [dict get $design b]] 125.0]
         }
-        size::say [format "R3 width %.2f um: box at the design value %s ppm/C" $w [join [lmap {c b} $boxes {format "%s %.1f" $c $b}] {, }]]
+        size::say [format "R3 width %.2f um: R3/R1 %.3f for the target (eq. 8: %.3f); box at the design value %s ppm/C" \
+            $w $rho_w $rho [join [lmap {c b} $boxes {format "%s %.1f" $c $b}] {, }]]
         lassign [size::worst $boxes] worst_corner worst_box
         if {$chosen eq "" && $worst_box <= $margin} {
-            set chosen [dict create w $w column $column r_probe $r_probe n_probe $n_probe probe $probe design $design]
+            set chosen [dict create w $w column $column r_probe $r_probe n_probe $n_probe probe $probe design $design rho_target $rho_w]
         }
     }
     if {$chosen eq ""} { error [format "R3: no width in %s holds %.0f ppm/C at tt, ss and ff" $r3_widths $margin] }
     dict with chosen {}
     set per_um3 [dict get $fits $column per_um]
     set fixed3 [dict get $fits $column fixed]
-    size::say [format "eq. 11: V_CTAT slope %.4f mV/K at 27 C, PTAT product %.1f; whole fingers %s give %.1f, a PTAT term of %.4f mV/K" \
-        [expr {[dict get $design ctat_slope] * 1e3}] [dict get $design product] [dict get $design stages] [dict get $design whole] [expr {[dict get $design a] * 1e3}]]
+    size::say [format "eq. 11: V_CTAT slope %.4f mV/K at 27 C, PTAT product %.1f; whole fingers %s give %.1f, a PTAT term of %.4f mV/K and an offset of %.2f mV" \
+        [expr {[dict get $design ctat_slope] * 1e3}] [dict get $design product] [dict get $design stages] [dict get $design whole] \
+        [expr {[dict get $design a] * 1e3}] [expr {[dict get $design b] * 1e3}]]
     set ptat_a [dict get $design a]
-    # R3/R1 against the box at tt, the PTAT term for zero slope at 27 C
+    set ptat_b [dict get $design b]
+
+    # R3/R1 against the box and VREF at tt, the PTAT term for zero slope at 27 C
     set tt [dict get $probe tt]
-    foreach ratio {1 2 3 4 5 6} {
+    foreach ratio {1 2 3 4 5 6 7 8} {
         set f [expr {$ratio * $r1 / ($n_probe * $r_probe)}]
         set tap [lmap a [size::column $tt veb1] b [size::column $tt vr3_$n_probe] {expr {$a + $f * $b}}]
-        set a [expr {-[size::slope_at_t0 $temps $tap] / 2.0}]
-        set vref [size::vref_scaled $tt $n_probe $f $a]
+        set lnp [dict get [size::vref_at_t0 [size::quadratic_at_t0 $temps $tap] [size::slope_at_t0 $temps $tap] $eta $v0] lnp]
+        set vref [size::vref_scaled $tt $n_probe $f [expr {$eta * $kq * $lnp}] [expr {$v0 * $lnp}]]
         size::say [format "R3/R1 %.0f at tt: tap %.4f V at -40 C, box %.2f ppm/C (%.3f mV), VREF %.4f V at 27 C" \
             $ratio [lindex $tap 0] [size::box $vref 125.0] [expr {1e3 * ([tcl::mathfunc::max {*}$vref] - [tcl::mathfunc::min {*}$vref])}] \
-            [expr {([size::at_t0 $tt veb1] + $f * [size::at_t0 $tt vr3_$n_probe]) / 2.0 + $a * ($t0 + $kelvin)}]]
+            [expr {([size::at_t0 $tt veb1] + $f * [size::at_t0 $tt vr3_$n_probe]) / 2.0 + $lnp * ($eta * $kq * ($t0 + $kelvin) + $v0)}]]
     }
 
     foreach corner {r1low_r3high r1high_r3low} {
@@ -383,8 +553,9 @@ proc size::main {} {
 
     # trim: unit length, step and default code
     set best {}
+    set least {}
     for {set k_def 12} {$k_def <= $max_units} {incr k_def} {
-        set l3 [format %.2f [expr {($rho * $r1 / $k_def - $fixed3) / $per_um3}]]
+        set l3 [format %.2f [expr {($rho_target * $r1 / $k_def - $fixed3) / $per_um3}]]
         if {$l3 < 2.10 || $l3 > 100} continue
         set r_unit [expr {$fixed3 + $per_um3 * $l3}]
         for {set step 1} {$step <= 4} {incr step} {
@@ -397,10 +568,11 @@ proc size::main {} {
                     set boxes {}
                     for {set c 0} {$c < $codes} {incr c} {
                         set f [expr {($k_min + $step * $c) * $r_unit / ($n_probe * $r_probe)}]
-                        lappend boxes [size::box [size::vref_scaled [dict get $probe $corner] $n_probe $f $ptat_a] 125.0]
+                        lappend boxes [size::box [size::vref_scaled [dict get $probe $corner] $n_probe $f $ptat_a $ptat_b] 125.0]
                     }
                     set worst [expr {max($worst, [lindex [size::best_code $boxes] 1])}]
                 }
+                if {$least eq "" || $worst < $least} { set least $worst }
                 if {$worst > $margin} continue
                 set key [list $k_max [format %.3f $worst] $step]
                 if {$best eq "" || [size::before $key [lindex $best 0]]} {
@@ -409,7 +581,9 @@ proc size::main {} {
             }
         }
     }
-    if {$best eq ""} { error [format "trim: no R3 string of %d codes brings both opposite extremes under %.0f ppm/C" $codes $margin] }
+    if {$best eq ""} {
+        error [format "trim: no R3 string of %d codes brings both opposite extremes under %.0f ppm/C (the best string reaches %.1f ppm/C)" $codes $margin $least]
+    }
     set trim [lindex $best 1]
     dict with trim {}
     set taps {}
@@ -426,7 +600,7 @@ proc size::main {} {
     foreach corner [dict keys $corners] {
         set table [dict get $final $corner]
         set boxes {}
-        foreach k $taps { lappend boxes [size::box [size::vref $table $k $ptat_a] 125.0] }
+        foreach k $taps { lappend boxes [size::box [size::vref $table $k $ptat_a $ptat_b] 125.0] }
         lassign [size::best_code $boxes] code box
         set i27 [size::at_t0 $table i_core]
         set vctat [size::column $table vctat]
@@ -435,7 +609,7 @@ proc size::main {} {
         size::say [format "core %-13s I %.2f nA at 27 C; V_CTAT %.4f / %.4f / %.4f V and V_R3 at the default tap %.2f / %.2f / %.2f mV at -40 / 27 / 85 C; VREF %.4f V at 27 C; box %.2f ppm/C at the default code, best code %d at %.2f ppm/C" \
             $corner [expr {$i27 * 1e9}] [lindex $vctat 0] [size::at_t0 $table vctat] [lindex $vctat end] \
             [expr {1e3 * [lindex $vr3 0]}] [expr {1e3 * [size::at_t0 $table vr3_$k_def]}] [expr {1e3 * [lindex $vr3 end]}] \
-            [size::vref $table $k_def $ptat_a [list $t0]] [lindex $boxes $c_def] $code $box]
+            [size::vref $table $k_def $ptat_a $ptat_b [list $t0]] [lindex $boxes $c_def] $code $box]
     }
     # hand figures at tt beside the run: I from Delta V_EB and R1, V_R3 by eq. 8's product, the tap
     set table [dict get $final tt]
@@ -473,7 +647,8 @@ proc size::main {} {
     }
 
     # supply current at ff with res low, and the decoupling at ss, -40 C
-    set sum [size::current_sum [dict get $results ff i27] $branches]
+    set currents [size::branch_currents]
+    set sum [size::current_sum [dict get $results ff i27] $currents]
     size::say [format "current: planned branches sum to %.3f uA at ff with res low (I %.2f nA), limit %.2f uA" \
         [expr {$sum * 1e6}] [expr {[dict get $results ff i27] * 1e9}] [expr {$current_limit * 1e6}]]
     set i_cold [lindex [size::column [dict get $final ss] i_core] 0]
@@ -481,16 +656,38 @@ proc size::main {} {
     set cap [size::decap_max $tail]
     size::say [format "decoupling: last PTAT tail %.2f nA at ss, -40 C; C <= %.2f pF" [expr {$tail * 1e9}] [expr {$cap * 1e12}]]
 
-    # sizes
-    set fingers {}
-    foreach {name fraction} $branches { lappend fingers $name [expr {int(round($fraction * $fingers_per_current))}] }
+    # q2's drain resistor: R3's whole string at the match temperature
+    set r3_top [expr {$k_max * ($fixed3 + $per_um3 * $l3) * (1 + $k3 * ([dict get $drain match] - $t0))}]
+    set drain_l [format %.2f [expr {($r3_top / [dict get $drain units] - [dict get $fits r_xhigh fixed]) / [dict get $fits r_xhigh per_um]}]]
+    size::say [format "drain: %d units of %s, l %s um, %.1f kOhm against R3's %.1f kOhm at %s C" [dict get $drain units] [dict get $drain device] \
+        $drain_l [expr {[dict get $drain units] * ([dict get $fits r_xhigh fixed] + [dict get $fits r_xhigh per_um] * $drain_l) / 1e3}] \
+        [expr {$r3_top / 1e3}] [dict get $drain match]]
+
+    # the draft sizes
     set plan [list \
         pnp_device $device n $n current_na [format %.1f [expr {$current * 1e9}]] \
         r1_device $r1_device r1_l $l1 r1_units $r1_units \
         r3_device res_generic_pd r3_w [format %.2f $w] r3_l $l3 r3_units $k_max r3_dummies 2 \
         trim_taps $taps trim_default $c_def \
         ptat_fet [dict get $ptat fet] ptat_w [dict get $ptat w] ptat_l [dict get $ptat l] ptat_fingers [dict get $design stages] \
-        mirror_fingers $fingers vref_cap_max_pf [format %.2f [expr {$cap * 1e12}]]]
+        mirror_fingers [size::mirror_fingers $fingers_per_current] \
+        {*}$cells \
+        drain_resistor [list device [dict get $drain device] l $drain_l units [dict get $drain units]] \
+        vref_cap_max_pf [format %.2f [expr {$cap * 1e12}]]]
+
+    # step 6: mismatch, then step 5: the ratios against the schematic
+    set figures [dict create r3_over_r1 [expr {$r3_def / $r1}] v_r3 [dict get $table [expr {double($t0)}] vr3_$k_def] \
+        vref [size::vref $table $k_def $ptat_a $ptat_b [list $t0]] n $n current $current]
+    set mm [size::mismatch_step $plan $figures]
+    set plan [dict get $mm sizes]
+    set plan [size::step5 $plan $eta]
+
+    # step 7: predicted beside simulated
+    size::step7 $plan [dict create i [dict get $results tt i27] v_r3 [dict get $table [expr {double($t0)}] vr3_$k_def] \
+        tap [expr {[dict get $table [expr {double($t0)}] veb1] + [dict get $table [expr {double($t0)}] vr3_$k_def]}] \
+        eta $eta v0 $v0 box [dict get $results tt default] current [size::current_sum [dict get $results tt i27] $currents] \
+        current_ff $sum mismatch [dict get $mm predicted]]
+
     file mkdir [file join $root blocks bandgap]
     size::spit [file join $root blocks bandgap sizes.tcl] [size::sizes_text $plan]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -498,17 +695,19 @@ proc size::main {} {
     size::spit [file join $root build sizing report.txt] $report
 }
 
-# eq. 11 on a tap of the tt probe: slope, product, whole fingers and the PTAT term
-proc size::design {table n_probe fraction eta} {
+# eq. 11 on a tap of the tt probe: slope, product, whole fingers, the PTAT term and its offset
+proc size::design {table n_probe fraction eta v0} {
     variable temps
     variable kq
+    variable ptat
     set tap {}
     foreach a [size::column $table veb1] b [size::column $table vr3_$n_probe] { lappend tap [expr {$a + $fraction * $b}] }
     set slope [size::slope_at_t0 $temps $tap]
     set product [size::eq11 $slope $eta]
-    set ratios [size::ratios $product]
+    set ratios [size::ratios $product [dict get $ptat f1]]
+    set lnp [expr {log([dict get $ratios product])}]
     return [dict create ctat_slope $slope product $product stages [dict get $ratios stages] whole [dict get $ratios product] \
-        a [expr {$eta * $kq * log([dict get $ratios product])}]]
+        a [expr {$eta * $kq * $lnp}] b [expr {$v0 * $lnp}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

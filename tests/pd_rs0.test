@@ -277,4 +277,14 @@ test pd_rs0-7.1 {the run's error check takes failed stepping, a singular matrix 
         [pdrs0::first_error "Note: ok\nr_a_kohm = 1100.14\n"]
 } -result {{Warning: gmin stepping failed} {Warning: source stepping failed} {Warning: singular matrix:  check node x} {Warning: Transient op started} {}}
 
+# ngspice's order: dynamic gmin, true gmin, source stepping, transient op
+test pd_rs0-7.2 {a failed dynamic gmin stepping passes only when the true gmin stepping after it completes} -body {
+    set done "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\nvref = 0.67\n"
+    set cut "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+    set source "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\n"
+    set value "Warning: Dynamic gmin stepping failed\nvref = 0.67\n"
+    list [pdrs0::first_error $done] [pdrs0::first_error $cut] [pdrs0::first_error $source] [pdrs0::first_error $value] \
+        [pdrs0::first_error "Note: Starting source stepping\nNote: Source stepping completed\n"]
+} -result {{} {Warning: Dynamic gmin stepping failed} {Warning: True gmin stepping failed} {Warning: Dynamic gmin stepping failed} {Note: Starting source stepping}}
+
 cleanupTests

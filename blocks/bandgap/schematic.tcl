@@ -131,9 +131,19 @@ proc schematic::core {sizes taps} {
         schematic::line "Xr3_dummy_top$k $top $top $top $kit$r3_device w=$r3_w l=$r3_l"
     }
 
+    # q2's drain held near R3's top, so that both branches see one VSD as VDD moves
+    dict with drain_resistor {
+        set a Q2DRAIN
+        for {set k 1} {$k <= [schematic::whole "drain_resistor units" $units]} {incr k} {
+            set z [expr {$k == $units ? "PTOP" : "RD_$k"}]
+            schematic::line "Xrd_$k $a $z VSS $kit$device l=$l"
+            set a $z
+        }
+    }
+
     # mirror branches, the amplifier and the start-up
     schematic::mirror $sizes q1 $top VBIAS [dict get $mirror_fingers q1]
-    schematic::mirror $sizes q2 PTOP VBIAS [dict get $mirror_fingers q2]
+    schematic::mirror $sizes q2 Q2DRAIN VBIAS [dict get $mirror_fingers q2]
     schematic::line "Xamp PTOP X VBIAS VDD VSS bgr_amp"
     schematic::line "Xstartup VBIAS PTOP VDD VSS bgr_startup"
     schematic::line ".ends bgr_core"
@@ -210,7 +220,7 @@ proc schematic::generate {sizes} {
     set out {}
     schematic::need $sizes {pnp_device n r1_device r1_l r1_units r3_device r3_w r3_l r3_units r3_dummies
         trim_taps trim_default ptat_fet ptat_w ptat_l ptat_fingers mirror mirror_fingers tail amp buffer
-        divider ptat_load startup trim_switch vref_cap_pf}
+        divider ptat_load startup trim_switch vref_cap_pf drain_resistor}
     dict with sizes {}
     if {[llength $ptat_fingers] != 3} { error "ptat_fingers gives [llength $ptat_fingers] stages, not 3" }
     foreach t $trim_taps {
