@@ -363,7 +363,8 @@ proc pdrs0::first_error {text} {
     return $dynamic
 }
 
-# batch run in the deck's folder, one thread; init holds the .spiceinit lines
+# batch run in the deck's folder, one thread; init holds the .spiceinit
+# lines. the output is stdout, then stderr
 proc pdrs0::ngspice {deck init {cmd ngspice}} {
     set dir [file dirname [file normalize $deck]]
     set fh [open [file join $dir .spiceinit] w]
@@ -374,7 +375,14 @@ proc pdrs0::ngspice {deck init {cmd ngspice}} {
     set ::env(SPICE_USERINIT_DIR) $dir
     set here [pwd]
     cd $dir
-    set rc [catch {exec -ignorestderr -- $cmd -b [file tail $deck] 2>@1} out opts]
+    # stderr apart: its notes would otherwise break stdout's lines in two
+    set notes [file join $dir [file rootname [file tail $deck]].stderr]
+    set rc [catch {exec -ignorestderr -- $cmd -b [file tail $deck] 2> $notes} out opts]
+    if {[file exists $notes]} {
+        set fh [open $notes r]
+        append out \n [read $fh]
+        close $fh
+    }
     cd $here
     array unset ::env OMP_NUM_THREADS
     array unset ::env SPICE_USERINIT_DIR

@@ -12,7 +12,7 @@ namespace eval size {
     variable r3_widths {0.42 0.70 1.00}
     variable l_probe 50
     variable l_short 20
-    variable ptat {fet pfet_01v8_lvt w 2 l 16 f1 8 f2 28 gate 0.45 share 0.25}
+    variable ptat {fet pfet_01v8_lvt w 4 l 16 f1 4 f2 14 gate 0.45 share 0.25}
     variable codes 16
     variable max_units 256
     variable margin 30.0
@@ -20,13 +20,13 @@ namespace eval size {
     # feed nmos tails that copy them
     variable branches {q1 1 q2 1 amp 0.5 buffer 0.5 ptat1 0.5 ptat2 0.5 ptat3 0.5}
     variable tailed {amp buffer}
-    variable fingers_per_current 32
+    variable fingers_per_current 16
     variable cells {
-        mirror      {fet pfet_01v8_lvt w 2 l 20 series 2}
+        mirror      {fet pfet_01v8_lvt w 4 l 20 series 1}
         tail        {fet nfet_01v8 w 2 l 8}
         amp         {fet nfet_01v8_lvt w 8 l 8 fingers 8}
         buffer      {fet nfet_01v8_lvt w 2 l 2 fingers 2}
-        divider     {fet nfet_01v8 w 2 l 20 series 4}
+        divider     {fet nfet_01v8 w_upper 2 w_lower 2 l 20 series 4}
         ptat_load   {fet nfet_01v8 w 1 l 16 fingers 4}
         startup     {pullup {fet pfet_01v8 w 1 l 20 count 2} sense {fet nfet_01v8 w 1 l 1} switch {fet nfet_01v8 w 1 l 1}}
         trim_switch {w 0.42 l 0.15}
@@ -72,6 +72,16 @@ proc size::drawable_ratios {} {
         error "doric/pnp_array.tcl: no ratio list in its parameter table"
     }
     return $list
+}
+
+# the most fingers a side that diff_pair draws
+proc size::drawable_fingers {} {
+    variable root
+    set text [size::slurp [file join $root doric diff_pair.tcl]]
+    if {![regexp {\{fingers_b\s+int\s+\{1\s+([0-9]+)\}} $text -> most]} {
+        error "doric/diff_pair.tcl: no fingers_b range in its parameter table"
+    }
+    return $most
 }
 
 # rs = 0 lines and probes of the R3 units of a deck
@@ -353,6 +363,7 @@ proc size::step5 {plan eta} {
     set tried {}
     for {set i 1} {$i <= $corrections} {incr i} {
         set lnp [expr {log([size::stage_product $stages])}]
+        dict set plan ptat_fingers $stages
         set table [size::schematic schematic_tt_$i $plan tt]
         set vref [size::column $table vref]
         set slope [size::slope_at_t0 $temps $vref]
@@ -362,7 +373,7 @@ proc size::step5 {plan eta} {
         size::say [format "step 5: run %d, stages %s: VREF %.4f V at 27 C, slope %+.4f mV/K, box %.2f ppm/C; eta of the simulated stages %.4f (step 3: %.4f)" \
             $i $stages [size::at_t0 $table vref] [expr {$slope * 1e3}] $box $eta_run $eta]
         dict set tried $stages [dict create slope $slope box $box table $table]
-        set next [dict get [size::ratios [expr {exp([size::correct $lnp $slope $eta_run])}] $f1] stages]
+        set next [dict get [size::ratios [expr {exp([size::correct $lnp $slope $eta_run])}] $f1 [size::drawable_fingers]] stages]
         if {[dict exists $tried $next]} break
         set stages $next
     }
@@ -704,7 +715,7 @@ proc size::design {table n_probe fraction eta v0} {
     foreach a [size::column $table veb1] b [size::column $table vr3_$n_probe] { lappend tap [expr {$a + $fraction * $b}] }
     set slope [size::slope_at_t0 $temps $tap]
     set product [size::eq11 $slope $eta]
-    set ratios [size::ratios $product [dict get $ptat f1]]
+    set ratios [size::ratios $product [dict get $ptat f1] [size::drawable_fingers]]
     set lnp [expr {log([dict get $ratios product])}]
     return [dict create ctat_slope $slope product $product stages [dict get $ratios stages] whole [dict get $ratios product] \
         a [expr {$eta * $kq * $lnp}] b [expr {$v0 * $lnp}]]

@@ -9,9 +9,16 @@ foreach k {1 2 3} ratio [dict get $sizes ptat_fingers] {
         fingers [lindex $ratio 0] fingers_b [lindex $ratio 1] pattern ABBA dummies 1 body S]
 }
 
-# the bandgap's pmos mirror, one output a branch in the order of mirror_fingers
-set mirror [list device pfet_01v8 w 4.00 l 2.00 ratios [dict values [dict get $sizes mirror_fingers]] \
-    pattern symmetric dummies 1 body VDD]
+# the core's pmos mirror: q1, q2 and the amplifier's leg
+set unit [dict get $sizes mirror]
+if {[dict get $unit series] != 1} { error "sizes.tcl stacks the mirror unit [dict get $unit series] high; mirror_array draws no stack" }
+set mirror [list device [dict get $unit fet] w [dict get $unit w] l [dict get $unit l] \
+    ratios [lmap branch {q1 q2 amp} {dict get $sizes mirror_fingers $branch}] pattern symmetric dummies 1 body VDD]
+
+# the amplifier's input pair
+set amp [dict get $sizes amp]
+set a1 [list device [dict get $amp fet] w [dict get $amp w] l [dict get $amp l] fingers [dict get $amp fingers] \
+    pattern cc2x2 dummies 1 body VSS]
 
 # cell, primitive, parameter dict
 set sweep [list \
@@ -31,7 +38,7 @@ set sweep [list \
     [list dp_bgr_ptat1 diff_pair $ptat1] \
     [list dp_bgr_ptat2 diff_pair $ptat2] \
     [list dp_bgr_ptat3 diff_pair $ptat3] \
-    {dp_a1_in          diff_pair {device pfet_01v8 w 4.00 l 2.00 fingers 4 pattern cc2x2 dummies 1 body VDD}} \
+    [list dp_a1_in     diff_pair $a1] \
     {dp_lvt_cc         diff_pair {device nfet_01v8_lvt w 0.42 l 0.15 fingers 2 pattern cc2x2 dummies 1 body S}} \
     {dp_hv_odd         diff_pair {device nfet_g5v0d10v5 w 2.00 l 0.50 fingers 3 fingers_b 6 pattern ABBA dummies 2 body GND ring 0.41}} \
     {mir_n_min         mirror_array {device nfet_01v8 w 0.42 l 0.15 ratios {1 1} pattern interleaved dummies 0 body VSS ring 0.29}} \

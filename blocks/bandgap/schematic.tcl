@@ -194,8 +194,8 @@ proc schematic::divider {sizes} {
 
     # the upper device's body on its source, in an isolated p-well
     dict with sizes divider {
-        schematic::stack upper DRAIN VCTAT VCTAT_HALF VCTAT_HALF $fet $w $l $series
-        schematic::stack lower VCTAT_HALF VCTAT_HALF VSS VSS $fet $w $l $series
+        schematic::stack upper DRAIN VCTAT VCTAT_HALF VCTAT_HALF $fet $w_upper $l $series
+        schematic::stack lower VCTAT_HALF VCTAT_HALF VSS VSS $fet $w_lower $l $series
     }
     schematic::line ".ends bgr_divider"
 }

@@ -8,24 +8,25 @@ set sizes {
     r1_units             8
     r3_device            res_generic_pd
     r3_w                 0.70
-    r3_l                 98.75
-    r3_units             128
+    r3_l                 96.85
+    r3_units             109
     r3_dummies           2
-    trim_taps            {68 72 76 80 84 88 92 96 100 104 108 112 116 120 124 128}
-    trim_default         7
+    trim_taps            {49 53 57 61 65 69 73 77 81 85 89 93 97 101 105 109}
+    trim_default         8
     ptat_fet             pfet_01v8_lvt
-    ptat_w               2
+    ptat_w               4
     ptat_l               16
-    ptat_fingers         {{8 18} {8 18} {8 19}}
-    mirror               {fet pfet_01v8_lvt w 2 l 20 series 2}
-    mirror_fingers       {q1 32 q2 32 amp 16 buffer 8 ptat1 8 ptat2 8 ptat3 8}
+    ptat_fingers         {{4 14} {4 14} {4 15}}
+    mirror_fingers       {q1 16 q2 16 amp 8 buffer 8 ptat1 8 ptat2 8 ptat3 8}
+    mirror               {fet pfet_01v8_lvt w 4 l 20 series 1}
     tail                 {fet nfet_01v8 w 2 l 8}
     amp                  {fet nfet_01v8_lvt w 8 l 8 fingers 8}
     buffer               {fet nfet_01v8_lvt w 2 l 2 fingers 2}
-    divider              {fet nfet_01v8 w 2 l 20 series 4}
+    divider              {fet nfet_01v8 w_upper 2 w_lower 2 l 20 series 4}
     ptat_load            {fet nfet_01v8 w 1 l 16 fingers 4}
     startup              {pullup {fet pfet_01v8 w 1 l 20 count 2} sense {fet nfet_01v8 w 1 l 1} switch {fet nfet_01v8 w 1 l 1}}
     trim_switch          {w 0.42 l 0.15}
     vref_cap_pf          0
-    vref_cap_max_pf      6.84
+    drain_resistor       {device res_xhigh_po_0p35 l 53.68 units 8}
+    vref_cap_max_pf      13.67
 }
