@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] mismatch.tcl]
 
 # plan
 namespace eval size {
