@@ -179,11 +179,141 @@ The last PTAT tail carries 27.34 nA at ss, -40 C, so the VREF decoupling may
 be at most 27.34 nA x 150 us / 0.6 V = 6.84 pF. sizes.tcl gives this bound.
 No row needs the capacitor, and zero is acceptable.
 
+## Mismatch
+
+`size::mismatch_step sizes figures` (sizing/mismatch.tcl, sourced by
+size.tcl) predicts sigma/mean of VREF at tt, 27 C from the spread of each
+matched structure, and sets the sizes of A1's input pair, the core mirror,
+the PTAT pairs, the divider and its buffer against an aim of 0.6 %, under
+the 1.0 % of the mc row. The figures are R3/R1 and V_R3 at the default tap,
+VREF and N. The step returns the new sizes, the terms and the predicted
+sigma/mean.
+
+Each structure is measured in its own deck of 60 copies at tt, 27 C, with
+the kit's mismatch switched on (`.param MC_MM_SWITCH=1` after the model
+header, `.option seed=20261225`, `.option klu`). Every instance of a kit
+device draws its own AGAUSS, so the copies differ. The sub-cells are written
+by the procs of blocks/bandgap/schematic.tcl, and ideal sources hold them at
+the working voltages of an op of the whole schematic at the same sizes,
+without mismatch (1.8 V, the default code).
+
+| structure | bench | figure |
+|---|---|---|
+| A1 | bgr_amp, INN at Q1's emitter, VBIAS held at its working value, INP servoed by a B source (1e10 V/A) until the held output carries no current | V(INP) - V(INN) |
+| core mirror | q1 and q2 of bgr_core, drains at R3's top and at PTOP, the gate servoed until q2 carries the design current | I(q1) / I(q2) - 1 |
+| PTAT stage k | bgr_ptatK, IN at its working input, VBIAS held | V(OUT) - V(IN) |
+| divider | bgr_divider, VCTAT held | V(VCTAT_HALF) - V(VCTAT)/2 |
+| PNP pair | Q1 and the N units of Q2 at the design current | V_EB1 - V_EB2 |
+| R1 | the string of R1 at its working voltage | R / mean of R |
+
+The PNP pair and R1 are not sized here. They are measured so that the
+prediction holds every kit device with a mismatch term on the DC path (the
+card of res_generic_pd has none). On one deck of 60 A1 copies at the given
+sizes, the offset found by the servo and the output current divided by gm
+(two ops 0.5 mV apart) differ by 3.6 uV at most, against a sigma of 0.439 mV.
+The step fails on an output that lacks a copy, repeats one, holds a garbled
+number or a copy past the 60th, on copies that do not differ, and on a servo
+that leaves current in its held node.
+
+The step also holds the kit's area law on A1's pair device, as 60 pairs of
+diodes at equal current, at its fingers and at four times as many. It stops
+when a sigma departs from the kit's sqrt(2) A_VT / sqrt(W L fingers) (A_VT
+from models_global.spice) or the ratio of the two from 2 by more than 3 sigma
+of a 60-sample sigma (9.2 % a sigma).
+
+### Gains
+
+With an ideal amplifier and mirror, I2 R1 = VT ln(N I1 / I2) + vos and
+V_CTAT = V_EB1 + I1 R3. An offset vos moves the core current by
+vos / (VT ln N) of itself, and V_EB1 moves with it. A ratio error I1 = (1 + e)
+I2 moves I1 by e (1 + 1/ln N) of itself.
+
+| term | gain into VREF | hand, at the figures below | ideal core |
+|---|---|---|---|
+| A1's offset, V_EB1 - V_EB2 | (R3/R1 + 1/ln N) / 2 | 3.8799 | 3.8647 |
+| ratio error e of the core mirror | (1 + 1/ln N) (V_R3 + VT) / 2 | 0.31334 V | 0.3126 V |
+| dR1 / R1 | (V_R3 + VT) / 2 | 0.21159 V | 0.2109 V |
+| each PTAT stage, the divider | 1 | | |
+
+The ideal core (sizing/mismatch_core.sp, the core of step 4 round an ideal
+amplifier and mirror at the default tap) is run with an offset, a ratio error
+and a step of R1 of 1e-4 each, and the step stops when a hand gain departs
+from it by more than 3 %. The gain of DORIC architecture, section 5, for the
+offset, (R3/R1) / 2, leaves out the move of V_EB1 (1/ln 8 = 0.481 beside
+R3/R1 = 7.279, 6.2 % of the gain here).
+
+### Search
+
+| structure | candidates | kept |
+|---|---|---|
+| A1's pair | 2, 4, 6, 8, 12, 16, 24, 32 fingers | W, L |
+| core mirror | 1 to 4 units in series, 8, 16, 24, 32, 48 fingers a branch; the other legs keep their shares of q1 in whole fingers, even for A1 and the buffer | W, L of a unit |
+| PTAT stage | 1 to 4 times its ratio in least whole terms | W, L, since eta of step 3 is fitted at them |
+| divider and buffer | 2, 4, 6, 8 devices in series; 1, 2, 4 buffer fingers | W, L |
+
+The area is the gate area of the six sub-cells, so that the mirror legs
+inside A1, the divider and the PTAT stages count with the mirror. From the
+least candidate of each structure the search takes the step to another
+candidate of one structure that saves the most variance of VREF per um2,
+until sigma/mean is at most 0.6 %. It then takes the step down that saves the
+most area and keeps 0.6 %, as long as there is one. A sigma not yet measured
+is scaled by Pelgrom, sigma x sqrt(A0 / A) with A the gate area of the
+structure's own matched devices, from the nearest measured size under the
+same mirror, or under any mirror when none was measured. The sizes the search
+chooses are then measured, at the working point of a new op, and the search is
+repeated until its choice is measured in full. Sigma/mean at or below 0.6 %
+is met, between 0.6 % and 1.0 % it is printed as missed, and above 1.0 % the
+step stops.
+
+### Run
+
+One run on commit f55d896 with the sizes of blocks/bandgap/sizes.tcl of that
+commit and the figures R3/R1 = 7.2790 and V_R3 = 397.31 mV (the ideal core
+at the default tap), VREF = 0.63569 V (the schematic's op) and N = 8 made 36
+ngspice runs, two at a time, in 136.2 s. The schematic's op read R3/R1 =
+7.2029 and V_R3 = 390.62 mV. The 60-copy decks took 0.6 s (the PNP pair) to
+40.7 s (A1 at the given sizes, 6,720 devices).
+
+| term | given: sigma | mV at VREF | chosen: sigma | mV at VREF |
+|---|---|---|---|---|
+| A1's offset | 0.4394 mV | 1.7050 | 0.5558 mV | 2.1565 |
+| core mirror | 0.3989 % | 1.2500 | 0.3840 % | 1.2031 |
+| PTAT stage 1 | 1.0264 mV | 1.0264 | 1.3359 mV | 1.3359 |
+| PTAT stage 2 | 1.0265 mV | 1.0265 | 1.3360 mV | 1.3360 |
+| PTAT stage 3 | 0.9682 mV | 0.9682 | 0.9814 mV | 0.9814 |
+| divider | 0.2407 mV | 0.2407 | 0.2907 mV | 0.2907 |
+| PNP pair | 0.0754 mV | 0.2924 | 0.0754 mV | 0.2924 |
+| R1 | 0.1510 % | 0.3195 | 0.1510 % | 0.3195 |
+| predicted sigma | | 2.7857 mV | | 3.3019 mV |
+| sigma/mean of 0.63569 V | | 0.438 % | | 0.519 % |
+| gate area of the six sub-cells | | 15,920 um2 | | 7,032 um2 |
+
+| structure | given | chosen |
+|---|---|---|
+| A1's pair | nfet_01v8_lvt 8/8 x 8 | nfet_01v8_lvt 8/8 x 4 |
+| core mirror | pfet_01v8_lvt 2/20, 2 in series, 32 fingers a branch | 2/20, 3 in series, 8 fingers a branch |
+| mirror_fingers | q1 32 q2 32 amp 16 buffer 8 ptat 8 8 8 | q1 8 q2 8 amp 4 buffer 2 ptat 2 2 2 |
+| PTAT pairs | 8:18, 8:18, 8:19 | 4:9, 4:9, 8:19 |
+| divider | nfet_01v8 2/20, 4 in series | 2 in series |
+| buffer | nfet_01v8_lvt 2/2 x 2 | x 1 |
+
+The area law read 0.3320 and 0.1617 mV at 8 and 32 fingers of 8/8 against
+0.3410 and 0.1705 mV from the kit, a ratio of 2.054. The search took four
+rounds. Pelgrom from another mirror was off by up to 59 % (A1, 0.4394 mV
+predicted and 0.7000 mV measured under a mirror of one unit in series and 16
+fingers), which is why the choice is measured before it stands.
+
+At the chosen sizes the op without mismatch reads VBIAS 1.1950 V and VREF
+0.6419 V (0.6357 V at the given sizes). The PTAT stages carry more current a
+finger, and their mean V(OUT) - V(IN) rose from 41.66 to 43.04 mV (stage 1),
+so the slope correction of step 5 has to follow this step. The sigma of a
+60-sample sigma is 9.2 %, and that of the mc row's 30 samples 13 %.
+
 ## Not covered yet
 
 The step that simulates the schematic and corrects the three PTAT ratios
-against its slope at 27 C comes with the schematic. The W and L of the
-mirrors, of A1 and of the divider devices are set there too. The sizing does
-not weigh mismatch. The offset of A1 reaches VREF multiplied by 2.47, and
-each PTAT pair adds its own offset, against the mc row (sigma/mean of VREF
-at most 1.0 %).
+against its slope at 27 C comes with the schematic. size.tcl does not call
+the mismatch step yet. The mismatch step checks no headroom: the chosen
+mirror is not simulated at 1.5 V or at -40 C, and its candidates and those
+of A1's pair are not held to the fingers that diff_pair and mirror_array
+draw (16 a side or a leg).
