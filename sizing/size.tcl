@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $size::root blocks bandgap schematic.tcl]
+source [file join [file dirname [file normalize [info script]]] mismatch.tcl]
 
 # plan
 namespace eval size {
