@@ -195,32 +195,40 @@ proc size::eq11 {ctat_slope eta} {
     return [expr {exp($lnp)}]
 }
 
-# three stages of small side f1 and whole large sides nearest the product,
-# within 0.5 % of it, and as even as the fingers allow
+# three stages of small sides f1 (one for all, or one a stage) and whole
+# large sides nearest the product, within 0.5 % of it, and as even as the
+# fingers allow
 proc size::ratios {product f1 {f2_max {}}} {
-    if {![string is integer -strict $f1] || $f1 < 1} { error "eq. 11: the small side $f1 is not a whole number of fingers" }
-    if {$f2_max eq ""} { set f2_max [expr {24 * $f1}] }
+    if {[llength $f1] == 1} { set f1 [lrepeat 3 $f1] }
+    if {[llength $f1] != 3} { error "eq. 11: [llength $f1] small sides for three stages" }
+    foreach a $f1 {
+        if {![string is integer -strict $a] || $a < 1} { error "eq. 11: the small side $a is not a whole number of fingers" }
+    }
+    if {$f2_max eq ""} { set f2_max [expr {24 * [tcl::mathfunc::max {*}$f1]}] }
+    if {![string is integer -strict $f2_max] || $f2_max <= [tcl::mathfunc::max {*}$f1]} {
+        error "eq. 11: the most fingers of a large side, '$f2_max', is not a whole number above the small sides $f1"
+    }
     set best {}
     set goal [expr {log($product)}]
-    set sides {}
-    for {set b [expr {$f1 + 1}]} {$b <= $f2_max} {incr b} { lappend sides $b }
-    foreach p $sides {
-        foreach q $sides {
-            foreach r $sides {
-                set ln [expr {log(double($p) * $q * $r / ($f1 ** 3))}]
+    lassign $f1 a1 a2 a3
+    for {set p [expr {$a1 + 1}]} {$p <= $f2_max} {incr p} {
+        for {set q [expr {$a2 + 1}]} {$q <= $f2_max} {incr q} {
+            for {set r [expr {$a3 + 1}]} {$r <= $f2_max} {incr r} {
+                set ln [expr {log(double($p) * $q * $r / ($a1 * $a2 * $a3))}]
                 set err [expr {abs($ln - $goal)}]
                 set size [expr {$p + $q + $r}]
                 set spread [expr {max($p, $q, $r) - min($p, $q, $r)}]
                 set key [list [expr {round($err / 0.005)}] $spread $size]
                 if {$best eq "" || [size::before $key [lindex $best 0]]} {
-                    set best [list $key [list [list $f1 $p] [list $f1 $q] [list $f1 $r]] $ln]
+                    set best [list $key [list [list $a1 $p] [list $a2 $q] [list $a3 $r]] $ln]
                 }
             }
         }
     }
+    if {$best eq ""} { error "eq. 11: no large side up to $f2_max exceeds the small sides $f1" }
     set reached [expr {exp([lindex $best 2])}]
     if {abs(log($reached / $product)) > log(1.1)} {
-        error [format "eq. 11: whole fingers %d:%d to %d:%d reach %.4g, not the product %.4g" $f1 [expr {$f1 + 1}] $f1 $f2_max $reached $product]
+        error [format "eq. 11: whole fingers over %s up to %d reach %.4g, not the product %.4g" [join $f1 :] $f2_max $reached $product]
     }
     return [dict create stages [lindex $best 1] product $reached]
 }
@@ -232,6 +240,7 @@ proc size::vref_at_t0 {tap slope eta v0} {
     variable kq
     variable t0
     variable kelvin
+    if {$eta <= 0} { error "eq. 11: eta $eta is not positive" }
     set lnp [expr {-$slope / 2.0 / ($eta * $kq)}]
     if {$lnp <= 0} { error "eq. 11: the tap rises with temperature ($slope V/K), no PTAT product cancels it" }
     return [dict create lnp $lnp vref [expr {$tap / 2.0 + $lnp * ($eta * $kq * ($t0 + $kelvin) + $v0)}]]
@@ -242,7 +251,7 @@ proc size::vref_at_t0 {tap slope eta v0} {
 # the fraction whose tap is flat at t0
 proc size::target_fraction {temps veb1 vr3 target eta v0 lo} {
     set rise [size::slope_at_t0 $temps $vr3]
-    if {$rise <= 0} { error "VREF target: V_R3 falls with temperature ($rise V/K)" }
+    if {$rise <= 1e-9} { error "VREF target: V_R3 does not rise with temperature ($rise V/K)" }
     set hi [expr {-0.9 * [size::slope_at_t0 $temps $veb1] / $rise}]
     if {$hi <= $lo} { error "VREF target: the tap is flat at a fraction of [format %.3g [expr {$hi / 0.9}]], below $lo" }
     set vref {}
@@ -275,23 +284,33 @@ proc size::correct {lnp slope eta} {
 
 # the vref row's window, from the locked limits file
 proc size::vref_window {file} {
-    set in ""
-    set window {}
+    set rows {}
+    set row ""
     foreach line [split [size::slurp $file] \n] {
         set line [string trim $line]
-        if {$line eq {[[spec]]}} { set in spec; continue }
-        if {[string match {\[*} $line]} { set in ""; continue }
-        if {$in eq "" && $line ne ""} continue
-        if {[regexp {^name\s*=\s*"([^"]*)"} $line -> name]} { set in $name; continue }
-        if {$in eq "vref" && [regexp {^(min|max)\s*=\s*(\S+)} $line -> key value]} {
-            if {![string is double -strict $value]} { error "$file: the vref row's $key '$value' is no number" }
-            dict set window $key $value
+        if {[string match {\[*} $line]} {
+            if {$row ne ""} { lappend rows $row }
+            set row [expr {$line eq {[[spec]]} ? [dict create] : ""}]
+            continue
         }
+        if {$row eq "" || ![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} continue
+        if {[dict exists $row $key]} { error "$file: a spec row gives $key twice" }
+        dict set row $key [string trim $value]
     }
+    if {$row ne ""} { lappend rows $row }
+    set found {}
+    foreach row $rows {
+        if {[dict exists $row name] && [dict get $row name] eq {"vref"}} { lappend found $row }
+    }
+    if {[llength $found] != 1} { error "$file: [llength $found] vref rows, not 1" }
+    set window {}
     foreach key {min max} {
-        if {![dict exists $window $key]} { error "$file: no vref row with a $key" }
+        if {![dict exists [lindex $found 0] $key]} { error "$file: the vref row has no $key" }
+        set value [dict get [lindex $found 0] $key]
+        if {![string is double -strict $value]} { error "$file: the vref row's $key '$value' is no number" }
+        lappend window $value
     }
-    return [list [dict get $window min] [dict get $window max]]
+    return $window
 }
 
 proc size::before {a b} {

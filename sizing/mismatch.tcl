@@ -13,9 +13,8 @@ namespace eval size {
     variable mismatch_init {{set num_threads=1} {set ng_nomodcheck} {set norefvalue} {set numdgt=10} {set ngbehavior=hsa}}
     variable mismatch_sized {amp mirror ptat1 ptat2 ptat3 divider}
     variable mismatch_ladders {
-        amp     {fingers {2 4 6 8 12 16 24 32}}
-        mirror  {series {1 2 3 4} fingers {8 16 24 32 48}}
-        ptat    {multiples {1 2 3 4}}
+        amp     {fingers {2 4 6 8 12 16}}
+        mirror  {series {1} fingers {8 12 16}}
         divider {series {2 4 6 8} buffer {1 2 4}}
     }
     variable mismatch_memo {}
@@ -80,7 +79,7 @@ proc size::mismatch_mirror_deck {sizes bias} {
     set names {}
     for {set k 1} {$k <= $mismatch_samples} {incr k} {
         append bench "Vq1_$k D1_$k 0 [dict get $bias vtop]\n"
-        append bench "Vq2_$k D2_$k 0 [dict get $bias vptop]\n"
+        append bench "Vq2_$k D2_$k 0 [dict get $bias vq2drain]\n"
         append bench "Bg$k G$k 0 V = [dict get $bias vbias] + 1e9 * (i(vq2_$k) - $current)\n"
         append bench "Xm$k D1_$k D2_$k G$k VDD bgr_mirror\n"
         lappend names mm_$k "i(vq1_$k) / i(vq2_$k) - 1" rest_$k "i(vq2_$k) / $current - 1"
@@ -196,7 +195,8 @@ proc size::mismatch_runs {jobs} {
             set ::env(SPICE_USERINIT_DIR) $dir
             set here [pwd]
             cd $dir
-            set rc [catch {open [list | $mismatch_ngspice -b $name.sp 2>@1] r} ch]
+            # stderr apart: its notes would otherwise break stdout's lines in two
+            set rc [catch {open [list | $mismatch_ngspice -b $name.sp 2> $name.stderr] r} ch]
             cd $here
             array unset ::env OMP_NUM_THREADS
             array unset ::env SPICE_USERINIT_DIR
@@ -230,6 +230,8 @@ proc size::mismatch_runs {jobs} {
             set rc [catch {close $ch} err opts]
             dict unset running $name
             set out [dict get $job out]
+            set notes [file join $scratch $name $name.stderr]
+            if {[file exists $notes]} { append out \n [size::slurp $notes] }
             size::spit [file join $scratch $name $name.out] $out
             if {$rc} {
                 set code [dict get $opts -errorcode]
@@ -304,12 +306,11 @@ proc size::mismatch_bias {sizes name} {
     for {set b 0} {(1 << $b) < [llength $taps]} {incr b} {
         lappend code [expr {([dict get $sizes trim_default] >> $b) & 1 ? "VDD" : "0"}]
     }
-    set probes [list vbias xdut.vbias vx xdut.xcore.x vy xdut.xcore.y vptop xdut.xcore.ptop vtop xdut.tap$top \
+    set probes [list vbias xdut.vbias vx xdut.xcore.x vy xdut.xcore.y vptop xdut.xcore.ptop vq2drain xdut.xcore.q2drain vtop xdut.tap$top \
         vtap xdut.tap$default vctat xdut.vctat vhalf xdut.vctat_half vptat1 xdut.vptat1 vptat2 xdut.vptat2 vref vref]
     set body "op\n"
     foreach {key node} $probes { append body "let $key = v($node)\nprint $key\n" }
-    # source stepping first: gmin stepping fails on this loop and would be reported
-    set deck "mismatch: the bandgap at tt, 27 C, without mismatch\n[size::header tt nom]\n.option gminsteps=0\n.temp 27\n\n$netlist\n"
+    set deck "mismatch: the bandgap at tt, 27 C, without mismatch\n[size::header tt nom]\n.temp 27\n\n$netlist\n"
     append deck "VDD VDD 0 1.8\nXdut VDD 0 VREF [join $code { }] bandgap\n.control\n@rs0@\n$body@probe@\n.endc\n.end\n"
     lassign [size::pd_lines [string map {@rs0@ {} @probe@ {}} $deck] [expr {$top + 2 * [dict get $sizes r3_dummies]}]] units rs0 probe
     set out [dict get [size::mismatch_runs [list $name [string map [list @rs0@ $rs0 @probe@ $probe] $deck]]] $name]
@@ -429,17 +430,10 @@ proc size::mismatch_candidates {sizes} {
     if {![llength $mirror]} { error "mismatch: no mirror candidate keeps the shares of mirror_fingers {$fingers} whole" }
     dict set out mirror $mirror
 
-    # the large side keeps its ratio: multiples of the ratio in its least whole terms
+    # the stages keep the fingers of the temperature design: their current
+    # density sets their curvature (doc/sizing.md, Mismatch), so they are measured only
     foreach pair [dict get $sizes ptat_fingers] k {1 2 3} {
-        lassign $pair f1 f2
-        set a $f1
-        set b $f2
-        while {$b} { lassign [list $b [expr {$a % $b}]] a b }
-        set list {}
-        foreach m [dict get $mismatch_ladders ptat multiples] {
-            lappend list [dict create ptat$k [list [expr {$m * $f1 / $a}] [expr {$m * $f2 / $a}]]]
-        }
-        dict set out ptat$k $list
+        dict set out ptat$k [list [dict create ptat$k $pair]]
     }
 
     set divider {}
@@ -505,7 +499,7 @@ proc size::mismatch_structure {sizes name} {
         }
         divider {
             set cell [size::mismatch_cell {schematic::divider $sizes}]
-            dict with sizes divider { set scale [expr {double($w) * $l * $series}] }
+            dict with sizes divider { set scale [expr {double(min($w_upper, $w_lower)) * $l * $series}] }
         }
         default { error "mismatch: no structure $name" }
     }
@@ -762,7 +756,7 @@ proc size::mismatch_describe {sizes} {
     dict with sizes amp { lappend out "A1 pair $fet $w/$l x $fingers" }
     dict with sizes mirror { lappend out "mirror $fet $w/$l x $series in series, [dict get $sizes mirror_fingers q1] fingers a branch" }
     lappend out "PTAT [dict get $sizes ptat_fet] [dict get $sizes ptat_w]/[dict get $sizes ptat_l] [join [lmap p [dict get $sizes ptat_fingers] {join $p :}] {, }]"
-    dict with sizes divider { lappend out "divider $fet $w/$l x $series in series" }
+    dict with sizes divider { lappend out "divider $fet $w_upper and $w_lower/$l x $series in series" }
     dict with sizes buffer { lappend out "buffer $fet $w/$l x $fingers" }
     return [join $out "; "]
 }

@@ -305,6 +305,9 @@ proc size::vref_scaled {table k_probe fraction a b} {
 proc size::branch_currents {} {
     variable branches
     variable tailed
+    foreach name $tailed {
+        if {![dict exists $branches $name]} { error "the tailed leg $name is no branch of the mirror" }
+    }
     set out {}
     foreach {name share} $branches {
         lappend out $name $share
@@ -318,7 +321,7 @@ proc size::mirror_fingers {per_current} {
     set out {}
     foreach {name share} $branches {
         set f [expr {$share * $per_current}]
-        if {abs($f - round($f)) > 1e-9} { error "mirror branch $name: $share of $per_current fingers is no whole number" }
+        if {abs($f - round($f)) > 1e-9 || round($f) < 1} { error "mirror branch $name: $share of $per_current fingers is no whole number of at least 1" }
         lappend out $name [expr {int(round($f))}]
     }
     return $out
@@ -360,7 +363,7 @@ proc size::step5 {plan eta} {
     variable temps
     variable kq
     set stages [dict get $plan ptat_fingers]
-    set f1 [lindex $stages 0 0]
+    set f1 [lmap stage $stages {lindex $stage 0}]
     set tried {}
     for {set i 1} {$i <= $corrections} {incr i} {
         set lnp [expr {log([size::stage_product $stages])}]
@@ -698,7 +701,7 @@ proc size::main {} {
     size::step7 $plan [dict create i [dict get $results tt i27] v_r3 [dict get $table [expr {double($t0)}] vr3_$k_def] \
         tap [expr {[dict get $table [expr {double($t0)}] veb1] + [dict get $table [expr {double($t0)}] vr3_$k_def]}] \
         eta $eta v0 $v0 box [dict get $results tt default] current [size::current_sum [dict get $results tt i27] $currents] \
-        current_ff $sum mismatch [dict get $mm predicted]]
+        current_ff $sum mismatch [dict get $mm ratio]]
 
     file mkdir [file join $root blocks bandgap]
     size::spit [file join $root blocks bandgap sizes.tcl] [size::sizes_text $plan]

@@ -17,6 +17,14 @@ proc schematic::need {sizes keys} {
     }
 }
 
+# the keys of one nested dict of sizes.tcl, each present
+proc schematic::fields {sizes path keys} {
+    foreach key $keys {
+        if {![dict exists $sizes {*}$path $key]} { error "sizes.tcl's [join $path { }] gives no $key" }
+    }
+    return [dict get $sizes {*}$path]
+}
+
 proc schematic::whole {name value {least 1}} {
     if {![string is integer -strict $value] || $value < $least} {
         error "$name is $value, not a whole number of at least $least"
@@ -47,7 +55,7 @@ proc schematic::stack {name d g s b fet w l count} {
 
 # fingers of the pmos mirror unit, each a series stack
 proc schematic::mirror {sizes name d g count} {
-    set unit [dict get $sizes mirror]
+    set unit [schematic::fields $sizes mirror {fet w l series}]
     schematic::whole "the finger count of $name" $count
     for {set k 1} {$k <= $count} {incr k} {
         schematic::stack ${name}_$k $d $g VDD VDD [dict get $unit fet] [dict get $unit w] [dict get $unit l] [dict get $unit series]
@@ -56,7 +64,7 @@ proc schematic::mirror {sizes name d g count} {
 
 # a mirror leg from VBIAS into an nmos diode, and the tail that copies it
 proc schematic::tail {sizes prefix share tail} {
-    set unit [dict get $sizes tail]
+    set unit [schematic::fields $sizes tail {fet w l}]
     dict with unit {}
     schematic::mirror $sizes ${prefix}leg NB VBIAS $share
     schematic::fingers ${prefix}nb NB NB VSS VSS $fet $w $l $share
@@ -64,9 +72,9 @@ proc schematic::tail {sizes prefix share tail} {
 }
 
 proc schematic::amp {sizes} {
-    set share [dict get $sizes mirror_fingers amp]
+    set share [schematic::whole "mirror_fingers amp" [dict get $sizes mirror_fingers amp]]
     if {$share % 2} { error "mirror_fingers amp is $share: its load takes half on each side" }
-    set pair [dict get $sizes amp]
+    set pair [schematic::fields $sizes amp {fet w l fingers}]
     schematic::line ".subckt bgr_amp INP INN VBIAS VDD VSS"
 
     # self-biased: the tail copies a leg of its own output
@@ -84,6 +92,9 @@ proc schematic::amp {sizes} {
 
 proc schematic::startup {sizes} {
     variable kit
+    schematic::fields $sizes {startup pullup} {fet w l count}
+    schematic::fields $sizes {startup sense} {fet w l}
+    schematic::fields $sizes {startup switch} {fet w l}
     set s [dict get $sizes startup]
     schematic::line ".subckt bgr_startup VBIAS SENSE VDD VSS"
 
@@ -132,6 +143,7 @@ proc schematic::core {sizes taps} {
     }
 
     # q2's drain held near R3's top, so that both branches see one VSD as VDD moves
+    schematic::fields $sizes drain_resistor {device l units}
     dict with drain_resistor {
         set a Q2DRAIN
         for {set k 1} {$k <= [schematic::whole "drain_resistor units" $units]} {incr k} {
@@ -152,10 +164,11 @@ proc schematic::core {sizes taps} {
 # 16:1 tree of transmission gates; a low bit passes the lower tap
 proc schematic::trim {sizes taps} {
     variable kit
-    dict with sizes trim_switch {}
-    set bits [expr {round(log([llength $taps]) / log(2))}]
-    if {1 << $bits != [llength $taps]} { error "[llength $taps] taps are no power of two" }
-    set code [join [lmap b [lrange {T0 T1 T2 T3 T4 T5} 0 [expr {$bits - 1}]] {set b}] { }]
+    set switch [schematic::fields $sizes trim_switch {w l}]
+    dict with switch {}
+    set bits 4
+    if {[llength $taps] != 1 << $bits} { error "[llength $taps] taps for the four code bits T3..T0, not 16" }
+    set code {T0 T1 T2 T3}
     schematic::line ".subckt bgr_trim [join $taps { }] OUT $code VDD VSS"
     for {set b 0} {$b < $bits} {incr b} {
         schematic::line "Xinv${b}_p T${b}_B T$b VDD VDD ${kit}pfet_01v8 w=$w l=$l"
@@ -181,8 +194,10 @@ proc schematic::trim {sizes taps} {
 
 # fig. 5b: the buffer holds the upper device's drain at its gate
 proc schematic::divider {sizes} {
-    set share [dict get $sizes mirror_fingers buffer]
+    set share [schematic::whole "mirror_fingers buffer" [dict get $sizes mirror_fingers buffer]]
     if {$share % 2} { error "mirror_fingers buffer is $share: its load takes half on each side" }
+    schematic::fields $sizes buffer {fet w l fingers}
+    schematic::fields $sizes divider {fet w_upper w_lower l series}
     schematic::line ".subckt bgr_divider VCTAT VCTAT_HALF VBIAS VDD VSS"
     schematic::tail $sizes "" $share TAIL
     dict with sizes buffer {
@@ -202,6 +217,7 @@ proc schematic::divider {sizes} {
 
 # fig. 3: the pair in its own n-well on its common source; OUT = IN + eta VT ln(f2 / f1)
 proc schematic::ptat {sizes k f1 f2} {
+    schematic::fields $sizes ptat_load {fet w l fingers}
     dict with sizes {}
     schematic::line ".subckt bgr_ptat$k IN OUT VBIAS VDD VSS"
     schematic::mirror $sizes tail CS VBIAS [dict get $mirror_fingers ptat$k]
@@ -228,6 +244,9 @@ proc schematic::generate {sizes} {
     }
     if {[lsort -integer -unique $trim_taps] ne $trim_taps} { error "trim_taps {$trim_taps} do not rise" }
     if {[lindex $trim_taps end] != $r3_units} { error "the last trim tap is not R3's top ($r3_units units)" }
+    if {![string is integer -strict $trim_default] || $trim_default < 0 || $trim_default >= [llength $trim_taps]} {
+        error "trim_default $trim_default is no code of the [llength $trim_taps] taps"
+    }
     set taps [lmap t $trim_taps {string cat TAP $t}]
 
     schematic::line "* bandgap: written by blocks/bandgap/schematic.tcl (make bandgap) from blocks/bandgap/sizes.tcl"
