@@ -64,13 +64,67 @@ test sizing-2.3 {eq. 11 refuses a V_CTAT that rises with temperature, or is flat
     list [sizing::refused {size::eq11 1.5e-3 1.1}] [sizing::refused {size::eq11 0.0 1.1}]
 } -match glob -result {{1 {eq. 11: V_CTAT/2 rises with temperature (1.5e-3 V/K)*}} {1 {eq. 11: V_CTAT/2 rises*}}}
 
-# 1:10 three times is exact with 33 fingers. whole f2 up to 24 over f1 = 1
-# with fewer fingers would need f2 + f2' + f2'' < 30 at a product of 1000,
-# and the mean of three numbers whose product is 1000 is 10 at least
+# 10 x 10 x 10 = 1000, ln error 0 and spread 0. a spread of 0 in the
+# group of ln error under 0.0025 needs p^3 within 0.25 % of 1000, and
+# 9^3 = 729, 11^3 = 1331
 test sizing-2.4 {the product 1000 takes three stages of 1:10} -body {
-    set r [size::ratios 1000]
+    set r [size::ratios 1000 1 24]
     list [dict get $r stages] [sizing::near [dict get $r product] 1000.0]
 } -result {{{1 10} {1 10} {1 10}} ok}
+
+# 24^3 = 13824 and 13824 x 1.1 = 15206.4; 2^3 = 8 and 8 / 1.1 = 7.2727.
+# over a small side of 4 to 16: 16^3 / 4^3 = 64 and 64 x 1.1 = 70.4
+test sizing-2.5 {ratios stop past 10 % of the product at both ends} -body {
+    list [format %.0f [dict get [size::ratios 15200 1 24] product]] [lindex [sizing::refused {size::ratios 15210 1 24}] 0] \
+        [format %.0f [dict get [size::ratios 7.28 1 24] product]] [lindex [sizing::refused {size::ratios 7.27 1 24}] 0] \
+        [format %.0f [dict get [size::ratios 70.39 4 16] product]] [sizing::refused {size::ratios 70.41 4 16}]
+} -result {13824 1 8 1 64 {1 {eq. 11: whole fingers 4:5 to 4:16 reach 64, not the product 70.41}}}
+
+# 1000 e^0.0024 = 1002.403, 1000 e^0.0026 = 1002.603. at 1002.403, 10^3 is
+# ln 0.0024 off (group round(0.0024 / 0.005) = 0) and 7 x 11 x 13 = 1001 is
+# 0.0014 off (group 0): spread 0 against 6 takes 10^3. at 1002.603, 10^3 is
+# 0.0026 off (group 1) and 1001 is 0.0016 off (group 0). no other triple
+# of sides 2 to 24 lies from 1000.1 to 1005.1 (1002 = 2 x 3 x 167,
+# 1003 = 17 x 59, 1004 = 4 x 251, 1005 = 3 x 5 x 67)
+test sizing-2.6 {the more even stages win inside the group of ln error under 0.0025, the nearer just past it} -body {
+    list [dict get [size::ratios 1002.403 1 24] stages] [dict get [size::ratios 1002.603 1 24] stages]
+} -result {{{1 10} {1 10} {1 10}} {{1 7} {1 11} {1 13}}}
+
+# 3 x 13 x 17 = 663 (size 33) and 5 x 7 x 19 = 665 (size 31), both of
+# spread 14. at 663.5 they lie ln 0.00075 and 0.00226 off, both group 0,
+# and the fewer fingers win though 663 is nearer and found first; at 662.5
+# 665 lies 0.00377 off (group 1). nothing else lies from 661.8 to 665.2
+test sizing-2.7 {the fewer fingers win at one group and spread, the group before them} -body {
+    list [dict get [size::ratios 663.5 1 24] stages] [dict get [size::ratios 662.5 1 24] stages]
+} -result {{{1 5} {1 7} {1 19}} {{1 3} {1 13} {1 17}}}
+
+# 14 x 14 x 15 / 4^3 = 2940 / 64 = 45.9375, spread 1; 13 x 15 x 15 / 64 =
+# 45.703 lies ln 0.0051 off and no spread of 0 is near (14^3 / 64 = 42.875)
+test sizing-2.8 {the product 45.9375 over a small side of 4 takes 4:14, 4:14 and 4:15} -body {
+    set r [size::ratios 45.9375 4 16]
+    list [dict get $r stages] [sizing::near [dict get $r product] 45.9375]
+} -result {{{4 14} {4 14} {4 15}} ok}
+
+test sizing-2.9 {ratios refuse a small side that is not a whole number of at least 1} -body {
+    list [sizing::refused {size::ratios 1000 1.5 24}] [sizing::refused {size::ratios 1000 0 24}]
+} -result {{1 {eq. 11: the small side 1.5 is not a whole number of fingers}} {1 {eq. 11: the small side 0 is not a whole number of fingers}}}
+
+# run in a child with a command limit: a large side that is no number
+# compares as a string, and the loop over the sides would not end
+test sizing-2.10 {ratios refuse a largest side not above the small side, and one that is no number} -setup {
+    set child [interp create]
+    $child eval [list source [file join $sizing::root sizing lib.tcl]]
+    interp limit $child commands -value [expr {[$child eval info cmdcount] + 2000000}]
+} -body {
+    list [catch {$child eval {size::ratios 1000 4 4}} msg] $msg [catch {$child eval {size::ratios 1000 4 many}} msg] $msg
+} -cleanup {
+    interp delete $child
+} -match glob -result {1 {eq. 11: *} 1 {eq. 11: *}}
+
+test sizing-2.11 {before takes the lesser key in both orders, and neither of two equal keys} -body {
+    list [size::before {0 14 31} {0 14 33}] [size::before {0 14 33} {0 14 31}] \
+        [size::before {0 6 31} {1 0 30}] [size::before {1 0 30} {0 6 31}] [size::before {0 1 43} {0 1 43}]
+} -result {1 0 1 0 0}
 
 # the resistor fits
 
@@ -373,11 +427,14 @@ test sizing-11.1 {size.tcl loads with the files of this tree, benches/pd_rs0.tcl
 
 # refusals of the edges
 
-# 24:1 cubed is 13824, the largest product of whole fingers up to 2:24;
-# 13000 is nearest 24 x 23 x 24 = 13248 (ln error 0.019, against 0.062)
+# 24^3 = 13824 is the largest product of sides 2 to 24 over 1, and
+# 1e6 / 13824 = 72.3; 2^3 = 8 the least, and 8 / 1.01 = 7.92. near 13000,
+# 23 x 24 x 24 = 13248 lies ln 0.0189 off (group 4), 23 x 23 x 24 = 12696
+# and 22 x 24 x 24 = 12672 lie 0.0237 and 0.0256 off (group 5), and
+# 24^3 0.0615 off (group 12), so the old answer holds by the group
 test sizing-12.1 {ratios refuse a product past what whole fingers reach} -body {
-    list [lindex [sizing::refused {size::ratios 1e6}] 0] [lindex [sizing::refused {size::ratios 1.01}] 0] \
-        [format %.0f [dict get [size::ratios 13000] product]]
+    list [lindex [sizing::refused {size::ratios 1e6 1 24}] 0] [lindex [sizing::refused {size::ratios 1.01 1 24}] 0] \
+        [format %.0f [dict get [size::ratios 13000 1 24] product]]
 } -result {1 1 13248}
 
 test sizing-12.2 {box refuses a curve whose mean is zero or below, and no curve} -body {
@@ -401,5 +458,197 @@ test sizing-12.5 {header refuses a resistor corner the kit has no file for} -bod
 test sizing-12.6 {fill refuses an unfilled field in capitals or with a dash} -body {
     list [lindex [sizing::refused {size::fill "a @Header@ b" {}}] 0] [lindex [sizing::refused {size::fill "a @x-y@ b" {}}] 0]
 } -result {1 1}
+
+# VREF at t0
+
+# eta k/q = 1.1 x 8.617333262e-5 = 9.4790666e-5 V/K, ln P = 0.9e-3 / 2 /
+# 9.4790666e-5 = 4.7473029, VREF = 0.9 / 2 + 4.7473029 x (9.4790666e-5 x
+# 300.15 + 0.02) = 0.45 + 4.7473029 x 0.04845142 = 0.6800136
+test sizing-13.1 {vref_at_t0 gives ln P and VREF of a 0.9 V tap falling 0.9 mV/K at one point} -body {
+    set r [size::vref_at_t0 0.9 -0.9e-3 1.1 0.02]
+    list [sizing::near [dict get $r lnp] 4.7473029 1e-7] [sizing::near [dict get $r vref] 0.6800136 1e-7]
+} -result {ok ok}
+
+# 1e-12 / 2 / 9.4790666e-5 = 5.2748e-9
+test sizing-13.2 {vref_at_t0 stops at ln P of 0 and above a rising tap, and passes a tap falling 1e-12 V/K} -body {
+    list [sizing::refused {size::vref_at_t0 0.9 0.0 1.1 0.02}] [lindex [sizing::refused {size::vref_at_t0 0.9 1e-12 1.1 0.02}] 0] \
+        [sizing::near [dict get [size::vref_at_t0 0.9 -1e-12 1.1 0.02] lnp] 5.2748e-9 1e-4]
+} -result {{1 {eq. 11: the tap rises with temperature (0.0 V/K), no PTAT product cancels it}} 1 ok}
+
+# a negative eta over a rising tap gives a positive ln P
+test sizing-13.3 {vref_at_t0 refuses an eta of zero and below} -body {
+    list [sizing::refused {size::vref_at_t0 0.9 -0.9e-3 0.0 0.02}] [sizing::refused {size::vref_at_t0 0.9 0.9e-3 -1.1 0.02}]
+} -match glob -result {{1 {*eta*}} {1 {*eta*}}}
+
+# the tap fraction for a VREF target
+
+# veb1 = 0.63 - 2.0e-3 (t - 27) and vr3 = 0.3 + 1.2e-3 (t - 27), straight
+# lines the quadratic fit holds, eta 1.1 and v0 10 mV. with G = 300.15 +
+# 0.01 / 9.4790666e-5 = 405.64562 K, VREF(f) = (0.63 + 0.3 f) / 2 +
+# (2.0e-3 - 1.2e-3 f) G / 2 = 0.72064562 - 0.09338737 f, and the flat tap
+# is at f = 2.0e-3 / 1.2e-3, so hi = 0.9 x 1.6667 = 1.5
+set sizing::veb1 [lmap t $size::temps {expr {0.63 - 2.0e-3 * ($t - 27)}}]
+set sizing::vr3 [lmap t $size::temps {expr {0.3 + 1.2e-3 * ($t - 27)}}]
+
+proc sizing::fraction {target lo {vr3 {}}} {
+    if {$vr3 eq ""} { set vr3 $sizing::vr3 }
+    return [size::target_fraction $size::temps $sizing::veb1 $vr3 $target 1.1 0.01 $lo]
+}
+
+# (0.72064562 - 0.60) / 0.09338737 = 1.2918837
+test sizing-14.1 {target_fraction gives the fraction of a 0.60 V target at one point} -body {
+    sizing::near [sizing::fraction 0.60 0.2] 1.2918837 1e-7
+} -result ok
+
+# VREF(0.2) = 0.701968145 V, VREF(1.5) = 0.580564562 V; 1 uV inside
+# moves f by 1e-6 / 0.09338737 = 1.0708e-5
+test sizing-14.2 {target_fraction stops 1 uV outside either end of its bracket and passes 1 uV inside} -body {
+    list [lindex [sizing::refused {sizing::fraction [expr {0.701968145 + 1e-6}] 0.2}] 0] \
+        [sizing::near [sizing::fraction [expr {0.701968145 - 1e-6}] 0.2] [expr {0.2 + 1.0708e-5}] 1e-6] \
+        [lindex [sizing::refused {sizing::fraction [expr {0.580564562 - 1e-6}] 0.2}] 0] \
+        [sizing::near [sizing::fraction [expr {0.580564562 + 1e-6}] 0.2] [expr {1.5 - 1.0708e-5}] 1e-6]
+} -result {1 ok 1 ok}
+
+# (0.72064562 - 0.581) / 0.09338737 = 1.4953373
+test sizing-14.3 {target_fraction stops on a lower end above hi = 1.5, and passes one below it} -body {
+    list [sizing::refused {sizing::fraction 0.581 1.51}] [sizing::near [sizing::fraction 0.581 1.49] 1.4953373 1e-7]
+} -result {{1 {VREF target: the tap is flat at a fraction of 1.67, below 1.51}} ok}
+
+# a flat V_R3 reads a fitted slope of float noise, of either sign
+test sizing-14.4 {target_fraction refuses a V_R3 that falls with temperature, or is flat} -body {
+    list [sizing::refused {sizing::fraction 0.60 0.2 [lmap t $size::temps {expr {0.3 - 1.2e-3 * ($t - 27)}}]}] \
+        [lindex [sizing::refused {sizing::fraction 0.60 0.2 [lmap t $size::temps {expr {0.3}}]}] 0]
+} -match glob -result {{1 {VREF target: V_R3 falls with temperature (-0.00119999*)}} 1}
+
+# with vr3 = 0.6 + 1.2e-3 (t - 27) VREF(f) = 0.72064562 + 0.05661263 f
+# rises, 0.7320 V at 0.2 and 0.8056 V at 1.5
+test sizing-14.5 {target_fraction refuses a VREF that rises with the fraction, for a target between its ends} -body {
+    sizing::refused {sizing::fraction 0.75 0.2 [lmap t $size::temps {expr {0.6 + 1.2e-3 * ($t - 27)}}]}
+} -result {1 {VREF target 0.7500 V lies outside 0.7320 to 0.8056 V of the tap fractions 0.2 to 1.5}}
+
+# value at t0 of a quadratic fit
+
+# v = 0.7 - 2.0e-3 t + 4.0e-6 t^2 at 27 C: 0.7 - 0.054 + 0.002916 = 0.648916
+test sizing-15.1 {quadratic_at_t0 of a parabola is its value at 27 C} -body {
+    sizing::near [size::quadratic_at_t0 $size::temps [lmap t $size::temps {expr {0.7 - 2.0e-3 * $t + 4.0e-6 * $t * $t}}]] 0.648916
+} -result ok
+
+test sizing-15.2 {quadratic_at_t0 refuses values of another length than the temperatures, and two points} -body {
+    list [lindex [sizing::refused {size::quadratic_at_t0 $size::temps {1 2 3}}] 0] [sizing::refused {size::quadratic_at_t0 {-40 85} {1 2}}]
+} -result {1 {1 {least squares: 2 points for 3 coefficients}}}
+
+# the correction step
+
+# 4.75 - 1.0e-4 / (1.1 x 8.617333262e-5) = 4.75 - 1.0549562 = 3.6950438,
+# and with the slope falling 4.75 + 1.0549562 = 5.8049562
+test sizing-16.1 {correct takes slope / (eta k/q) from ln P at one point, for a rising and a falling VREF} -body {
+    list [sizing::near [size::correct 4.75 1.0e-4 1.1] 3.6950438 1e-7] [sizing::near [size::correct 4.75 -1.0e-4 1.1] 5.8049562 1e-7]
+} -result {ok ok}
+
+# at ln P 1 and eta 1 a slope of k/q asks for ln P 0
+test sizing-16.2 {correct stops at ln P of 0 and below, and passes 1e-6 above it} -body {
+    list [lindex [sizing::refused {size::correct 1.0 $sizing::kq 1.0}] 0] \
+        [sizing::near [size::correct 1.0 [expr {$sizing::kq * (1 - 1e-6)}] 1.0] 1e-6 1e-6] \
+        [lindex [sizing::refused {size::correct 1.0 [expr {$sizing::kq * (1 + 1e-6)}] 1.0}] 0]
+} -result {1 ok 1}
+
+test sizing-16.3 {correct refuses an eta of zero and below} -body {
+    list [sizing::refused {size::correct 4.75 1.0e-4 0.0}] [sizing::refused {size::correct 4.75 1.0e-4 -1.1}]
+} -result {{1 {correction: eta 0.0 is not positive}} {1 {correction: eta -1.1 is not positive}}}
+
+# a VREF of slope -0.9e-3 / 2 + ln P eta k/q over any ln P: one step
+# lands on eq. 11's ln P of the tap, 4.7473029 (case 13.1)
+test sizing-16.4 {one correction from ln P 3 and from ln P 6 lands on the ln P of vref_at_t0} -body {
+    set ek [expr {1.1 * $sizing::kq}]
+    lmap lnp {3.0 6.0} {sizing::near [size::correct $lnp [expr {-0.9e-3 / 2 + $lnp * $ek}] 1.1] 4.7473029 1e-7}
+} -result {ok ok}
+
+# the vref window of the limits file
+
+test sizing-17.1 {vref_window reads 0.55 and 0.70 V from the locked limits file} -body {
+    size::vref_window [file join $sizing::root signoff bandgap.limits.toml]
+} -result {0.55 0.70}
+
+test sizing-17.2 {a limits file with no vref row fails} -body {
+    sizing::refused {size::vref_window [file join $sizing::cases limits_no_vref.toml]}
+} -match glob -result {1 {*limits_no_vref.toml: no vref row with a min}}
+
+# the divider row after it holds a max of 3
+test sizing-17.3 {a vref row with no max fails, and takes no other row's max} -body {
+    sizing::refused {size::vref_window [file join $sizing::cases limits_no_max.toml]}
+} -match glob -result {1 {*limits_no_max.toml: no vref row with a max}}
+
+test sizing-17.4 {a vref row whose min is no number fails} -body {
+    sizing::refused {size::vref_window [file join $sizing::cases limits_garbled_min.toml]}
+} -match glob -result {1 {*limits_garbled_min.toml: the vref row's min '0.5S' is no number}}
+
+test sizing-17.5 {a limits file that is not there fails} -body {
+    sizing::refused {size::vref_window [file join $sizing::cases no_such.toml]}
+} -match glob -result {1 {couldn't open *no_such.toml*}}
+
+# the procs of size.tcl, in a child
+
+proc sizing::child {} {
+    set child [interp create]
+    $child eval [list source [file join $sizing::root sizing size.tcl]]
+    return $child
+}
+
+test sizing-18.1 {drawable_fingers is the top of diff_pair's fingers_b range} -setup {
+    set child [sizing::child]
+} -body {
+    set range [lindex [lsearch -inline -index 0 $doric::diff_pair_spec::spec fingers_b] 2]
+    list [$child eval size::drawable_fingers] [lindex $range 1]
+} -cleanup {
+    interp delete $child
+} -result {16 16}
+
+test sizing-18.2 {drawable_fingers fails on a diff_pair.tcl with no fingers_b range} -setup {
+    set child [sizing::child]
+    $child eval [list set size::root [file join $sizing::cases no_fingers_b]]
+} -body {
+    list [catch {$child eval size::drawable_fingers} msg] $msg
+} -cleanup {
+    interp delete $child
+} -result {1 {doric/diff_pair.tcl: no fingers_b range in its parameter table}}
+
+test sizing-18.3 {branch_currents adds a tail of the same share after each tailed branch} -setup {
+    set child [sizing::child]
+} -body {
+    $child eval {
+        set size::branches {q1 1 amp 0.5 buffer 0.25 ptat3 0.5}
+        set size::tailed {buffer amp}
+        size::branch_currents
+    }
+} -cleanup {
+    interp delete $child
+} -result {q1 1 amp 0.5 amp_tail 0.5 buffer 0.25 buffer_tail 0.25 ptat3 0.5}
+
+# 1, 0.5 and 0.25 of 4 fingers are 4, 2 and 1; 0.25 of 2 and of 6 are 0.5 and 1.5
+test sizing-18.4 {mirror_fingers gives whole fingers of each share, and stops on a share that gives none} -setup {
+    set child [sizing::child]
+} -body {
+    $child eval {
+        set size::branches {q1 1 amp 0.5 ptat3 0.25}
+        list [size::mirror_fingers 4] [catch {size::mirror_fingers 2} msg] $msg [catch {size::mirror_fingers 6}]
+    }
+} -cleanup {
+    interp delete $child
+} -result {{q1 4 amp 2 ptat3 1} 1 {mirror branch ptat3: 0.25 of 2 fingers is no whole number} 1}
+
+# 14 x 14 x 15 / 4^3 = 2940 / 64 = 45.9375; 7 x 9 x 15 / 2^3 = 945 / 8 = 118.125
+test sizing-18.5 {stage_product of three stages, in two orders, and of the stages of ratios} -setup {
+    set child [sizing::child]
+} -body {
+    list [sizing::near [$child eval {size::stage_product {{4 14} {4 14} {4 15}}}] 45.9375] \
+        [sizing::near [$child eval {size::stage_product {{2 7} {2 9} {2 15}}}] 118.125] \
+        [sizing::near [$child eval {size::stage_product {{2 15} {2 9} {2 7}}}] 118.125] \
+        [$child eval {
+            set r [size::ratios 663.5 1 24]
+            expr {abs([size::stage_product [dict get $r stages]] / [dict get $r product] - 1) < 1e-12}
+        }]
+} -cleanup {
+    interp delete $child
+} -result {ok ok ok 1}
 
 cleanupTests
