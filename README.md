@@ -130,8 +130,8 @@ doric/         the primitives library (package doric), one file a primitive;
 sizing/        size.tcl: the bandgap's sizing script (tclsh, drives ngspice);
                lib.tcl: its fits, equations and parsing; *.sp: its decks
 blocks/        bandgap/sizes.tcl: the bandgap's sizes, written by make sizing
-               and read by the sweep (res_bgr_r1, the PTAT pairs and the
-               PMOS mirror)
+               and read by the sweep (res_bgr_r1, the PTAT pairs, the
+               PMOS mirror and A1's input pair)
 sweeps/        primitives.tcl: the fixed parameter sets of the sweep;
                build.tcl: one cell in a Magic batch run; cells.tcl: the
                cells, for make; geometry.toml: what the geometry checker
