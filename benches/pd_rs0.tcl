@@ -339,28 +339,37 @@ proc pdrs0::judge {imax} {
 }
 
 # first ngspice error line of a run, or "". a failed dynamic gmin stepping
-# passes only when the true gmin stepping that ngspice tries next completes;
-# source stepping and a transient op are never taken. notes come on stderr
-# and values on buffered stdout, so only notes are ordered among themselves
+# passes only when the true gmin stepping that ngspice tries next completes,
+# and a singular matrix only when a gmin stepping after it completes; source
+# stepping and a transient op are never taken. notes come on stderr and
+# values on buffered stdout, so only notes are ordered among themselves
 proc pdrs0::first_error {text} {
     set dynamic ""
+    set singular ""
     foreach line [split $text \n] {
         if {[regexp {Dynamic gmin stepping failed} $line]} {
-            set dynamic [string trim $line]
+            if {$dynamic eq ""} { set dynamic [string trim $line] }
             continue
         }
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|PPerror|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters|singular matrix|gmin stepping failed|Starting source stepping|source stepping failed|Transient op} $line]} {
+        # a singular matrix inside a gmin stepping stands until a stepping completes
+        if {[regexp {singular matrix} $line]} {
+            if {$singular eq ""} { set singular [string trim $line] }
+            continue
+        }
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|PPerror|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters|gmin stepping failed|Starting source stepping|source stepping failed|Transient op} $line]} {
             return [string trim $line]
         }
-        if {$dynamic ne ""} {
-            if {[regexp {True gmin stepping completed} $line]} {
-                set dynamic ""
-            } elseif {[regexp {stepping} $line] && ![regexp {Starting true gmin stepping} $line]} {
-                return $dynamic
-            }
+        if {[regexp {(True|Dynamic) gmin stepping completed} $line -> kind]} {
+            if {$kind eq "True"} { set dynamic "" }
+            if {$dynamic eq ""} { set singular "" }
+            continue
+        }
+        if {$dynamic ne "" && [regexp {stepping} $line] && ![regexp {Starting true gmin stepping} $line]} {
+            return $dynamic
         }
     }
-    return $dynamic
+    if {$dynamic ne ""} { return $dynamic }
+    return $singular
 }
 
 # batch run in the deck's folder, one thread; init holds the .spiceinit

@@ -285,19 +285,20 @@ proc size::correct {lnp slope eta} {
 # the vref row's window, from the locked limits file
 proc size::vref_window {file} {
     set rows {}
-    set row ""
+    set in 0
     foreach line [split [size::slurp $file] \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            if {$row ne ""} { lappend rows $row }
-            set row [expr {$line eq {[[spec]]} ? [dict create] : ""}]
+            if {$in} { lappend rows $row }
+            set in [expr {$line eq {[[spec]]}}]
+            set row {}
             continue
         }
-        if {$row eq "" || ![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} continue
+        if {!$in || ![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} continue
         if {[dict exists $row $key]} { error "$file: a spec row gives $key twice" }
         dict set row $key [string trim $value]
     }
-    if {$row ne ""} { lappend rows $row }
+    if {$in} { lappend rows $row }
     set found {}
     foreach row $rows {
         if {[dict exists $row name] && [dict get $row name] eq {"vref"}} { lappend found $row }
@@ -321,8 +322,8 @@ proc size::before {a b} {
     return 0
 }
 
-# slope at t0 of a curve, from a quadratic fit
-proc size::slope_at_t0 {temps values} {
+# quadratic fit about t0: value, slope and T^2 coefficient
+proc size::quadratic {temps values} {
     variable t0
     set ones {}
     set d {}
@@ -332,22 +333,14 @@ proc size::slope_at_t0 {temps values} {
         lappend d [expr {$t - $t0}]
         lappend d2 [expr {($t - $t0) ** 2}]
     }
-    return [lindex [lindex [size::lsq [list $ones $d $d2] $values] 0] 1]
+    return [lindex [size::lsq [list $ones $d $d2] $values] 0]
 }
 
-# value at t0 of a curve, from the same fit
-proc size::quadratic_at_t0 {temps values} {
-    variable t0
-    set ones {}
-    set d {}
-    set d2 {}
-    foreach t $temps {
-        lappend ones 1.0
-        lappend d [expr {$t - $t0}]
-        lappend d2 [expr {($t - $t0) ** 2}]
-    }
-    return [lindex [lindex [size::lsq [list $ones $d $d2] $values] 0] 0]
-}
+proc size::slope_at_t0 {temps values} { return [lindex [size::quadratic $temps $values] 1] }
+
+proc size::quadratic_at_t0 {temps values} { return [lindex [size::quadratic $temps $values] 0] }
+
+proc size::curvature {temps values} { return [lindex [size::quadratic $temps $values] 2] }
 
 # box of a curve, ppm/C
 proc size::box {values span} {
@@ -439,6 +432,33 @@ proc size::table {text names {temps {}}} {
         foreach name $names {
             if {![dict exists $row $name]} { error "ngspice output: no $name at $tv C" }
         }
+    }
+    return $out
+}
+
+# wrdata of a dc temperature sweep: rows of x y pairs, one pair a name;
+# dict T -> name -> value, like size::table
+proc size::sweep_data {text names temps} {
+    set out [dict create]
+    foreach line [split [string trim $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        if {[llength $words] != 2 * [llength $names]} { error "sweep data: a row of [llength $words] numbers for [llength $names] names" }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *n* $word]} { error "sweep data: garbled number '$word'" }
+        }
+        set t [expr {double([lindex $words 0])}]
+        if {[dict exists $out $t]} { error "sweep data: temperature $t twice" }
+        set row {}
+        foreach name $names {x y} [lrange $words 0 end] {
+            if {$x != [lindex $words 0]} { error "sweep data: the scales of one row differ ($x, [lindex $words 0])" }
+            dict set row $name [expr {double($y)}]
+        }
+        dict set out $t $row
+    }
+    if {[dict size $out] != [llength $temps]} { error "sweep data: [dict size $out] temperatures, not [llength $temps]" }
+    foreach t $temps {
+        if {![dict exists $out [expr {double($t)}]]} { error "sweep data: no row at $t C" }
     }
     return $out
 }

@@ -34,7 +34,7 @@ namespace eval size {
         vref_cap_pf 0
     }
     # q2's drain resistor matches R3 where q1's VSD is least
-    variable drain {device res_xhigh_po_0p35 units 8 match 85}
+    variable drain {device res_high_po_0p35 units 16 match 85}
     variable corrections 3
     variable vref_limits [file join $root signoff bandgap.limits.toml]
     variable vref_guard 0.030
@@ -112,8 +112,7 @@ proc size::step1 {} {
     set names {}
     set cases [list r_high [list sky130_fd_pr__res_high_po_0p35 0 "l=$l_probe"] \
         r_high_short [list sky130_fd_pr__res_high_po_0p35 0 "l=$l_short"] \
-        r_xhigh [list sky130_fd_pr__res_xhigh_po_0p35 0 "l=$l_probe"] \
-        r_xhigh_short [list sky130_fd_pr__res_xhigh_po_0p35 0 "l=$l_short"]]
+        r_xhigh [list sky130_fd_pr__res_xhigh_po_0p35 0 "l=$l_probe"]]
     foreach w $r3_widths {
         set tag [size::width_tag $w]
         lappend cases r_pd_$tag [list sky130_fd_pr__res_generic_pd nw "w=$w l=$l_probe"] \
@@ -150,7 +149,7 @@ proc size::step1 {} {
 
     # resistance against length at 27 C
     set row [dict get $table [expr {double($t0)}]]
-    foreach {column} [concat r_high r_xhigh [lmap w $r3_widths {string cat r_pd_ [size::width_tag $w]}]] {
+    foreach {column} [concat r_high [lmap w $r3_widths {string cat r_pd_ [size::width_tag $w]}]] {
         set per_um [expr {([dict get $row $column] - [dict get $row ${column}_short]) / ($l_probe - $l_short)}]
         set fixed [expr {[dict get $row $column] - $per_um * $l_probe}]
         dict set fits $column per_um $per_um
@@ -336,25 +335,48 @@ proc size::stage_product {stages} {
     return $p
 }
 
-# the schematic over temperature at one corner, one op a point
+# the schematic over temperature at one corner: a dc sweep, with an op at
+# t0 that the sweep must meet within 0.1 mV. one op a point fails on this
+# loop in ngspice's stepping at some points, where the sweep carries on
 proc size::schematic {name plan corner} {
+    variable scratch
+    variable temps
+    variable t0
     set fet [dict get $plan mirror fet]
     set code [dict get $plan trim_default]
     set bits [lmap b {0 1 2 3} {expr {($code >> $b) & 1 ? "vdd" : "0"}}]
     set q1 [dict get $plan mirror_fingers q1]
+    set device "@m.xdut.xcore.xq1_1_1.msky130_fd_pr__$fet\[id\]"
     set nodeset "v(xdut.vbias)=1.3 v(xdut.vctat)=1.0 v(xdut.vctat_half)=0.5 v(xdut.vptat1)=0.55 v(xdut.vptat2)=0.6 v(vref)=0.64"
     set names {vref vhalf vctat vptat1 vptat2 idd i_core vr3}
-    set body "  let vref = v(vref)\n  let vhalf = v(xdut.vctat_half)\n  let vctat = v(xdut.vctat)\n"
-    append body "  let vptat1 = v(xdut.vptat1)\n  let vptat2 = v(xdut.vptat2)\n  let idd = -i(vdd)\n"
-    append body "  let i_core = $q1 * @m.xdut.xcore.xq1_1_1.msky130_fd_pr__$fet\[id\]\n"
-    append body "  let vr3 = v(xdut.vctat) - v(xdut.xcore.x)\n  print [join $names { }]"
+    set body "save all $device\noption temp=$t0\nop\nlet op_vref = v(vref)\nprint op_vref\n"
+    append body "dc temp [lindex $temps 0] [lindex $temps end] [expr {[lindex $temps 1] - [lindex $temps 0]}]\n"
+    append body "let vref = v(vref)\nlet vhalf = v(xdut.vctat_half)\nlet vctat = v(xdut.vctat)\n"
+    append body "let vptat1 = v(xdut.vptat1)\nlet vptat2 = v(xdut.vptat2)\nlet idd = -i(vdd)\n"
+    append body "let i_core = $q1 * $device\nlet vr3 = v(xdut.vctat) - v(xdut.xcore.x)\n"
+    append body "wrdata sweep.data [join $names { }]"
     set fields [dict create header [size::corner_header $corner] netlist [schematic::generate $plan] code [join $bits { }] nodeset $nodeset]
     set draft [size::fill [size::template schematic] [dict merge $fields {rs0 {} loop {}}]]
     lassign [size::pd_lines $draft [expr {[dict get $plan r3_units] + 2 * [dict get $plan r3_dummies]}]] units rs0 probe
-    set deck [size::fill [size::template schematic] [dict merge $fields [dict create rs0 $rs0 loop [size::temp_loop "$body\n$probe"]]]]
+    set deck [size::fill [size::template schematic] [dict merge $fields [dict create rs0 $rs0 loop "$body\n$probe"]]]
     set out [size::ngspice $name $deck]
     size::pd_judge $name $out $units
-    return [size::table $out $names $size::temps]
+    set table [size::sweep_data [size::slurp [file join $scratch $name sweep.data]] $names $temps]
+    if {![regexp -line {^op_vref\s*=\s*(\S+)\s*$} $out -> op] || ![string is double -strict $op]} {
+        error "$name: no op_vref line in the ngspice output"
+    }
+    set near [lmap t $temps {expr {abs($t - $t0) < 5 ? $t : [continue]}}]
+    set swept [expr {[dict get $table [expr {double([lindex $near 0])}] vref] + ([dict get $table [expr {double([lindex $near 1])}] vref] \
+        - [dict get $table [expr {double([lindex $near 0])}] vref]) * ($t0 - [lindex $near 0]) / ([lindex $near 1] - [lindex $near 0])}]
+    if {abs($swept - $op) > 1e-4} {
+        error [format "%s: the sweep reads VREF %.6f V at %g C where an op reads %.6f V" $name $swept $t0 $op]
+    }
+    dict set table [expr {double($t0)}] [dict create {*}[concat {*}[lmap key $names {
+        set lo [dict get $table [expr {double([lindex $near 0])}] $key]
+        set hi [dict get $table [expr {double([lindex $near 1])}] $key]
+        list $key [expr {$lo + ($hi - $lo) * ($t0 - [lindex $near 0]) / ([lindex $near 1] - [lindex $near 0])}]
+    }]]]
+    return $table
 }
 
 # step 5: the schematic at tt, and the ratios corrected against its slope at 27 C
@@ -422,7 +444,13 @@ proc size::step7 {plan predicted} {
     }
     size::say [format "step 7: VREF %.4f V predicted, %.4f V simulated at tt, 27 C" [expr {$tap / 2.0 + $sum}] [dict get $row vref]]
     foreach corner {tt ss ff} {
-        size::say [format "step 7: box %s ppm/C at %s on the schematic" [format %.2f [size::box [size::column [dict get $runs $corner] vref] 125.0]] $corner]
+        set run [dict get $runs $corner]
+        set vref [size::column $run vref]
+        set half [size::column $run vhalf]
+        set stages [lmap a $vref b $half {expr {$a - $b}}]
+        size::say [format "step 7: box %.2f ppm/C at %s on the schematic; slope %+.4f mV/K and curvature %+.3f uV/K2 of VREF, of which VCTAT_HALF %+.3f and the stages %+.3f uV/K2" \
+            [size::box $vref 125.0] $corner [expr {[size::slope_at_t0 $temps $vref] * 1e3}] [expr {[size::curvature $temps $vref] * 1e6}] \
+            [expr {[size::curvature $temps $half] * 1e6}] [expr {[size::curvature $temps $stages] * 1e6}]]
     }
     size::say [format "step 7: box %.2f ppm/C predicted at tt" $box]
     size::say [format "step 7: supply current %.3f uA predicted, %.3f uA simulated at tt, 27 C; %.3f uA predicted, %.3f uA simulated at ff" \
@@ -671,11 +699,15 @@ proc size::main {} {
     set cap [size::decap_max $tail]
     size::say [format "decoupling: last PTAT tail %.2f nA at ss, -40 C; C <= %.2f pF" [expr {$tail * 1e9}] [expr {$cap * 1e12}]]
 
-    # q2's drain resistor: R3's whole string at the match temperature
-    set r3_top [expr {$k_max * ($fixed3 + $per_um3 * $l3) * (1 + $k3 * ([dict get $drain match] - $t0))}]
-    set drain_l [format %.2f [expr {($r3_top / [dict get $drain units] - [dict get $fits r_xhigh fixed]) / [dict get $fits r_xhigh per_um]}]]
+    # q2's drain resistor, of R1's kind: R3's whole string at the match
+    # temperature. res_xhigh_po's body is a behavioural source that overflowed
+    # in ngspice's gmin stepping at ss ('out of range for ^')
+    set match_dt [expr {[dict get $drain match] - $t0}]
+    set r3_top [expr {$k_max * ($fixed3 + $per_um3 * $l3) * (1 + $k3 * $match_dt)}]
+    set k_drain [dict get $fits r_high k]
+    set drain_l [format %.2f [expr {($r3_top / (1 + $k_drain * $match_dt) / [dict get $drain units] - $fixed1) / $per_um1}]]
     size::say [format "drain: %d units of %s, l %s um, %.1f kOhm against R3's %.1f kOhm at %s C" [dict get $drain units] [dict get $drain device] \
-        $drain_l [expr {[dict get $drain units] * ([dict get $fits r_xhigh fixed] + [dict get $fits r_xhigh per_um] * $drain_l) / 1e3}] \
+        $drain_l [expr {[dict get $drain units] * ($fixed1 + $per_um1 * $drain_l) * (1 + $k_drain * $match_dt) / 1e3}] \
         [expr {$r3_top / 1e3}] [dict get $drain match]]
 
     # the draft sizes

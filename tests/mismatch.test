@@ -166,17 +166,20 @@ test mismatch-4.7 {a measured size under the same mirror comes before a nearer o
 
 # candidates and areas
 
+# the ladder is 8, 12 and 16 fingers a branch of single devices; the
+# buffer's 4 of 32 gives 1 at 8 (odd, its load takes half) and 1.5 at 12
 test mismatch-5.1 {mirror candidates keep the shares whole, and even where a load takes half} -body {
     set sizes [dict create mirror_fingers {q1 32 q2 32 amp 16 buffer 4 ptat1 8 ptat2 8 ptat3 8} ptat_fingers {{8 18} {8 18} {8 19}}]
     set mirror [dict get [size::mismatch_candidates $sizes] mirror]
-    list [llength $mirror] [lsort -unique [lmap c $mirror {dict get $c mirror_fingers q1}]] [dict get [lindex $mirror 0] mirror_fingers]
-} -result {12 {16 32 48} {q1 16 q2 16 amp 8 buffer 2 ptat1 4 ptat2 4 ptat3 4}}
+    list [llength $mirror] [lsort -unique [lmap c $mirror {dict get $c mirror_fingers q1}]] [dict get [lindex $mirror 0] mirror_fingers] \
+        [lsort -unique [lmap c $mirror {dict get $c mirror_series}]]
+} -result {1 16 {q1 16 q2 16 amp 8 buffer 2 ptat1 4 ptat2 4 ptat3 4} 1}
 
-test mismatch-5.2 {PTAT candidates are multiples of the ratio in its least whole terms} -body {
+test mismatch-5.2 {each PTAT stage keeps its fingers, one candidate a stage} -body {
     set sizes [dict create mirror_fingers {q1 32 q2 32 amp 16 buffer 8 ptat1 8 ptat2 8 ptat3 8} ptat_fingers {{8 18} {2 7} {8 19}}]
     set c [size::mismatch_candidates $sizes]
     lmap k {1 2 3} { lmap x [dict get $c ptat$k] { dict get $x ptat$k } }
-} -result {{{4 9} {8 18} {12 27} {16 36}} {{2 7} {4 14} {6 21} {8 28}} {{8 19} {16 38} {24 57} {32 76}}}
+} -result {{{8 18}} {{2 7}} {{8 19}}}
 
 test mismatch-5.3 {a choice sets its sizes, and an unknown size is refused} -body {
     set sizes [mismatch::sizes]

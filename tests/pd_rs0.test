@@ -287,4 +287,12 @@ test pd_rs0-7.2 {a failed dynamic gmin stepping passes only when the true gmin s
         [pdrs0::first_error "Note: Starting source stepping\nNote: Source stepping completed\n"]
 } -result {{} {Warning: Dynamic gmin stepping failed} {Warning: True gmin stepping failed} {Warning: Dynamic gmin stepping failed} {Note: Starting source stepping}}
 
+test pd_rs0-7.3 {a singular matrix passes only inside a gmin stepping that completes after it} -body {
+    set inside "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes a and b\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+    set dynamic "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes a and b\nNote: Dynamic gmin stepping completed\n"
+    set alone "Warning: singular matrix:  check nodes a and b\nvref = 0.67\n"
+    set after "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nWarning: singular matrix:  check nodes a and b\n"
+    list [pdrs0::first_error $inside] [pdrs0::first_error $dynamic] [pdrs0::first_error $alone] [pdrs0::first_error $after]
+} -result {{} {} {Warning: singular matrix:  check nodes a and b} {Warning: singular matrix:  check nodes a and b}}
+
 cleanupTests

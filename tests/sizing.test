@@ -78,7 +78,7 @@ test sizing-2.5 {ratios stop past 10 % of the product at both ends} -body {
     list [format %.0f [dict get [size::ratios 15200 1 24] product]] [lindex [sizing::refused {size::ratios 15210 1 24}] 0] \
         [format %.0f [dict get [size::ratios 7.28 1 24] product]] [lindex [sizing::refused {size::ratios 7.27 1 24}] 0] \
         [format %.0f [dict get [size::ratios 70.39 4 16] product]] [sizing::refused {size::ratios 70.41 4 16}]
-} -result {13824 1 8 1 64 {1 {eq. 11: whole fingers 4:5 to 4:16 reach 64, not the product 70.41}}}
+} -result {13824 1 8 1 64 {1 {eq. 11: whole fingers over 4:4:4 up to 16 reach 64, not the product 70.41}}}
 
 # 1000 e^0.0024 = 1002.403, 1000 e^0.0026 = 1002.603. at 1002.403, 10^3 is
 # ln 0.0024 off (group round(0.0024 / 0.005) = 0) and 7 x 11 x 13 = 1001 is
@@ -518,7 +518,7 @@ test sizing-14.3 {target_fraction stops on a lower end above hi = 1.5, and passe
 test sizing-14.4 {target_fraction refuses a V_R3 that falls with temperature, or is flat} -body {
     list [sizing::refused {sizing::fraction 0.60 0.2 [lmap t $size::temps {expr {0.3 - 1.2e-3 * ($t - 27)}}]}] \
         [lindex [sizing::refused {sizing::fraction 0.60 0.2 [lmap t $size::temps {expr {0.3}}]}] 0]
-} -match glob -result {{1 {VREF target: V_R3 falls with temperature (-0.00119999*)}} 1}
+} -match glob -result {{1 {VREF target: V_R3 does not rise with temperature (-0.00119999*)}} 1}
 
 # with vr3 = 0.6 + 1.2e-3 (t - 27) VREF(f) = 0.72064562 + 0.05661263 f
 # rises, 0.7320 V at 0.2 and 0.8056 V at 1.5
@@ -571,12 +571,12 @@ test sizing-17.1 {vref_window reads 0.55 and 0.70 V from the locked limits file}
 
 test sizing-17.2 {a limits file with no vref row fails} -body {
     sizing::refused {size::vref_window [file join $sizing::cases limits_no_vref.toml]}
-} -match glob -result {1 {*limits_no_vref.toml: no vref row with a min}}
+} -match glob -result {1 {*limits_no_vref.toml: 0 vref rows, not 1}}
 
 # the divider row after it holds a max of 3
 test sizing-17.3 {a vref row with no max fails, and takes no other row's max} -body {
     sizing::refused {size::vref_window [file join $sizing::cases limits_no_max.toml]}
-} -match glob -result {1 {*limits_no_max.toml: no vref row with a max}}
+} -match glob -result {1 {*limits_no_max.toml: the vref row has no max}}
 
 test sizing-17.4 {a vref row whose min is no number fails} -body {
     sizing::refused {size::vref_window [file join $sizing::cases limits_garbled_min.toml]}
@@ -634,7 +634,7 @@ test sizing-18.4 {mirror_fingers gives whole fingers of each share, and stops on
     }
 } -cleanup {
     interp delete $child
-} -result {{q1 4 amp 2 ptat3 1} 1 {mirror branch ptat3: 0.25 of 2 fingers is no whole number} 1}
+} -result {{q1 4 amp 2 ptat3 1} 1 {mirror branch ptat3: 0.25 of 2 fingers is no whole number of at least 1} 1}
 
 # 14 x 14 x 15 / 4^3 = 2940 / 64 = 45.9375; 7 x 9 x 15 / 2^3 = 945 / 8 = 118.125
 test sizing-18.5 {stage_product of three stages, in two orders, and of the stages of ratios} -setup {

@@ -16,17 +16,17 @@ set sizes {
     ptat_fet             pfet_01v8_lvt
     ptat_w               4
     ptat_l               16
-    ptat_fingers         {{4 14} {4 14} {4 15}}
-    mirror_fingers       {q1 16 q2 16 amp 8 buffer 8 ptat1 8 ptat2 8 ptat3 8}
+    ptat_fingers         {{4 12} {4 15} {4 16}}
+    mirror_fingers       {q1 8 q2 8 amp 4 buffer 4 ptat1 4 ptat2 4 ptat3 4}
     mirror               {fet pfet_01v8_lvt w 4 l 20 series 1}
     tail                 {fet nfet_01v8 w 2 l 8}
-    amp                  {fet nfet_01v8_lvt w 8 l 8 fingers 8}
-    buffer               {fet nfet_01v8_lvt w 2 l 2 fingers 2}
-    divider              {fet nfet_01v8 w_upper 2 w_lower 2 l 20 series 4}
+    amp                  {fet nfet_01v8_lvt w 8 l 8 fingers 6}
+    buffer               {fet nfet_01v8_lvt w 2 l 2 fingers 1}
+    divider              {fet nfet_01v8 w_upper 2 w_lower 2 l 20 series 2}
     ptat_load            {fet nfet_01v8 w 1 l 16 fingers 4}
     startup              {pullup {fet pfet_01v8 w 1 l 20 count 2} sense {fet nfet_01v8 w 1 l 1} switch {fet nfet_01v8 w 1 l 1}}
     trim_switch          {w 0.42 l 0.15}
     vref_cap_pf          0
-    drain_resistor       {device res_xhigh_po_0p35 l 53.68 units 8}
+    drain_resistor       {device res_high_po_0p35 l 192.42 units 16}
     vref_cap_max_pf      13.67
 }
