@@ -341,15 +341,16 @@ proc pdrs0::judge {imax} {
 # first ngspice error line of a run, or ""
 proc pdrs0::first_error {text} {
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|PPerror|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters|singular matrix|gmin stepping failed|source stepping failed|Warning: Transient op} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|PPerror|aborted|interrupted due to error|Timestep too small|no such command|is not available|Unable to open|^Too (few|many) parameters|singular matrix|gmin stepping failed|source stepping failed|Transient op} $line]} {
             return [string trim $line]
         }
     }
     return ""
 }
 
-# batch run in the deck's folder, one thread; init holds the .spiceinit lines
-proc pdrs0::ngspice {deck init {cmd ngspice}} {
+# batch run in the deck's folder, one thread; init holds the .spiceinit lines.
+# a log file, if named, takes the output before it is judged
+proc pdrs0::ngspice {deck init {cmd ngspice} {log ""}} {
     set dir [file dirname [file normalize $deck]]
     set fh [open [file join $dir .spiceinit] w]
     puts $fh [join [linsert $init 0 "set num_threads=1"] \n]
@@ -364,6 +365,11 @@ proc pdrs0::ngspice {deck init {cmd ngspice}} {
     array unset ::env OMP_NUM_THREADS
     array unset ::env SPICE_USERINIT_DIR
     array set ::env $saved
+    if {$log ne "" && ($rc == 0 || [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS")} {
+        set fh [open $log w]
+        puts -nonewline $fh $out
+        close $fh
+    }
     if {$rc} {
         set code [dict get $opts -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {

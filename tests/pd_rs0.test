@@ -277,4 +277,22 @@ test pd_rs0-7.1 {the run's error check takes failed stepping, a singular matrix 
         [pdrs0::first_error "Note: ok\nr_a_kohm = 1100.14\n"]
 } -result {{Warning: gmin stepping failed} {Warning: source stepping failed} {Warning: singular matrix:  check node x} {Warning: Transient op started} {}}
 
+# ngspice 45's own words, as the bandgap's loop printed them here
+test pd_rs0-7.2 {the transient op note and a dynamic gmin failure are errors} -body {
+    list [pdrs0::first_error "Note: Starting dynamic gmin stepping\nNote: Transient op started\nNote: Transient op finished successfully\n"] \
+        [pdrs0::first_error "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"]
+} -result {{Note: Transient op started} {Warning: Dynamic gmin stepping failed}}
+
+test pd_rs0-7.3 {a named log takes the output of a run that fails the error check} -body {
+    set dir [file join $pdt::scratch log_case]
+    file mkdir $dir
+    set deck [file join $dir deck.sp]
+    set fh [open $deck w]
+    puts $fh "* log case\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\necho Note: Transient op started\n.endc\n.end"
+    close $fh
+    set log [file join $dir deck.out]
+    file delete $log
+    list [catch {pdrs0::ngspice $deck {} ngspice $log} msg] $msg [regexp -line {^v\(a\) = 1} [pdt::slurp $log]]
+} -match glob -result {1 {ngspice reported an error on *: Note: Transient op started} 1}
+
 cleanupTests
