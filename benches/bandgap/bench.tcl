@@ -14,20 +14,23 @@ namespace eval bg {
 }
 source [file join [file dirname [info script]] .. pd_rs0.tcl]
 
-proc bg::env {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
+proc bg::env {name {empty 0}} {
+    if {![info exists ::env($name)] || (!$empty && [string trim $::env($name)] eq "")} {
         error "$name is not set (signoff run sets it)"
     }
     return [string trim $::env($name)]
 }
 
-# every variable of signoff's command benches, read before any run
+# every variable of signoff's command benches, read before any run; the
+# seed is empty but for mismatch samples
 proc bg::settings {} {
     set out [dict create]
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP
-                  SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_RES SIGNOFF_SEED} {
+                  SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_RES} {
         dict set out $name [bg::env $name]
     }
+    dict set out SIGNOFF_SEED [bg::env SIGNOFF_SEED 1]
+    if {![regexp {^[0-9]*$} [dict get $out SIGNOFF_SEED]]} { error "SIGNOFF_SEED '[dict get $out SIGNOFF_SEED]' is no seed" }
     foreach name {SIGNOFF_VDD SIGNOFF_TEMP} {
         bg::number [dict get $out $name] $name
     }
