@@ -360,7 +360,17 @@ proc pdrs0::ngspice {deck init {cmd ngspice} {log ""}} {
     set ::env(SPICE_USERINIT_DIR) $dir
     set here [pwd]
     cd $dir
-    set rc [catch {exec -ignorestderr -- $cmd -b [file tail $deck] 2>@1} out opts]
+    # stderr apart, then after stdout: merged, ngspice's stepping notes
+    # landed inside the lines that print wrote
+    set err [file join $dir [file rootname [file tail $deck]].stderr]
+    set rc [catch {exec -- $cmd -b [file tail $deck] 2> $err} out opts]
+    if {[file exists $err]} {
+        set fh [open $err r]
+        set notes [read $fh]
+        close $fh
+        file delete $err
+        if {$notes ne ""} { set out "[string trimright $out \n]\n$notes" }
+    }
     cd $here
     array unset ::env OMP_NUM_THREADS
     array unset ::env SPICE_USERINIT_DIR
