@@ -405,7 +405,9 @@ test bandgap_bench-10.1 {the op bench at tt, 27 C, 1.8 V runs clean and prints e
 test bandgap_bench-10.2 {vref_v, idd_ua and divider_err_mv equal a deck of this file's own at one point} -body {
     set settings [bgt::settings 27 1.8]
     set cells [bgt::slurp [bgt::netlist]]
-    set top "Vsupply supply 0 1.8\nXdut supply 0 vref supply supply supply 0 bandgap"
+    set code [dict get [bg::sizes] trim_default]
+    set pins [lmap b {0 1 2 3} {expr {($code >> $b) & 1 ? "supply" : "0"}}]
+    set top "Vsupply supply 0 1.8\nXdut supply 0 vref [join $pins { }] bandgap"
     set units [pdrs0::units "$cells\n$top" xdut]
     set dir [dict get $settings SIGNOFF_DIR]
     set deck [file join $dir own.sp]
@@ -456,14 +458,14 @@ test bandgap_bench-10.5 {tc_box_ppm equals the box on its sweep, whose ends equa
 } -result {1 1 1 1 1}
 
 # the tc log, its stepping lines taken out, through the fake ngspice
-test bandgap_bench-10.6 {the tc bench passes its own log cleaned of stepping, and fails it with the 85 C point planted 43 mV off} -body {
+test bandgap_bench-10.6 {the tc bench passes its own log cleaned of stepping, and fails it with the 85 C point planted 43.49 mV off} -body {
     set lines [split [bgt::slurp [file join $::bgt::tc_dir tc.out]] \n]
     set clean [join [lsearch -all -inline -not -regexp $lines {(?i)gmin stepping|source stepping|transient op}] \n]
     set file [file join $bgt::scratch tc_clean.out]
     bgt::spit $file $clean
     set good [bgt::faked tc $file]
-    set n [regsub -line {^(25\t8\.500000000e\+01\t)6\.34} $clean {\16.77} planted]
-    if {$n != 1} { error "no 85 C row to plant" }
+    if {![regexp -line {^25\t(\S+)\t(\S+)\t$} $clean row t v] || $t != 85} { error "no 85 C row to plant" }
+    set planted [string map [list $row [format "25\t%s\t%.10e\t" $t [expr {$v + 43.49e-3}]]] $clean]
     bgt::spit [file join $bgt::scratch tc_planted.out] $planted
     set bad [bgt::faked tc [file join $bgt::scratch tc_planted.out]]
     list [lindex $good 0] [lindex $bad 0] [string match "*departs from its ops*at 85" [lindex $bad 1]]

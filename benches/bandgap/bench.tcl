@@ -145,9 +145,10 @@ proc bg::nodeset {vdd} {
     return ".nodeset v(xdut.vbias)=$vbias v(xdut.vctat)=1.0 v(xdut.vctat_half)=0.5 v(xdut.vptat1)=0.55 v(xdut.vptat2)=0.6 v(vref)=0.64"
 }
 
-# the whole deck. the tolerances are tight because at the defaults the
-# tc sweep read VREF 0.22 mV off its op at 25 C, and two solves of one
-# point differed by 12 uV; with these they agree within 0.01 uV
+# the whole deck. the tolerances are tight because at the defaults the tc
+# sweep at tt read VREF 0.22 mV off its op at 25 C, and two solves of one
+# point differed by 12 uV; with these, solves from two hints agree within
+# 0.01 uV at tt, ss and ff
 proc bg::deck {title settings top units vdd control} {
     set lines [list $title]
     lappend lines ".include [dict get $settings SIGNOFF_HEADER]"

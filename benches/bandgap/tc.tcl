@@ -7,11 +7,12 @@ namespace eval tc {
     variable step  5
     # ops that check the sweep, C: the sweep's ends and 27 C, which lies
     # between its points at 25 and 30 C. linear interpolation there errs by
-    # |VREF''| (27 - 25)(30 - 27) / 2 = 3 |VREF''|; the tt sweep's second
-    # difference at 20, 25, 30 C, 19.3 uV over (5 C)^2, gives 0.77 uV/C^2 and
-    # so 2.3 uV of the 10 uV allowed. a parabola holding the tc_box row's whole
-    # 60 ppm/C (4.8 mV at 0.64 V) with its vertex at 22.5 C would give
-    # 8 x 4.8 mV / (125 C)^2 = 2.5 uV/C^2 and 7.4 uV
+    # |VREF''| (27 - 25)(30 - 27) / 2 = 3 |VREF''|. the tt sweep's second
+    # differences at 25 and 30 C, 19.3 and 20.7 uV over (5 C)^2, give at most
+    # 0.83 uV/C^2 and so 2.5 uV of the 10 uV allowed (that run read 2.41 uV).
+    # a parabola holding the tc_box row's whole 60 ppm/C (4.8 mV at 0.64 V)
+    # with its vertex at 22.5 C would give 8 x 4.8 mV / (125 C)^2 = 2.5 uV/C^2
+    # and 7.4 uV
     variable checks {-40 m40 27 27 85 85}
 }
 
