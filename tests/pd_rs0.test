@@ -295,4 +295,21 @@ test pd_rs0-7.3 {a named log takes the output of a run that fails the error chec
     list [catch {pdrs0::ngspice $deck {} ngspice $log} msg] $msg [regexp -line {^v\(a\) = 1} [pdt::slurp $log]]
 } -match glob -result {1 {ngspice reported an error on *: Note: Transient op started} 1}
 
+# seen on the bandgap's tc run: "@...[rs] = 0.00000Note: Starting dynamic gmin stepping"
+test pd_rs0-7.4 {a note on stderr in the middle of a printed line leaves the line whole} -body {
+    set dir [file join $pdt::scratch split_case]
+    file mkdir $dir
+    set script [file join $dir split.sh]
+    set fh [open $script w]
+    puts $fh "#!/bin/sh\nprintf 'v(a) = 1.0'\nsleep 0.1\nprintf 'Note: Starting dynamic gmin stepping\\n' >&2\nsleep 0.1\nprintf '\\nv(b) = 2.0\\n'"
+    close $fh
+    file attributes $script -permissions 0755
+    set deck [file join $dir deck.sp]
+    set fh [open $deck w]
+    puts $fh "* split case\n.end"
+    close $fh
+    set out [pdrs0::ngspice $deck {} $script]
+    list [regexp -line {^v\(a\) = 1\.0$} $out] [regexp -line {^v\(b\) = 2\.0$} $out] [regexp -line {^Note: Starting dynamic gmin stepping$} $out]
+} -result {1 1 1}
+
 cleanupTests
