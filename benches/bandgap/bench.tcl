@@ -148,7 +148,7 @@ proc bg::nodeset {vdd} {
 # the whole deck. the tolerances are tight because at the defaults the tc
 # sweep at tt read VREF 0.22 mV off its op at 25 C, and two solves of one
 # point differed by 12 uV; with these, solves from two hints agree within
-# 0.01 uV at tt, ss and ff
+# 0.02 uV at tt, ss and ff
 proc bg::deck {title settings top units vdd control} {
     set lines [list $title]
     lappend lines ".include [dict get $settings SIGNOFF_HEADER]"
@@ -209,9 +209,11 @@ proc bg::finish {failure body} {
     if {$rc} { error $msg }
 }
 
+proc bg::quote {text} { return [regsub -all {[][\\.*+?(){}^$|]} $text {\\&}] }
+
 # the one line 'NAME = number'
 proc bg::figure {text name} {
-    set found [regexp -all -inline -line "^\\s*[regsub -all {[][\\.*+?(){}^$|]} $name {\\&}]\\s*=\\s*(\\S*)\\s*\$" $text]
+    set found [regexp -all -inline -line "^\\s*[bg::quote $name]\\s*=\\s*(\\S*)\\s*\$" $text]
     if {[llength $found] != 2} {
         error "[expr {[llength $found] / 2}] lines '$name = number' in the ngspice output, not 1"
     }
@@ -221,7 +223,7 @@ proc bg::figure {text name} {
 # the one table that 'print VECTOR' writes after a dc sweep: {x y} pairs
 proc bg::table {text sweep vector} {
     set lines [split [string map {\r ""} $text] \n]
-    set heads [lsearch -all -regexp $lines "^Index\\s+[regsub -all {[][\\.*+?(){}^$|]} $sweep {\\&}]\\s+[regsub -all {[][\\.*+?(){}^$|]} $vector {\\&}]\\s*\$"]
+    set heads [lsearch -all -regexp $lines "^Index\\s+[bg::quote $sweep]\\s+[bg::quote $vector]\\s*\$"]
     if {[llength $heads] != 1} {
         error "[llength $heads] tables of $vector against $sweep in the ngspice output, not 1"
     }

@@ -9,8 +9,8 @@ namespace eval tc {
     # between its points at 25 and 30 C. linear interpolation there errs by
     # |VREF''| (27 - 25)(30 - 27) / 2 = 3 |VREF''|. the tt sweep's second
     # differences at 25 and 30 C, 19.3 and 20.7 uV over (5 C)^2, give at most
-    # 0.83 uV/C^2 and so 2.5 uV of the 10 uV allowed (that run read 2.41 uV).
-    # a parabola holding the tc_box row's whole 60 ppm/C (4.8 mV at 0.64 V)
+    # 0.83 uV/C^2 and so 2.5 uV of the 10 uV allowed; the tt, ss and ff runs
+    # read 2.41, 3.18 and 0.80 uV there. a parabola holding the tc_box row's whole 60 ppm/C (4.8 mV at 0.64 V)
     # with its vertex at 22.5 C would give 8 x 4.8 mV / (125 C)^2 = 2.5 uV/C^2
     # and 7.4 uV
     variable checks {-40 m40 27 27 85 85}
