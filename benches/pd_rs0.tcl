@@ -372,9 +372,9 @@ proc pdrs0::first_error {text} {
     return $singular
 }
 
-# batch run in the deck's folder, one thread; init holds the .spiceinit
-# lines. the output is stdout, then stderr
-proc pdrs0::ngspice {deck init {cmd ngspice}} {
+# batch run in the deck's folder, one thread; init holds the .spiceinit lines.
+# a log file, if named, takes the output before it is judged
+proc pdrs0::ngspice {deck init {cmd ngspice} {log ""}} {
     set dir [file dirname [file normalize $deck]]
     set fh [open [file join $dir .spiceinit] w]
     puts $fh [join [linsert $init 0 "set num_threads=1"] \n]
@@ -384,18 +384,26 @@ proc pdrs0::ngspice {deck init {cmd ngspice}} {
     set ::env(SPICE_USERINIT_DIR) $dir
     set here [pwd]
     cd $dir
-    # stderr apart: its notes would otherwise break stdout's lines in two
-    set notes [file join $dir [file rootname [file tail $deck]].stderr]
-    set rc [catch {exec -ignorestderr -- $cmd -b [file tail $deck] 2> $notes} out opts]
-    if {[file exists $notes]} {
-        set fh [open $notes r]
-        append out \n [read $fh]
+    # stderr apart, then after stdout: merged, ngspice's stepping notes
+    # landed inside the lines that print wrote
+    set err [file join $dir [file rootname [file tail $deck]].stderr]
+    set rc [catch {exec -- $cmd -b [file tail $deck] 2> $err} out opts]
+    if {[file exists $err]} {
+        set fh [open $err r]
+        set notes [read $fh]
         close $fh
+        file delete $err
+        if {$notes ne ""} { set out "[string trimright $out \n]\n$notes" }
     }
     cd $here
     array unset ::env OMP_NUM_THREADS
     array unset ::env SPICE_USERINIT_DIR
     array set ::env $saved
+    if {$log ne "" && ($rc == 0 || [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS")} {
+        set fh [open $log w]
+        puts -nonewline $fh $out
+        close $fh
+    }
     if {$rc} {
         set code [dict get $opts -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
