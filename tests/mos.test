@@ -37,24 +37,24 @@ test mos-counts-dp_n_min "dp_n_min: 1 + 2 units of nfet_01v8, no dummy, ports {D
     mt::counts dp_n_min
 } -result {{D1 D2 G1 G2 S VSS} 3 {{XA* D1 G1 S VSS} 1 {XB* D2 G2 S VSS} 2} sizes {{sky130_fd_pr__nfet_01v8 w=0.42 l=0.15}} duplicate_names 0}
 
-# the ptat pairs of blocks/bandgap/sizes.tcl: 4:14, 4:14, 4:15 of
+# the ptat pairs of blocks/bandgap/sizes.tcl: 4:12, 4:15, 4:16 of
 # pfet_01v8_lvt, w 4, l 16, one row with one dummy at each end, body on S:
-# 4 + 14 + 2 = 20 and 4 + 15 + 2 = 21 devices
-test mos-counts-dp_bgr_ptat1 "dp_bgr_ptat1: 4 + 14 units and 2 dummies, body on S, ports {D1 D2 G1 G2 S}" -body {
+# 4 + 12 + 2 = 18, 4 + 15 + 2 = 21 and 4 + 16 + 2 = 22 devices
+test mos-counts-dp_bgr_ptat1 "dp_bgr_ptat1: 4 + 12 units and 2 dummies, body on S, ports {D1 D2 G1 G2 S}" -body {
     mt::counts dp_bgr_ptat1
-} -result {{D1 D2 G1 G2 S} 20 {{XA* D1 G1 S S} 4 {XB* D2 G2 S S} 14 {XD* S S S S} 2} sizes {{sky130_fd_pr__pfet_01v8_lvt w=4 l=16}} duplicate_names 0}
-test mos-counts-dp_bgr_ptat2 "dp_bgr_ptat2: 4 + 14 units and 2 dummies, body on S, ports {D1 D2 G1 G2 S}" -body {
+} -result {{D1 D2 G1 G2 S} 18 {{XA* D1 G1 S S} 4 {XB* D2 G2 S S} 12 {XD* S S S S} 2} sizes {{sky130_fd_pr__pfet_01v8_lvt w=4 l=16}} duplicate_names 0}
+test mos-counts-dp_bgr_ptat2 "dp_bgr_ptat2: 4 + 15 units and 2 dummies, body on S, ports {D1 D2 G1 G2 S}" -body {
     mt::counts dp_bgr_ptat2
-} -result {{D1 D2 G1 G2 S} 20 {{XA* D1 G1 S S} 4 {XB* D2 G2 S S} 14 {XD* S S S S} 2} sizes {{sky130_fd_pr__pfet_01v8_lvt w=4 l=16}} duplicate_names 0}
-test mos-counts-dp_bgr_ptat3 "dp_bgr_ptat3: 4 + 15 units and 2 dummies, body on S, ports {D1 D2 G1 G2 S}" -body {
-    mt::counts dp_bgr_ptat3
 } -result {{D1 D2 G1 G2 S} 21 {{XA* D1 G1 S S} 4 {XB* D2 G2 S S} 15 {XD* S S S S} 2} sizes {{sky130_fd_pr__pfet_01v8_lvt w=4 l=16}} duplicate_names 0}
+test mos-counts-dp_bgr_ptat3 "dp_bgr_ptat3: 4 + 16 units and 2 dummies, body on S, ports {D1 D2 G1 G2 S}" -body {
+    mt::counts dp_bgr_ptat3
+} -result {{D1 D2 G1 G2 S} 22 {{XA* D1 G1 S S} 4 {XB* D2 G2 S S} 16 {XD* S S S S} 2} sizes {{sky130_fd_pr__pfet_01v8_lvt w=4 l=16}} duplicate_names 0}
 
-# dp_a1_in: the amp of sizes.tcl, 8:8 of nfet_01v8_lvt, w 8, l 8, cc2x2,
-# body VSS; two rows with one dummy at each end of each: 8 + 8 + 4 = 20
-test mos-counts-dp_a1_in "dp_a1_in: 8 + 8 units and 4 dummies of nfet_01v8_lvt, ports {D1 D2 G1 G2 S VSS}" -body {
+# dp_a1_in: the amp of sizes.tcl, 6:6 of nfet_01v8_lvt, w 8, l 8, cc2x2,
+# body VSS; two rows with one dummy at each end of each: 6 + 6 + 4 = 16
+test mos-counts-dp_a1_in "dp_a1_in: 6 + 6 units and 4 dummies of nfet_01v8_lvt, ports {D1 D2 G1 G2 S VSS}" -body {
     mt::counts dp_a1_in
-} -result {{D1 D2 G1 G2 S VSS} 20 {{XA* D1 G1 S VSS} 8 {XB* D2 G2 S VSS} 8 {XD* VSS VSS VSS VSS} 4} sizes {{sky130_fd_pr__nfet_01v8_lvt w=8 l=8}} duplicate_names 0}
+} -result {{D1 D2 G1 G2 S VSS} 16 {{XA* D1 G1 S VSS} 6 {XB* D2 G2 S VSS} 6 {XD* VSS VSS VSS VSS} 4} sizes {{sky130_fd_pr__nfet_01v8_lvt w=8 l=8}} duplicate_names 0}
 
 # dp_lvt_cc: 2:2 cc2x2, body S, two rows with one dummy at each end of each
 test mos-counts-dp_lvt_cc "dp_lvt_cc: 2 + 2 units and 4 dummies of nfet_01v8_lvt, body on S, ports {D1 D2 G1 G2 S}" -body {
@@ -71,11 +71,11 @@ test mos-counts-mir_n_min "mir_n_min: 1 + 1 units of nfet_01v8, no dummy, ports 
     mt::counts mir_n_min
 } -result {{G S D1 D2 VSS} 2 {{XM1_* D1 G S VSS} 1 {XM2_* D2 G S VSS} 1} sizes {{sky130_fd_pr__nfet_01v8 w=0.42 l=0.15}} duplicate_names 0}
 
-# mir_bgr: q1, q2 and amp of mirror_fingers of sizes.tcl, 16 16 8, of the
-# mirror unit, pfet_01v8_lvt, w 4, l 20; one dummy at each end: 16 + 16 + 8 + 2 = 42
-test mos-counts-mir_bgr "mir_bgr: 16, 16, 8 units and 2 dummies of pfet_01v8_lvt, ports {G S D1 D2 D3 VDD}" -body {
+# mir_bgr: q1, q2 and amp of mirror_fingers of sizes.tcl, 8 8 4, of the
+# mirror unit, pfet_01v8_lvt, w 4, l 20; one dummy at each end: 8 + 8 + 4 + 2 = 22
+test mos-counts-mir_bgr "mir_bgr: 8, 8, 4 units and 2 dummies of pfet_01v8_lvt, ports {G S D1 D2 D3 VDD}" -body {
     mt::counts mir_bgr
-} -result {{G S D1 D2 D3 VDD} 42 {{XD* VDD VDD VDD VDD} 2 {XM1_* D1 G S VDD} 16 {XM2_* D2 G S VDD} 16 {XM3_* D3 G S VDD} 8} sizes {{sky130_fd_pr__pfet_01v8_lvt w=4 l=20}} duplicate_names 0}
+} -result {{G S D1 D2 D3 VDD} 22 {{XD* VDD VDD VDD VDD} 2 {XM1_* D1 G S VDD} 8 {XM2_* D2 G S VDD} 8 {XM3_* D3 G S VDD} 4} sizes {{sky130_fd_pr__pfet_01v8_lvt w=4 l=20}} duplicate_names 0}
 
 # mir_hv_il: ratios 1:2:3 of 2 units, 2 + 4 + 6, two dummies at each end, body on S
 test mos-counts-mir_hv_il "mir_hv_il: 2 + 4 + 6 units and 4 dummies of pfet_g5v0d10v5, body on S, ports {G S D1 D2 D3}" -body {
@@ -186,40 +186,47 @@ proc mt::symmetric {cell kind} {
 test mos-rows-dp_n_min "dp_n_min: one row B A B read back from the .mag" -body {
     mt::rows dp_n_min
 } -result {{B A B}}
-# 4:14: the left half deals A 2, B 7 over 9 slots, slot i behind by 2i/9
-# and 7i/9 less what it holds. A takes slot 3 (6/9 against 21/9 - 2) and
-# slot 7 (14/9 - 1 against 49/9 - 5), B the rest: B B A B B B A B B, then
-# its mirror image
-test mos-rows-dp_bgr_ptat1 "dp_bgr_ptat1: one row D B B A B B B A B B B B A B B B A B B D" -body {
+# 4:12: the left half deals A 2, B 6 over 8 slots, slot i behind by 2i/8
+# and 6i/8 less what it holds. A takes slot 2 (4/8 against 12/8 - 1, the
+# tie to A) and slot 6 (12/8 - 1 against 36/8 - 4, the tie to A), B the
+# rest: B A B B B A B B, then its mirror image
+test mos-rows-dp_bgr_ptat1 "dp_bgr_ptat1: one row D B A B B B A B B B B A B B B A B D" -body {
     mt::rows dp_bgr_ptat1
-} -result {{D B B A B B B A B B B B A B B B A B B D}}
-test mos-rows-dp_bgr_ptat2 "dp_bgr_ptat2: one row D B B A B B B A B B B B A B B B A B B D" -body {
+} -result {{D B A B B B A B B B B A B B B A B D}}
+# 4:15: the left half deals A 2, B 7 over 9 slots, slot i behind by 2i/9
+# and 7i/9 less what it holds. A takes slot 3 (6/9 against 21/9 - 2) and
+# slot 7 (14/9 - 1 against 49/9 - 5), B the rest: B B A B B B A B B, the
+# odd B at the centre, then the mirror image
+test mos-rows-dp_bgr_ptat2 "dp_bgr_ptat2: one row D B B A B B B A B B B B B A B B B A B B D" -body {
     mt::rows dp_bgr_ptat2
-} -result {{D B B A B B B A B B B B A B B B A B B D}}
-# 4:15: the left half of 4:14, the odd B at the centre
-test mos-rows-dp_bgr_ptat3 "dp_bgr_ptat3: one row D B B A B B B A B B B B B A B B B A B B D" -body {
-    mt::rows dp_bgr_ptat3
 } -result {{D B B A B B B A B B B B B A B B B A B B D}}
+# 4:16: the left half deals A 2, B 8 over 10 slots, slot i behind by 2i/10
+# and 8i/10 less what it holds. A takes slot 3 (6/10 against 24/10 - 2)
+# and slot 8 (16/10 - 1 against 64/10 - 6), B the rest:
+# B B A B B B B A B B, then its mirror image
+test mos-rows-dp_bgr_ptat3 "dp_bgr_ptat3: one row D B B A B B B B A B B B B A B B B B A B B D" -body {
+    mt::rows dp_bgr_ptat3
+} -result {{D B B A B B B B A B B B B A B B B B A B B D}}
 test mos-rows-dp_hv_odd "dp_hv_odd: one row of 3:6, B A B B A B B A B, between two dummies a side" -body {
     mt::rows dp_hv_odd
 } -result {{D D B A B B A B B A B D D}}
 test mos-rows-mir_n_min "mir_n_min: one row D1 D2, no dummies" -body {
     mt::rows mir_n_min
 } -result {{D1 D2}}
-# 16:16:8: the left half deals 8, 8, 4 over 20 slots, slot i behind by
+# 8:8:4: the left half deals 4, 4, 2 over 10 slots, slot i behind by
 # 0.4i, 0.4i, 0.2i less what each holds. slots 1 to 5 go D1 (0.4, 0.4,
 # 0.2, the tie to D1), D2 (-0.2, 0.8, 0.4), D3 (0.2, 0.2, 0.6), D1 (0.6,
-# 0.6, -0.2), D2 (0, 1, 0); after them 2, 2, 1 are placed, each on its
-# share, so every five slots repeat them
-test mos-rows-mir_bgr "mir_bgr: D1 D2 D3 D1 D2 four times, then the mirror image, between one dummy a side" -body {
+# 0.6, -0.2, the tie to D1), D2 (0, 1, 0); after them 2, 2, 1 are placed,
+# each on its share, so slots 6 to 10 repeat them
+test mos-rows-mir_bgr "mir_bgr: D1 D2 D3 D1 D2 twice, then the mirror image, between one dummy a side" -body {
     mt::rows mir_bgr
-} -result {{D D1 D2 D3 D1 D2 D1 D2 D3 D1 D2 D1 D2 D3 D1 D2 D1 D2 D3 D1 D2 D2 D1 D3 D2 D1 D2 D1 D3 D2 D1 D2 D1 D3 D2 D1 D2 D1 D3 D2 D1 D}}
-# 8:8 cc2x2: the lower row deals A 4, B 4 over 8 slots, the tie of slot 1
-# to A, slot 2 to B (1 behind, A 0), and so on: A B A B A B A B; the
-# upper row turns it round
-test mos-rows-dp_a1_in "dp_a1_in: rows D A B A B A B A B D under D B A B A B A B A D" -body {
+} -result {{D D1 D2 D3 D1 D2 D1 D2 D3 D1 D2 D2 D1 D3 D2 D1 D2 D1 D3 D2 D1 D}}
+# 6:6 cc2x2: the lower row deals A 3, B 3 over 6 slots, the tie of slot 1
+# to A, slot 2 to B (1 behind, A 0), and so on: A B A B A B; the upper
+# row turns it round
+test mos-rows-dp_a1_in "dp_a1_in: rows D A B A B A B D under D B A B A B A D" -body {
     mt::rows dp_a1_in
-} -result {{D A B A B A B A B D} {D B A B A B A B A D}}
+} -result {{D A B A B A B D} {D B A B A B A D}}
 test mos-rows-dp_lvt_cc "dp_lvt_cc: rows D A B D under D B A D" -body {
     mt::rows dp_lvt_cc
 } -result {{D A B D} {D B A D}}
