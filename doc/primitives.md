@@ -738,15 +738,15 @@ the earlier device (A) on a tie. An odd count takes the centre, and the
 right half mirrors the left. Both centroids then lie on the centre of the
 row. A pair whose counts are both odd has no mirror-symmetric row, and it
 is refused. For example, 2:2 gives A B B A, 2:7 gives B A B B B B B A B,
-3:6 gives B A B B A B B A B and 4:14 (dp_bgr_ptat1) gives B B A B B B A B B
-B B A B B B A B B.
+3:6 gives B A B B A B B A B and 4:12 (dp_bgr_ptat1) gives B A B B B A B B
+B B A B B B A B.
 
 cc2x2 places half of the units of each device in the lower row, dealt the
 same way, and the upper row is the lower row reversed. Each device then has
 its units point-symmetric about the centre of the array, and the two
-devices cross in the manner of a cross-coupled quad. For 8:8 (dp_a1_in)
-the lower row is A B A B A B A B and the upper row B A B A B A B A. Both
-counts must be even.
+devices cross in the manner of a cross-coupled quad. For 6:6 (dp_a1_in)
+the lower row is A B A B A B and the upper row B A B A B A. Both counts
+must be even.
 
 ### Parameters
 
@@ -823,10 +823,10 @@ BODY BODY`, where BODY is the body net (S with body S).
 | cell | parameters | size (um) | area (um2) | lvs |
 |---|---|---|---|---|
 | dp_n_min | nfet_01v8, w 0.42, l 0.15, 1:2 ABBA (B A B), no dummies, ring 0.29, VSS | 4.31 x 4.73 | 22.71 | 3 devices, 6 ports |
-| dp_bgr_ptat1 | pfet_01v8_lvt, w 4, l 16, 4:14 ABBA, 1 dummy at each end, body S (the bandgap's first PTAT pair, from `blocks/bandgap/sizes.tcl`) | 338.77 x 9.53 | 3228.5 | 20 devices, 5 ports |
-| dp_bgr_ptat2 | as dp_bgr_ptat1, 4:14 (the second PTAT pair) | 338.77 x 9.53 | 3228.5 | 20 devices, 5 ports |
-| dp_bgr_ptat3 | as dp_bgr_ptat1, 4:15 (the third PTAT pair) | 355.62 x 9.53 | 3389.1 | 21 devices, 5 ports |
-| dp_a1_in | nfet_01v8_lvt, w 8, l 8, 8:8 cc2x2, 1 dummy at each end of each row, VSS (A1's input pair, the key amp of `blocks/bandgap/sizes.tcl`) | 92.51 x 25.86 | 2422.0 | 20 devices, 6 ports |
+| dp_bgr_ptat1 | pfet_01v8_lvt, w 4, l 16, 4:12 ABBA, 1 dummy at each end, body S (the bandgap's first PTAT pair, from `blocks/bandgap/sizes.tcl`) | 305.07 x 9.53 | 2907.3 | 18 devices, 5 ports |
+| dp_bgr_ptat2 | as dp_bgr_ptat1, 4:15 (the second PTAT pair) | 355.62 x 9.53 | 3389.1 | 21 devices, 5 ports |
+| dp_bgr_ptat3 | as dp_bgr_ptat1, 4:16 (the third PTAT pair) | 372.47 x 9.53 | 3549.6 | 22 devices, 5 ports |
+| dp_a1_in | nfet_01v8_lvt, w 8, l 8, 6:6 cc2x2, 1 dummy at each end of each row, VSS (A1's input pair, the key amp of `blocks/bandgap/sizes.tcl`) | 74.81 x 25.86 | 1959.8 | 16 devices, 6 ports |
 | dp_lvt_cc | nfet_01v8_lvt, w 0.42, l 0.15, 2:2 cc2x2 (A B under B A), 1 dummy at each end of each row, body S | 7.49 x 9.66 | 76.70 | 8 devices, 5 ports |
 | dp_hv_odd | nfet_g5v0d10v5, w 2, l 0.5, 3:6 ABBA, 2 dummies at each end, ring 0.41, GND | 19.46 x 7.59 | 158.92 | 13 devices, 6 ports |
 
@@ -848,8 +848,8 @@ diff_pair, with k devices. The left half holds half of the units of each
 output, each slot goes to the output furthest behind its share (the lower
 output on a tie), an odd count takes the centre, and the right half mirrors
 the left. All centroids then lie on the centre of the row, and at most one
-output may have an odd count. For ratios {16 16 8} (mir_bgr) the left half
-is D1 D2 D3 D1 D2 four times over, and the right half mirrors it.
+output may have an odd count. For ratios {8 8 4} (mir_bgr) the left half
+is D1 D2 D3 D1 D2 twice over, and the right half mirrors it.
 
 interleaved deals the units in turn, one to each output that has units
 left, from D1 upwards. Its centroids differ. For ratios {1 2 3} of 2 units
@@ -901,11 +901,11 @@ output k, and the dummies `XD1` .. on `BODY BODY BODY BODY`.
   a mirror of ten outputs has 12 tracks (6.24 um at 0.52 um a track) on
   that side.
 - The row grows by one unit pitch (l + 0.85 um, or l + 0.88 um for the 5 V
-  devices) a unit. mir_bgr is 877.47 um long for 42 units of l 20 um. Its
-  units take 42 x 20.85 = 875.70 um less the one diffusion gap (0.27 um)
+  devices) a unit. mir_bgr is 460.47 um long for 22 units of l 20 um. Its
+  units take 22 x 20.85 = 458.70 um less the one diffusion gap (0.27 um)
   that no unit follows, and the cell adds 0.50 um inside the ring at each
   end, the ring (2 x 0.34 um) and the n-well beyond it (2 x 0.18 um), so
-  875.70 - 0.27 + 1.00 + 0.68 + 0.36 = 877.47 um.
+  458.70 - 0.27 + 1.00 + 0.68 + 0.36 = 460.47 um.
 - mir_bgr holds the three legs of the bandgap's core, q1, q2 and the
   amplifier's leg (D1, D2 and D3), with the counts of mirror_fingers and
   the unit of the key mirror of `blocks/bandgap/sizes.tcl`. The legs
@@ -918,7 +918,7 @@ output k, and the dummies `XD1` .. on `BODY BODY BODY BODY`.
 | cell | parameters | size (um) | area (um2) | lvs |
 |---|---|---|---|---|
 | mir_n_min | nfet_01v8, w 0.42, l 0.15, ratios {1 1}, interleaved, no dummies, ring 0.29, VSS | 3.31 x 4.21 | 15.88 | 2 devices, 5 ports |
-| mir_bgr | pfet_01v8_lvt, w 4, l 20, ratios {16 16 8} (q1, q2 and amp of mirror_fingers of `blocks/bandgap/sizes.tcl`), symmetric, 1 dummy at each end, VDD (the PMOS mirror of the bandgap's core) | 877.47 x 10.05 | 8818.6 | 42 devices, 6 ports |
+| mir_bgr | pfet_01v8_lvt, w 4, l 20, ratios {8 8 4} (q1, q2 and amp of mirror_fingers of `blocks/bandgap/sizes.tcl`), symmetric, 1 dummy at each end, VDD (the PMOS mirror of the bandgap's core) | 460.47 x 10.05 | 4627.7 | 22 devices, 6 ports |
 | mir_hv_il | pfet_g5v0d10v5, w 3, l 1, ratios {1 2 3} of 2 units, interleaved, 2 dummies at each end, body S | 32.12 x 8.83 | 283.62 | 16 devices, 5 ports |
 
 ## mim_array
@@ -1246,7 +1246,7 @@ read their hand figures: 830.000, 700.000 and 390.000 nm (resistor
 arrays), 1000.000 and 10966.667 nm (mirrors) and 2840.000 and 1075.556 nm
 (MiM arrays). The same run catches the three faults (faults, 3 of 3).
 
-`make geomcheck` on commit 961e966, with the sizes of commit bf05157,
+`make geomcheck` on commit 42a8dc7, with the sizes of commit 5042dd7,
 reads the same three figures. dp_bgr_ptat1 .. 3 and dp_a1_in read 0.000 nm
 between D1 and D2, and mir_bgr reads 0.000 nm for each of its three pairs
 of D1, D2 and D3, with dp_a1_in in its p-tap ring on VSS.
@@ -1316,8 +1316,8 @@ passes on 13 of 16 cells and stops on the three guard rings. The sizes,
 areas and wiring capacitances of the mim cells come from this run.
 
 The sizes, areas and lvs counts of dp_bgr_ptat1 .. 3, dp_a1_in and mir_bgr
-come from `signoff run signoff/primitives.toml` on commit 961e966
-(2026-12-25), built from the sizes of commit bf05157 after `make
+come from `signoff run signoff/primitives.toml` on commit 42a8dc7
+(2026-12-25), built from the sizes of commit 5042dd7 after `make
 primitives` and `make views`. That run ends SIGNOFF OPEN with 7 checks
 passed and lvs open. lock (3 of 3), drc (26 of 26), pex (26 of 26), lef
 (78 of 78), rebuilt (52 of 52), spec (3 of 3) and faults (3 of 3) pass,
@@ -1329,8 +1329,8 @@ cells read the same areas in this run as in the runs above.
 The bandgap's cells of the sweep take 1214.4 + 874.56 + 3871.1 = 5960.1 um2
 together (areas of these runs), against the stretch row area of 50,000 um2
 for the whole bandgap. With the three PTAT pairs, the core's PMOS mirror
-and A1's input pair (3228.5 + 3228.5 + 3389.1 + 8818.6 + 2422.0 =
-21086.7 um2, in the run on 961e966) they take 27046.8 um2. The mirror's
+and A1's input pair (2907.3 + 3389.1 + 3549.6 + 4627.7 + 1959.8 =
+16433.5 um2, in the run on 42a8dc7) they take 22393.6 um2. The mirror's
 legs outside mir_bgr are not counted.
 
 ## Known limits
@@ -1356,8 +1356,8 @@ legs outside mir_bgr are not counted.
   a tall cc2x2 pair or a mirror of many outputs is limited in w (see the
   MOS row under diff_pair).
 - ABBA and symmetric draw one row, so the bandgap's PTAT pairs and mirror
-  are long and low. dp_bgr_ptat3 is 355.62 x 9.53 um and mir_bgr
-  877.47 x 10.05 um (signoff run on 961e966). A linear gradient cancels
+  are long and low. dp_bgr_ptat3 is 372.47 x 9.53 um and mir_bgr
+  460.47 x 10.05 um (signoff run on 42a8dc7). A linear gradient cancels
   along the row, but no pattern of two or more rows is drawn for these
   cells.
 - The wiring of mim_array adds unequal capacitance to capacitors of one
