@@ -439,26 +439,26 @@ test bandgap_bench-10.4 {the tc bench at tt runs clean} -body {
     set rc
 } -result 0
 
-test bandgap_bench-10.5 {tc_box_ppm equals the box on its sweep, whose ends equal two op runs at -40 and 85 C within 10 uV} -body {
+test bandgap_bench-10.5 {tc_box_ppm equals the box on its sweep, whose highest and lowest points equal two op runs within 10 uV} -body {
     set table [bg::table [bgt::slurp [file join $::bgt::tc_dir tc.out]] temp-sweep v(vref)]
+    set ys [lmap row $table {lindex $row 1}]
+    set high [lindex $table [lsearch -exact $ys [tcl::mathfunc::max {*}$ys]]]
+    set low [lindex $table [lsearch -exact $ys [tcl::mathfunc::min {*}$ys]]]
     set ops {}
-    foreach t {-40 85} {
+    foreach t [list [expr {round([lindex $high 0])}] [expr {round([lindex $low 0])}]] {
         lassign [bgt::bench op [bgt::settings $t 1.8]] rc out
         puts "op bench at tt, $t C (exit $rc): [string map {\n {; }} $out]"
         lappend ops [dict get [bgt::figures $out] vref_v]
     }
-    set ys [lmap row $table {lindex $row 1}]
     set mean [expr {[tcl::mathop::+ {*}$ys] / double([llength $ys])}]
-    set hand [expr {([tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]) / ($mean * 125) * 1e6}]
-    set ends [expr {abs([lindex $ops 0] - [lindex $ops 1]) / ($mean * 125) * 1e6}]
+    set hand [expr {([lindex $high 1] - [lindex $low 1]) / ($mean * 125) * 1e6}]
+    set apart [expr {([lindex $ops 0] - [lindex $ops 1]) / ($mean * 125) * 1e6}]
     set box [dict get $::bgt::tc_figures tc_box_ppm]
-    puts [format "tc_box_ppm %.4f; the formula on the sweep %.4f; on the op runs %.4f; the ends less the ops %.3g, %.3g uV" \
-              $box $hand $ends [expr {1e6 * ([lindex $table 0 1] - [lindex $ops 0])}] [expr {1e6 * ([lindex $table end 1] - [lindex $ops 1])}]]
-    # at tt VREF falls over the whole sweep, so the ends hold its max and min
-    list [expr {[lindex $table 0 1] == [tcl::mathfunc::max {*}$ys] && [lindex $table end 1] == [tcl::mathfunc::min {*}$ys]}] \
-         [expr {abs([lindex $table 0 1] - [lindex $ops 0]) <= 10e-6}] [expr {abs([lindex $table end 1] - [lindex $ops 1]) <= 10e-6}] \
-         [expr {abs($box - $hand) < 1e-3}] [expr {abs($box - $ends) < 0.2}]
-} -result {1 1 1 1 1}
+    puts [format "tc_box_ppm %.4f; the formula on the sweep %.4f; on the op runs at %g and %g C %.4f; the sweep less the ops %.3g, %.3g uV" \
+              $box $hand [lindex $high 0] [lindex $low 0] $apart [expr {1e6 * ([lindex $high 1] - [lindex $ops 0])}] [expr {1e6 * ([lindex $low 1] - [lindex $ops 1])}]]
+    list [expr {abs([lindex $high 1] - [lindex $ops 0]) <= 10e-6}] [expr {abs([lindex $low 1] - [lindex $ops 1]) <= 10e-6}] \
+         [expr {abs($box - $hand) < 1e-3}] [expr {abs($box - $apart) < 0.2}]
+} -result {1 1 1 1}
 
 # the tc log, its stepping lines taken out, through the fake ngspice
 test bandgap_bench-10.6 {the tc bench passes its own log cleaned of stepping, and fails it with the 85 C point planted 43.49 mV off} -body {

@@ -377,7 +377,7 @@ test schematic-2.4 {the n-well of every unit of R3, the dummies with them, is R3
 } -result 1
 
 test schematic-2.5 {R1 is one string of r1_units of r1_device and r1_l from Q2's emitter, its body on VSS} -body {
-    set r1 [schem::of $schem::devices [dict get $schem::sizes r1_device]]
+    set r1 [lmap d [schem::of $schem::devices [dict get $schem::sizes r1_device]] {expr {[string match *.xr1_* [lindex $d 0]] ? $d : [continue]}}]
     set q [schem::of $schem::devices pnp_05v5_[dict get $schem::sizes pnp_device]]
     set emitters [dict create]
     foreach d $q { dict incr emitters [lindex $d 2 2] }
@@ -386,6 +386,21 @@ test schematic-2.5 {R1 is one string of r1_units of r1_device and r1_l from Q2's
     list [expr {[llength [schem::chain $units $q2]] == [dict get $schem::sizes r1_units]}] \
         [lsort -unique [lmap d $r1 {list [lindex $d 2 2] [dict get [lindex $d 3] l]}]]
 } -result [list 1 [list [list VSS [dict get $schem::sizes r1_l]]]]
+
+# q2's drain resistor continues R1's string above PTOP, R1's kind on VSS
+test schematic-2.7 {the drain resistor is one string of its units, device and l from R1's top, its body on VSS} -body {
+    set drain [dict get $schem::sizes drain_resistor]
+    set rd [lmap d [schem::of $schem::devices [dict get $drain device]] {expr {[string match *.xrd_* [lindex $d 0]] ? $d : [continue]}}]
+    set r1 [lmap d [schem::of $schem::devices [dict get $schem::sizes r1_device]] {expr {[string match *.xr1_* [lindex $d 0]] ? $d : [continue]}}]
+    set q [schem::of $schem::devices pnp_05v5_[dict get $schem::sizes pnp_device]]
+    set emitters [dict create]
+    foreach d $q { dict incr emitters [lindex $d 2 2] }
+    set q2 [lmap {e c} $emitters {expr {$c == [dict get $schem::sizes n] ? $e : [continue]}}]
+    set top [lindex [schem::chain [lmap d $r1 {list [lindex $d 0] [lindex $d 1] [lrange [lindex $d 2] 0 1]}] $q2] end]
+    set units [lmap d $rd {list [lindex $d 0] [lindex $d 1] [lrange [lindex $d 2] 0 1]}]
+    list [expr {[llength [schem::chain $units $top]] == [dict get $drain units]}] \
+        [lsort -unique [lmap d $rd {list [lindex $d 2 2] [dict get [lindex $d 3] l]}]]
+} -result [list 1 [list [list VSS [dict get $schem::sizes drain_resistor l]]]]
 
 # the core's ports after VBIAS are its taps, in order, on the trim's inputs
 test schematic-2.6 {the core's taps lie at the units of trim_taps from Q1, and feed the trim in their order} -body {
