@@ -1,0 +1,426 @@
+# DORIC bandgap: reference manual
+
+The bandgap is a curvature-compensated voltage reference for a supply of
+1.5 to 1.8 V. It follows the reference architecture of "A sub-1V 78-nA
+bandgap reference with curvature compensation" (section 2, Fig. 6) and is
+made of kit devices of sky130A only. Its schematic is written by
+`blocks/bandgap/schematic.tcl` from the sizes in `blocks/bandgap/sizes.tcl`,
+which the sizing script writes (`doc/sizing.md`). `make bandgap` writes the
+netlist to `build/spice/bandgap.spice`. The bandgap is not laid out yet, and
+all figures in this manual are of the schematic. The runs that made the
+figures are listed under Sources of the figures.
+
+## Design
+
+### Circuit
+
+The core sets a current I that is proportional to absolute temperature. Q1
+(one unit) and Q2 (N = 8 units) of pnp_05v5_W3p40L3p40 each take I from a
+PMOS mirror leg. The amplifier A1 holds the top of R1, above Q2, at the
+emitter of Q1, and I R1 equals Delta V_EB (eq. 7). R3 lies in series above
+Q1 as one string of 109 units with 16 taps. The trim takes one tap to the
+net VCTAT, which is V_EB1 + I R3 at that tap (eq. 8). The T^2 term of I R3
+cancels the curvature of V_EB1 in part. The divider halves VCTAT into
+VCTAT_HALF, and three PTAT stages in cascade each add eta VT ln(K2/K1) and an
+offset (eq. 4 and eq. 11), which gives VREF. The output of A1, VBIAS, drives
+the gates of all PMOS mirror legs: the two core branches, the bias legs of
+A1 and of the buffer of the divider, and the three PTAT tails.
+
+| instance | sub-cell | nets |
+|---|---|---|
+| Xcore | bgr_core | VBIAS, TAP49 to TAP109, VDD, VSS |
+| Xtrim | bgr_trim | TAP49 to TAP109, VCTAT, T0 to T3, VDD, VSS |
+| Xdivider | bgr_divider | VCTAT, VCTAT_HALF, VBIAS, VDD, VSS |
+| Xptat1 | bgr_ptat1 | VCTAT_HALF to VPTAT1, VBIAS, VDD, VSS |
+| Xptat2 | bgr_ptat2 | VPTAT1 to VPTAT2, VBIAS, VDD, VSS |
+| Xptat3 | bgr_ptat3 | VPTAT2 to VREF, VBIAS, VDD, VSS |
+
+bgr_core holds the instances of bgr_amp (A1) and bgr_startup. The netlist
+holds no ideal element (`tests/schematic.test`, case schematic-1.4).
+
+### Ports of bandgap
+
+| order | name | use |
+|---|---|---|
+| 1 | VDD | supply, 1.5 to 1.8 V, 1.8 V nominal |
+| 2 | VSS | ground, which is also the substrate and the collector of the PNPs |
+| 3 | VREF | the reference output, with no capacitor on it |
+| 4 to 7 | T0, T1, T2, T3 | the trim code, T3 the most significant bit. A high bit is tied to VDD and a low bit to VSS. The default code 8 has T3 high and T2 to T0 low. |
+
+The labelled nets VBIAS, VCTAT, VCTAT_HALF, VPTAT1 and VPTAT2 of the top
+cell are probed by the benches and the faults.
+
+### bgr_core
+
+| order | port | use |
+|---|---|---|
+| 1 | VBIAS | the gate net of the PMOS mirror, driven by A1 |
+| 2 to 17 | TAP49, TAP53 .. TAP109 | the taps of R3, named by their count of units above the emitter of Q1 |
+| 18, 19 | VDD, VSS | supply and ground |
+
+| device | kit device | size (um) | count | nets |
+|---|---|---|---|---|
+| Q1 | pnp_05v5_W3p40L3p40 | | 1 | emitter X, base and collector VSS |
+| Q2 | pnp_05v5_W3p40L3p40 | | 8 | emitter Y, base and collector VSS |
+| R1 | res_high_po_0p35 | l 44.72 | 8 in series | PTOP to Y, body VSS |
+| R3 | res_generic_pd | w 0.70, l 96.85 | 109 in series | X to TAP109, n-well on TAP109 |
+| R3 dummies | res_generic_pd | w 0.70, l 96.85 | 2 at each end | shorted on X and on TAP109, n-well on TAP109 |
+| drain resistor | res_high_po_0p35 | l 192.42 | 16 in series | Q2DRAIN to PTOP, body VSS |
+| q1 | pfet_01v8_lvt | 4 / 20 | 8 fingers | TAP109 from VDD, gate VBIAS |
+| q2 | pfet_01v8_lvt | 4 / 20 | 8 fingers | Q2DRAIN from VDD, gate VBIAS |
+| Xamp | bgr_amp | | 1 | INP on PTOP, INN on X |
+| Xstartup | bgr_startup | | 1 | SENSE on PTOP |
+
+R1 reads 363.66 kOhm at 27 C, and R3 reads 2195.2 kOhm at the default tap
+of 81 units (the sizing run). The n-wells of all R3 units, the dummies
+among them, lie on TAP109, the top node of the string, so that no junction
+of the string couples VDD into it ("Design review table", finding 17).
+
+The drain resistor holds the drain of q2 near the top of R3, so that both
+core branches see one VSD as VDD moves. Its l is set so that it equals the
+whole R3 string at 85 C (3165.8 kOhm against 3165.7 kOhm in the sizing
+run). The reference has no such resistor. It was first drawn of
+res_xhigh_po, whose behavioural body overflowed in ngspice's gmin stepping
+at ss ("out of range for ^"), as a comment of `sizing/size.tcl` records.
+
+### bgr_amp
+
+| order | port | use |
+|---|---|---|
+| 1 | INP | the input on the diode side of the load (PTOP, the top of R1) |
+| 2 | INN | the input on the output side (X, the emitter of Q1) |
+| 3 | VBIAS | the output |
+| 4, 5 | VDD, VSS | supply and ground |
+
+| device | kit device | size (um) | count | nets |
+|---|---|---|---|---|
+| bias leg | pfet_01v8_lvt | 4 / 20 | 4 fingers | NB from VDD, gate VBIAS |
+| bias diode | nfet_01v8 | 2 / 8 | 4 fingers | NB, diode-connected |
+| tail | nfet_01v8 | 2 / 8 | 4 fingers | TAIL, gate NB |
+| input pair | nfet_01v8_lvt | 8 / 8 | 6 fingers a side | drains DA and VBIAS, body VSS |
+| load | pfet_01v8_lvt | 4 / 20 | 2 fingers a side | diode on DA, output on VBIAS |
+
+A1 has an NMOS input pair of nfet_01v8_lvt. Its load is made of the mirror
+unit at the current density of the core (I/8 a finger), so that VBIAS sits
+at the diode voltage of the load when the inputs balance. The amplifier is
+self-biased: its tail copies a leg of its output, a bias leg on VBIAS
+into an NMOS diode. DORIC architecture, section 5, asks for high- and
+low-threshold PMOS in A1, as in the reference. At 1.5 V, with the emitter of
+Q1 near 0.76 V at -40 C, a PMOS input pair leaves no headroom for its tail.
+This was found in a scratch run made during design and not committed. The
+NMOS pair is a deviation from the plan and is written down here.
+
+### bgr_startup
+
+| order | port | use |
+|---|---|---|
+| 1 | VBIAS | pulled to VSS while the core is off |
+| 2 | SENSE | PTOP, which rises once the core runs |
+| 3, 4 | VDD, VSS | supply and ground |
+
+| device | kit device | size (um) | count | nets |
+|---|---|---|---|---|
+| pull-up | pfet_01v8 | 1 / 20 | 2 in series | diode-connected from VDD to S, each body on its source |
+| sense | nfet_01v8 | 1 / 1 | 1 | S to VSS, gate SENSE |
+| start-up device | nfet_01v8 | 1 / 1 | 1 | VBIAS to VSS, gate S |
+
+In the zero-current state PTOP is low, the pull-ups hold S high and the
+start-up device pulls VBIAS towards VSS, which turns the mirror on. Once the
+core runs, the sense device on PTOP (the positive input of A1, as in
+section 2.5 of the reference) pulls S low and the start-up device lets go.
+The pull-ups then carry nanoamps. No startup bench exists yet. A scratch
+transient started the reference from a 10 us supply ramp at ss, -40 C and
+1.5 V, at ff, 85 C and at tt, 27 C and 1.8 V. That run is not committed and
+gives no figure of this manual.
+
+### bgr_trim
+
+| order | port | use |
+|---|---|---|
+| 1 to 16 | TAP49 .. TAP109 | the taps of R3 |
+| 17 | OUT | the selected tap, VCTAT |
+| 18 to 21 | T0, T1, T2, T3 | the code |
+| 22, 23 | VDD, VSS | supply and ground |
+
+The trim is a 16:1 tree of transmission gates in four levels. Bit b selects
+at level b, and a low bit passes the lower tap. Code c takes tap c of the
+list 49, 53 .. 109 (49 + 4c units above the emitter of Q1). Each of the 60
+switch devices and of the 8 devices of the four inverters is pfet_01v8 or
+nfet_01v8 of 0.42 / 0.15 um. The tap feeds the gates of the divider and its
+buffer only, and no switch carries DC current ("Design review table",
+finding 5). The default code is 8, the tap at 81 units.
+
+### bgr_divider
+
+| order | port | use |
+|---|---|---|
+| 1 | VCTAT | the input |
+| 2 | VCTAT_HALF | the output, VCTAT / 2 |
+| 3 | VBIAS | the bias of the buffer |
+| 4, 5 | VDD, VSS | supply and ground |
+
+| device | kit device | size (um) | count | nets |
+|---|---|---|---|---|
+| upper | nfet_01v8 | 2 / 20 | 2 in series | DRAIN to VCTAT_HALF, gate VCTAT, body VCTAT_HALF |
+| lower | nfet_01v8 | 2 / 20 | 2 in series | VCTAT_HALF to VSS, gate VCTAT_HALF, body VSS |
+| buffer bias leg | pfet_01v8_lvt | 4 / 20 | 4 fingers | NB from VDD, gate VBIAS |
+| buffer bias diode | nfet_01v8 | 2 / 8 | 4 fingers | NB, diode-connected |
+| buffer tail | nfet_01v8 | 2 / 8 | 4 fingers | TAIL, gate NB |
+| buffer pair | nfet_01v8_lvt | 2 / 2 | 1 finger a side | gate VCTAT (drain DA), gate and drain DRAIN |
+| buffer load | pfet_01v8_lvt | 4 / 20 | 2 fingers a side | diode on DA, output on DRAIN |
+
+The two stacks are alike, and the upper one has its body on its source,
+which is an isolated p-well in the layout ("Design review table",
+finding 21). A five-transistor buffer with an NMOS input pair holds the
+drain of the upper stack at VCTAT (Fig. 5b of the reference). With equal
+drain and gate voltages, both stacks run as diode-connected devices of one
+size and one current with their bodies on their sources, and each takes a
+VGS of VCTAT / 2. The stacks carry nanoamps set by that VGS, and VCTAT
+carries no DC current.
+
+### bgr_ptat1, bgr_ptat2, bgr_ptat3
+
+| order | port | use |
+|---|---|---|
+| 1 | IN | the input, at the gates of the small side |
+| 2 | OUT | the output, IN plus the V_PTAT of the stage |
+| 3 | VBIAS | the gate of the tail |
+| 4, 5 | VDD, VSS | supply and ground |
+
+| device | kit device | size (um) | count | nets |
+|---|---|---|---|---|
+| tail | pfet_01v8_lvt | 4 / 20 | 4 fingers | CS from VDD, gate VBIAS |
+| small side (K1) | pfet_01v8_lvt | 4 / 16 | 4 fingers | gate IN, drain D1, body CS |
+| large side (K2) | pfet_01v8_lvt | 4 / 16 | 12, 15 and 16 fingers in stages 1, 2 and 3 | gate and drain OUT, body CS |
+| load | nfet_01v8 | 1 / 16 | 4 fingers a side | diode on D1, output on OUT |
+
+Each stage is the one-stage follower of the reference (section 2.2,
+Fig. 3). The pair sits in a separate n-well on its common source CS
+("Design review table", finding 7). The large side is diode-connected
+through the loop, with OUT on its gate and drain, so that its VSD equals its
+VSG. The tail is the mirror unit at I/2. The stages run in moderate
+inversion, and step 3 of the sizing finds an offset of 25.44 mV for each
+unit of ln(K2/K1), 91 % of the PTAT term at 27 C (`doc/sizing.md`). The
+offset lifts VREF above V_BG / 2, and the sizing sets R3 by VREF for this
+reason. diff_pair draws at most 16 fingers a side. The small side is held
+at 4 fingers, and the large side has 16 at most.
+
+### Mirror legs and currents
+
+The mirror unit is one device of pfet_01v8_lvt, 4 / 20 um, a finger (no
+stack). A mirror of pfet_01v8 at the core current needed about 1.14 V of
+VSG at -40 C in a scratch device run made during design (not committed),
+which would put VBIAS at 0.36 V at a 1.5 V supply.
+
+| leg | fingers of the unit | current |
+|---|---|---|
+| q1, q2 | 8 each | I each |
+| bias leg of A1, copied by its tail | 4 | I/2 each |
+| load of A1 | 2 a side | I/4 a side |
+| bias leg of the buffer, copied by its tail | 4 | I/2 each |
+| load of the buffer | 2 a side | I/4 a side |
+| PTAT tails | 4 each | I/2 each |
+
+The branches from VDD carry 5.5 I in all, and the divider stacks and the
+pull-ups of the start-up carry nanoamps beside them. I is 150 nA at tt,
+27 C by design. q1, q2 and the bias leg of A1 form the matched array mir_bgr
+(8:8:4) of the primitives sweep.
+
+### Decoupling
+
+VREF has no capacitor (`vref_cap_pf 0` in sizes.tcl). No row needs one. The
+sizing bounds it at 13.67 pF from the current of the last PTAT tail at ss,
+-40 C, and the generator places one square of cap_mim_m3_1 from VREF to VSS
+when vref_cap_pf is above zero (`tests/schematic.test`, case
+schematic-6.1).
+
+### Benches
+
+The benches are tclsh command benches of signoff
+(`benches/bandgap/op.tcl`, `tc.tcl` and `line.tcl`, with their shared code
+in `bench.tcl`). Each reads the netlist that signoff names and ties T3 to
+T0 to the supply and ground of the bench for the default code. It finds
+the 113 units of R3 (109 units and 4 dummies) under the instance, checks
+their count against sizes.tcl and writes the rs = 0 lines of
+`benches/pd_rs0.tcl` for them. Each run prints the largest junction current
+of an R3 unit and fails above 1 nA.
+
+| bench | figures | method |
+|---|---|---|
+| op | vref_v, idd_ua, vctat_v, vctat_half_v, divider_err_mv, junction_max_a | One op at the temperature and supply of the row. divider_err_mv is 1000 (V(VCTAT_HALF) - V(VCTAT) / 2). |
+| tc | tc_box_ppm, the ops and the departures of the sweep from them | Ops at -40, 27 and 85 C, then `dc temp -40 85 5`. The box is (max - min) / (mean x 125 C). The run fails when the sweep departs from an op by more than 10 uV at VREF. |
+| line | dvref_mv, vref_at_ref_v | `dc vdd 1.5 1.8 0.01` at the temperature of the row. The figure is the largest departure of VREF from the point at 1.8 V. |
+
+The ops and sweeps of the loop go through ngspice's gmin stepping at most
+points, and a sweep needs it at almost all points. With an ideal
+amplifier of gain 1000 in place of A1, a supply sweep by 10 mV still needed
+it at 10 of 31 points (scratch runs, not committed). The benches therefore
+take a true gmin stepping that completes after a failed dynamic one, and
+fail on source stepping, on a transient op and on a stepping that does not
+complete (`pdrs0::first_error`, tests pd_rs0-7.2, pd_rs0-7.3 and
+bandgap_bench-6.4). They set `.options reltol=1e-6 vntol=1e-9
+abstol=1e-15`. At the default tolerances a tt sweep read VREF 0.22 mV off
+its op, as the comment of `benches/bandgap/bench.tcl` records from a run
+made while the benches were written.
+
+## Normal operation
+
+At 1.8 V and the default code the op bench reads the figures below. At
+27 C, VREF and the supply current are the rows vref and iq further down.
+The op runs of this table read a junction current of 1.86 pA at most (ff,
+85 C).
+
+| corner | VREF at -40 / 85 C (V) | supply current at -40 / 85 C (uA) | VCTAT at -40 / 27 / 85 C (V) | VCTAT_HALF at 27 C (V) |
+|---|---|---|---|---|
+| tt | 0.6797 / 0.68085 | 0.66736 / 0.97652 | 1.0057 / 0.95952 / 0.92143 | 0.47976 |
+| ss | 0.67849 / 0.67672 | 0.60611 / 0.8848 | 1.0046 / 0.95755 / 0.91861 | 0.47877 |
+| ff | 0.68225 / 0.68685 | 0.75611 / 1.1111 | 1.0087 / 0.96415 / 0.9276 | 0.48208 |
+
+The tt figures come from the tt op run, and those of ss and ff from the
+nominal ops of the 300-sample runs. The current of the core, the drop
+across R3 and the output of each PTAT stage at tt, 27 C are in
+`doc/sizing.md`, step 7.
+
+## Rows
+
+### Binding rows on the schematic
+
+The locked rows of `signoff/bandgap.limits.toml` hold on the extracted
+layout at tt, at ss (resistors and capacitors high) and at ff (low). With no
+layout, `signoff run` holds the schematic item of each row, and each row
+stays open in `signoff/pending` until the layout is built (rows
+bandgap:spec:vref, iq, tc_box, line, divider and mc, "not met yet: the
+bandgap is not laid out"). The table gives each figure of the signoff run
+on e091ce0 with its margin to the nearer limit in parentheses. The rows
+line and divider give the worst of -40, 27 and 85 C at each corner.
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| vref, VREF at 27 C | 0.55 to 0.70 V | 0.68095 V (19.05 mV) | 0.67739 V (22.61 mV) | 0.68656 V (13.44 mV) |
+| iq, supply current at 27 C | at most 2 uA | 0.83652 uA (1.163 uA) | 0.75894 uA (1.241 uA) | 0.94907 uA (1.051 uA) |
+| tc_box, box TC from -40 to 85 C | at most 60 ppm/C | 17.671 ppm/C (42.33 ppm/C) | 25.523 ppm/C (34.48 ppm/C) | 55.281 ppm/C (4.72 ppm/C) |
+| line, VDD from 1.5 to 1.8 V | at most 1 mV | 0.032498 mV at 85 C (0.968 mV) | 0.025461 mV at 27 C (0.975 mV) | 0.067238 mV at 85 C (0.933 mV) |
+| divider, V(VCTAT_HALF) - V(VCTAT)/2 | -3 to 3 mV | 0.001476 mV at -40 C (2.999 mV) | 0.001215 mV at 27 C (2.999 mV) | 0.001734 mV at -40 C (2.998 mV) |
+| mc, sigma/mean of VREF, 30 samples at 27 C | at most 1.0 % | 0.548 % (0.452 %) | not sampled | not sampled |
+| psrr, at 100 Hz | at most -50 dB | not measured | not measured | not measured |
+| startup | at most 300 us | not measured | not measured | not measured |
+
+All six measured rows are met on the schematic. The ff corner takes
+resistors low, and iq at ff is the supply current with resistors low. The
+least margin is that of tc_box at ff. psrr and startup have no bench yet
+(bandgap:spec:psrr\* and bandgap:spec:startup\*).
+
+The rows line and divider at each temperature, in the same run:
+
+| temperature | line tt (mV) | line ss (mV) | line ff (mV) | divider tt (mV) | divider ss (mV) | divider ff (mV) |
+|---|---|---|---|---|---|---|
+| -40 C | 0.028526 | 0.020933 | 0.026043 | 0.001476 | 0.000917 | 0.001734 |
+| 27 C | 0.024905 | 0.025461 | 0.010648 | 0.00109 | 0.001215 | 0.000528 |
+| 85 C | 0.032498 | 0.022806 | 0.067238 | -0.000376 | 0.000332 | -0.001506 |
+
+### Mismatch
+
+The mc row of signoff samples tt only, with 30 fixed-seed samples. The 300-sample
+runs at ss and ff are `signoff sim` runs and not signoff items. Step 6 of
+the sizing predicts sigma/mean at tt, 27 C from 60-copy decks of each
+matched structure (`doc/sizing.md`, Mismatch). It made its prediction at
+the PTAT stages 4:10, 4:15 and 4:15, before step 5 set them to 4:12, 4:15
+and 4:16, and it makes none at ss or ff.
+
+| corner | samples | run | sigma of VREF | sigma/mean | step 6 |
+|---|---|---|---|---|---|
+| tt | 30 | signoff run on e091ce0 (row mc), with the sigma from the tt op run | 3.73 mV | 0.548 % | 0.554 % |
+| ss | 300 | 300-sample run at ss | 4.16 mV | 0.613 % | none |
+| ff | 300 | 300-sample run at ff | 4.09 mV | 0.596 % | none |
+
+A sigma from 30 samples is known to about 13 % and one from 300 samples to
+about 4 % (one sigma), and the tt figure agrees with the prediction within
+that. The largest contributor in step 6 is the input offset of A1 (0.7246
+mV, which reaches VREF with a gain of 3.2587 as 2.361 mV, 0.353 % of VREF).
+The ratio error of the core mirror is second (0.8606 %, 2.266 mV at VREF).
+The mc runs give the spread of VREF only and do not split it by structure.
+
+### Faults
+
+The three entries of `signoff/bandgap.toml` patch sizes.tcl, and their
+build step `make -B bandgap` writes the schematic again from the patched
+file. All three are caught in the signoff run on e091ce0 (faults, 3 of 3).
+
+| entry | patch | must fail | caught by |
+|---|---|---|---|
+| n_equals_4 | `tests/faults/n_equals_4.patch`: N = 4 | spec:tc_box/schematic | 446.44 ppm/C at ss, 387.87 to 446.44 ppm/C over tt, ss and ff |
+| divider_missized | `tests/faults/divider_missized.patch`: the upper divider device at w 1 against 2 | spec:tc_box/schematic | 148.39 ppm/C at ss, 66.761 to 148.39 ppm/C over the corners |
+| divider_missized_divider | the same patch | spec:divider/schematic | -24.626 mV at ss, 85 C, -24.626 to -12.303 mV over the 9 points |
+
+The faults r3_shorted and startup_open are not built. They come with the
+layout and with the startup bench (brief:fault:r3_shorted and
+brief:fault:startup_open).
+
+### Stretch rows
+
+| row | limit | figure |
+|---|---|---|
+| tc_mc, box TC in each of 30 mismatch samples at tt | at most 60 ppm/C | 13.608 to 27.913 ppm/C, the worst in sample 29, met on the schematic |
+| tc_trim, box TC with the best trim code | at most 15 ppm/C | not measured, since no trim bench exists (brief:bandgap:trim) |
+| noise, 0.1 to 10 Hz at 27 C | no limit | not measured, since no noise bench exists (brief:bandgap:noise) |
+| area | at most 50,000 um2 | not measured, since the bandgap has no layout (brief:bandgap:layout) |
+
+## Not built or not met
+
+| part | pending row | state |
+|---|---|---|
+| layout of the bandgap, and the layout item of each binding row | brief:bandgap:layout, and bandgap:spec:vref, iq, tc_box, line, divider and mc | not built (the rows are met on the schematic) |
+| psrr bench, with the R3 well on VDD and on the top of R3 compared (finding 17) | bandgap:spec:psrr\* | not built |
+| startup bench, both cases at 1.5 and 1.8 V | bandgap:spec:startup\* | not built |
+| trim bench at the 16 codes and at the opposite extremes | brief:bandgap:trim | not built (the codes are predicted by the core runs of the sizing only) |
+| noise bench | brief:bandgap:noise | not built |
+| make mc300 | brief:bandgap:mc300 | not built (the 300-sample runs here were made with `signoff sim` by hand) |
+| faults r3_shorted and startup_open | brief:fault:r3_shorted, brief:fault:startup_open | not built |
+
+## Known weaknesses
+
+- tc_box at ff (55.281 ppm/C) has the least margin of the binding rows.
+  Step 7 of the sizing gives VREF at ff a slope of +0.0260 mV/K and a T^2
+  coefficient of -0.452 uV/K2, of which the stages carry -0.601 uV/K2,
+  against -0.0001 mV/K and -0.186 uV/K2 at tt. The core current at ff is
+  13 % above that at tt (169.94 against 150.10 nA in the core runs of the
+  sizing), and the slope of VREF and the curvature of the stages grow
+  with it. R3 of w
+  0.70 um also moves less than R1 at ff. In the same core runs, V_R3 at the
+  default tap rises 1.9 % at 27 C (329.77 to 336.06 mV) while I rises 13 %.
+- VREF moves about 0.1 mV between a gmin of 1e-12 and of 1e-15 S. This was
+  seen in a scratch run made while the benches were written, not in a
+  committed run.
+- The tc bench checks its sweep against ops at three temperatures (-40, 27
+  and 85 C). The other points are taken as the sweep gives them.
+- The junction probe after a sweep reads its last point only (85 C in tc,
+  1.8 V in line).
+- The mirror legs outside mir_bgr (the bias leg of the buffer and the PTAT
+  tails) are in no matched array yet.
+- The tc bench reads 17.671 ppm/C at tt, and the schematic sweep of step 7
+  of the sizing reads 19.65 ppm/C at its default tolerances. At ss and ff
+  the two agree within 0.2 ppm/C. The cause of the difference at tt was not
+  separated by a run.
+
+## Sources of the figures
+
+- The sizing run: `make sizing` on commit e091ce0, under `taskset -c 4,5`.
+  It made 45 ngspice runs in 105.7 s, and the sizes.tcl that it wrote equals
+  the committed file. Its figures are in build/sizing/report.txt of that run
+  and in `doc/sizing.md`.
+- The signoff run: `signoff run signoff/bandgap.toml` on e091ce0, under
+  `taskset -c 0,1`. It ends SIGNOFF OPEN after 4 min 14 s of wall time. lock
+  passes (3 of 3), faults pass (3 of 3, 36 s), and spec passes 7 of 15
+  items (217 s) and is open on the pending rows only. drc, lvs, pex, lef and
+  rebuilt do not apply, since no cell has a layout. This is the measure of
+  CI load that DORIC architecture, section 8, asks for, taken for signoff
+  alone and not for `make -j2`.
+- The 300-sample runs: `signoff sim signoff/bandgap.toml op --corner ss
+  --samples 300` and the same with `--corner ff`, on e091ce0.
+- The tt op run: `signoff sim signoff/bandgap.toml op --corner tt` on
+  b0576bc, under `taskset -c 6,7` (15.5 s). Between e091ce0 and b0576bc only
+  tests, views and `doc/primitives.md` changed, and its vref, iq and mc at
+  27 C equal those of the signoff run in each printed digit.
+- `make test` on b0576bc, under `taskset -c 6,7`: the tcltest files end
+  757 passed, 0 failed. The pytest cases of the geometry checker were not
+  run in that worktree, which holds no pytest in build/pytest.
