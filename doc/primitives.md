@@ -1346,9 +1346,9 @@ legs outside mir_bgr are not counted.
   "Design review table", case 1). The sizing sets its l from the design
   current (`doc/sizing.md`).
 - res_bgr_r3 is a sweep cell of 32 + 32 units of w 0.42 um. The bandgap's
-  R3 that the sizing sets (89 units of 0.70 x 98.75 um with 16 taps) is
-  wider and longer than one resistor of res_array can draw (32 units), and
-  its layout is not drawn yet.
+  R3 that the sizing sets (109 units of 0.70 x 96.85 um with 16 taps at 49
+  to 109 units, `doc/sizing.md`) is wider and longer than one resistor of
+  res_array can draw (32 units), and its layout is not drawn yet.
 - signoff's lvs compares the resistors as two-pin devices. The third pin of
   each unit is held to the body net by `tests/body.test`.
 - The tap distance of diff_pair and mirror_array is held to 14 um by
