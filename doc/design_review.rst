@@ -3,12 +3,15 @@ Design review table
 ===================
 
 This table holds the design reviews of DORIC in one place. Its rows are the
-sixteen findings of "DORIC design review" and the three cases that the second
+21 findings of "DORIC design review" and the three cases that the second
 review of the plan (DORIC architecture) raised against the bandgap. Each row
 gives the failing case in short, the fix that the plan or the locked
 specification takes, and the guard. A guard is a test of ``make test`` (named
-by file and case), a bench of a ``signoff run``, or a study run of
-``benches/study``. Where the part is not built yet, the row says so and names
+by file and case), a bench of a ``signoff run``, a step of the sizing run
+(``make sizing``) or a study run of ``benches/study``. The bandgap is built
+as a schematic and not laid out, and its rows name the signoff run on
+commit e091ce0 (``doc/bandgap.md``, Sources of the figures). Where the part
+is not built yet, the row says so and names
 the row of ``signoff/pending`` that stands for it, with the tests that are to
 come. The tests and signoff benches run in CI (``.ci/run``, through
 ``make test`` and ``make -j2``). The study runs are not part of CI, and
@@ -83,9 +86,15 @@ Findings and guards
        within 3 mV at -40, 27 and 85 C, and the second entry of the fault
        fails it. No entry is made against spec:vref. Net names carry no
        '/'.
-     - The row divider is locked and open (``bandgap:spec:divider*``). Not
-       built yet: the fault divider_missized with its two entries, against
-       spec:tc_box and spec:divider (``brief:fault:divider_missized``).
+     - The fault divider_missized (``tests/faults/divider_missized.patch``,
+       the upper divider device at w 1 against 2 in ``sizes.tcl``) has two
+       entries in ``signoff/bandgap.toml``, each built by ``make -B
+       bandgap``. In ``signoff run signoff/bandgap.toml`` on commit e091ce0
+       the first fails spec:tc_box/schematic (148.39 ppm/C at ss) and the
+       second fails spec:divider/schematic (-24.626 mV at ss, 85 C). The
+       clean schematic meets the divider row at tt, ss and ff within
+       0.0018 mV. The names VCTAT and VCTAT_HALF carry no '/'. Not built
+       yet: the row on the layout (``bandgap:spec:divider``).
    * - 4
      - Faults judged on the clean build
      - The fault n_equals_4 asks for N = 4. The PNP array refuses 4 and writes
@@ -105,8 +114,16 @@ Findings and guards
        ``params-build-no-cell`` and ``params-build-empty-cell``. The sweep
        builds two 1:4 arrays (pnp_w0p68_n4, pnp_w3p40_n4_d2), judged by
        ``signoff run signoff/primitives.toml``. A whole ``make`` on a broken
-       generator is not run as a test. Not built yet: the fault n_equals_4
-       failing spec:tc_box (``brief:fault:n_equals_4``).
+       generator is not run as a test. The fault n_equals_4
+       (``tests/faults/n_equals_4.patch``, N = 4 in ``sizes.tcl``) is built
+       by ``make -B bandgap``, which writes the schematic again from the
+       patched file, and fails spec:tc_box/schematic at 446.44 ppm/C (ss)
+       in the signoff run on e091ce0. The generator refuses a missing key
+       or a bad count and names it (``tests/schematic.test``, cases
+       ``schematic-7.1`` to ``schematic-7.10``), and its command exits 1 on
+       an error, which leaves no netlist (``.DELETE_ON_ERROR``). Not built
+       yet: the fault on the layout, with the 1:4 array drawn in the
+       bandgap (``brief:bandgap:layout``).
    * - 5
      - Trim switches carry the core current
      - At ss, -40 C and 1.5 V, a switch across an R3 segment is in weak
@@ -115,9 +132,18 @@ Findings and guards
      - The trim code selects a tap into a node that draws no DC current. The
        trim is in the schematic from the start, and the benches tie T3 to T0
        to the bench supplies.
-     - Not built yet. To come: the line row at ss, -40 C with the trim in
-       place (``bandgap:spec:line*``), and the trim bench at all 16 codes
-       (``brief:bandgap:trim``).
+     - The trim (bgr_trim, a 16:1 tree of transmission gates) is in the
+       schematic at its default code, and its output drives only the gates
+       of the divider and its buffer. ``tests/schematic.test`` walks the
+       gates that are on for each of the 16 codes to the taps of
+       ``trim_taps`` (case ``schematic-3.1``) and holds the output on
+       VCTAT and the code on T0 to T3 (``schematic-3.2``). The benches tie
+       the code pins to their supply and ground (``tests/bandgap_bench.test``,
+       case ``bandgap_bench-8.1``). The line row is met on the schematic
+       with the trim in place, 0.020933 mV at ss, -40 C from 1.5 to 1.8 V
+       (signoff run on e091ce0). Not built yet: the trim bench at all 16
+       codes (``brief:bandgap:trim``) and the line row on the layout
+       (``bandgap:spec:line``).
    * - 6
      - Sizing from ideal equations
      - Sized on VT ln 8 and an eta that is not measured, the core tilts VREF
@@ -127,12 +153,17 @@ Findings and guards
        of the simulated schematic before it writes ``sizes.tcl``.
      - ``sizing/size.tcl`` simulates Q1 and the N-unit Q2 (Delta V_EB rises
        0.1807 mV/K against 0.1792 mV/K of VT ln 8) and one PTAT pair (eta
-       1.1033), and sizes on both (``doc/sizing.md``). ``tests/sizing.test``
-       holds eq. 8, eq. 11 and the fits to hand values (cases
-       ``sizing-1.1``, ``sizing-2.1``, ``sizing-3.1``, ``sizing-8.1`` and
-       ``sizing-8.2``). Not built yet (``brief:bandgap:sizing``): the
-       correction of the ratios against the simulated schematic, with its
-       test at one point.
+       1.0789, with an offset of 25.44 mV a unit of ln(K2/K1)), and sizes
+       on both. It then simulates the schematic at tt and corrects the three
+       ratios against its slope at 27 C before it writes ``sizes.tcl``
+       (step 5, three runs, -0.0001 mV/K kept), and prints each predicted
+       figure beside the simulated one (step 7), in ``make sizing`` on
+       commit e091ce0 (``doc/sizing.md``). ``tests/sizing.test`` holds
+       eq. 8, eq. 11 and the fits to hand values (cases ``sizing-1.1``,
+       ``sizing-2.1``, ``sizing-3.1``, ``sizing-8.1`` and ``sizing-8.2``)
+       and the correction at one point (``sizing-16.1`` to
+       ``sizing-16.4``). No step sizes against the curvature of the
+       simulated stages (``doc/sizing.md``, Not covered yet).
    * - 7
      - PTAT pairs with their well on VDD
      - A supply drop from 1.8 to 1.5 V lowers the V_SB of each pair and moves
@@ -140,10 +171,15 @@ Findings and guards
        PSRR falls short of -50 dB.
      - Each pair sits in a separate n-well tied to its common source.
        diff_pair takes a well net.
-     - Not built yet. To come: the line and psrr rows on the schematic
-       before layout (``bandgap:spec:line*``, ``bandgap:spec:psrr*``,
-       ``brief:bandgap:schematic``), and diff_pair with its well net
-       (``brief:primitive:diff_pair``).
+     - Each PTAT pair of the schematic has both bodies on its common
+       source (``tests/schematic.test``, case ``schematic-4.1``), and
+       diff_pair draws each pair with its n-well and ring on the common
+       source (sweep cells dp_bgr_ptat1 to 3, body S). The line row is met
+       on the schematic at
+       tt, ss and ff and -40, 27 and 85 C, at most 0.067238 mV (ff, 85 C)
+       against 1 mV (signoff run on e091ce0). Not built yet: the psrr
+       bench (``bandgap:spec:psrr*``) and the line row on the layout
+       (``bandgap:spec:line``).
    * - 8
      - CI budget
      - The plan gave no cost for each run, left no reserve under the 60
@@ -165,11 +201,13 @@ Findings and guards
        sizing sums each branch at ff with resistors low and stops above
        1.6 uA.
      - ``sizing/size.tcl`` sums the planned branches at ff with resistors
-       low and stops above 1.6 uA. Its run sets I at 150 nA at tt, and the
-       branches sum to 1.062 uA at ff (``doc/sizing.md``).
-       ``tests/sizing.test`` holds the stop just inside and just past the limit (cases
-       ``sizing-5.1`` and ``sizing-5.2``). Not built yet: the iq row at ff
-       (``bandgap:spec:iq*``).
+       low and stops above 1.6 uA. Its run on e091ce0 sets I at 150 nA at
+       tt, and the branches sum to 0.935 uA at ff (``doc/sizing.md``).
+       ``tests/sizing.test`` holds the stop just inside and just past the
+       limit (cases ``sizing-5.1`` and ``sizing-5.2``). The iq row is met
+       on the schematic, 0.94907 uA at ff with resistors low against 2 uA
+       (signoff run on e091ce0). Not built yet: the row on the layout
+       (``bandgap:spec:iq``).
    * - 10
      - Decoupling
      - A 100 Hz pole at the last PTAT stage needs about 2.2 nF of MiM. A
@@ -177,8 +215,11 @@ Findings and guards
        start-up.
      - PSRR comes from V_BIAS tracking VDD. The VREF capacitance is held to
        what start-up allows (finding 16 sets it).
-     - Not built yet. To come: the psrr and startup rows at ss, -40 C
-       (``bandgap:spec:psrr*``, ``bandgap:spec:startup*``).
+     - The schematic has no capacitor on VREF (``vref_cap_pf 0``), and the
+       generator places one only when it is asked for
+       (``tests/schematic.test``, case ``schematic-6.1``). Not built yet:
+       the psrr and startup rows at ss, -40 C (``bandgap:spec:psrr*``,
+       ``bandgap:spec:startup*``).
    * - 11
      - An analog configuration needs a binding row
      - A configuration with stretch rows only (azbuf) or with no row
@@ -216,7 +257,13 @@ Findings and guards
        resistance of the card. ``sizing/size.tcl`` writes the lines of
        pd_rs0 into each of its runs that holds res_generic_pd, stops on a
        diode at another rs, and holds V_R3 of the core at tt, 27 C within
-       1 % of I R3 by hand (``make sizing``, ``doc/sizing.md``).
+       1 % of I R3 by hand (``make sizing``, ``doc/sizing.md``). The
+       benches op, tc and line of ``signoff/bandgap.toml`` write the lines
+       for the 113 units of R3 that they find in the schematic and print
+       the largest junction current (at most 1.86 pA in the op runs of
+       ``doc/bandgap.md``, Normal operation). ``tests/bandgap_bench.test``
+       fails a junction current just over 1 nA (case
+       ``bandgap_bench-7.1``).
    * - 13
      - R1 of res_xhigh_po simulates flat
      - ngspice applies none of the body coefficient of res_xhigh_po
@@ -256,8 +303,13 @@ Findings and guards
        reset loses, each of which fails (cases ``pd_rs0-2.1`` to
        ``pd_rs0-2.7`` and ``pd_rs0-3.3``). ``sizing/size.tcl`` checks the
        count of each of its runs and changes temperature with ``option``,
-       with no reset. Not built yet: the trim bench and its count from
-       ``sizes.tcl`` (``brief:bandgap:trim``, ``bandgap:spec:tc_box*``).
+       with no reset. The bandgap benches find R3's units under the
+       instance, nested in bgr_core, and count them against ``sizes.tcl``
+       (``tests/bandgap_bench.test``, cases ``bandgap_bench-8.3`` and
+       ``bandgap_bench-8.4``), and each bench fails on a netlist with one
+       unit fewer (``bandgap_bench-9.3``). Their decks hold no reset. Not
+       built yet: the trim bench, which must change its codes by ``alter``
+       (``brief:bandgap:trim``).
    * - 15
      - A dc temp sweep of the loop walks off its solution
      - A ``dc temp`` sweep of the core loop can land on a wrong point with no
@@ -266,9 +318,21 @@ Findings and guards
      - The tc and trim runs also solve op at -40, 27 and 85 C, and exit
        non-zero when the sweep differs by more than 10 uV at VREF or the log
        shows failed stepping or a transient op.
-     - Not built yet (``bandgap:spec:tc_box*``, ``brief:bandgap:trim``). To
-       come: the op cross-check case of the tc bench, and a case with a
-       planted off-solution point, which must fail.
+     - The tc bench (``benches/bandgap/tc.tcl``) solves ops at -40, 27 and
+       85 C and fails when its sweep departs from one by more than 10 uV at
+       VREF. ``tests/bandgap_bench.test`` holds the check just inside and
+       just past at each temperature (case ``bandgap_bench-2.3``), fails a
+       planted off-solution point at 85, 25 or -40 C (``bandgap_bench-2.5``)
+       and the log of a tt run with its 85 C point planted 43.49 mV off
+       (``bandgap_bench-10.6``), and holds the highest and lowest points of
+       a tt sweep to two op runs (``bandgap_bench-10.5``). Since the loop
+       needs gmin stepping at most points, the benches take a true gmin
+       stepping that completes after a failed dynamic one and fail on
+       source stepping, a transient op or a stepping that does not complete
+       (``pdrs0::first_error``, cases ``pd_rs0-7.2``, ``pd_rs0-7.3`` and
+       ``bandgap_bench-6.4``). The check covers three temperatures. Not
+       built yet: the same check in the trim bench
+       (``brief:bandgap:trim``).
    * - 16
      - The lower tail currents cannot slew 10 pF in time
      - At ss, -40 C a last-stage tail of I/4 slews 10 pF by 0.6 V in longer
@@ -277,9 +341,70 @@ Findings and guards
        current at ss, -40 C (C at most I_tail x 150 us / 0.6 V) and prints
        it. Zero capacitance is acceptable.
      - ``sizing/size.tcl`` prints the bound from the core run at ss, -40 C
-       (27.34 nA in the last tail, at most 6.84 pF, ``doc/sizing.md``) and
-       writes it to ``sizes.tcl``. Not built yet (``bandgap:spec:startup*``).
-       To come: the startup row at ss, -40 C and 1.5 V.
+       (54.69 nA in the last tail, at most 13.67 pF, in its run on e091ce0,
+       ``doc/sizing.md``) and writes it to ``sizes.tcl``. The schematic
+       uses none. Not built yet (``bandgap:spec:startup*``). To come: the
+       startup row at ss, -40 C and 1.5 V.
+   * - 17
+     - R3's n-well on VDD couples the supply into the string
+     - Each unit of res_generic_pd carries a junction to its n-well. With the
+       wells on VDD, a 100 Hz ripple flows down the string into the tap, and
+       V_CTAT follows VDD at about -38 dB in a run of the core round an ideal
+       amplifier, past the -50 dB of the psrr row before any other path.
+     - The wells go on the top node of R3, the highest of the string, so
+       that the junctions stay inside it. A psrr run on the schematic with
+       the wells on VDD and on the top of R3, at tt and ss, keeps the better
+       tie.
+     - The generator puts the n-wells of all R3 units and dummies on the top
+       node of R3 (``tests/schematic.test``, case ``schematic-2.4``). Not
+       built yet: the psrr bench and the comparison of the two ties
+       (``bandgap:spec:psrr*``).
+   * - 18
+     - Three codes cannot see a swapped trim bit
+     - Codes 0, 15 and 7 read the same taps with T0 and T1 swapped, yet the
+       other codes then select taps out of order, and the trim is no longer
+       monotonic.
+     - The mapping is checked at all 16 codes against the taps of the
+       sizing, and a patched copy with T0 and T1 swapped must fail.
+     - ``tests/schematic.test`` walks the gates that are on for each of the
+       16 codes to ``trim_taps`` (case ``schematic-3.1``), and with T0 and
+       T1 swapped in the tree the walk fails at the codes whose bits 0 and 1
+       differ (``schematic-3.3``). Not built yet: the same check on the
+       layout of the trim (``brief:bandgap:layout``).
+   * - 19
+     - A 1 % tap bound lets a one-unit tap error through
+     - One unit is about 1.1 to 1.4 % of a tap, and the card term about
+       tref that the sizing leaves out is 0.38 % at 27 C. A tap one unit
+       short passes a 1 % bound.
+     - The bound is 0.25 % against a reference computed as ngspice
+       evaluates the card, and a case with the top tap moved by one unit
+       must fail.
+     - The schematic holds the taps at the units of ``trim_taps``
+       (``tests/schematic.test``, case ``schematic-2.6``). Not built yet:
+       the tapped string in layout, its 0.25 % bound and its failing case
+       (``brief:bandgap:layout``).
+   * - 20
+     - DC comparisons after a capacitance-only extraction cannot fail
+     - With parasitics "c", the extracted netlist of an LVS-clean cell is
+       its schematic plus capacitors, and a DC run ignores them. A route on
+       V_BIAS that makes A1 ring still passes.
+     - The sub-cells are compared after extraction on figures that
+       capacitance moves (loop phase margin or step settling, stage
+       settling, start-up release), with a failing case of a load that
+       passes LVS.
+     - Not built yet (``brief:bandgap:layout``).
+   * - 21
+     - The wrong divider device was named
+     - In the stack of Fig. 5b the upper device has its source near 0.45 V.
+       A substrate p-well would tie its body to VSS and move VCTAT_HALF by
+       some 50 mV against the 3 mV of the divider row.
+     - The body of the upper device is isolated, and the lower one may sit
+       on the substrate.
+     - The generator puts the bodies of the upper stack on VCTAT_HALF and
+       those of the lower stack on VSS (``tests/schematic.test``, case
+       ``schematic-5.1``). The divider row is met on the schematic (row 3).
+       Not built yet: the isolated p-well in the layout
+       (``brief:bandgap:layout``).
    * - case 1
      - R1 is sized on a coefficient that silicon does not have
      - The plan sizes the core on the fitted coefficient of R1, a
@@ -292,7 +417,9 @@ Findings and guards
      - Shown by ``benches/study/res_tc.sp`` and ``core_tc.sp``, cases a and
        b (below). ``sizing/size.tcl`` sizes R1 of res_high_po and R3/R1 on
        the fitted K1 and K3 (``doc/sizing.md``), and stops when either
-       departs from its card by more than 10 %.
+       departs from its card by more than 10 %. The schematic takes R1 of
+       res_high_po (``tests/schematic.test``, case ``schematic-2.5``), and
+       its tc_box row is met at tt, ss and ff (signoff run on e091ce0).
    * - case 2
      - No corner moves R3 against R1, and the trim has no stated span
      - R1 (poly) and R3 (p-diffusion) spread apart on silicon, but the ss and
@@ -305,11 +432,13 @@ Findings and guards
      - Shown by ``benches/study/res_ratio_tt.sp``, ``res_ratio_ss.sp``,
        ``res_ratio_ff.sp`` and ``core_tc.sp``, cases c to e (below).
        ``sizing/size.tcl`` runs the core at both opposite extremes and sets
-       the 16 taps so that the best code holds 30 ppm/C in each (10.19 and
-       7.43 ppm/C in its run, ``doc/sizing.md``). ``tests/sizing.test``
-       picks the worse of two extremes given in both orders (case
-       ``sizing-6.1``). Not built yet: the trim bench
-       (``brief:bandgap:trim``).
+       the 16 taps so that the best code holds 30 ppm/C in each (29.15 ppm/C
+       at r1low_r3high and 24.97 ppm/C at r1high_r3low in its run on
+       e091ce0, ``doc/sizing.md``). ``tests/sizing.test`` picks the worse
+       of two extremes given in both orders (case ``sizing-6.1``), and
+       ``tests/schematic.test`` holds the taps of the schematic at the units
+       of ``trim_taps`` (case ``schematic-2.6``). Not built yet: the trim
+       bench at both extremes (``brief:bandgap:trim``).
    * - case 3
      - The zero-current start-up case is only another power-up
      - The planned case holds V_BIAS at VDD by ``.ic`` with ``uic``. All
@@ -321,8 +450,9 @@ Findings and guards
        operating point with the switch closed, the switch opens at 1 us, and
        VREF is timed from the opening under the settling rule of finding 1.
        An off resistance of 1e12 ohm loads V_BIAS by 1.8 pA.
-     - Shown by ``benches/study/startup_hold.sp`` (below). Not built yet:
-       the rule in ``bandgap:spec:startup*``.
+     - Shown by ``benches/study/startup_hold.sp`` (below). The start-up
+       (bgr_startup) is in the schematic, and no startup bench exists. Not
+       built yet: the rule in ``bandgap:spec:startup*``.
 
 Study runs
 ==========
@@ -496,8 +626,9 @@ amplifier gain or more iterations (``itl1``) did not remove the fallback in
 scratch runs. The driver of ``make study`` rejects a log that shows failed
 stepping or a transient op, so ``make study`` fails on ``core_tc.sp`` and
 runs the other six decks. The core runs of the sizing (``sizing/core.sp``,
-with kit resistor strings and a gain of 1e6) converge without either in
-the run of ``doc/sizing.md``, and the same rule applies to them.
+with kit resistor strings and a gain of 1e6) pass the same rule in the run
+of ``doc/sizing.md``, which takes a true gmin stepping that completes after
+a failed dynamic one (case ``pd_rs0-7.2``).
 
 startup_hold.sp
 ---------------
