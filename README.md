@@ -12,7 +12,9 @@ doc/primitives.md.
 The library is proved by the block that every chip of ours carries: a
 curvature-compensated sub-1.8 V bandgap, laid out whole from the
 primitives, with an auto-zeroed output buffer driving 100 pF. The kit is
-sky130A under `$PDK_ROOT`; no other kit or process is named.
+sky130A under `$PDK_ROOT`; no other kit or process is named. The bandgap
+is built as a schematic so far, and its reference manual and the figures
+of its signoff run are in doc/bandgap.md.
 
 What each part must meet is in DORIC architecture, section 1. The
 specification is the locked `signoff/*.limits.toml`, copied unchanged;
@@ -30,6 +32,10 @@ what is not met or not built yet stands in `signoff/pending`.
 and, while working:
 
     make views    the committed copies of the SPICE and LEF views (views/)
+    make bandgap  the bandgap's schematic, build/spice/bandgap.spice,
+                  written by blocks/bandgap/schematic.tcl from
+                  blocks/bandgap/sizes.tcl; `make` builds it before the
+                  bandgap's `signoff run`
     make geomcheck
                   the geometry checker (tools/geomcheck) over the GDS of
                   the sweep, against sweeps/geometry.toml; the log is
@@ -38,8 +44,9 @@ and, while working:
                   of res_generic_pd written by benches/pd_rs0.tcl; it fails
                   on core_tc.sp, whose ops fall back to a transient op
                   (doc/design_review.rst, study run core_tc.sp)
-    make sizing   the bandgap's sizing study (sizing/size.tcl, about 30 s
-                  of ngspice); it rewrites blocks/bandgap/sizes.tcl
+    make sizing   the bandgap's sizing (sizing/size.tcl, 45 ngspice runs
+                  in 105.7 s in the run of doc/sizing.md); it rewrites
+                  blocks/bandgap/sizes.tcl
     make clean    removes build/
 
 `make test` fails when any case fails, except a case that `signoff/pending`
@@ -120,18 +127,23 @@ itself on that day.
 
 ```
 README.md      this file
-Makefile       all (default), primitives, views, test, geomcheck, study,
-               sizing, clean
+Makefile       all (default), primitives, bandgap, views, test, geomcheck,
+               study, sizing, clean
 .ci/run        CI: installs, then make test and make, then signoff/pending
 doric/         the primitives library (package doric), one file a primitive;
                rules.tcl: design-rule numbers by kit rule name; draw.tcl,
                netlist.tcl, lef.tcl: drawing and the views; mos.tcl: the
                MOS row of diff_pair and mirror_array
 sizing/        size.tcl: the bandgap's sizing script (tclsh, drives ngspice);
-               lib.tcl: its fits, equations and parsing; *.sp: its decks
-blocks/        bandgap/sizes.tcl: the bandgap's sizes, written by make sizing
-               and read by the sweep (res_bgr_r1, the PTAT pairs, the
-               PMOS mirror and A1's input pair)
+               lib.tcl: its fits, equations and parsing; mismatch.tcl:
+               its mismatch step (step 6); schematic.sp: the deck of the
+               schematic runs (steps 5 and 7); the other *.sp: the decks
+               of steps 1 to 4 and of the gains of step 6
+blocks/        bandgap/schematic.tcl: the generator of the bandgap's
+               schematic (make bandgap); bandgap/sizes.tcl: the bandgap's
+               sizes, written by make sizing and read by the schematic and
+               the sweep (res_bgr_r1, the PTAT pairs, the PMOS mirror and
+               A1's input pair)
 sweeps/        primitives.tcl: the fixed parameter sets of the sweep;
                build.tcl: one cell in a Magic batch run; cells.tcl: the
                cells, for make; geometry.toml: what the geometry checker
@@ -140,15 +152,21 @@ tools/         geomcheck/geomcheck.py: the geometry checker (KLayout Python)
 views/         the committed SPICE and LEF views, compared by signoff with
                the fresh build
 benches/       plain ngspice decks and tclsh benches: benches/primitives/
-               (signoff runs them), benches/study/ (the study runs of
-               doc/design_review.rst, run by run.tcl); pd_rs0.tcl: the
-               rs = 0 lines of every res_generic_pd unit of a netlist
+               and benches/bandgap/ (signoff runs them; the bandgap's op,
+               tc and line, with their shared code in bench.tcl),
+               benches/study/ (the study runs of doc/design_review.rst,
+               run by run.tcl); pd_rs0.tcl: the rs = 0 lines of every
+               res_generic_pd unit of a netlist, and the error check of
+               each ngspice run
 signoff/       the signoff configurations, the locked *.limits.toml, pending
-tests/         run.tcl (the runner) and *.test; tests/cases/: inputs that
-               the project writes; geomcheck/: the pytest cases of the
-               geometry checker; faults/: the planted faults of
-               signoff/primitives.toml, as patches
+tests/         run.tcl (the runner) and *.test, among them schematic.test
+               (the bandgap's netlist), bandgap_bench.test (its benches),
+               sizing.test and mismatch.test (the sizing); tests/cases/:
+               inputs that the project writes; geomcheck/: the pytest cases
+               of the geometry checker; faults/: the planted faults of
+               signoff/primitives.toml and signoff/bandgap.toml, as patches
 doc/           primitives.md (reference manual and datasheet of the sweep),
+               bandgap.md (reference manual and datasheet of the bandgap),
                sizing.md (the bandgap's sizing and its figures),
                design_review.rst (the one table of the design reviews, with
                the study runs)
