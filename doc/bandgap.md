@@ -20,7 +20,7 @@ PMOS mirror leg. The amplifier A1 holds the top of R1, above Q2, at the
 emitter of Q1, and I R1 equals Delta V_EB (eq. 7). R3 lies in series above
 Q1 as one string of 109 units with 16 taps. The trim takes one tap to the
 net VCTAT, which is V_EB1 + I R3 at that tap (eq. 8). The T^2 term of I R3
-cancels the curvature of V_EB1 in part. The divider halves VCTAT into
+compensates the curvature of V_EB1. The divider halves VCTAT into
 VCTAT_HALF, and three PTAT stages in cascade each add eta VT ln(K2/K1) and an
 offset (eq. 4 and eq. 11), which gives VREF. The output of A1, VBIAS, drives
 the gates of all PMOS mirror legs: the two core branches, the bias legs of
@@ -106,7 +106,8 @@ at the diode voltage of the load when the inputs balance. The amplifier is
 self-biased: its tail copies a leg of its output, a bias leg on VBIAS
 into an NMOS diode. DORIC architecture, section 5, asks for high- and
 low-threshold PMOS in A1, as in the reference. At 1.5 V, with the emitter of
-Q1 near 0.76 V at -40 C, a PMOS input pair leaves no headroom for its tail.
+Q1 near 0.76 V at -40 C (0.7604 V in step 2 of the sizing run), a PMOS
+input pair leaves no headroom for its tail.
 This was found in a scratch run made during design and not committed. The
 NMOS pair is a deviation from the plan and is written down here.
 
@@ -169,8 +170,8 @@ finding 5). The default code is 8, the tap at 81 units.
 | buffer pair | nfet_01v8_lvt | 2 / 2 | 1 finger a side | gate VCTAT (drain DA), gate and drain DRAIN |
 | buffer load | pfet_01v8_lvt | 4 / 20 | 2 fingers a side | diode on DA, output on DRAIN |
 
-The two stacks are alike, and the upper one has its body on its source,
-which is an isolated p-well in the layout ("Design review table",
+The two stacks are alike. The upper one has its body on its source, which
+the layout is to draw as an isolated p-well ("Design review table",
 finding 21). A five-transistor buffer with an NMOS input pair holds the
 drain of the upper stack at VCTAT (Fig. 5b of the reference). With equal
 drain and gate voltages, both stacks run as diode-connected devices of one
@@ -320,8 +321,9 @@ The rows line and divider at each temperature, in the same run:
 
 ### Mismatch
 
-The mc row of signoff samples tt only, with 30 fixed-seed samples. The 300-sample
-runs at ss and ff are `signoff sim` runs and not signoff items. Step 6 of
+The mc row of signoff samples tt only, with 30 fixed-seed samples. The
+300-sample runs at ss and ff are `signoff sim` runs and not signoff items.
+Step 6 of
 the sizing predicts sigma/mean at tt, 27 C from 60-copy decks of each
 matched structure (`doc/sizing.md`, Mismatch). It made its prediction at
 the PTAT stages 4:10, 4:15 and 4:15, before step 5 set them to 4:12, 4:15
@@ -335,8 +337,9 @@ and 4:16, and it makes none at ss or ff.
 
 A sigma from 30 samples is known to about 13 % and one from 300 samples to
 about 4 % (one sigma), and the tt figure agrees with the prediction within
-that. The largest contributor in step 6 is the input offset of A1 (0.7246
-mV, which reaches VREF with a gain of 3.2587 as 2.361 mV, 0.353 % of VREF).
+that. The largest contributor in step 6 is the input offset of A1
+(0.7246 mV, which reaches VREF with a gain of 3.2587 as 2.361 mV, 0.353 %
+of VREF).
 The ratio error of the core mirror is second (0.8606 %, 2.266 mV at VREF).
 The mc runs give the spread of VREF only and do not split it by structure.
 
@@ -385,9 +388,9 @@ brief:fault:startup_open).
   against -0.0001 mV/K and -0.186 uV/K2 at tt. The core current at ff is
   13 % above that at tt (169.94 against 150.10 nA in the core runs of the
   sizing), and the slope of VREF and the curvature of the stages grow
-  with it. R3 of w
-  0.70 um also moves less than R1 at ff. In the same core runs, V_R3 at the
-  default tap rises 1.9 % at 27 C (329.77 to 336.06 mV) while I rises 13 %.
+  with it. R3 of w 0.70 um also moves less than R1 at ff. In the same core
+  runs, V_R3 at the default tap rises 1.9 % at 27 C (329.77 to
+  336.06 mV) while I rises 13 %.
 - VREF moves about 0.1 mV between a gmin of 1e-12 and of 1e-15 S. This was
   seen in a scratch run made while the benches were written, not in a
   committed run.

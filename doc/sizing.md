@@ -406,19 +406,22 @@ the slope at 27 C and not the box. The stages on the schematic read an eta
 
 ### Step 7
 
-| figure | predicted | from | simulated, run schematic_final_tt |
-|---|---|---|---|
-| I at tt, 27 C | 150.10 nA | core run at tt | 150.23 nA |
-| V_R3 at the default tap | 329.77 mV | core run at tt | 329.71 mV |
-| VCTAT_HALF | 0.4799 V | core run at tt, half the tap | 0.4798 V |
-| V_PTAT of stage 1 (4:12) | 58.61 mV | eq. 4 with step 3 | 58.89 mV |
-| V_PTAT of stage 2 (4:15) | 70.51 mV | eq. 4 with step 3 | 69.78 mV |
-| V_PTAT of stage 3 (4:16) | 73.96 mV | eq. 4 with step 3 | 72.50 mV |
-| VREF at tt, 27 C | 0.6830 V | the sum of the above | 0.6810 V |
-| box TC at tt | 10.90 ppm/C | core run at tt, eq. 11's ratios | 19.65 ppm/C |
-| supply current at tt, 27 C | 0.826 uA | branch sum | 0.837 uA |
-| supply current at ff, 27 C | 0.935 uA | branch sum | 0.949 uA (run schematic_final_ff) |
-| sigma/mean of VREF | 0.554 % | step 6 | not simulated by the sizing (mc row in `doc/bandgap.md`) |
+| figure | predicted | predicted by | simulated | simulated by |
+|---|---|---|---|---|
+| I at tt, 27 C | 150.10 nA | core_tt (step 4) | 150.23 nA | schematic_final_tt |
+| V_R3 at the default tap | 329.77 mV | core_tt | 329.71 mV | schematic_final_tt |
+| VCTAT_HALF | 0.4799 V | core_tt, half the tap | 0.4798 V | schematic_final_tt |
+| V_PTAT of stage 1 (4:12) | 58.61 mV | eq. 4 with the fit of step 3 (ptat_pair) | 58.89 mV | schematic_final_tt |
+| V_PTAT of stage 2 (4:15) | 70.51 mV | eq. 4 with the fit of step 3 | 69.78 mV | schematic_final_tt |
+| V_PTAT of stage 3 (4:16) | 73.96 mV | eq. 4 with the fit of step 3 | 72.50 mV | schematic_final_tt |
+| VREF at tt, 27 C | 0.6830 V | the sum of the above | 0.6810 V | schematic_final_tt |
+| box TC at tt | 10.90 ppm/C | core_tt with the ratios of eq. 11 | 19.65 ppm/C | schematic_final_tt |
+| supply current at tt, 27 C | 0.826 uA | branch sum at I of core_tt | 0.837 uA | schematic_final_tt |
+| supply current at ff, 27 C | 0.935 uA | branch sum at I of core_ff | 0.949 uA | schematic_final_ff |
+| sigma/mean of VREF | 0.554 % | step 6 | 0.548 % at tt | the mc row of the signoff run on e091ce0 (`doc/bandgap.md`) |
+
+The runs are named by their folders under build/sizing of the run on
+e091ce0.
 
 The quadratic fit of VREF about 27 C gives its slope and its T^2
 coefficient at each corner, and splits the coefficient between VCTAT_HALF
