@@ -470,9 +470,9 @@ explains was not separated by a run.
 The sizing corrects the slope of the stages only. No step sizes R3/R1 or
 the stages against the curvature that the simulated stages carry (the third
 part above). The least margin of tc_box, at ff, comes with the largest
-curvature of the stages of the three corners. The
-prediction of step 6 is made before step 5 changes the stages and is not
-repeated at the final sizes. The mismatch step checks no headroom itself,
+curvature of the stages of the three corners. The prediction of step 6 is
+made before step 5 changes the stages and is not repeated at the final
+sizes. The mismatch step checks no headroom itself,
 and the chosen mirror is run at 1.5 V and -40 C only by the line row of
 signoff. The predicted boxes of the trim codes are not yet held against a
 trim bench, and the best code at r1high_r3low is the last of the string.
