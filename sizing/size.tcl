@@ -33,7 +33,7 @@ namespace eval size {
         trim_switch {w 0.42 l 0.15}
         vref_cap_pf 0
     }
-    # q2's drain resistor matches R3 where q1's VSD is least
+    # q2's drain resistor matches R3's whole string at the match temperature, C
     variable drain {device res_high_po_0p35 units 16 match 85}
     variable corrections 3
     variable vref_limits [file join $root signoff bandgap.limits.toml]
