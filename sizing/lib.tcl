@@ -240,9 +240,7 @@ proc size::vref_at_t0 {tap slope eta v0} {
     variable kq
     variable t0
     variable kelvin
-    if {$eta <= 0} { error "eq. 11: eta $eta is not positive" }
-    set lnp [expr {-$slope / 2.0 / ($eta * $kq)}]
-    if {$lnp <= 0} { error "eq. 11: the tap rises with temperature ($slope V/K), no PTAT product cancels it" }
+    set lnp [expr {log([size::eq11 $slope $eta])}]
     return [dict create lnp $lnp vref [expr {$tap / 2.0 + $lnp * ($eta * $kq * ($t0 + $kelvin) + $v0)}]]
 }
 
@@ -254,22 +252,22 @@ proc size::target_fraction {temps veb1 vr3 target eta v0 lo} {
     if {$rise <= 1e-9} { error "VREF target: V_R3 does not rise with temperature ($rise V/K)" }
     set hi [expr {-0.9 * [size::slope_at_t0 $temps $veb1] / $rise}]
     if {$hi <= $lo} { error "VREF target: the tap is flat at a fraction of [format %.3g [expr {$hi / 0.9}]], below $lo" }
-    set vref {}
-    foreach f [list $lo $hi] {
-        set tap [lmap a $veb1 b $vr3 {expr {$a + $f * $b}}]
-        lappend vref [dict get [size::vref_at_t0 [size::quadratic_at_t0 $temps $tap] [size::slope_at_t0 $temps $tap] $eta $v0] vref]
-    }
-    lassign $vref at_lo at_hi
+    set at_lo [size::fraction_vref $temps $veb1 $vr3 $lo $eta $v0]
+    set at_hi [size::fraction_vref $temps $veb1 $vr3 $hi $eta $v0]
     if {!($at_lo >= $target && $at_hi <= $target)} {
         error [format "VREF target %.4f V lies outside %.4f to %.4f V of the tap fractions %g to %g" $target $at_lo $at_hi $lo $hi]
     }
     for {set i 0} {$i < 60} {incr i} {
         set f [expr {($lo + $hi) / 2.0}]
-        set tap [lmap a $veb1 b $vr3 {expr {$a + $f * $b}}]
-        set v [dict get [size::vref_at_t0 [size::quadratic_at_t0 $temps $tap] [size::slope_at_t0 $temps $tap] $eta $v0] vref]
-        if {$v > $target} { set lo $f } else { set hi $f }
+        if {[size::fraction_vref $temps $veb1 $vr3 $f $eta $v0] > $target} { set lo $f } else { set hi $f }
     }
     return [expr {($lo + $hi) / 2.0}]
+}
+
+# predicted VREF at t0 of the tap V_EB1 + f V_R3
+proc size::fraction_vref {temps veb1 vr3 f eta v0} {
+    set tap [lmap a $veb1 b $vr3 {expr {$a + $f * $b}}]
+    return [dict get [size::vref_at_t0 [size::quadratic_at_t0 $temps $tap] [size::slope_at_t0 $temps $tap] $eta $v0] vref]
 }
 
 # the correction step: ln P less the simulated slope of VREF over the

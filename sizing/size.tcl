@@ -33,7 +33,7 @@ namespace eval size {
         trim_switch {w 0.42 l 0.15}
         vref_cap_pf 0
     }
-    # q2's drain resistor matches R3's whole string at the match temperature, C
+    # q2's drain resistor matches R3's whole string at the temperature match, in C
     variable drain {device res_high_po_0p35 units 16 match 85}
     variable corrections 3
     variable vref_limits [file join $root signoff bandgap.limits.toml]
@@ -365,17 +365,18 @@ proc size::schematic {name plan corner} {
     if {![regexp -line {^op_vref\s*=\s*(\S+)\s*$} $out -> op] || ![string is double -strict $op]} {
         error "$name: no op_vref line in the ngspice output"
     }
-    set near [lmap t $temps {expr {abs($t - $t0) < 5 ? $t : [continue]}}]
-    set swept [expr {[dict get $table [expr {double([lindex $near 0])}] vref] + ([dict get $table [expr {double([lindex $near 1])}] vref] \
-        - [dict get $table [expr {double([lindex $near 0])}] vref]) * ($t0 - [lindex $near 0]) / ([lindex $near 1] - [lindex $near 0])}]
-    if {abs($swept - $op) > 1e-4} {
-        error [format "%s: the sweep reads VREF %.6f V at %g C where an op reads %.6f V" $name $swept $t0 $op]
+    # the row at t0, between the sweep's points about it
+    lassign [lmap t $temps {expr {abs($t - $t0) < 5 ? $t : [continue]}}] below above
+    set share [expr {($t0 - $below) / double($above - $below)}]
+    set row {}
+    foreach key $names {
+        set lo [dict get $table [expr {double($below)}] $key]
+        dict set row $key [expr {$lo + $share * ([dict get $table [expr {double($above)}] $key] - $lo)}]
     }
-    dict set table [expr {double($t0)}] [dict create {*}[concat {*}[lmap key $names {
-        set lo [dict get $table [expr {double([lindex $near 0])}] $key]
-        set hi [dict get $table [expr {double([lindex $near 1])}] $key]
-        list $key [expr {$lo + ($hi - $lo) * ($t0 - [lindex $near 0]) / ([lindex $near 1] - [lindex $near 0])}]
-    }]]]
+    if {abs([dict get $row vref] - $op) > 1e-4} {
+        error [format "%s: the sweep reads VREF %.6f V at %g C where an op reads %.6f V" $name [dict get $row vref] $t0 $op]
+    }
+    dict set table [expr {double($t0)}] $row
     return $table
 }
 

@@ -473,7 +473,7 @@ test sizing-13.1 {vref_at_t0 gives ln P and VREF of a 0.9 V tap falling 0.9 mV/K
 test sizing-13.2 {vref_at_t0 stops at ln P of 0 and above a rising tap, and passes a tap falling 1e-12 V/K} -body {
     list [sizing::refused {size::vref_at_t0 0.9 0.0 1.1 0.02}] [lindex [sizing::refused {size::vref_at_t0 0.9 1e-12 1.1 0.02}] 0] \
         [sizing::near [dict get [size::vref_at_t0 0.9 -1e-12 1.1 0.02] lnp] 5.2748e-9 1e-4]
-} -result {{1 {eq. 11: the tap rises with temperature (0.0 V/K), no PTAT product cancels it}} 1 ok}
+} -result {{1 {eq. 11: V_CTAT/2 rises with temperature (0.0 V/K), no PTAT product cancels it}} 1 ok}
 
 # a negative eta over a rising tap gives a positive ln P
 test sizing-13.3 {vref_at_t0 refuses an eta of zero and below} -body {
@@ -650,5 +650,21 @@ test sizing-18.5 {stage_product of three stages, in two orders, and of the stage
 } -cleanup {
     interp delete $child
 } -result {ok ok ok 1}
+
+# the sweep data of the schematic runs
+
+test sizing-19.1 {sweep_data reads wrdata's x y pairs into rows by temperature} -body {
+    size::sweep_data "-40 0.68 -40 0.50\n-35 0.681 -35 0.49\n" {vref vhalf} {-40 -35}
+} -result {-40.0 {vref 0.68 vhalf 0.5} -35.0 {vref 0.681 vhalf 0.49}}
+
+test sizing-19.2 {sweep_data refuses a short row, a garbled or nan number, a repeated temperature, scales that differ and a missing point} -body {
+    list [sizing::refused {size::sweep_data "-40 0.68 -40\n" {vref vhalf} {-40}}] \
+        [sizing::refused {size::sweep_data "-40 0.6x8 -40 0.5\n" {vref vhalf} {-40}}] \
+        [sizing::refused {size::sweep_data "-40 nan -40 0.5\n" {vref vhalf} {-40}}] \
+        [sizing::refused {size::sweep_data "-40 0.68 -40 0.5\n-40 0.68 -40 0.5\n" {vref vhalf} {-40}}] \
+        [sizing::refused {size::sweep_data "-40 0.68 -35 0.5\n" {vref vhalf} {-40}}] \
+        [sizing::refused {size::sweep_data "-40 0.68 -40 0.5\n" {vref vhalf} {-40 -35}}] \
+        [sizing::refused {size::sweep_data "" {vref vhalf} {-40}}]
+} -result {{1 {sweep data: a row of 3 numbers for 2 names}} {1 {sweep data: garbled number '0.6x8'}} {1 {sweep data: garbled number 'nan'}} {1 {sweep data: temperature -40.0 twice}} {1 {sweep data: the scales of one row differ (-35, -40)}} {1 {sweep data: 1 temperatures, not 2}} {1 {sweep data: 0 temperatures, not 1}}}
 
 cleanupTests

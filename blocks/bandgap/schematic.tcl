@@ -71,22 +71,25 @@ proc schematic::tail {sizes prefix share tail} {
     schematic::fingers ${prefix}tail $tail NB VSS VSS $fet $w $l $share
 }
 
-proc schematic::amp {sizes} {
-    set share [schematic::whole "mirror_fingers amp" [dict get $sizes mirror_fingers amp]]
-    if {$share % 2} { error "mirror_fingers amp is $share: its load takes half on each side" }
-    set pair [schematic::fields $sizes amp {fet w l fingers}]
-    schematic::line ".subckt bgr_amp INP INN VBIAS VDD VSS"
-
-    # self-biased: the tail copies a leg of its own output
+# nmos-input pair under a load of the mirror unit at the core's current
+# density, its tail a copy of a VBIAS leg; OUT follows INP against INN
+proc schematic::ota {sizes branch pair inp inn out} {
+    set share [schematic::whole "mirror_fingers $branch" [dict get $sizes mirror_fingers $branch]]
+    if {$share % 2} { error "mirror_fingers $branch is $share: its load takes half on each side" }
+    set devices [schematic::fields $sizes $pair {fet w l fingers}]
     schematic::tail $sizes "" $share TAIL
-    dict with pair {
-        schematic::fingers ina DA INP TAIL VSS $fet $w $l $fingers
-        schematic::fingers inb VBIAS INN TAIL VSS $fet $w $l $fingers
+    dict with devices {
+        schematic::fingers ina DA $inp TAIL VSS $fet $w $l $fingers
+        schematic::fingers inb $out $inn TAIL VSS $fet $w $l $fingers
     }
-
-    # load of the mirror unit at the core's current density
     schematic::mirror $sizes loada DA DA [expr {$share / 2}]
-    schematic::mirror $sizes loadb VBIAS DA [expr {$share / 2}]
+    schematic::mirror $sizes loadb $out DA [expr {$share / 2}]
+}
+
+# self-biased: the tail copies a leg of its own output
+proc schematic::amp {sizes} {
+    schematic::line ".subckt bgr_amp INP INN VBIAS VDD VSS"
+    schematic::ota $sizes amp amp INP INN VBIAS
     schematic::line ".ends bgr_amp"
 }
 
@@ -194,18 +197,9 @@ proc schematic::trim {sizes taps} {
 
 # fig. 5b: the buffer holds the upper device's drain at its gate
 proc schematic::divider {sizes} {
-    set share [schematic::whole "mirror_fingers buffer" [dict get $sizes mirror_fingers buffer]]
-    if {$share % 2} { error "mirror_fingers buffer is $share: its load takes half on each side" }
-    schematic::fields $sizes buffer {fet w l fingers}
     schematic::fields $sizes divider {fet w_upper w_lower l series}
     schematic::line ".subckt bgr_divider VCTAT VCTAT_HALF VBIAS VDD VSS"
-    schematic::tail $sizes "" $share TAIL
-    dict with sizes buffer {
-        schematic::fingers ina DA VCTAT TAIL VSS $fet $w $l $fingers
-        schematic::fingers inb DRAIN DRAIN TAIL VSS $fet $w $l $fingers
-    }
-    schematic::mirror $sizes loada DA DA [expr {$share / 2}]
-    schematic::mirror $sizes loadb DRAIN DA [expr {$share / 2}]
+    schematic::ota $sizes buffer buffer VCTAT DRAIN DRAIN
 
     # the upper device's body on its source, in an isolated p-well
     dict with sizes divider {
