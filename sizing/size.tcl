@@ -29,7 +29,7 @@ namespace eval size {
         buffer      {fet nfet_01v8_lvt w 2 l 2 fingers 2}
         divider     {fet nfet_01v8 w_upper 2 w_lower 2 l 20 series 4}
         ptat_load   {fet nfet_01v8 w 1 l 16 fingers 4}
-        startup     {pullup {fet pfet_01v8 w 1 l 20 count 2} sense {fet nfet_01v8 w 1 l 1} switch {fet nfet_01v8 w 1 l 1}}
+        startup     {pullup {fet pfet_01v8 w 0.42 l 20 count 8} sense {fet nfet_01v8 w 0.42 l 10} switch {fet nfet_01v8 w 0.42 l 4}}
         trim_switch {w 0.42 l 0.15}
         vref_cap_pf 0
     }

@@ -115,8 +115,10 @@ proc bg::code_lines {code bits} {
     return $out
 }
 
-# supply, code pins and the instance, nodes in the order of the netlist's ports
-proc bg::top {ports vdd code} {
+# supply, code pins and the instance, nodes in the order of the netlist's ports.
+# source, if given, is the supply's value text in place of vdd (a ramp, or
+# an ac term)
+proc bg::top {ports vdd code {source ""}} {
     variable cell
     set bits [llength [lsearch -all -regexp $ports {^T[0-9]+$}]]
     set nets [dict create VDD vdd VSS 0 VREF vref]
@@ -126,7 +128,8 @@ proc bg::top {ports vdd code} {
         if {![dict exists $nets $p]} { error "port $p of .subckt $cell is no code pin T0..T[expr {$bits - 1}]" }
         lappend nodes [dict get $nets $p]
     }
-    set lines [list "Vdd vdd 0 $vdd"]
+    if {$source eq ""} { set source $vdd }
+    set lines [list "Vdd vdd 0 $source"]
     lappend lines {*}[bg::code_lines $code $bits]
     lappend lines "Xdut [join $nodes { }] $cell"
     return [join $lines \n]
@@ -149,12 +152,13 @@ proc bg::nodeset {vdd} {
 # sweep at tt read VREF 0.22 mV off its op at 25 C, and two solves of one
 # point differed by 12 uV; with these, solves from two hints agree within
 # 0.02 uV at tt, ss and ff
-proc bg::deck {title settings top units vdd control} {
+proc bg::deck {title settings top units vdd control {options "reltol=1e-6 vntol=1e-9 abstol=1e-15"} {nodeset ""}} {
     set lines [list $title]
     lappend lines ".include [dict get $settings SIGNOFF_HEADER]"
     lappend lines ".include [dict get $settings SIGNOFF_NETLIST]"
-    lappend lines $top [bg::nodeset $vdd]
-    lappend lines ".options reltol=1e-6 vntol=1e-9 abstol=1e-15"
+    if {$nodeset eq ""} { set nodeset [bg::nodeset $vdd] }
+    lappend lines $top $nodeset
+    lappend lines ".options $options"
     lappend lines ".control" "set nobreak" [pdrs0::lines $units]
     lappend lines {*}$control
     lappend lines ".endc" ".end"
@@ -320,13 +324,13 @@ proc bg::junction {out units} {
     return $imax
 }
 
-# settings, cells, ports and units of a run
-proc bg::setup {vdd} {
+# settings, cells, ports and units of a run; source as for bg::top
+proc bg::setup {vdd {source ""}} {
     set settings [bg::settings]
     set cells [bg::slurp [dict get $settings SIGNOFF_NETLIST]]
     set sizes [bg::sizes]
     if {![dict exists $sizes trim_default]} { error "sizes.tcl gives no trim_default" }
-    set top [bg::top [bg::cell_ports $cells] $vdd [dict get $sizes trim_default]]
+    set top [bg::top [bg::cell_ports $cells] $vdd [dict get $sizes trim_default] $source]
     set units [bg::units $cells $top $sizes]
     return [list $settings $top $units]
 }
@@ -338,4 +342,44 @@ proc bg::main {name body} {
         exit 1
     }
     exit 0
+}
+
+# the vref window of the settled value, V, and the band about it
+namespace eval bg {
+    variable window {0.55 0.70}
+    variable band   0.01
+    # the band must hold over this share of the transient at its end
+    variable hold   0.1
+}
+
+# time from t0 until VREF stays within the band of its value at tend, s.
+# a value at tend outside the window, or a band that does not hold over
+# the last share of the transient, reads the whole transient
+proc bg::settle {table t0 tend} {
+    variable window
+    variable band
+    variable hold
+    set rows {}
+    foreach row $table { if {[lindex $row 0] >= $t0 - 1e-15} { lappend rows $row } }
+    if {[llength $rows] < 2} { error "the transient has [llength $rows] points after $t0 s" }
+    if {abs([lindex $rows end 0] - $tend) > 1e-9 * max(1.0, abs($tend))} {
+        error "the transient ends at [lindex $rows end 0] s, not at $tend s"
+    }
+    set whole [expr {$tend - $t0}]
+    set final [lindex $rows end 1]
+    lassign $window lo hi
+    if {$final < $lo || $final > $hi} { return $whole }
+    set tol [expr {$band * abs($final)}]
+    set last -1
+    for {set i 0} {$i < [llength $rows]} {incr i} {
+        if {abs([lindex $rows $i 1] - $final) > $tol} { set last $i }
+    }
+    if {$last < 0} { return 0.0 }
+    lassign [lindex $rows $last] ta va
+    lassign [lindex $rows [expr {$last + 1}]] tb vb
+    # the crossing of the band's edge between the last point outside and the next
+    set edge [expr {$va > $final ? $final + $tol : $final - $tol}]
+    set t [expr {$ta + ($tb - $ta) * ($va - $edge) / ($va - $vb)}]
+    if {$tend - $t < $hold * $whole} { return $whole }
+    return [expr {$t - $t0}]
 }

@@ -101,12 +101,15 @@ proc schematic::startup {sizes} {
     set s [dict get $sizes startup]
     schematic::line ".subckt bgr_startup VBIAS SENSE VDD VSS"
 
-    # diode-connected pull-ups in series carry nanoamps once SENSE holds S low
+    # pull-ups in series, gates on VSS, always on: tens of nanoamps, which
+    # SENSE, on R3's top node, sinks once the core runs. the sense device
+    # is long, so that R3's top at the zero-current state, a few tenths of
+    # a volt held by leakage, leaves it far below the pull-ups' current
     dict with s pullup {
         set a VDD
         for {set k 1} {$k <= [schematic::whole "the pull-up count" $count]} {incr k} {
             set z [expr {$k == $count ? "S" : "PU$k"}]
-            schematic::line "Xpullup_$k $z $z $a $a $kit$fet w=$w l=$l"
+            schematic::line "Xpullup_$k $z VSS $a $a $kit$fet w=$w l=$l"
             set a $z
         }
     }
@@ -160,7 +163,7 @@ proc schematic::core {sizes taps} {
     schematic::mirror $sizes q1 $top VBIAS [dict get $mirror_fingers q1]
     schematic::mirror $sizes q2 Q2DRAIN VBIAS [dict get $mirror_fingers q2]
     schematic::line "Xamp PTOP X VBIAS VDD VSS bgr_amp"
-    schematic::line "Xstartup VBIAS PTOP VDD VSS bgr_startup"
+    schematic::line "Xstartup VBIAS $top VDD VSS bgr_startup"
     schematic::line ".ends bgr_core"
 }
 
