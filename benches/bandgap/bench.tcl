@@ -344,19 +344,24 @@ proc bg::main {name body} {
     exit 0
 }
 
-# the vref window of the settled value, V, and the band about it
+# the band about the settled value
 namespace eval bg {
-    variable window {0.55 0.70}
-    variable band   0.01
+    variable band 0.01
     # the band must hold over this share of the transient at its end
-    variable hold   0.1
+    variable hold 0.1
+}
+
+# the vref row's window of the locked limits, {min max} in V
+proc bg::window {} {
+    variable root
+    if {![namespace exists ::size]} { uplevel #0 [list source [file join $root sizing lib.tcl]] }
+    return [::size::vref_window [file join $root signoff bandgap.limits.toml]]
 }
 
 # time from t0 until VREF stays within the band of its value at tend, s.
 # a value at tend outside the window, or a band that does not hold over
 # the last share of the transient, reads the whole transient
-proc bg::settle {table t0 tend} {
-    variable window
+proc bg::settle {table t0 tend window} {
     variable band
     variable hold
     set rows {}
@@ -375,9 +380,10 @@ proc bg::settle {table t0 tend} {
         if {abs([lindex $rows $i 1] - $final) > $tol} { set last $i }
     }
     if {$last < 0} { return 0.0 }
+
+    # the crossing of the band's edge between the last point outside and the next
     lassign [lindex $rows $last] ta va
     lassign [lindex $rows [expr {$last + 1}]] tb vb
-    # the crossing of the band's edge between the last point outside and the next
     set edge [expr {$va > $final ? $final + $tol : $final - $tol}]
     set t [expr {$ta + ($tb - $ta) * ($va - $edge) / ($va - $vb)}]
     if {$tend - $t < $hold * $whole} { return $whole }

@@ -50,7 +50,7 @@ proc startup::decks {settings vdd} {
     lassign [bg::setup $vdd] settings top units
     set stop [expr {$open + $length}]
     # the bench switch: a conductance from VDD to V_BIAS that falls to
-    # exactly zero over the edge
+    # zero over the edge
     append top "\nBhold vdd xdut.vbias i = (v(vdd) - v(xdut.vbias)) * $gon * v(hold)"
     append top "\nVhold hold 0 dc 0 pwl(0 1 $open 1 [expr {$open + $edge}] 0)"
     set control [list "tran $step $stop 0 $max" "print v(vref)" {*}[startup::after $units]]
@@ -59,23 +59,44 @@ proc startup::decks {settings vdd} {
     return $out
 }
 
-bg::main startup {
+# the worse case: the longer settling time
+proc startup::worse {times} {
+    if {![dict size $times]} { error "no case gave a settling time" }
+    set worst ""
+    dict for {name t} $times {
+        set t [bg::number $t "the settling time of case $name"]
+        if {$worst eq "" || $t > [lindex $worst 1]} { set worst [list $name $t] }
+    }
+    return $worst
+}
+
+proc startup::run {} {
+    variable length
     set vdd [bg::env SIGNOFF_VDD]
     set settings [bg::settings]
     set temp [bg::number [dict get $settings SIGNOFF_TEMP] SIGNOFF_TEMP]
-    set worst ""
+    set window [bg::window]
+    set times [dict create]
     dict for {name spec} [startup::decks $settings $vdd] {
         lassign $spec t0 deck units
         lassign [bg::attempt $settings startup_$name $deck] out failure
         bg::finish $failure {
+            set temps [lsort -unique [bg::temps $out]]
+            if {[llength $temps] != 1 || abs([lindex $temps 0] - $temp) > 1e-6} {
+                error "case $name ran at {$temps} C, not at SIGNOFF_TEMP = $temp C"
+            }
             set table [bg::table $out time v(vref)]
-            set t [bg::settle $table $t0 [expr {$t0 + $startup::length}]]
+            set t [bg::settle $table $t0 [expr {$t0 + $length}] $window]
             puts [format "t_settle_%s_us = %.4f" $name [expr {$t * 1e6}]]
             puts [format "vref_end_%s_v = %.10g" $name [lindex $table end 1]]
             puts [format "vref_op_%s_v = %.10g" $name [bg::figure $out op_vref]]
-            if {$worst eq "" || $t > $worst} { set worst $t }
             bg::junction $out $units
+            dict set times $name $t
         }
     }
-    puts [format "t_settle_us = %.4f" [expr {$worst * 1e6}]]
+    puts [format "t_settle_us = %.4f" [expr {[lindex [startup::worse $times] 1] * 1e6}]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    bg::main startup { startup::run }
 }
