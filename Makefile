@@ -23,7 +23,7 @@ DESIGNS := primitives bandgap
 BUILT := $(foreach c,$(CELLS),build/mag/$(c).mag build/gds/$(c).gds build/spice/$(c).spice build/lef/$(c).lef)
 LIBRARY := $(wildcard doric/*.tcl) sweeps/primitives.tcl sweeps/build.tcl blocks/bandgap/sizes.tcl
 
-.PHONY: all primitives bandgap views test geomcheck pytest-geomcheck sizing study clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all primitives bandgap views test geomcheck pytest-geomcheck sizing study plots clean $(addprefix signoff-,$(DESIGNS))
 
 all: geomcheck $(addprefix signoff-,$(DESIGNS))
 
@@ -96,6 +96,10 @@ sizing:
 # written at their marks; ngspice alone, not part of all
 study:
 	tclsh benches/study/run.tcl
+
+# plots of doc/bandgap.md from the last signoff run of the bandgap; not part of all
+plots:
+	tclsh benches/bandgap/plots.tcl
 
 clean:
 	rm -rf build

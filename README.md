@@ -47,6 +47,9 @@ and, while working:
     make sizing   the bandgap's sizing (sizing/size.tcl, 45 ngspice runs
                   in 105.7 s in the run of doc/sizing.md); it rewrites
                   blocks/bandgap/sizes.tcl
+    make plots    the plots of doc/bandgap.md (doc/plots/*.svg), drawn by
+                  gnuplot from the logs of the last `signoff run
+                  signoff/bandgap.toml` by benches/bandgap/plots.tcl
     make clean    removes build/
 
 `make test` fails when any case fails, except a case that `signoff/pending`
@@ -119,7 +122,7 @@ itself on that day.
 | Netgen | nearest served: Debian netgen-lvs 1.5.133 (Debian's netgen package is an unrelated mesh generator) | the machine's build on PATH, 1.5.321, run by signoff |
 | ngspice 45 | nearest served: Debian ngspice 44.2 | the machine's build on PATH, ngspice-45, on which the model facts of DORIC architecture, section 2, were measured |
 | KLayout and its Python module | Debian klayout 0.30.8; PyPI klayout | the machine's build on PATH, 0.30.8, and the klayout module of `$PYTHON_EXE`, 0.30.12, which the geometry checker imports |
-| gnuplot-nox | Debian gnuplot-nox 6.0.2 | not used yet |
+| gnuplot-nox | Debian gnuplot-nox 6.0.2 | the Debian package, for `make plots` (outside CI, which draws no plot) |
 | Icarus Verilog and Verilator | Debian iverilog 12.0 and verilator 5.032 | not used yet |
 | pytest | PyPI pytest 9.2.0 (`pip index versions pytest` on 2026-12-25); Debian python3-pytest 8.3.5 | PyPI pytest 9.2.0, installed by `.ci/run` into build/pytest for `$PYTHON_EXE` (the Debian package serves the system Python, not `$PYTHON_EXE`) |
 
@@ -128,7 +131,7 @@ itself on that day.
 ```
 README.md      this file
 Makefile       all (default), primitives, bandgap, views, test, geomcheck,
-               study, sizing, clean
+               study, sizing, plots, clean
 .ci/run        CI: installs, then make test and make, then signoff/pending
 doric/         the primitives library (package doric), one file a primitive;
                rules.tcl: design-rule numbers by kit rule name; draw.tcl,
@@ -153,14 +156,17 @@ views/         the committed SPICE and LEF views, compared by signoff with
                the fresh build
 benches/       plain ngspice decks and tclsh benches: benches/primitives/
                and benches/bandgap/ (signoff runs them; the bandgap's op,
-               tc and line, with their shared code in bench.tcl),
+               tc, line, psrr and startup, with their shared code in
+               bench.tcl; plots.tcl draws the plots of doc/bandgap.md),
                benches/study/ (the study runs of doc/design_review.rst,
                run by run.tcl); pd_rs0.tcl: the rs = 0 lines of every
                res_generic_pd unit of a netlist, and the error check of
                each ngspice run
 signoff/       the signoff configurations, the locked *.limits.toml, pending
 tests/         run.tcl (the runner) and *.test, among them schematic.test
-               (the bandgap's netlist), bandgap_bench.test (its benches),
+               (the bandgap's netlist), bandgap_bench.test,
+               bandgap_psrr.test and bandgap_startup.test (its benches,
+               with shared procs in bandgap_lib.tcl),
                sizing.test and mismatch.test (the sizing); tests/cases/:
                inputs that the project writes; geomcheck/: the pytest cases
                of the geometry checker; faults/: the planted faults of
@@ -169,7 +175,8 @@ doc/           primitives.md (reference manual and datasheet of the sweep),
                bandgap.md (reference manual and datasheet of the bandgap),
                sizing.md (the bandgap's sizing and its figures),
                design_review.rst (the one table of the design reviews, with
-               the study runs)
+               the study runs); plots/: the plots of bandgap.md, written
+               by make plots
 build/         everything generated (ignored): .mag, GDS, netlists, logs
 ```
 

@@ -69,7 +69,7 @@ cell are probed by the benches and the faults.
 | q1 | pfet_01v8_lvt | 4 / 20 | 8 fingers | TAP109 from VDD, gate VBIAS |
 | q2 | pfet_01v8_lvt | 4 / 20 | 8 fingers | Q2DRAIN from VDD, gate VBIAS |
 | Xamp | bgr_amp | | 1 | INP on PTOP, INN on X |
-| Xstartup | bgr_startup | | 1 | SENSE on PTOP |
+| Xstartup | bgr_startup | | 1 | SENSE on TAP109 |
 
 R1 reads 363.66 kOhm at 27 C, and R3 reads 2195.2 kOhm at the default tap
 of 81 units (the sizing run). The n-wells of all R3 units, the dummies
@@ -115,24 +115,39 @@ NMOS pair is a deviation from the plan and is written down here.
 
 | order | port | use |
 |---|---|---|
-| 1 | VBIAS | pulled to VSS while the core is off |
-| 2 | SENSE | PTOP, which rises once the core runs |
+| 1 | VBIAS | pulled towards VSS while the core is off |
+| 2 | SENSE | TAP109, the top of R3, which rises once the core runs |
 | 3, 4 | VDD, VSS | supply and ground |
 
 | device | kit device | size (um) | count | nets |
 |---|---|---|---|---|
-| pull-up | pfet_01v8 | 1 / 20 | 2 in series | diode-connected from VDD to S, each body on its source |
-| sense | nfet_01v8 | 1 / 1 | 1 | S to VSS, gate SENSE |
-| start-up device | nfet_01v8 | 1 / 1 | 1 | VBIAS to VSS, gate S |
+| pull-up | pfet_01v8 | 0.42 / 20 | 8 in series | VDD to S, gates on VSS, each body on its source |
+| sense | nfet_01v8 | 0.42 / 10 | 1 | S to VSS, gate SENSE |
+| start-up device | nfet_01v8 | 0.42 / 4 | 1 | VBIAS to VSS, gate S |
 
-In the zero-current state PTOP is low, the pull-ups hold S high and the
-start-up device pulls VBIAS towards VSS, which turns the mirror on. Once the
-core runs, the sense device on PTOP (the positive input of A1, as in
-section 2.5 of the reference) pulls S low and the start-up device lets go.
-The pull-ups then carry nanoamps. No startup bench exists yet. A scratch
-transient started the reference from a 10 us supply ramp at ss, -40 C and
-1.5 V, at ff, 85 C and at tt, 27 C and 1.8 V. That run is not committed and
-gives no figure of this manual.
+The pull-ups are always on and carry a few tens of nanoamps. In the
+zero-current state the top of R3 sits at a few tenths of a volt, held by
+leakage, and the long sense device carries far less than the pull-ups. S
+then rises towards VDD and the start-up device pulls VBIAS down, which
+turns the mirror on. Once the core runs, the top of R3 stands near 1.07 V,
+the sense device holds S near VSS and the start-up device lets go. The
+pull-up current is then drawn from the supply for as long as the bandgap
+runs: the supply current at tt, 27 C rose from 0.837 to 0.913 uA when this
+start-up replaced the first one (the op runs of the signoff run on e091ce0
+and of `signoff sim` on 59293cb).
+
+The first start-up sensed PTOP with a sense device of 1 / 1 um and two
+diode-connected pull-ups of 1 / 20 um in series. The startup bench found
+it dead in its case 2 at tt, 27 C and 1.8 V. With VBIAS held at VDD, PTOP
+stood at 0.311 V, the sense device carried 0.22 nA against about 0.2 nA
+of the pull-ups, S stayed at 0.25 V, and VBIAS had fallen by only 12 mV
+1 ms after the switch opened. PTOP sits at V_EB1 in normal operation
+(about 0.65 V at 27 C), too close to its zero-current level for a sense
+device to tell the two apart. A start-up device of 1 / 1 um pulled VBIAS
+to VSS so hard that the transient stopped with "Timestep too small" at
+the emitter of Q1 (ff, 27 C, 1.8 V). The device of 0.42 / 4 um starts the
+core more gently. These runs were made with `signoff sim` while the bench
+was written and are not committed.
 
 ### bgr_trim
 
@@ -238,8 +253,8 @@ schematic-6.1).
 ### Benches
 
 The benches are tclsh command benches of signoff
-(`benches/bandgap/op.tcl`, `tc.tcl` and `line.tcl`, with their shared code
-in `bench.tcl`). Each reads the netlist that signoff names and ties T3 to
+(`benches/bandgap/op.tcl`, `tc.tcl`, `line.tcl`, `psrr.tcl` and
+`startup.tcl`, with their shared code in `bench.tcl`). Each reads the netlist that signoff names and ties T3 to
 T0 to the supply and ground of the bench for the default code. It finds
 the 113 units of R3 (109 units and 4 dummies) under the instance, checks
 their count against sizes.tcl and writes the rs = 0 lines of
@@ -251,6 +266,35 @@ of an R3 unit and fails above 1 nA.
 | op | vref_v, idd_ua, vctat_v, vctat_half_v, divider_err_mv, junction_max_a | One op at the temperature and supply of the row. divider_err_mv is 1000 (V(VCTAT_HALF) - V(VCTAT) / 2). |
 | tc | tc_box_ppm, the ops and the departures of the sweep from them | Ops at -40, 27 and 85 C, then `dc temp -40 85 5`. The box is (max - min) / (mean x 125 C). The run fails when the sweep departs from an op by more than 10 uV at VREF. |
 | line | dvref_mv, vref_at_ref_v | `dc vdd 1.5 1.8 0.01` at the temperature of the row. The figure is the largest departure of VREF from the point at 1.8 V. |
+| psrr | psrr_100hz_db, and the same at 1 Hz to 1 MHz | An op, then `ac dec 10 1 1e6` with ac 1 on VDD at the temperature of the row. The figure is 20 log10 \|V(VREF)\| at 100 Hz. |
+| startup | t_settle_us, and t_settle_ramp_us and t_settle_hold_us of the two cases | Two transients at the temperature and supply of the row, each 1 ms long from its start with steps of at most 1 us. The figure is the worse of the two cases. |
+
+The startup bench has two cases. In case 1 VDD ramps from 0 V to its
+value in 10 us, and the time counts from t = 0. In case 2 VDD stands at
+its value from t = 0, and a bench conductance of 1 S from VDD to VBIAS
+(`xdut.vbias`) holds the core in its zero-current state. The transient
+starts from the operating point with the switch closed, without `uic`, so
+that every node, the start-up nodes included, starts settled. The
+conductance falls linearly to zero from 10 to 11 us, and the time counts
+from 10 us. The settled value of each case is VREF at the end of its
+transient. If it lies outside the window of the vref row (0.55 to 0.70 V,
+read from the locked limits), the case reads the whole transient,
+1000 us. Otherwise the case reads the last crossing of the edge of the
+1 % band about the settled value, interpolated between the last point
+outside the band and the next. A crossing within the last 100 us (a tenth
+of the transient) also reads 1000 us, since the band has not been seen to
+hold. After each transient an op at the dc values of the sources (supply
+up, switch open) gives the junction currents of R3 that are judged. The
+diode currents read after a transient are not dc currents: at ff, -40 C
+and 1.5 V one read 29 nA on a dummy of R3 that the op at the same node
+voltages reads at 0.3 pA (a scratch run while the bench was written).
+
+The startup decks run at `.options reltol=1e-4 vntol=1e-6 abstol=1e-12`.
+The held zero-current state sits on picoamp leakage, of the size of the
+currents of gmin. At the tolerances of the other benches its op failed
+gmin and source stepping at ff, -40 C and 1.5 V, and only ngspice's
+transient op, which the benches refuse, solved it. One tenth of the 1 %
+band is 68 uV, a hundred times reltol at VREF.
 
 The ops and sweeps of the loop go through ngspice's gmin stepping at most
 points, and a sweep needs it at almost all points. With an ideal
