@@ -73,11 +73,11 @@ test bandgap_noise-3.2 {components split from their devices after a dot or an un
     list [lmap {name value} $devices {format "%s %g" $name $value}] [lmap {name value} $components {format "%s %g" $name $value}] [lmap row $groups {format "%s %d %.2f" {*}$row}] [format %.2f $flicker]
 } -result {{{m.xa.mn 3e-06} {q.xb.qp 4e-06}} {{1overf 2e-06} {id 1e-06} {1overf 4e-06}} {{xb 1 64.00} {xa 1 36.00}} 80.00}
 
-test bandgap_noise-3.3 {devices that do not add up to the total, a negative device and no device fail} -body {
+test bandgap_noise-3.3 {devices that do not add up to the total, no 1/f term, a negative device and no device fail} -body {
     set out "onoise_total.m.xa.mn = 3e-06\nonoise_total_q.xb.qp = 4e-06\n"
-    list [catch {noise::shares $out 6e-6} msg] $msg \
+    list [catch {noise::shares $out 6e-6} msg] $msg [catch {noise::shares $out 5e-6} msg] $msg \
          [catch {noise::devices "onoise_total_q.xb.qp = -4e-06\n"} msg] $msg [catch {noise::devices "onoise_total = 5e-06\n"} msg] $msg
-} -result {1 {the devices add up to 5e-06 V, not to onoise_total, 6e-06 V} 1 {the noise of q.xb.qp is -4e-06 V, negative} 1 {no line of onoise_total for a device in the ngspice output}}
+} -result {1 {the devices add up to 5e-06 V, not to onoise_total, 6e-06 V} 1 {no device has a 1overf term in the ngspice output} 1 {the noise of q.xb.qp is -4e-06 V, negative} 1 {no line of onoise_total for a device in the ngspice output}}
 
 # the bench at tt
 
@@ -90,7 +90,7 @@ test bandgap_noise-4.1 {the noise bench at tt, 27 C, 1.8 V runs clean and prints
 
 # the spectrum at tt is flicker noise: the density falls 3.150 and 3.131
 # times over the two decades, against sqrt(10) = 3.162 for 1/f. one power
-# law through the two ends then integrates it within about 1 %, and 15 %
+# law through the two ends then integrates it within 0.2 % at tt, and 15 %
 # still catches a factor of 2 in power (41 % in rms)
 test bandgap_noise-4.2 {vn_uv compared once with the spectrum integrated by hand at two points} -body {
     set f $::bgt::noise_figures
@@ -154,5 +154,26 @@ test bandgap_noise-5.3 {a total squared or a device's noise negative fails} -bod
     }
     set out
 } -match glob -result {1 {noise: onoise_total, * V, is not the integral of its spectrum, * V} 1 {noise: the noise of q.xdut.xcore.xq1.*_1overf is -* V, negative}}
+
+# the command, short of a simulation
+
+test bandgap_noise-6.1 {the bench fails when any SIGNOFF_* variable is missing, and names it} -body {
+    set out {}
+    foreach v $bgt::vars {
+        set settings [bgt::settings 27 1.8]
+        dict unset settings $v
+        lassign [bgt::bench noise $settings] rc msg
+        if {!$rc || ![string match "noise: $v is not set*" $msg]} { lappend out "noise without $v: $rc $msg" }
+    }
+    set out
+} -result {}
+
+test bandgap_noise-6.2 {a netlist with one R3 unit fewer than sizes.tcl counts fails the bench} -body {
+    set n [regsub -line {^Xr3_dummy_top1 .*$} [bgt::slurp [bgt::netlist]] "" short]
+    if {$n != 1} { error "no unit to remove" }
+    set file [file join $bgt::scratch short.spice]
+    bgt::spit $file $short
+    lrange [bgt::bench noise [dict replace [bgt::settings 27 1.8] SIGNOFF_NETLIST $file]] 0 1
+} -result [list 1 "noise: found [expr {[bg::expected_units [bg::sizes]] - 1}] units of res_generic_pd, expected [bg::expected_units [bg::sizes]]"]
 
 cleanupTests

@@ -8,7 +8,7 @@ namespace eval noise {
     variable points 10
     variable at     {0.1 1 10}
     # largest difference between ngspice's total and the integral of its
-    # spectrum, as a share of the total
+    # spectrum, as a share of the integral
     variable agree  0.01
 }
 
@@ -136,9 +136,14 @@ proc noise::shares {out total} {
         error [format "the devices add up to %.6g V, not to onoise_total, %.6g V" [expr {sqrt($power)}] $total]
     }
     set flicker 0.0
+    set terms 0
     foreach {name value} $components {
-        if {$name eq "1overf"} { set flicker [expr {$flicker + $value * $value}] }
+        if {$name eq "1overf"} {
+            set flicker [expr {$flicker + $value * $value}]
+            incr terms
+        }
     }
+    if {!$terms} { error "no device has a 1overf term in the ngspice output" }
     set list {}
     dict for {group value} $groups {
         lappend list [list $group [dict get $counts $group] [expr {100 * $value / ($total * $total)}]]
