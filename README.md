@@ -154,6 +154,8 @@ views/         the committed SPICE and LEF views, compared by signoff with
 benches/       plain ngspice decks and tclsh benches: benches/primitives/
                and benches/bandgap/ (signoff runs them; the bandgap's op,
                tc and line, with their shared code in bench.tcl),
+               benches/bandgap/noise.tcl (the noise of VREF from 0.1
+               to 10 Hz, the noise row),
                benches/study/ (the study runs of doc/design_review.rst,
                run by run.tcl); pd_rs0.tcl: the rs = 0 lines of every
                res_generic_pd unit of a netlist, and the error check of

@@ -359,13 +359,81 @@ The faults r3_shorted and startup_open are not built. They come with the
 layout and with the startup bench (brief:fault:r3_shorted and
 brief:fault:startup_open).
 
+### Noise
+
+The noise bench (`benches/bandgap/noise.tcl`) is a command bench of
+signoff and runs one ngspice deck at the temperature of the row. The supply
+carries `dc 1.8 ac 1` and is the input source of the analysis, and the
+output is v(vref). The deck solves an op and prints the junction probes of
+R3, then runs `noise v(vref) vdd dec 10 0.1 10 1`, which also gives the
+contribution of each device. The noise analysis solves its own op again.
+vn_uv is ngspice's onoise_total over 0.1 to 10 Hz in microvolts.
+
+The run fails when onoise_total differs by more than 1 % from the integral
+of the printed spectrum (a power law between adjacent points), when the
+totals of the devices do not add up to it within 1 %, and when a density or
+a device total is negative or not a number. The kit gives a fully-on
+nfet_g5v0d10v5 negative thermal noise. No such device is in this bandgap,
+and the check would catch one. The largest junction current of an R3 unit
+is judged as in the other benches.
+
+| figure | unit | meaning |
+|---|---|---|
+| vn_uv | uVrms | noise of VREF integrated from 0.1 to 10 Hz (row noise) |
+| density_0p1hz_nv, density_1hz_nv, density_10hz_nv | nV/sqrt(Hz) | noise density of VREF at 0.1, 1 and 10 Hz |
+| flicker_pct | % | share of the noise power in the 1/f terms of the devices |
+| junction_max_a | A | largest junction current of an R3 unit in the op |
+
+The bench also prints the five largest contributors as lines without a
+figure. A contributor is an instance path, with the units of an array
+counted together.
+
+The units of ngspice 45 were found on a 1 kohm resistor into 1 nF at 27 C
+(`tests/cases/bandgap/noise_rc.sp`, run by test bandgap_noise-2.1 with the
+.spiceinit lines of signoff). onoise_spectrum read 4.07137 nV/sqrt(Hz) at
+0.1, 1 and 10 Hz, which is sqrt(4kTR). onoise_total read 12.8103 nV over
+0.1 to 10 Hz, which is sqrt(4kTR x 9.9 Hz), and 2.03511 uV over 1 Hz to
+10 GHz against sqrt(kT/C) = 2.03569 uV. The spectrum is therefore in
+V/sqrt(Hz) and the total in V rms, and neither is squared.
+
+The figures below come from `signoff sim signoff/bandgap.toml noise
+--schematic` on commit 7ad4292.
+
+| corner | vn_uv (uVrms) | density at 0.1 / 1 / 10 Hz (nV/sqrt(Hz)) | flicker_pct | Q1 / Q2 share of the noise power | junction_max_a |
+|---|---|---|---|---|---|
+| tt | 83.785 | 122876 / 39006.7 / 12457 | 99.82 % | 63.63 % / 32.23 % | 0.4439 pA |
+| ss | 77.816 | 113995 / 36220 / 11592.9 | 99.78 % | 61.61 % / 33.47 % | 0.439 pA |
+| ff | 89.445 | 131291 / 41648.2 / 13277.8 | 99.86 % | 65.12 % / 31.33 % | 0.4522 pA |
+
+The noise is the flicker noise of the core transistors Q1 and Q2 (the eight
+units of Q2 counted together). At each corner they carry 95 % or more of
+the noise power. The next contributors are the load devices of the PTAT
+stages, at 0.6 % or less each. At tt the density falls by 3.150 over the
+first decade and by 3.131 over the second, and a 1/f power density falls by
+3.162 a decade. The figure therefore rests on the flicker parameters of the kit's pnp_05v5
+model (af 1.30, kf 4.94e-11 in the model of pnp_05v5_W3p40L3p40). It has
+not been compared with a measurement.
+
+Both ops of the deck solve directly at tt. At ss each goes through a
+dynamic gmin stepping that completes, and at ff through a dynamic gmin
+stepping that fails and a true gmin stepping that completes. The bench
+makes one ngspice run at each corner. Run three times on one core
+(`taskset -c 2`) with the header and netlist of the run above, it took
+1.45 to 1.62 s of wall time at tt, 2.07 to 2.16 s at ss and 2.78 to 2.86 s
+at ff, while other jobs shared the machine.
+
+Test bandgap_noise-4.2 runs the bench at tt, integrates its densities at 0.1
+and 10 Hz as one power law, and reads 83.96 uV against 83.79 uV for vn_uv
+(the test run on 7ad4292). It fails beyond 15 %, which a factor of 2 in
+noise power (41 % in rms) exceeds.
+
 ### Stretch rows
 
 | row | limit | figure |
 |---|---|---|
 | tc_mc, box TC in each of 30 mismatch samples at tt | at most 60 ppm/C | 13.608 to 27.913 ppm/C, the worst in sample 29, met on the schematic |
 | tc_trim, box TC with the best trim code | at most 15 ppm/C | not measured, since no trim bench exists (brief:bandgap:trim) |
-| noise, 0.1 to 10 Hz at 27 C | no limit | not measured, since no noise bench exists (brief:bandgap:noise) |
+| noise, 0.1 to 10 Hz at 27 C | no limit | 83.785 uVrms at tt, 77.816 at ss and 89.445 at ff, measured on the schematic (see Noise) |
 | area | at most 50,000 um2 | not measured, since the bandgap has no layout (brief:bandgap:layout) |
 
 ## Not built or not met
@@ -376,7 +444,7 @@ brief:fault:startup_open).
 | psrr bench, with the R3 well on VDD and on the top of R3 compared (finding 17) | bandgap:spec:psrr\* | not built |
 | startup bench, both cases at 1.5 and 1.8 V | bandgap:spec:startup\* | not built |
 | trim bench at the 16 codes and at the opposite extremes | brief:bandgap:trim | not built (the codes are predicted by the core runs of the sizing only) |
-| noise bench | brief:bandgap:noise | not built |
+| noise bench | none | built and run on the schematic at tt, ss and ff, with no layout to run it on (see Noise) |
 | make mc300 | brief:bandgap:mc300 | not built (the 300-sample runs here were made with `signoff sim` by hand) |
 | faults r3_shorted and startup_open | brief:fault:r3_shorted, brief:fault:startup_open | not built |
 
