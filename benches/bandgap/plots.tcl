@@ -53,7 +53,7 @@ proc plots::temperature {} {
     plots::gnuplot [join [list \
         "set terminal svg size $width,$height font 'sans,12'" \
         "set output '[file join $plots::out $target]'" \
-        "set xlabel 'temperature (C)'" "set ylabel 'VREF (mV)'" "set grid" "set key bottom right" \
+        "set xlabel 'temperature (C)'" "set ylabel 'VREF (mV)'" "set grid" "set xrange \[-40:85\]" "set key top left" \
         "plot [join $plot {, }]"] \n] $target
 }
 

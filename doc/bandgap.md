@@ -313,18 +313,23 @@ made while the benches were written.
 At 1.8 V and the default code the op bench reads the figures below. At
 27 C, VREF and the supply current are the rows vref and iq further down.
 The op runs of this table read a junction current of 1.86 pA at most (ff,
-85 C).
+85 C). The figures come from the op runs of the signoff run on d8e29ad.
 
 | corner | VREF at -40 / 85 C (V) | supply current at -40 / 85 C (uA) | VCTAT at -40 / 27 / 85 C (V) | VCTAT_HALF at 27 C (V) |
 |---|---|---|---|---|
-| tt | 0.6797 / 0.68085 | 0.66736 / 0.97652 | 1.0057 / 0.95952 / 0.92143 | 0.47976 |
-| ss | 0.67849 / 0.67672 | 0.60611 / 0.8848 | 1.0046 / 0.95755 / 0.91861 | 0.47877 |
-| ff | 0.68225 / 0.68685 | 0.75611 / 1.1111 | 1.0087 / 0.96415 / 0.9276 | 0.48208 |
+| tt | 0.67970 / 0.68085 | 0.74995 / 1.0432 | 1.0057 / 0.95952 / 0.92143 | 0.47976 |
+| ss | 0.67849 / 0.67672 | 0.68041 / 0.94288 | 1.0046 / 0.95755 / 0.91861 | 0.47877 |
+| ff | 0.68225 / 0.68685 | 0.84765 / 1.1864 | 1.0087 / 0.96415 / 0.92760 | 0.48208 |
 
-The tt figures come from the tt op run, and those of ss and ff from the
-nominal ops of the 300-sample runs. The current of the core, the drop
-across R3 and the output of each PTAT stage at tt, 27 C are in
-`doc/sizing.md`, step 7.
+The supply current holds about 76 nA of the start-up's pull-ups at tt,
+27 C (0.837 uA before the start-up of this manual, 0.913 uA with it). The
+current of the core, the drop across R3 and the output of each PTAT stage
+at tt, 27 C are in `doc/sizing.md`, step 7.
+
+The plot below shows VREF over temperature at the three corners, from the
+tc runs of the same signoff run (`make plots`).
+
+![VREF from -40 to 85 C at tt, ss and ff](plots/vref_temperature.svg)
 
 ## Rows
 
@@ -334,34 +339,71 @@ The locked rows of `signoff/bandgap.limits.toml` hold on the extracted
 layout at tt, at ss (resistors and capacitors high) and at ff (low). With no
 layout, `signoff run` holds the schematic item of each row, and each row
 stays open in `signoff/pending` until the layout is built (rows
-bandgap:spec:vref, iq, tc_box, line, divider and mc, "not met yet: the
-bandgap is not laid out"). The table gives each figure of the signoff run
-on e091ce0 with its margin to the nearer limit in parentheses. The rows
-line and divider give the worst of -40, 27 and 85 C at each corner.
+bandgap:spec:vref, iq, tc_box, line, divider, mc, psrr and startup, "not
+met yet: the bandgap is not laid out"). The table gives each figure of the
+signoff run on d8e29ad with its margin to the nearer limit in parentheses.
+The rows line, divider and psrr give the worst of -40, 27 and 85 C at each
+corner, and startup the worst of the three temperatures at 1.5 and 1.8 V.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | vref, VREF at 27 C | 0.55 to 0.70 V | 0.68095 V (19.05 mV) | 0.67739 V (22.61 mV) | 0.68656 V (13.44 mV) |
-| iq, supply current at 27 C | at most 2 uA | 0.83652 uA (1.163 uA) | 0.75894 uA (1.241 uA) | 0.94907 uA (1.051 uA) |
-| tc_box, box TC from -40 to 85 C | at most 60 ppm/C | 17.671 ppm/C (42.33 ppm/C) | 25.523 ppm/C (34.48 ppm/C) | 55.281 ppm/C (4.72 ppm/C) |
-| line, VDD from 1.5 to 1.8 V | at most 1 mV | 0.032498 mV at 85 C (0.968 mV) | 0.025461 mV at 27 C (0.975 mV) | 0.067238 mV at 85 C (0.933 mV) |
+| iq, supply current at 27 C | at most 2 uA | 0.91338 uA (1.087 uA) | 0.82662 uA (1.173 uA) | 1.0352 uA (0.965 uA) |
+| tc_box, box TC from -40 to 85 C | at most 60 ppm/C | 17.671 ppm/C (42.33 ppm/C) | 25.519 ppm/C (34.48 ppm/C) | 55.286 ppm/C (4.71 ppm/C) |
+| line, VDD from 1.5 to 1.8 V | at most 1 mV | 0.033014 mV at 85 C (0.967 mV) | 0.025438 mV at 27 C (0.975 mV) | 0.068033 mV at 85 C (0.932 mV) |
 | divider, V(VCTAT_HALF) - V(VCTAT)/2 | -3 to 3 mV | 0.001476 mV at -40 C (2.999 mV) | 0.001215 mV at 27 C (2.999 mV) | 0.001734 mV at -40 C (2.998 mV) |
-| mc, sigma/mean of VREF, 30 samples at 27 C | at most 1.0 % | 0.548 % (0.452 %) | not sampled | not sampled |
-| psrr, at 100 Hz | at most -50 dB | not measured | not measured | not measured |
-| startup | at most 300 us | not measured | not measured | not measured |
+| mc, sigma/mean of VREF, 30 samples at 27 C | at most 1.0 % | 0.476 % (0.524 %) | not sampled | not sampled |
+| psrr, at 100 Hz | at most -50 dB | -76.178 dB at 85 C (26.18 dB) | -76.402 dB at 85 C (26.40 dB) | -74.863 dB at 85 C (24.86 dB) |
+| startup, the worse of two cases | at most 300 us | 74.617 us at 85 C, 1.5 V (225.4 us) | 85.975 us at 85 C, 1.5 V (214.0 us) | 63.336 us at 85 C, 1.5 V (236.7 us) |
 
-All six measured rows are met on the schematic. The ff corner takes
-resistors low, and iq at ff is the supply current with resistors low. The
-least margin is that of tc_box at ff. psrr and startup have no bench yet
-(bandgap:spec:psrr\* and bandgap:spec:startup\*).
+All eight rows are met on the schematic. The ff corner takes resistors
+low, and iq at ff is the supply current with resistors low. The least
+margin is that of tc_box at ff.
 
-The rows line and divider at each temperature, in the same run:
+The rows line, divider and psrr at each temperature, in the same run:
 
-| temperature | line tt (mV) | line ss (mV) | line ff (mV) | divider tt (mV) | divider ss (mV) | divider ff (mV) |
-|---|---|---|---|---|---|---|
-| -40 C | 0.028526 | 0.020933 | 0.026043 | 0.001476 | 0.000917 | 0.001734 |
-| 27 C | 0.024905 | 0.025461 | 0.010648 | 0.00109 | 0.001215 | 0.000528 |
-| 85 C | 0.032498 | 0.022806 | 0.067238 | -0.000376 | 0.000332 | -0.001506 |
+| temperature | line tt (mV) | line ss (mV) | line ff (mV) | divider tt (mV) | divider ss (mV) | divider ff (mV) | psrr tt (dB) | psrr ss (dB) | psrr ff (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | 0.028528 | 0.020934 | 0.026042 | 0.001476 | 0.000917 | 0.001734 | -81.234 | -79.967 | -81.848 |
+| 27 C | 0.02487 | 0.025438 | 0.010851 | 0.00109 | 0.001215 | 0.000528 | -80.377 | -79.635 | -80.140 |
+| 85 C | 0.033014 | 0.023075 | 0.068033 | -0.000376 | 0.000332 | -0.001506 | -76.178 | -76.402 | -74.863 |
+
+The rejection falls with frequency. At tt, 27 C the psrr bench reads
+-67.6 dB at 1 kHz, -49.8 dB at 10 kHz and -22.2 dB at 1 MHz (the run of
+test bandgap_psrr-2.1). The same test run read -80.377 dB at 100 Hz from
+the ac analysis and -80.376 dB from the fundamental of VREF under a
+10 mV, 100 Hz ripple on VDD in a transient (case bandgap_psrr-2.2).
+
+The n-wells of R3 lie on the top node of R3 ("Design review table",
+finding 17). With the wells of all 113 units moved to VDD in a copy of the
+netlist, the psrr bench read -40.98 dB at tt, 27 C and -38.54 dB at ss,
+85 C, past the -50 dB limit, against -80.38 and -76.40 dB with the wells
+on the top of R3. These were `signoff sim` runs at tt and ss on the edited
+copy while the bench was written, and the copy is not committed.
+
+### Start-up
+
+Each startup point gives the settling time of both cases, in microseconds,
+from the signoff run on d8e29ad. Case 1 is the supply ramp and case 2 the
+release from the zero-current state.
+
+| corner | temperature | case 1 at 1.5 V | case 2 at 1.5 V | case 1 at 1.8 V | case 2 at 1.8 V |
+|---|---|---|---|---|---|
+| tt | -40 C | 65.438 | 50.534 | 62.396 | 50.780 |
+| tt | 27 C | 70.576 | 57.882 | 67.782 | 57.486 |
+| tt | 85 C | 74.617 | 63.381 | 72.288 | 63.110 |
+| ss | -40 C | 78.243 | 59.116 | 72.125 | 59.358 |
+| ss | 27 C | 80.800 | 67.115 | 78.197 | 67.200 |
+| ss | 85 C | 85.975 | 73.943 | 83.703 | 74.054 |
+| ff | -40 C | 56.776 | 42.596 | 53.084 | 42.315 |
+| ff | 27 C | 60.660 | 48.694 | 57.369 | 47.683 |
+| ff | 85 C | 63.336 | 52.908 | 60.787 | 52.092 |
+
+Case 1 is the worse case at every point. VREF rises to near VDD while the
+PTAT stages come up, and then falls to its settled value, as the plot of
+the slowest point shows (`make plots`, from the same run).
+
+![VREF after start-up at ss, 85 C and 1.5 V, both cases](plots/startup.svg)
 
 ### Mismatch
 
@@ -375,13 +417,19 @@ and 4:16, and it makes none at ss or ff.
 
 | corner | samples | run | sigma of VREF | sigma/mean | step 6 |
 |---|---|---|---|---|---|
-| tt | 30 | signoff run on e091ce0 (row mc), with the sigma from the tt op run | 3.73 mV | 0.548 % | 0.554 % |
-| ss | 300 | 300-sample run at ss | 4.16 mV | 0.613 % | none |
-| ff | 300 | 300-sample run at ff | 4.09 mV | 0.596 % | none |
+| tt | 30 | signoff run on d8e29ad (row mc), with the sigma from its 30 op runs | 3.24 mV | 0.476 % | 0.554 % |
+| ss | 300 | 300-sample run at ss, on e091ce0 | 4.16 mV | 0.613 % | none |
+| ff | 300 | 300-sample run at ff, on e091ce0 | 4.09 mV | 0.596 % | none |
+
+The 30 samples at tt read 0.548 % on e091ce0, before the start-up of this
+manual. Its start-up holds ten devices where the first one held four, and
+the samples of a fixed seed may then fall differently on the devices of
+the core. The cause of the change was not separated by a run. The 300-sample
+runs were not repeated on d8e29ad.
 
 A sigma from 30 samples is known to about 13 % and one from 300 samples to
-about 4 % (one sigma), and the tt figure agrees with the prediction within
-that. The largest contributor in step 6 is the input offset of A1
+about 4 % (one sigma). The tt figure of d8e29ad lies 14 % below the
+prediction, just outside that, and the figure of e091ce0 agreed with it. The largest contributor in step 6 is the input offset of A1
 (0.7246 mV, which reaches VREF with a gain of 3.2587 as 2.361 mV, 0.353 %
 of VREF).
 The ratio error of the core mirror is second (0.8606 %, 2.266 mV at VREF).
@@ -389,19 +437,26 @@ The mc runs give the spread of VREF only and do not split it by structure.
 
 ### Faults
 
-The three entries of `signoff/bandgap.toml` patch sizes.tcl, and their
-build step `make -B bandgap` writes the schematic again from the patched
-file. All three are caught in the signoff run on e091ce0 (faults, 3 of 3).
+The first three entries of `signoff/bandgap.toml` patch sizes.tcl, and
+startup_open patches the schematic generator. The build step of each,
+`make -B bandgap`, writes the schematic again from the patched files. All
+four are caught in the signoff run on d8e29ad (faults, 4 of 4, 215 s).
 
 | entry | patch | must fail | caught by |
 |---|---|---|---|
-| n_equals_4 | `tests/faults/n_equals_4.patch`: N = 4 | spec:tc_box/schematic | 446.44 ppm/C at ss, 387.87 to 446.44 ppm/C over tt, ss and ff |
-| divider_missized | `tests/faults/divider_missized.patch`: the upper divider device at w 1 against 2 | spec:tc_box/schematic | 148.39 ppm/C at ss, 66.761 to 148.39 ppm/C over the corners |
+| n_equals_4 | `tests/faults/n_equals_4.patch`: N = 4 | spec:tc_box/schematic | 446.42 ppm/C at ss, 387.83 to 446.42 ppm/C over tt, ss and ff |
+| divider_missized | `tests/faults/divider_missized.patch`: the upper divider device at w 1 against 2 | spec:tc_box/schematic | 148.38 ppm/C at ss, 66.757 to 148.38 ppm/C over the corners |
 | divider_missized_divider | the same patch | spec:divider/schematic | -24.626 mV at ss, 85 C, -24.626 to -12.303 mV over the 9 points |
+| startup_open | `tests/faults/startup_open.patch`: the drain of the start-up device on a net of its own | spec:startup/schematic | 1000 us at each of the 18 points |
 
-The faults r3_shorted and startup_open are not built. They come with the
-layout and with the startup bench (brief:fault:r3_shorted and
-brief:fault:startup_open).
+With the start-up device cut, neither case starts. In both cases VREF ends
+near 0.22 V, outside the vref window, while the op after the transient,
+started from the benches' node hints, finds the normal state (0.681 V at
+tt, 27 C and 1.5 V, in a `signoff sim` run while the fault was written).
+The op benches alone would not catch this fault.
+
+The fault r3_shorted is not built. It comes with the layout
+(brief:fault:r3_shorted).
 
 ### Noise
 
@@ -484,17 +539,15 @@ noise power (41 % in rms) exceeds.
 
 | part | pending row | state |
 |---|---|---|
-| layout of the bandgap, and the layout item of each binding row | brief:bandgap:layout, and bandgap:spec:vref, iq, tc_box, line, divider and mc | not built (the rows are met on the schematic) |
-| psrr bench, with the R3 well on VDD and on the top of R3 compared (finding 17) | bandgap:spec:psrr\* | not built |
-| startup bench, both cases at 1.5 and 1.8 V | bandgap:spec:startup\* | not built |
+| layout of the bandgap, and the layout item of each binding row | brief:bandgap:layout, and bandgap:spec:vref, iq, tc_box, line, divider, mc, psrr and startup | not built (the rows are met on the schematic) |
 | trim bench at the 16 codes and at the opposite extremes | brief:bandgap:trim | not built (the codes are predicted by the core runs of the sizing only) |
 | noise bench | none | built and run on the schematic at tt, ss and ff, with no layout to run it on (see Noise) |
 | make mc300 | brief:bandgap:mc300 | not built (the 300-sample runs here were made with `signoff sim` by hand) |
-| faults r3_shorted and startup_open | brief:fault:r3_shorted, brief:fault:startup_open | not built |
+| fault r3_shorted | brief:fault:r3_shorted | not built |
 
 ## Known weaknesses
 
-- tc_box at ff (55.281 ppm/C) has the least margin of the binding rows.
+- tc_box at ff (55.286 ppm/C) has the least margin of the binding rows.
   Step 7 of the sizing gives VREF at ff a slope of +0.0260 mV/K and a T^2
   coefficient of -0.452 uV/K2, of which the stages carry -0.601 uV/K2,
   against -0.0001 mV/K and -0.186 uV/K2 at tt. The core current at ff is
@@ -517,25 +570,32 @@ noise power (41 % in rms) exceeds.
   the two agree within 0.2 ppm/C. The cause of the difference at tt was not
   separated by a run.
 
+- The zero-current state of the startup bench sits on picoamp leakage.
+  Its node voltages depend on gmin and on the tolerances (PTOP read 0.48 V
+  at the startup tolerances and 0.036 V after ngspice's transient op at
+  the tighter ones, at ff, -40 C and 1.5 V, in scratch runs). Case 2
+  starts from the former, and no transient was run from the latter.
+- The startup decks run at looser tolerances (reltol 1e-4) than the other
+  benches, for the reason given under Benches.
+- VREF overshoots to near VDD during start-up (plot under Start-up). No row
+  bounds the overshoot.
+- The start-up's pull-ups draw their current for as long as the bandgap
+  runs (about 76 nA at tt, 27 C). The sizing's prediction of the supply
+  current in step 7 leaves it out.
+
 ## Sources of the figures
 
 - The sizing run: `make sizing` on commit e091ce0, under `taskset -c 4,5`.
   It made 45 ngspice runs in 105.7 s, and the sizes.tcl that it wrote equals
   the committed file. Its figures are in build/sizing/report.txt of that run
-  and in `doc/sizing.md`.
-- The signoff run: `signoff run signoff/bandgap.toml` on e091ce0, under
-  `taskset -c 0,1`. It ends SIGNOFF OPEN after 4 min 14 s of wall time. lock
-  passes (3 of 3), faults pass (3 of 3, 36 s), and spec passes 7 of 15
-  items (217 s) and is open on the pending rows only. drc, lvs, pex, lef and
-  rebuilt do not apply, since no cell has a layout. This is the measure of
-  CI load that DORIC architecture, section 8, asks for, taken for signoff
-  alone and not for `make -j2`.
+  and in `doc/sizing.md`. `make sizing` on 59293cb, with the start-up of
+  this manual, wrote the same sizes.tcl after 45 ngspice runs in 124.3 s.
+- The signoff run: `signoff run signoff/bandgap.toml` on d8e29ad, under
+  `taskset -c 0,1`. It ends SIGNOFF OPEN after 8 min 43 s of wall time.
+  lock passes (3 of 3), faults pass (4 of 4, 215 s), and spec passes 9 of
+  17 items (307 s) and is open on the pending rows only. drc, lvs, pex, lef
+  and rebuilt do not apply, since no cell has a layout. That configuration
+  held the benches op, tc, line, psrr and startup.
 - The 300-sample runs: `signoff sim signoff/bandgap.toml op --corner ss
-  --samples 300` and the same with `--corner ff`, on e091ce0.
-- The tt op run: `signoff sim signoff/bandgap.toml op --corner tt` on
-  b0576bc, under `taskset -c 6,7` (15.5 s). Between e091ce0 and b0576bc only
-  tests, views and `doc/primitives.md` changed, and its vref, iq and mc at
-  27 C equal those of the signoff run in each printed digit.
-- `make test` on b0576bc, under `taskset -c 6,7`: the tcltest files end
-  757 passed, 0 failed. The pytest cases of the geometry checker were not
-  run in that worktree, which holds no pytest in build/pytest.
+  --samples 300` and the same with `--corner ff`, on e091ce0, with the
+  first start-up.

@@ -416,12 +416,16 @@ the slope at 27 C and not the box. The stages on the schematic read an eta
 | V_PTAT of stage 3 (4:16) | 73.96 mV | eq. 4 with the fit of step 3 | 72.50 mV | schematic_final_tt |
 | VREF at tt, 27 C | 0.6830 V | the sum of the above | 0.6810 V | schematic_final_tt |
 | box TC at tt | 10.90 ppm/C | core_tt with the ratios of eq. 11 | 19.65 ppm/C | schematic_final_tt |
-| supply current at tt, 27 C | 0.826 uA | branch sum at I of core_tt | 0.837 uA | schematic_final_tt |
-| supply current at ff, 27 C | 0.935 uA | branch sum at I of core_ff | 0.949 uA | schematic_final_ff |
+| supply current at tt, 27 C | 0.826 uA | branch sum at I of core_tt | 0.914 uA | schematic_final_tt, run on 59293cb |
+| supply current at ff, 27 C | 0.935 uA | branch sum at I of core_ff | 1.035 uA | schematic_final_ff, run on 59293cb |
 | sigma/mean of VREF | 0.554 % | step 6 | 0.548 % at tt | the mc row of the signoff run on e091ce0 (`doc/bandgap.md`) |
 
 The runs are named by their folders under build/sizing of the run on
-e091ce0.
+e091ce0. The supply currents are of the run on 59293cb, which wrote the
+same sizes.tcl. Its start-up draws about 76 nA from its always-on
+pull-ups (`doc/bandgap.md`, bgr_startup), which the branch sum leaves out.
+The run on e091ce0, with the first start-up, simulated 0.837 and
+0.949 uA.
 
 The quadratic fit of VREF about 27 C gives its slope and its T^2
 coefficient at each corner, and splits the coefficient between VCTAT_HALF
