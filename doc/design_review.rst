@@ -10,7 +10,8 @@ specification takes, and the guard. A guard is a test of ``make test`` (named
 by file and case), a bench of a ``signoff run``, a step of the sizing run
 (``make sizing``) or a study run of ``benches/study``. The bandgap is built
 as a schematic and not laid out, and its rows name the signoff run on
-commit e091ce0 (``doc/bandgap.md``, Sources of the figures). Where the part
+commit e091ce0 or, since the start-up was redrawn, on d8e29ad
+(``doc/bandgap.md``, Sources of the figures). Where the part
 is not built yet, the row says so and names
 the row of ``signoff/pending`` that stands for it, with the tests that are to
 come. The tests and signoff benches run in CI (``.ci/run``, through
@@ -44,11 +45,15 @@ Findings and guards
        transient (1000 us). The zero-current case starts with VDD already up
        (its hold is set by case 3). The locked startup row runs at 1.5 V as
        well as 1.8 V.
-     - Not built yet (``bandgap:spec:startup*``). The locked startup row
-       holds the settling rule and both supplies. To come: the fault
-       startup_open, which must fail spec:startup
-       (``brief:fault:startup_open``), and a bench case on a waveform that
-       does not start, which must read 1000.
+     - ``benches/bandgap/startup.tcl`` reads each case under the rule
+       (``bg::settle``). ``tests/bandgap_startup.test`` holds a waveform that
+       never starts (case ``bandgap_startup-1.1``, 1000 us) and settled
+       values outside the window and just past each limit (case
+       ``bandgap_startup-1.4``). The fault startup_open fails spec:startup
+       at each of its 18 points with 1000 us, and the row is met on the
+       schematic with 85.975 us at worst (ss, 85 C, 1.5 V), in the signoff
+       run on d8e29ad. Not built yet: the row on the layout
+       (``bandgap:spec:startup``).
    * - 2
      - Geometry checker fails the clean sweep
      - Told only the cell and its nets, the checker fails legal layouts. An
@@ -176,10 +181,10 @@ Findings and guards
        diff_pair draws each pair with its n-well and ring on the common
        source (sweep cells dp_bgr_ptat1 to 3, body S). The line row is met
        on the schematic at
-       tt, ss and ff and -40, 27 and 85 C, at most 0.067238 mV (ff, 85 C)
-       against 1 mV (signoff run on e091ce0). Not built yet: the psrr
-       bench (``bandgap:spec:psrr*``) and the line row on the layout
-       (``bandgap:spec:line``).
+       tt, ss and ff and -40, 27 and 85 C, at most 0.068033 mV (ff, 85 C)
+       against 1 mV, and the psrr row at most -74.863 dB (ff, 85 C)
+       against -50 dB (signoff run on d8e29ad). Not built yet: both rows on
+       the layout (``bandgap:spec:line``, ``bandgap:spec:psrr``).
    * - 8
      - CI budget
      - The plan gave no cost for each run, left no reserve under the 60
@@ -205,9 +210,10 @@ Findings and guards
        tt, and the branches sum to 0.935 uA at ff (``doc/sizing.md``).
        ``tests/sizing.test`` holds the stop just inside and just past the
        limit (cases ``sizing-5.1`` and ``sizing-5.2``). The iq row is met
-       on the schematic, 0.94907 uA at ff with resistors low against 2 uA
-       (signoff run on e091ce0). Not built yet: the row on the layout
-       (``bandgap:spec:iq``).
+       on the schematic, 1.0352 uA at ff with resistors low against 2 uA
+       (signoff run on d8e29ad), of which about 86 nA is drawn by the
+       start-up's always-on pull-ups, outside the branch sum. Not built
+       yet: the row on the layout (``bandgap:spec:iq``).
    * - 10
      - Decoupling
      - A 100 Hz pole at the last PTAT stage needs about 2.2 nF of MiM. A
@@ -217,9 +223,11 @@ Findings and guards
        what start-up allows (finding 16 sets it).
      - The schematic has no capacitor on VREF (``vref_cap_pf 0``), and the
        generator places one only when it is asked for
-       (``tests/schematic.test``, case ``schematic-6.1``). Not built yet:
-       the psrr and startup rows at ss, -40 C (``bandgap:spec:psrr*``,
-       ``bandgap:spec:startup*``).
+       (``tests/schematic.test``, case ``schematic-6.1``). On the schematic
+       the psrr row reads -79.967 dB and the startup row 78.243 us at ss,
+       -40 C and 1.5 V, and -74.863 dB at worst (ff, 85 C), in the signoff
+       run on d8e29ad. Not built yet: both rows on the layout
+       (``bandgap:spec:psrr``, ``bandgap:spec:startup``).
    * - 11
      - An analog configuration needs a binding row
      - A configuration with stretch rows only (azbuf) or with no row
@@ -343,8 +351,9 @@ Findings and guards
      - ``sizing/size.tcl`` prints the bound from the core run at ss, -40 C
        (54.69 nA in the last tail, at most 13.67 pF, in its run on e091ce0,
        ``doc/sizing.md``) and writes it to ``sizes.tcl``. The schematic
-       uses none. Not built yet (``bandgap:spec:startup*``). To come: the
-       startup row at ss, -40 C and 1.5 V.
+       uses none. The startup row reads 78.243 us at ss, -40 C and 1.5 V
+       on the schematic (signoff run on d8e29ad). Not built yet: the row on
+       the layout (``bandgap:spec:startup``).
    * - 17
      - R3's n-well on VDD couples the supply into the string
      - Each unit of res_generic_pd carries a junction to its n-well. With the
@@ -356,9 +365,12 @@ Findings and guards
        the wells on VDD and on the top of R3, at tt and ss, keeps the better
        tie.
      - The generator puts the n-wells of all R3 units and dummies on the top
-       node of R3 (``tests/schematic.test``, case ``schematic-2.4``). Not
-       built yet: the psrr bench and the comparison of the two ties
-       (``bandgap:spec:psrr*``).
+       node of R3 (``tests/schematic.test``, case ``schematic-2.4``). The
+       psrr bench read -40.98 dB at tt, 27 C and -38.54 dB at ss, 85 C with
+       the wells moved to VDD in a copy of the netlist, against -80.38 and
+       -76.40 dB on the top of R3 (``signoff sim`` runs while the bench was
+       written; the copy is not committed). The top of R3 is kept. Not
+       built yet: the psrr row on the layout (``bandgap:spec:psrr``).
    * - 18
      - Three codes cannot see a swapped trim bit
      - Codes 0, 15 and 7 read the same taps with T0 and T1 swapped, yet the
@@ -450,9 +462,15 @@ Findings and guards
        operating point with the switch closed, the switch opens at 1 us, and
        VREF is timed from the opening under the settling rule of finding 1.
        An off resistance of 1e12 ohm loads V_BIAS by 1.8 pA.
-     - Shown by ``benches/study/startup_hold.sp`` (below). The start-up
-       (bgr_startup) is in the schematic, and no startup bench exists. Not
-       built yet: the rule in ``bandgap:spec:startup*``.
+     - Shown by ``benches/study/startup_hold.sp`` (below). The startup
+       bench holds V_BIAS by a conductance of 1 S that falls linearly to
+       zero from 10 to 11 us, with no off resistance, and times VREF from
+       10 us. An ideal switch of 1 ohm and 1e15 ohm stopped the transient
+       at the opening ("Timestep too small", a scratch run). Case 2 found
+       the first start-up dead at tt, 27 C and 1.8 V (VREF 0.246 V after
+       1 ms), and the start-up was redrawn (``doc/bandgap.md``,
+       bgr_startup). Not built yet: the row on the layout
+       (``bandgap:spec:startup``).
 
 Study runs
 ==========
