@@ -7,18 +7,8 @@ namespace eval bgt {
                       SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_RES SIGNOFF_SEED}
 }
 
-proc bgt::slurp {file} {
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
-proc bgt::spit {file text} {
-    set fh [open $file w]
-    puts -nonewline $fh $text
-    close $fh
-}
+interp alias {} bgt::slurp {} bg::slurp
+interp alias {} bgt::spit {} bg::spit
 
 # the schematic from sizes.tcl, written here so that the file needs no make bandgap
 proc bgt::netlist {} {

@@ -23,12 +23,16 @@ proc plots::columns {file table {scale {1 1}}} {
     bg::spit $file $text
 }
 
-# gnuplot's svg, with the generator named below the xml declaration
-proc plots::gnuplot {script target} {
+# gnuplot's svg of the plot lines, with the generator named below the xml
+# declaration
+proc plots::gnuplot {lines target} {
     variable out
+    variable width
+    variable height
     file mkdir $out
     set file [file join $out $target]
-    exec gnuplot << $script
+    set head [list "set terminal svg size $width,$height font 'sans,12'" "set output '$file'" "set grid"]
+    exec gnuplot << [join [concat $head $lines] \n]
     set lines [split [bg::slurp $file] \n]
     set note "<!-- written by make plots (tclsh benches/bandgap/plots.tcl) from the signoff run's logs -->"
     bg::spit $file [join [linsert $lines 1 $note] \n]
@@ -40,8 +44,6 @@ proc plots::temperature {} {
     variable runs
     variable data
     variable corners
-    variable width
-    variable height
     set plot {}
     foreach corner $corners {
         set table [bg::table [plots::log [file join $runs tc $corner] tc.out] temp-sweep v(vref)]
@@ -50,19 +52,14 @@ proc plots::temperature {} {
         lappend plot "'$file' using 1:2 with linespoints title '$corner, [format %.2f [bg::box $table]] ppm/C'"
     }
     set target vref_temperature.svg
-    plots::gnuplot [join [list \
-        "set terminal svg size $width,$height font 'sans,12'" \
-        "set output '[file join $plots::out $target]'" \
-        "set xlabel 'temperature (C)'" "set ylabel 'VREF (mV)'" "set grid" "set xrange \[-40:85\]" "set key top left" \
-        "plot [join $plot {, }]"] \n] $target
+    plots::gnuplot [list "set xlabel 'temperature (C)'" "set ylabel 'VREF (mV)'" "set xrange \[-40:85\]" "set key top left" \
+        "plot [join $plot {, }]"] $target
 }
 
 # the start-up transients of both cases at the slowest point of the run
 proc plots::startup {} {
     variable runs
     variable data
-    variable width
-    variable height
     set slowest ""
     foreach folder [glob -nocomplain -directory [file join $runs startup] -type d *] {
         set log [plots::log $folder command.log]
@@ -80,12 +77,9 @@ proc plots::startup {} {
         lappend plot "'$file' using 1:2 with lines title '$title'"
     }
     set target startup.svg
-    plots::gnuplot [join [list \
-        "set terminal svg size $width,$height font 'sans,12'" \
-        "set output '[file join $plots::out $target]'" \
-        "set title 'start-up at [string map {_ { }} $point], [format %.1f $t] us'" \
-        "set xlabel 'time (us)'" "set ylabel 'VREF (V)'" "set grid" "set xrange \[0:300\]" "set yrange \[-0.5:1.6\]" \
-        "plot [join $plot {, }]"] \n] $target
+    plots::gnuplot [list "set title 'start-up at [string map {_ { }} $point], [format %.1f $t] us'" \
+        "set xlabel 'time (us)'" "set ylabel 'VREF (V)'" "set xrange \[0:300\]" "set yrange \[-0.5:1.6\]" \
+        "plot [join $plot {, }]"] $target
 }
 
 bg::main plots {
