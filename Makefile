@@ -23,7 +23,7 @@ DESIGNS := primitives bandgap
 BUILT := $(foreach c,$(CELLS),build/mag/$(c).mag build/gds/$(c).gds build/spice/$(c).spice build/lef/$(c).lef)
 LIBRARY := $(wildcard doric/*.tcl) sweeps/primitives.tcl sweeps/build.tcl blocks/bandgap/sizes.tcl
 
-.PHONY: all primitives bandgap views test geomcheck pytest-geomcheck sizing study clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all primitives bandgap views test geomcheck pytest-geomcheck sizing study trim-extremes clean $(addprefix signoff-,$(DESIGNS))
 
 all: geomcheck $(addprefix signoff-,$(DESIGNS))
 
@@ -96,6 +96,17 @@ sizing:
 # written at their marks; ngspice alone, not part of all
 study:
 	tclsh benches/study/run.tcl
+
+# the trim bench at the sizing's two opposite extremes, each in
+# build/trim/NAME; not part of all
+TRIM_EXTREMES := r1low_r3high r1high_r3low
+
+trim-extremes: $(addprefix trim-,$(TRIM_EXTREMES))
+
+.PHONY: $(addprefix trim-,$(TRIM_EXTREMES))
+$(addprefix trim-,$(TRIM_EXTREMES)): trim-%: bandgap
+	@mkdir -p build/log
+	tclsh benches/bandgap/trim.tcl -sizing $* 2>&1 | tee build/log/trim-$*.log
 
 clean:
 	rm -rf build

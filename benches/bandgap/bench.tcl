@@ -383,3 +383,36 @@ proc bg::settle {table t0 tend} {
     if {$tend - $t < $hold * $whole} { return $whole }
     return [expr {$t - $t0}]
 }
+
+# the code's pins on dc sources, a high bit at vdd volts, so that alter can
+# set another code within one run
+proc bg::code_sources {code bits vdd} {
+    bg::code_lines $code $bits
+    set vdd [bg::number $vdd vdd]
+    set out {}
+    for {set b 0} {$b < $bits} {incr b} {
+        lappend out "Vt$b t$b 0 dc [expr {($code >> $b) & 1 ? $vdd : 0}]"
+    }
+    return $out
+}
+
+proc bg::code_alters {code bits vdd} {
+    set out {}
+    foreach line [bg::code_sources $code $bits $vdd] {
+        lassign $line name plus minus dc value
+        lappend out "alter [string tolower $name] dc = $value"
+    }
+    return $out
+}
+
+# bg::top with the code's pins on dc sources
+proc bg::top_sources {ports vdd code} {
+    set bits [llength [lsearch -all -regexp $ports {^T[0-9]+$}]]
+    set lines [split [bg::top $ports $vdd $code] \n]
+    foreach tied [bg::code_lines $code $bits] source [bg::code_sources $code $bits $vdd] {
+        set at [lsearch -exact -all $lines $tied]
+        if {[llength $at] != 1} { error "the top holds [llength $at] lines '$tied', not 1" }
+        lset lines [lindex $at 0] $source
+    }
+    return [join $lines \n]
+}
