@@ -47,6 +47,10 @@ and, while working:
     make sizing   the bandgap's sizing (sizing/size.tcl, 45 ngspice runs
                   in 105.7 s in the run of doc/sizing.md); it rewrites
                   blocks/bandgap/sizes.tcl
+    make trim-extremes
+                  signoff's trim bench (benches/bandgap/trim.tcl, the tc
+                  sweep at each of the 16 trim codes) at the sizing's two
+                  opposite extremes, in build/trim/; not part of `make`
     make clean    removes build/
 
 `make test` fails when any case fails, except a case that `signoff/pending`
@@ -128,7 +132,7 @@ itself on that day.
 ```
 README.md      this file
 Makefile       all (default), primitives, bandgap, views, test, geomcheck,
-               study, sizing, clean
+               study, sizing, trim-extremes, clean
 .ci/run        CI: installs, then make test and make, then signoff/pending
 doric/         the primitives library (package doric), one file a primitive;
                rules.tcl: design-rule numbers by kit rule name; draw.tcl,
