@@ -282,6 +282,99 @@ nominal ops of the 300-sample runs. The current of the core, the drop
 across R3 and the output of each PTAT stage at tt, 27 C are in
 `doc/sizing.md`, step 7.
 
+### Trim
+
+The trim bench (`benches/bandgap/trim.tcl`, bench trim of signoff) runs
+the ops and the sweep of the tc bench at each of the 16 codes, from 0 to
+15, in one ngspice run. The code pins are driven by dc sources at 0 V or at
+the supply, and `alter` sets the next code on all four between codes. No
+`reset` is used, since a reset drops the rs = 0 lines of the R3 units
+("Design review table", finding 14). The junction probes follow each op and
+each sweep of each code, so that the rs = 0 check and the 1 nA limit are
+applied at each code. The sweep of each code is held against its ops
+within 10 uV, as in the tc bench. A code whose figures cannot be read, or
+that fails a check, fails the run, and the message names the code.
+
+| figure | meaning |
+|---|---|
+| tc_box_code_N_ppm | box TC of code N from -40 to 85 C |
+| vref_op_m40_code_N_v, vref_op_27_code_N_v, vref_op_85_code_N_v | VREF of the ops of code N |
+| sweep_off_m40_code_N_uv, sweep_off_27_code_N_uv, sweep_off_85_code_N_uv | the sweep less the op of code N |
+| junction_max_code_N_a | largest junction current of an R3 unit at code N |
+| tc_box_ppm | box TC of the best code, the figure of row tc_trim |
+| best_code | the best code |
+| junction_max_a | largest junction current of an R3 unit over all codes |
+
+The best code is the code of the least box TC. Boxes within 1e-4 ppm/C of
+the least, the step of the printed figure, tie, and a tie goes to the code
+nearest the default code 8, then to the lower code.
+
+`make trim-extremes` runs the same bench at the two opposite extremes of the
+sizing ("Bandgap sizing", Steps). The header is built as the sizing builds
+it: the tt models, the nominal resistor file, and the sheet resistances of
+res_high_po (sw_sky130_fd_pr__res_high_po_rs) and of res_generic_pd
+(sw_rdp) taken from the low and the high file (r1low_r3high) or the other
+way (r1high_r3low), at 27 C and 1.8 V. Each extreme runs in
+build/trim/NAME, with its log in build/log/trim-NAME.log.
+
+The box TC of each code (ppm/C) is given below, with the best code of each
+column in bold. The tt, ss and ff columns come from `signoff sim
+signoff/bandgap.toml trim --corner tt --schematic` and the same with
+`--corner ss` and `--corner ff`, run one after another on d1a37d6. The
+extremes come from `make trim-extremes -j2` on 95bee37, whose bench and
+netlist equal those of d1a37d6.
+
+| code | tap (units) | tt | ss | ff | r1low_r3high | r1high_r3low |
+|---|---|---|---|---|---|---|
+| 0 | 49 | 394.26 | 433.01 | 341.25 | 126.77 | 618.84 |
+| 1 | 53 | 339.41 | 377.21 | 289.74 | 66.83 | 574.56 |
+| 2 | 57 | 285.67 | 322.69 | 238.57 | **19.69** | 530.84 |
+| 3 | 61 | 233.08 | 269.46 | 187.95 | 65.75 | 487.73 |
+| 4 | 65 | 181.58 | 217.42 | 139.64 | 126.06 | 445.23 |
+| 5 | 69 | 131.23 | 166.62 | 95.20 | 184.62 | 403.38 |
+| 6 | 73 | 84.06 | 116.95 | 55.34 | 241.54 | 362.16 |
+| 7 | 77 | 41.23 | 68.89 | **28.36** | 296.85 | 321.60 |
+| 8 | 81 | **17.67** | 25.52 | 55.29 | 350.69 | 281.65 |
+| 9 | 85 | 59.61 | **25.46** | 99.36 | 402.98 | 242.37 |
+| 10 | 89 | 104.78 | 70.84 | 144.17 | 453.87 | 203.71 |
+| 11 | 93 | 148.96 | 115.21 | 188.08 | 503.36 | 165.69 |
+| 12 | 97 | 192.24 | 158.65 | 231.13 | 551.57 | 128.28 |
+| 13 | 101 | 234.57 | 201.13 | 273.29 | 598.45 | 92.03 |
+| 14 | 105 | 276.03 | 242.73 | 314.61 | 644.11 | 57.97 |
+| 15 | 109 | 316.60 | 283.43 | 355.08 | 688.49 | **26.73** |
+
+| run | best code | tc_box_ppm (ppm/C) | VREF at 27 C, best code (V) | largest junction current (A) | largest departure of a sweep (uV) |
+|---|---|---|---|---|---|
+| tt | 8 | 17.6709 | 0.68095 | 1.852e-12 | 1.264 |
+| ss | 9 | 25.4563 | 0.68525 | 1.845e-12 | 2.492 |
+| ff | 7 | 28.3604 | 0.67847 | 1.862e-12 | 1.963 |
+| r1low_r3high | 2 | 19.6931 | 0.67846 | 2.041e-12 | 1.907 |
+| r1high_r3low | 15 | 26.7328 | 0.67586 | 1.711e-12 | 0.839 |
+
+The best codes at both opposite extremes hold the 30 ppm/C of the sizing's
+search, and the core runs of the sizing ("Bandgap sizing", Core runs)
+predicted the same codes there (2 at 29.15 ppm/C and 15 at 24.97 ppm/C).
+At ss and ff the bench finds codes 9 and 7 where the core runs predicted 8.
+At code 8 the bench reads the figures of the tc bench (17.671, 25.523 and
+55.281 ppm/C). The row tc_trim (at most 15 ppm/C) is not met at any corner,
+and it gates nothing.
+
+The tt run of `tests/bandgap_trim.test` holds code 8 against a tc run at
+tt within 0.02 ppm/C and finds VREF at 27 C rising from each code to the
+next. A scratch run made while the bench was written (not committed) ran
+each of the 16 codes alone, from the header and netlist of a tt run of the
+bench on 95bee37: each box agreed with that of the trim run within
+2e-5 ppm/C, each op within 0.05 uV and each point of the sweeps within
+0.74 uV.
+
+The bench is one ngspice run a corner, three in a `signoff run`. On one core
+the runs above took 172.6 s at tt, 239.9 s at ss and 188.2 s at ff (wall
+time of `signoff sim`, one corner at a time), against about 10 s for one tc
+run. `make trim-extremes -j2` took 178.6 s for its two runs. The junction
+probe after a sweep reads its last point only (85 C), as in the tc bench.
+The best code at r1high_r3low is the last of the string, and no tap is
+left beyond it at that extreme.
+
 ## Rows
 
 ### Binding rows on the schematic
@@ -364,7 +457,7 @@ brief:fault:startup_open).
 | row | limit | figure |
 |---|---|---|
 | tc_mc, box TC in each of 30 mismatch samples at tt | at most 60 ppm/C | 13.608 to 27.913 ppm/C, the worst in sample 29, met on the schematic |
-| tc_trim, box TC with the best trim code | at most 15 ppm/C | not measured, since no trim bench exists (brief:bandgap:trim) |
+| tc_trim, box TC with the best trim code | at most 15 ppm/C | 17.671 ppm/C at tt (code 8), 25.456 ppm/C at ss (code 9) and 28.360 ppm/C at ff (code 7), not met on the schematic (Trim) |
 | noise, 0.1 to 10 Hz at 27 C | no limit | not measured, since no noise bench exists (brief:bandgap:noise) |
 | area | at most 50,000 um2 | not measured, since the bandgap has no layout (brief:bandgap:layout) |
 
@@ -375,7 +468,7 @@ brief:fault:startup_open).
 | layout of the bandgap, and the layout item of each binding row | brief:bandgap:layout, and bandgap:spec:vref, iq, tc_box, line, divider and mc | not built (the rows are met on the schematic) |
 | psrr bench, with the R3 well on VDD and on the top of R3 compared (finding 17) | bandgap:spec:psrr\* | not built |
 | startup bench, both cases at 1.5 and 1.8 V | bandgap:spec:startup\* | not built |
-| trim bench at the 16 codes and at the opposite extremes | brief:bandgap:trim | not built (the codes are predicted by the core runs of the sizing only) |
+| trim bench at the 16 codes and at the opposite extremes | none | built; the stretch row tc_trim is not met at tt, ss or ff (17.671 to 28.360 ppm/C against 15 ppm/C) and gates nothing |
 | noise bench | brief:bandgap:noise | not built |
 | make mc300 | brief:bandgap:mc300 | not built (the 300-sample runs here were made with `signoff sim` by hand) |
 | faults r3_shorted and startup_open | brief:fault:r3_shorted, brief:fault:startup_open | not built |
