@@ -23,7 +23,7 @@ DESIGNS := primitives bandgap
 BUILT := $(foreach c,$(CELLS),build/mag/$(c).mag build/gds/$(c).gds build/spice/$(c).spice build/lef/$(c).lef)
 LIBRARY := $(wildcard doric/*.tcl) sweeps/primitives.tcl sweeps/build.tcl blocks/bandgap/sizes.tcl
 
-.PHONY: all primitives bandgap views test geomcheck pytest-geomcheck sizing study plots clean $(addprefix signoff-,$(DESIGNS))
+.PHONY: all primitives bandgap views test geomcheck pytest-geomcheck sizing study plots trim-extremes clean $(addprefix signoff-,$(DESIGNS))
 
 all: geomcheck $(addprefix signoff-,$(DESIGNS))
 
@@ -100,6 +100,17 @@ study:
 # plots of doc/bandgap.md from the last signoff run of the bandgap; not part of all
 plots:
 	tclsh benches/bandgap/plots.tcl
+
+# the trim bench at the sizing's two opposite extremes, each in
+# build/trim/NAME; not part of all
+TRIM_EXTREMES := r1low_r3high r1high_r3low
+
+trim-extremes: $(addprefix trim-,$(TRIM_EXTREMES))
+
+.PHONY: $(addprefix trim-,$(TRIM_EXTREMES))
+$(addprefix trim-,$(TRIM_EXTREMES)): trim-%: bandgap
+	@mkdir -p build/log
+	tclsh benches/bandgap/trim.tcl -sizing $* 2>&1 | tee build/log/trim-$*.log
 
 clean:
 	rm -rf build

@@ -50,6 +50,10 @@ and, while working:
     make plots    the plots of doc/bandgap.md (doc/plots/*.svg), drawn by
                   gnuplot from the logs of the last `signoff run
                   signoff/bandgap.toml` by benches/bandgap/plots.tcl
+    make trim-extremes
+                  signoff's trim bench (benches/bandgap/trim.tcl, the tc
+                  sweep at each of the 16 trim codes) at the sizing's two
+                  opposite extremes, in build/trim/; not part of `make`
     make clean    removes build/
 
 `make test` fails when any case fails, except a case that `signoff/pending`
@@ -131,7 +135,7 @@ itself on that day.
 ```
 README.md      this file
 Makefile       all (default), primitives, bandgap, views, test, geomcheck,
-               study, sizing, plots, clean
+               study, sizing, plots, trim-extremes, clean
 .ci/run        CI: installs, then make test and make, then signoff/pending
 doric/         the primitives library (package doric), one file a primitive;
                rules.tcl: design-rule numbers by kit rule name; draw.tcl,
