@@ -146,9 +146,9 @@ Findings and guards
        the code pins to their supply and ground (``tests/bandgap_bench.test``,
        case ``bandgap_bench-8.1``). The line row is met on the schematic
        with the trim in place, 0.020933 mV at ss, -40 C from 1.5 to 1.8 V
-       (signoff run on e091ce0). Not built yet: the trim bench at all 16
-       codes (``brief:bandgap:trim``) and the line row on the layout
-       (``bandgap:spec:line``).
+       (signoff run on e091ce0). The trim bench runs the tc sweep at all 16
+       codes (``benches/bandgap/trim.tcl``, ``doc/bandgap.md``, Trim). Not
+       built yet: the line row on the layout (``bandgap:spec:line``).
    * - 6
      - Sizing from ideal equations
      - Sized on VT ln 8 and an eta that is not measured, the core tilts VREF
@@ -287,8 +287,10 @@ Findings and guards
        holds the stop just inside and just past on both sides (cases
        ``sizing-4.1`` and ``sizing-4.2``) and on a simulated res_xhigh_po
        unit (``sizing-9.1``). The sweep cell res_bgr_r1 is res_high_po_0p35
-       as ``blocks/bandgap/sizes.tcl`` sets it. Not built yet: the trim
-       bench (``brief:bandgap:trim``).
+       as ``blocks/bandgap/sizes.tcl`` sets it. The trim bench finds the
+       best code at 17.671, 25.456 and 28.360 ppm/C at tt, ss and ff, past
+       the 15 ppm/C of the stretch row tc_trim, which gates nothing
+       (``doc/bandgap.md``, Trim).
    * - 14
      - rs = 0 is lost at a reset and misses nested units
      - The trim bench changes codes by alterparam and reset, and the reset
@@ -315,9 +317,12 @@ Findings and guards
        instance, nested in bgr_core, and count them against ``sizes.tcl``
        (``tests/bandgap_bench.test``, cases ``bandgap_bench-8.3`` and
        ``bandgap_bench-8.4``), and each bench fails on a netlist with one
-       unit fewer (``bandgap_bench-9.3``). Their decks hold no reset. Not
-       built yet: the trim bench, which must change its codes by ``alter``
-       (``brief:bandgap:trim``).
+       unit fewer (``bandgap_bench-9.3``). Their decks hold no reset. The
+       trim bench sets each code by ``alter`` on dc sources with no reset
+       (``tests/bandgap_trim.test``, case ``bandgap_trim-2.1``), reads the
+       rs and the junctions after each op and sweep of each code
+       (``bandgap_trim-3.4``), and fails on one code's diode at an rs
+       other than 0 (``bandgap_trim-4.2``).
    * - 15
      - A dc temp sweep of the loop walks off its solution
      - A ``dc temp`` sweep of the core loop can land on a wrong point with no
@@ -338,9 +343,10 @@ Findings and guards
        stepping that completes after a failed dynamic one and fail on
        source stepping, a transient op or a stepping that does not complete
        (``pdrs0::first_error``, cases ``pd_rs0-7.2``, ``pd_rs0-7.3`` and
-       ``bandgap_bench-6.4``). The check covers three temperatures. Not
-       built yet: the same check in the trim bench
-       (``brief:bandgap:trim``).
+       ``bandgap_bench-6.4``). The check covers three temperatures. The
+       trim bench makes the same check at each code and fails on one
+       code's op 10.5 uV off its sweep (``tests/bandgap_trim.test``, case
+       ``bandgap_trim-4.4``).
    * - 16
      - The lower tail currents cannot slew 10 pF in time
      - At ss, -40 C a last-stage tail of I/4 slews 10 pF by 0.6 V in longer
@@ -449,8 +455,10 @@ Findings and guards
        e091ce0, ``doc/sizing.md``). ``tests/sizing.test`` picks the worse
        of two extremes given in both orders (case ``sizing-6.1``), and
        ``tests/schematic.test`` holds the taps of the schematic at the units
-       of ``trim_taps`` (case ``schematic-2.6``). Not built yet: the trim
-       bench at both extremes (``brief:bandgap:trim``).
+       of ``trim_taps`` (case ``schematic-2.6``). ``make trim-extremes``
+       runs the trim bench on the schematic at both extremes, outside CI:
+       code 2 at 19.69 ppm/C at r1low_r3high and code 15, the last tap, at
+       26.73 ppm/C at r1high_r3low (``doc/bandgap.md``, Trim).
    * - case 3
      - The zero-current start-up case is only another power-up
      - The planned case holds V_BIAS at VDD by ``.ic`` with ``uic``. All

@@ -160,8 +160,9 @@ views/         the committed SPICE and LEF views, compared by signoff with
                the fresh build
 benches/       plain ngspice decks and tclsh benches: benches/primitives/
                and benches/bandgap/ (signoff runs them; the bandgap's op,
-               tc, line, psrr, startup and noise, with their shared code
-               in bench.tcl; plots.tcl draws the plots of doc/bandgap.md),
+               tc, line, psrr, startup, noise and trim, with their shared
+               code in bench.tcl; plots.tcl draws the plots of
+               doc/bandgap.md),
                benches/study/ (the study runs of doc/design_review.rst,
                run by run.tcl); pd_rs0.tcl: the rs = 0 lines of every
                res_generic_pd unit of a netlist, and the error check of
@@ -169,8 +170,8 @@ benches/       plain ngspice decks and tclsh benches: benches/primitives/
 signoff/       the signoff configurations, the locked *.limits.toml, pending
 tests/         run.tcl (the runner) and *.test, among them schematic.test
                (the bandgap's netlist), bandgap_bench.test,
-               bandgap_psrr.test, bandgap_startup.test and
-               bandgap_noise.test (its benches,
+               bandgap_psrr.test, bandgap_startup.test,
+               bandgap_noise.test and bandgap_trim.test (its benches,
                with shared procs in bandgap_lib.tcl),
                sizing.test and mismatch.test (the sizing); tests/cases/:
                inputs that the project writes; geomcheck/: the pytest cases

@@ -253,9 +253,11 @@ schematic-6.1).
 ### Benches
 
 The benches are tclsh command benches of signoff
-(`benches/bandgap/op.tcl`, `tc.tcl`, `line.tcl`, `psrr.tcl` and
-`startup.tcl`, with their shared code in `bench.tcl`). Each reads the netlist that signoff names and ties T3 to
-T0 to the supply and ground of the bench for the default code. It finds
+(`benches/bandgap/op.tcl`, `tc.tcl`, `line.tcl`, `psrr.tcl`,
+`startup.tcl`, `noise.tcl` and `trim.tcl`, with their shared code in
+`bench.tcl`). Each reads the netlist that signoff names and, but for the
+trim bench, ties T3 to T0 to the supply and ground of the bench for the
+default code. It finds
 the 113 units of R3 (109 units and 4 dummies) under the instance, checks
 their count against sizes.tcl and writes the rs = 0 lines of
 `benches/pd_rs0.tcl` for them. Each run prints the largest junction current
@@ -404,8 +406,9 @@ The best codes at both opposite extremes hold the 30 ppm/C of the sizing's
 search, and the core runs of the sizing ("Bandgap sizing", Core runs)
 predicted the same codes there (2 at 29.15 ppm/C and 15 at 24.97 ppm/C).
 At ss and ff the bench finds codes 9 and 7 where the core runs predicted 8.
-At code 8 the bench reads the figures of the tc bench (17.671, 25.523 and
-55.281 ppm/C). The row tc_trim (at most 15 ppm/C) is not met at any corner,
+At code 8 the bench reads the figures of the tc bench to the two decimals
+of the table (17.671, 25.519 and 55.286 ppm/C in the signoff run on
+d8e29ad). The row tc_trim (at most 15 ppm/C) is not met at any corner,
 and it gates nothing.
 
 The tt run of `tests/bandgap_trim.test` holds code 8 against a tc run at
