@@ -16,8 +16,8 @@ namespace eval startup {
     # the held zero-current state sits on picoamp leakage, the size of the
     # currents of gmin. at the op bench's tolerances its op failed gmin and
     # source stepping at ff, -40 C and 1.5 V, and only ngspice's transient
-    # op solved it; at these, the op solves directly at every point. a
-    # tenth of the 1 % band is 68 uV, a hundred times reltol at VREF
+    # op solved it; at these, its op solved at each point of the signoff
+    # run. a tenth of the 1 % band is 68 uV, a hundred times reltol at VREF
     variable options "reltol=1e-4 vntol=1e-6 abstol=1e-12"
 }
 

@@ -257,10 +257,9 @@ The benches are tclsh command benches of signoff
 `startup.tcl`, `noise.tcl` and `trim.tcl`, with their shared code in
 `bench.tcl`). Each reads the netlist that signoff names and, but for the
 trim bench, ties T3 to T0 to the supply and ground of the bench for the
-default code. It finds
-the 113 units of R3 (109 units and 4 dummies) under the instance, checks
-their count against sizes.tcl and writes the rs = 0 lines of
-`benches/pd_rs0.tcl` for them. Each run prints the largest junction current
+default code. It finds the 113 units of R3 (109 units and 4 dummies) under
+the instance, checks their count against sizes.tcl and writes the rs = 0
+lines of `benches/pd_rs0.tcl` for them. Each run prints the largest junction current
 of an R3 unit and fails above 1 nA.
 
 | bench | figures | method |
@@ -270,6 +269,8 @@ of an R3 unit and fails above 1 nA.
 | line | dvref_mv, vref_at_ref_v | `dc vdd 1.5 1.8 0.01` at the temperature of the row. The figure is the largest departure of VREF from the point at 1.8 V. |
 | psrr | psrr_100hz_db, and the same at 1 Hz to 1 MHz | An op, then `ac dec 10 1 1e6` with ac 1 on VDD at the temperature of the row. The figure is 20 log10 \|V(VREF)\| at 100 Hz. |
 | startup | t_settle_us, and t_settle_ramp_us and t_settle_hold_us of the two cases | Two transients at the temperature and supply of the row, each 1 ms long from its start with steps of at most 1 us. The figure is the worse of the two cases. |
+| noise | vn_uv, the density at 0.1, 1 and 10 Hz | `noise v(vref) vdd dec 10 0.1 10` at 27 C (see Noise). |
+| trim | tc_box_ppm of the best code, best_code, and the figures of each code | The ops and the sweep of the tc bench at each of the 16 codes (see Trim). |
 
 The startup bench has two cases. In case 1 VDD ramps from 0 V to its
 value in 10 us, and the time counts from t = 0. In case 2 VDD stands at
