@@ -299,6 +299,18 @@ gmin and source stepping at ff, -40 C and 1.5 V, and only ngspice's
 transient op, which the benches refuse, solved it. One tenth of the 1 %
 band is 68 uV, a hundred times reltol at VREF.
 
+The benches psrr, startup, noise and trim cost the ngspice runs below in
+one `signoff run` and in `make test`. A startup point takes two runs, one
+for each case, and a trim run holds all 16 codes. The fault startup_open
+runs the startup row at its 18 points again.
+
+| bench | runs in spec | runs in faults | runs in make test |
+|---|---|---|---|
+| psrr | 9 (3 corners at 3 temperatures) | none | 2 (the bench and the ripple transient) |
+| startup | 36 (3 corners at 6 points, 2 cases) | 36 (startup_open) | none (the fake ngspice of the tests only) |
+| noise | 3 | none | 2 (the bench and the RC of known noise) |
+| trim | 3 | none | 2 (the trim bench and a tc run) |
+
 The ops and sweeps of the loop go through ngspice's gmin stepping at most
 points, and a sweep needs it at almost all points. With an ideal
 amplifier of gain 1000 in place of A1, a supply sweep by 10 mV still needed
@@ -407,9 +419,9 @@ The best codes at both opposite extremes hold the 30 ppm/C of the sizing's
 search, and the core runs of the sizing ("Bandgap sizing", Core runs)
 predicted the same codes there (2 at 29.15 ppm/C and 15 at 24.97 ppm/C).
 At ss and ff the bench finds codes 9 and 7 where the core runs predicted 8.
-At code 8 the bench reads the figures of the tc bench to the two decimals
-of the table (17.671, 25.519 and 55.286 ppm/C in the signoff run on
-d8e29ad). The row tc_trim (at most 15 ppm/C) is not met at any corner,
+At code 8 the bench reads the figures of the tc bench in each printed
+digit (17.6709, 25.5194 and 55.2860 ppm/C at tt, ss and ff in the CI run on
+1a88599). The row tc_trim (at most 15 ppm/C) is not met at any corner,
 and it gates nothing.
 
 The tt run of `tests/bandgap_trim.test` holds code 8 against a tc run at
@@ -693,6 +705,13 @@ noise power (41 % in rms) exceeds.
   17 items (307 s) and is open on the pending rows only. drc, lvs, pex, lef
   and rebuilt do not apply, since no cell has a layout. That configuration
   held the benches op, tc, line, psrr and startup.
+- The CI run: `.ci/run` on a clean clone of 1a88599, under `env -i` with
+  an empty HOME and `taskset -c 0,1`. It exits 0 after 19.9 minutes. In its
+  `signoff run signoff/bandgap.toml`, spec takes 692 s and faults 231 s,
+  and each row figure of the schematic equals that of the run on d8e29ad
+  in each printed digit. The benches noise and trim, added after d8e29ad,
+  read the figures of Noise and Trim. `make test` ends 809 passed, 0
+  failed, and the pytest cases of the geometry checker 43 passed.
 - The 300-sample runs: `signoff sim signoff/bandgap.toml op --corner ss
   --samples 300` and the same with `--corner ff`, on e091ce0, with the
   first start-up.
