@@ -538,9 +538,9 @@ runs were not repeated on d8e29ad.
 
 A sigma from 30 samples is known to about 13 % and one from 300 samples to
 about 4 % (one sigma). The tt figure of d8e29ad lies 14 % below the
-prediction, just outside that, and the figure of e091ce0 agreed with it. The largest contributor in step 6 is the input offset of A1
-(0.7246 mV, which reaches VREF with a gain of 3.2587 as 2.361 mV, 0.353 %
-of VREF).
+prediction, just outside that, and the figure of e091ce0 agreed with it.
+The largest contributor in step 6 is the input offset of A1 (0.7246 mV,
+which reaches VREF with a gain of 3.2587 as 2.361 mV, 0.353 % of VREF).
 The ratio error of the core mirror is second (0.8606 %, 2.266 mV at VREF).
 The mc runs give the spread of VREF only and do not split it by structure.
 

@@ -16,8 +16,8 @@ Q1 adds V_R3 = I R3, whose T^2 term cancels the curvature of V_EB1 (eq. 1
 and eq. 8). The divider halves the tap voltage of R3, and three PTAT stages
 add eta VT ln P and an offset (eq. 4 and eq. 11).
 
-All figures below come from one run of `make sizing` on commit e091ce0,
-under `taskset -c 4,5`. It made 45 ngspice runs in 105.7 s, and the
+All figures below, but for the two supply currents of step 7, come from
+one run of `make sizing` on commit e091ce0, under `taskset -c 4,5`. It made 45 ngspice runs in 105.7 s, and the
 sizes.tcl that it wrote equals the committed file. Temperatures are in C.
 The runs of steps 1 to 4 take one `op` at each point from -40 to 85 C in
 5 C steps and at 27 C, and the schematic runs of steps 5 and 7 take a sweep
