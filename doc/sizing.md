@@ -421,11 +421,12 @@ the slope at 27 C and not the box. The stages on the schematic read an eta
 | sigma/mean of VREF | 0.554 % | step 6 | 0.548 % at tt | the mc row of the signoff run on e091ce0 (`doc/bandgap.md`) |
 
 The runs are named by their folders under build/sizing of the run on
-e091ce0. The supply currents are of the run on 59293cb, which wrote the
-same sizes.tcl. Its start-up draws about 76 nA from its always-on
-pull-ups (`doc/bandgap.md`, bgr_startup), which the branch sum leaves out.
-The run on e091ce0, with the first start-up, simulated 0.837 and
-0.949 uA.
+e091ce0. The supply currents are of the run on 59293cb, whose sizes.tcl
+differs from that of e091ce0 in the start-up only and was written again
+unchanged by the run. That start-up draws about 76 nA at tt from its
+always-on pull-ups (`doc/bandgap.md`, bgr_startup), which the branch sum
+leaves out. The run on e091ce0, with the first start-up, simulated 0.837
+and 0.949 uA.
 
 The quadratic fit of VREF about 27 C gives its slope and its T^2
 coefficient at each corner, and splits the coefficient between VCTAT_HALF
