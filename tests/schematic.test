@@ -662,3 +662,20 @@ test schematic-8.1 {one op at tt, 27 C, 1.8 V and the default code puts VREF ins
 } -result 1
 
 cleanupTests
+
+# start-up
+test schematic-8.1 {the start-up senses R3's top, its pull-ups run from VDD to S with gates on VSS, and its device pulls VBIAS} -body {
+    lassign [schem::r3 $schem::devices $schem::sizes] string
+    set startup [dict get $schem::sizes startup]
+    set under [schem::of_cells $schem::devices xcore.xstartup.]
+    set pull [lmap d $under {expr {[string match *.xpullup_* [lindex $d 0]] ? $d : [continue]}}]
+    set sense [lmap d $under {expr {[string match *.xsense_* [lindex $d 0]] ? $d : [continue]}}]
+    set switch [lmap d $under {expr {[string match *.xswitch_* [lindex $d 0]] ? $d : [continue]}}]
+    set units [lmap d $pull {list [lindex $d 0] [lindex $d 1] [list [lindex $d 2 2] [lindex $d 2 0]]}]
+    set chain [schem::chain $units VDD]
+    set s [lindex $chain end]
+    list [llength $chain] [lsort -unique [lmap d $pull {lindex $d 2 1}]] \
+        [lmap d $sense {list [lindex $d 2 0] [expr {[lindex $d 2 1] eq [lindex $string end]}] [lindex $d 2 2]}] \
+        [lmap d $switch {list [lindex $d 2 0] [expr {[lindex $d 2 1] eq $s}] [lindex $d 2 2]}] \
+        [expr {[llength $under] == [llength $pull] + 2}]
+} -result [list [dict get $schem::sizes startup pullup count] VSS [list [list xcore.xstartup.S 1 VSS]] [list [list VBIAS 1 VSS]] 1]
