@@ -1,13 +1,12 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [file normalize [info script]]] bench.tcl]
+source [file join [file dirname [file normalize [info script]]] tc.tcl]
 
 namespace eval trim {
-    # the sweep and the ops of the tc bench, whose comment bounds the
-    # interpolation at 27 C
-    variable start -40
-    variable stop  85
-    variable step  5
-    variable checks {-40 m40 27 27 85 85}
+    # the sweep and the ops of the tc bench
+    variable start  $tc::start
+    variable stop   $tc::stop
+    variable step   $tc::step
+    variable checks $tc::checks
     # boxes within this of the least tie, ppm/C: the step of the printed figure
     variable tie 1e-4
 }
