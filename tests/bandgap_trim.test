@@ -89,7 +89,7 @@ test bandgap_trim-2.1 {each code is set by alter on all four pins, and no reset 
     set control [join [trim::control {xdut.xa} 4 1.8] \n]
     list [regexp -all -line {^alter vt[0-3] dc = } $control] [regexp -all -line {^echo trim_code = } $control] \
          [regexp -all -line {^dc temp -40 85 5$} $control] [regexp -all -line {^op$} $control] [regexp -nocase {\mreset\M} $control] \
-         [bg::code_alters 5 4 1.8] [lrange [split [bg::top_sources {VDD VSS VREF T0 T1 T2 T3} 1.8 8] \n] 1 4]
+         [bg::code_alters 5 4 1.8] [lrange [split [bg::top {VDD VSS VREF T0 T1 T2 T3} 1.8 8 "" sources] \n] 1 4]
 } -result {64 16 16 48 0 {{alter vt0 dc = 1.8} {alter vt1 dc = 0} {alter vt2 dc = 1.8} {alter vt3 dc = 0}} {{Vt0 t0 0 dc 0} {Vt1 t1 0 dc 0} {Vt2 t2 0 dc 0} {Vt3 t3 0 dc 1.8}}}
 
 test bandgap_trim-2.2 {the log cuts at its marks; a missing, doubled or misordered mark fails} -body {

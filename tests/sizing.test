@@ -603,9 +603,16 @@ test sizing-18.1 {drawable_fingers is the top of diff_pair's fingers_b range} -s
     interp delete $child
 } -result {16 16}
 
+# the library's diff_pair.tcl with its fingers_b line taken out, in a root of its own
 test sizing-18.2 {drawable_fingers fails on a diff_pair.tcl with no fingers_b range} -setup {
     set child [sizing::child]
-    $child eval [list set size::root [file join $sizing::cases no_fingers_b]]
+    set lines [split [size::slurp [file join $sizing::root doric diff_pair.tcl]] \n]
+    set kept [lsearch -all -inline -not -regexp $lines {^\s*\{fingers_b\s}]
+    if {[llength $kept] != [llength $lines] - 1} { error "diff_pair.tcl holds [expr {[llength $lines] - [llength $kept]}] fingers_b lines, not 1" }
+    set root [file join [file normalize $doric::build] no_fingers_b]
+    file mkdir [file join $root doric]
+    size::spit [file join $root doric diff_pair.tcl] [join $kept \n]
+    $child eval [list set size::root $root]
 } -body {
     list [catch {$child eval size::drawable_fingers} msg] $msg
 } -cleanup {

@@ -12,7 +12,8 @@ namespace eval bg {
     variable match 1e-9
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
-source [file join [file dirname [info script]] .. pd_rs0.tcl]
+# the sizing's library: pd_rs0, the vref window of the locked limits, files
+source [file join [file dirname [info script]] .. .. sizing lib.tcl]
 
 proc bg::env {name {empty 0}} {
     if {![info exists ::env($name)] || (!$empty && [string trim $::env($name)] eq "")} {
@@ -52,18 +53,8 @@ proc bg::number {value what} {
     return [expr {double($value)}]
 }
 
-proc bg::slurp {file} {
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
-proc bg::spit {file text} {
-    set fh [open $file w]
-    puts -nonewline $fh $text
-    close $fh
-}
+interp alias {} bg::slurp {} size::slurp
+interp alias {} bg::spit {} size::spit
 
 # sizes.tcl as a dict
 proc bg::sizes {{file ""}} {
@@ -103,11 +94,18 @@ proc bg::cell_ports {text} {
     return $have
 }
 
-# the code's pins: a high bit on the bench's vdd net, a low one on 0
-proc bg::code_lines {code bits} {
+# the count of code pins among the ports
+proc bg::bits {ports} { return [llength [lsearch -all -regexp $ports {^T[0-9]+$}]] }
+
+proc bg::check_code {code bits} {
     if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
         error "the trim code '$code' is not a whole number from 0 to [expr {(1 << $bits) - 1}]"
     }
+}
+
+# the code's pins: a high bit on the bench's vdd net, a low one on 0
+proc bg::code_lines {code bits} {
+    bg::check_code $code $bits
     set out {}
     for {set b 0} {$b < $bits} {incr b} {
         lappend out [expr {($code >> $b) & 1 ? "Vt$b t$b vdd 0" : "Vt$b t$b 0 0"}]
@@ -117,10 +115,10 @@ proc bg::code_lines {code bits} {
 
 # supply, code pins and the instance, nodes in the order of the netlist's ports.
 # source, if given, is the supply's value text in place of vdd (a ramp, or
-# an ac term)
-proc bg::top {ports vdd code {source ""}} {
+# an ac term); pins "sources" drives the code pins from dc sources
+proc bg::top {ports vdd code {source ""} {pins tied}} {
     variable cell
-    set bits [llength [lsearch -all -regexp $ports {^T[0-9]+$}]]
+    set bits [bg::bits $ports]
     set nets [dict create VDD vdd VSS 0 VREF vref]
     for {set b 0} {$b < $bits} {incr b} { dict set nets T$b t$b }
     set nodes {}
@@ -130,7 +128,11 @@ proc bg::top {ports vdd code {source ""}} {
     }
     if {$source eq ""} { set source $vdd }
     set lines [list "Vdd vdd 0 $source"]
-    lappend lines {*}[bg::code_lines $code $bits]
+    switch -- $pins {
+        tied    { lappend lines {*}[bg::code_lines $code $bits] }
+        sources { lappend lines {*}[bg::code_sources $code $bits $vdd] }
+        default { error "code pins '$pins' are neither tied nor sources" }
+    }
     lappend lines "Xdut [join $nodes { }] $cell"
     return [join $lines \n]
 }
@@ -324,15 +326,28 @@ proc bg::junction {out units} {
     return $imax
 }
 
-# settings, cells, ports and units of a run; source as for bg::top
-proc bg::setup {vdd {source ""}} {
+# settings, top, units, code bits and default code of a run; source and
+# pins as for bg::top
+proc bg::setup {vdd {source ""} {pins tied}} {
     set settings [bg::settings]
     set cells [bg::slurp [dict get $settings SIGNOFF_NETLIST]]
     set sizes [bg::sizes]
     if {![dict exists $sizes trim_default]} { error "sizes.tcl gives no trim_default" }
-    set top [bg::top [bg::cell_ports $cells] $vdd [dict get $sizes trim_default] $source]
+    set ports [bg::cell_ports $cells]
+    set default [dict get $sizes trim_default]
+    set top [bg::top $ports $vdd $default $source $pins]
     set units [bg::units $cells $top $sizes]
-    return [list $settings $top $units]
+    return [list $settings $top $units [bg::bits $ports] $default]
+}
+
+# the analyses of a log all ran at SIGNOFF_TEMP; what names them in the
+# error. one: the log holds a single analysis
+proc bg::ran_at {out temp what {one 0}} {
+    set temps [bg::temps $out]
+    if {!$one} { set temps [lsort -unique $temps] }
+    if {[llength $temps] != 1 || abs([lindex $temps 0] - $temp) > 1e-6} {
+        error "$what ran at {$temps} C, not at SIGNOFF_TEMP = $temp C"
+    }
 }
 
 # a bench's main: any error exits 1 with its message
@@ -354,8 +369,7 @@ namespace eval bg {
 # the vref row's window of the locked limits, {min max} in V
 proc bg::window {} {
     variable root
-    if {![namespace exists ::size]} { uplevel #0 [list source [file join $root sizing lib.tcl]] }
-    return [::size::vref_window [file join $root signoff bandgap.limits.toml]]
+    return [size::vref_window [file join $root signoff bandgap.limits.toml]]
 }
 
 # time from t0 until VREF stays within the band of its value at tend, s.
@@ -393,7 +407,7 @@ proc bg::settle {table t0 tend window} {
 # the code's pins on dc sources, a high bit at vdd volts, so that alter can
 # set another code within one run
 proc bg::code_sources {code bits vdd} {
-    bg::code_lines $code $bits
+    bg::check_code $code $bits
     set vdd [bg::number $vdd vdd]
     set out {}
     for {set b 0} {$b < $bits} {incr b} {
@@ -409,16 +423,4 @@ proc bg::code_alters {code bits vdd} {
         lappend out "alter [string tolower $name] dc = $value"
     }
     return $out
-}
-
-# bg::top with the code's pins on dc sources
-proc bg::top_sources {ports vdd code} {
-    set bits [llength [lsearch -all -regexp $ports {^T[0-9]+$}]]
-    set lines [split [bg::top $ports $vdd $code] \n]
-    foreach tied [bg::code_lines $code $bits] source [bg::code_sources $code $bits $vdd] {
-        set at [lsearch -exact -all $lines $tied]
-        if {[llength $at] != 1} { error "the top holds [llength $at] lines '$tied', not 1" }
-        lset lines [lindex $at 0] $source
-    }
-    return [join $lines \n]
 }

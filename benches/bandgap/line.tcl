@@ -19,10 +19,7 @@ bg::main line {
     lassign [bg::attempt $settings line $deck] out failure
 
     bg::finish $failure {
-        set temps [lsort -unique [bg::temps $out]]
-        if {[llength $temps] != 1 || abs([lindex $temps 0] - $temp) > 1e-6} {
-            error "the sweep ran at {$temps} C, not at SIGNOFF_TEMP = $temp C"
-        }
+        bg::ran_at $out $temp "the sweep"
         set table [bg::table $out v-sweep v(vref)]
         bg::grid $table $line::start $line::stop $line::step
         puts [format "dvref_mv = %.6f" [expr {[bg::largest_departure $table $line::ref] * 1e3}]]

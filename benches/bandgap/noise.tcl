@@ -165,10 +165,7 @@ proc noise::deck {settings top units vdd} {
 # the figures of a log
 proc noise::report {out units temp} {
     variable at
-    set temps [lsort -unique [bg::temps $out]]
-    if {[llength $temps] != 1 || abs([lindex $temps 0] - $temp) > 1e-6} {
-        error "the analyses ran at {$temps} C, not at SIGNOFF_TEMP = $temp C"
-    }
+    bg::ran_at $out $temp "the analyses"
     set table [noise::spectrum $out]
     set total [noise::total $out $table]
     puts [format "vn_uv = %.6g" [expr {$total * 1e6}]]

@@ -21,10 +21,7 @@ bg::main op {
     lassign [bg::attempt $settings op $deck] out failure
 
     bg::finish $failure {
-        set temps [bg::temps $out]
-        if {[llength $temps] != 1 || abs([lindex $temps 0] - $temp) > 1e-6} {
-            error "the op ran at {$temps} C, not at SIGNOFF_TEMP = $temp C"
-        }
+        bg::ran_at $out $temp "the op" 1
         set vctat [bg::figure $out op_vctat]
         set vctat_half [bg::figure $out op_vctat_half]
         puts [format "vref_v = %.10g" [bg::figure $out op_vref]]

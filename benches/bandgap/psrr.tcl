@@ -19,10 +19,7 @@ bg::main psrr {
     lassign [bg::attempt $settings psrr $deck] out failure
 
     bg::finish $failure {
-        set temps [lsort -unique [bg::temps $out]]
-        if {[llength $temps] != 1 || abs([lindex $temps 0] - $temp) > 1e-6} {
-            error "the analyses ran at {$temps} C, not at SIGNOFF_TEMP = $temp C"
-        }
+        bg::ran_at $out $temp "the analyses"
         set table [bg::table $out frequency vdb(vref)]
         puts [format "psrr_100hz_db = %.4f" [bg::at $table $psrr::at]]
         foreach f {1 1e3 1e4 1e5 1e6} {

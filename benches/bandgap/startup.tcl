@@ -81,10 +81,7 @@ proc startup::run {} {
         lassign $spec t0 deck units
         lassign [bg::attempt $settings startup_$name $deck] out failure
         bg::finish $failure {
-            set temps [lsort -unique [bg::temps $out]]
-            if {[llength $temps] != 1 || abs([lindex $temps 0] - $temp) > 1e-6} {
-                error "case $name ran at {$temps} C, not at SIGNOFF_TEMP = $temp C"
-            }
+            bg::ran_at $out $temp "case $name"
             set table [bg::table $out time v(vref)]
             set t [bg::settle $table $t0 [expr {$t0 + $length}] $window]
             puts [format "t_settle_%s_us = %.4f" $name [expr {$t * 1e6}]]

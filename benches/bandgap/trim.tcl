@@ -11,8 +11,6 @@ namespace eval trim {
     variable tie 1e-4
 }
 
-proc trim::bits {ports} { return [llength [lsearch -all -regexp $ports {^T[0-9]+$}]] }
-
 # each code in turn: a mark in the log, the code set by alter, then the
 # ops and the sweep of the tc bench, each followed by the junction probes.
 # no reset between codes: a reset drops the rs = 0 lines (finding 14)
@@ -125,16 +123,8 @@ proc trim::run {} {
     variable stop
     variable checks
     set vdd [bg::env SIGNOFF_VDD]
-    set settings [bg::settings]
-    set cells [bg::slurp [dict get $settings SIGNOFF_NETLIST]]
-    set sizes [bg::sizes]
-    if {![dict exists $sizes trim_default]} { error "sizes.tcl gives no trim_default" }
-    set ports [bg::cell_ports $cells]
-    set bits [trim::bits $ports]
+    lassign [bg::setup $vdd "" sources] settings top units bits default
     set codes [expr {1 << $bits}]
-    set default [dict get $sizes trim_default]
-    set top [bg::top_sources $ports $vdd $default]
-    set units [bg::units $cells $top $sizes]
 
     set deck [bg::deck "bandgap trim: VREF from $start to $stop C at [dict get $settings SIGNOFF_CORNER], $vdd V, with ops at [join [dict keys $checks] {, }] C, at each of $codes codes" \
                   $settings $top $units $vdd [trim::control $units $bits $vdd]]
@@ -164,7 +154,6 @@ proc trim::run {} {
 # the bench at a corner of the sizing (sizing/size.tcl), its header built
 # as size::header builds it, at 27 C and 1.8 V, in build/trim/NAME
 proc trim::sizing {name} {
-    uplevel #0 [list source [file join $bg::root sizing lib.tcl]]
     set text [bg::slurp [file join $bg::root sizing size.tcl]]
     set found [regexp -all -inline -line "^\\s*[bg::quote $name]\\s+(\\{process\[^\\n\]*\\})\\s*\$" $text]
     if {[llength $found] != 2} { error "sizing/size.tcl holds [expr {[llength $found] / 2}] corners $name, not 1" }
