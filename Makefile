@@ -39,11 +39,13 @@ build/mag/%.mag build/gds/%.gds build/spice/%.spice build/lef/%.lef &: $(LIBRARY
 	@for f in build/mag/$*.mag build/gds/$*.gds build/spice/$*.spice build/lef/$*.lef; do \
 	  test -s $$f || { echo "magic wrote no $$f" >&2; exit 1; }; done
 
-# the bandgap's schematic, written from sizes.tcl
-bandgap: build/spice/bandgap.spice
+# the bandgap's schematic, written from sizes.tcl; it lies in build/bandgap
+# and not in build/spice, whose netlists the primitives' rebuilt item
+# compares with views/spice while this target runs beside it under make -j2
+bandgap: build/bandgap/bandgap.spice
 
-build/spice/bandgap.spice: blocks/bandgap/schematic.tcl blocks/bandgap/sizes.tcl
-	@mkdir -p build/spice
+build/bandgap/bandgap.spice: blocks/bandgap/schematic.tcl blocks/bandgap/sizes.tcl
+	@mkdir -p build/bandgap
 	tclsh blocks/bandgap/schematic.tcl blocks/bandgap/sizes.tcl >$@
 
 # signoff gives each design its own folder, build/signoff/NAME

@@ -166,7 +166,7 @@ proc trim::sizing {name} {
     file mkdir $dir
     set header [file join $dir header.spice]
     bg::spit $header "[size::header [dict get $corner process] [dict get $corner res] [dict get $corner overrides]]\n.temp 27\n.param vdd=1.8\n"
-    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $bg::root build spice bandgap.spice] \
+    array set ::env [list SIGNOFF_DIR $dir SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $bg::root build bandgap bandgap.spice] \
                          SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27 SIGNOFF_CORNER $name SIGNOFF_PROCESS [dict get $corner process] \
                          SIGNOFF_RES [dict get $corner res] SIGNOFF_SEED ""]
     trim::run

@@ -32,7 +32,7 @@ what is not met or not built yet stands in `signoff/pending`.
 and, while working:
 
     make views    the committed copies of the SPICE and LEF views (views/)
-    make bandgap  the bandgap's schematic, build/spice/bandgap.spice,
+    make bandgap  the bandgap's schematic, build/bandgap/bandgap.spice,
                   written by blocks/bandgap/schematic.tcl from
                   blocks/bandgap/sizes.tcl; `make` builds it before the
                   bandgap's `signoff run`

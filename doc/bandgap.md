@@ -6,7 +6,7 @@ bandgap reference with curvature compensation" (section 2, Fig. 6) and is
 made of kit devices of sky130A only. Its schematic is written by
 `blocks/bandgap/schematic.tcl` from the sizes in `blocks/bandgap/sizes.tcl`,
 which the sizing script writes (`doc/sizing.md`). `make bandgap` writes the
-netlist to `build/spice/bandgap.spice`. The bandgap is not laid out yet, and
+netlist to `build/bandgap/bandgap.spice`. The bandgap is not laid out yet, and
 all figures in this manual are of the schematic. The runs that made the
 figures are listed under Sources of the figures.
 
