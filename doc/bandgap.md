@@ -536,7 +536,9 @@ and 4:16, and it makes none at ss or ff.
 The 30 samples at tt read 0.548 % on e091ce0, before the start-up of this
 manual. Its start-up holds ten devices where the first one held four, and
 the samples of a fixed seed may then fall differently on the devices of
-the core. The cause of the change was not separated by a run. The 300-sample
+the core. The worst box TC of the 30 samples (stretch row tc_mc) moved
+from 27.913 to 33.743 ppm/C with it. The cause of the change was not
+separated by a run. The 300-sample
 runs were not repeated on d8e29ad.
 
 A sigma from 30 samples is known to about 13 % and one from 300 samples to
@@ -642,7 +644,7 @@ noise power (41 % in rms) exceeds.
 
 | row | limit | figure |
 |---|---|---|
-| tc_mc, box TC in each of 30 mismatch samples at tt | at most 60 ppm/C | 13.608 to 27.913 ppm/C, the worst in sample 29, met on the schematic |
+| tc_mc, box TC in each of 30 mismatch samples at tt | at most 60 ppm/C | 13.42 to 33.743 ppm/C, the worst in sample 29, met on the schematic (the CI run on b7a36bb; 13.608 to 27.913 ppm/C on e091ce0, with the first start-up) |
 | tc_trim, box TC with the best trim code | at most 15 ppm/C | 17.671 ppm/C at tt (code 8), 25.456 ppm/C at ss (code 9) and 28.360 ppm/C at ff (code 7), not met on the schematic (Trim) |
 | noise, 0.1 to 10 Hz at 27 C | no limit | 83.785 uVrms at tt, 77.816 at ss and 89.445 at ff, measured on the schematic (see Noise) |
 | area | at most 50,000 um2 | not measured, since the bandgap has no layout (brief:bandgap:layout) |
@@ -715,6 +717,12 @@ noise power (41 % in rms) exceeds.
   in each printed digit. The benches noise and trim, added after d8e29ad,
   read the figures of Noise and Trim. `make test` ends 809 passed, 0
   failed, and the pytest cases of the geometry checker 43 passed.
+- The CI run on b7a36bb: `.ci/run` on a clean clone, under `env -i` with
+  an empty HOME and `taskset -c 2,3`, while another CI run held cores 0
+  and 1 for its first 16 minutes. It exits 0 after 23.5 minutes. In its
+  `signoff run signoff/bandgap.toml`, spec takes 810 s and faults 261 s,
+  and the worst figure of each binding row equals that of the run on
+  d8e29ad in each printed digit. `make test` ends 814 passed, 0 failed.
 - The 300-sample runs: `signoff sim signoff/bandgap.toml op --corner ss
   --samples 300` and the same with `--corner ff`, on e091ce0, with the
   first start-up.
