@@ -661,10 +661,8 @@ test schematic-8.1 {one op at tt, 27 C, 1.8 V and the default code puts VREF ins
     expr {$vref >= 0.55 && $vref <= 0.70}
 } -result 1
 
-cleanupTests
-
 # start-up
-test schematic-8.1 {the start-up senses R3's top, its pull-ups run from VDD to S with gates on VSS, and its device pulls VBIAS} -body {
+test schematic-9.1 {the start-up senses R3's top, its pull-ups run from VDD to S with gates on VSS, and its device pulls VBIAS} -body {
     lassign [schem::r3 $schem::devices $schem::sizes] string
     set startup [dict get $schem::sizes startup]
     set under [schem::of_cells $schem::devices xcore.xstartup.]
@@ -679,3 +677,5 @@ test schematic-8.1 {the start-up senses R3's top, its pull-ups run from VDD to S
         [lmap d $switch {list [lindex $d 2 0] [expr {[lindex $d 2 1] eq $s}] [lindex $d 2 2]}] \
         [expr {[llength $under] == [llength $pull] + 2}]
 } -result [list [dict get $schem::sizes startup pullup count] VSS [list [list xcore.xstartup.S 1 VSS]] [list [list VBIAS 1 VSS]] 1]
+
+cleanupTests

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-source [file join [file dirname [info script]] bench.tcl]
+# the startup bench, for the time its switch opens
+source [file join [file dirname [info script]] startup.tcl]
 
 namespace eval plots {
     variable runs  [file join $bg::root build signoff bandgap spec]
@@ -70,7 +71,7 @@ proc plots::startup {} {
     lassign $slowest folder t
     set point [file tail $folder]
     set plot {}
-    foreach {case title} {ramp "case 1, VDD ramp from 0 V" hold "case 2, V_BIAS let go at 10 us"} {
+    foreach {case title} [list ramp "case 1, VDD ramp from 0 V" hold "case 2, V_BIAS let go at [format %g [expr {$startup::open * 1e6}]] us"] {
         set table [bg::table [plots::log $folder startup_$case.out] time v(vref)]
         set file [file join $data startup_$case.dat]
         plots::columns $file $table {1e6 1}

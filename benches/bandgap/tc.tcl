@@ -16,38 +16,56 @@ namespace eval tc {
     variable checks {-40 m40 27 27 85 85}
 }
 
+# the ops at the check temperatures, then the sweep; the junction probes
+# follow each
+proc tc::control {units} {
+    variable start
+    variable stop
+    variable step
+    variable checks
+    set control {}
+    foreach {t tag} $checks {
+        lappend control "option temp=$t" "op" "let op_vref_$tag = v(vref)" "print op_vref_$tag" [pdrs0::probe $units]
+    }
+    lappend control "dc temp $start $stop $step" "print v(vref)" [pdrs0::probe $units]
+    return $control
+}
+
+# the sweep of a log, held to its grid, and its ops: box, ops and the
+# sweep's departures from them
+proc tc::figures {out} {
+    variable start
+    variable stop
+    variable step
+    variable checks
+    set table [bg::table $out temp-sweep v(vref)]
+    bg::grid $table $start $stop $step
+    set ops [dict create]
+    foreach {t tag} $checks {
+        dict set ops $t [bg::figure $out op_vref_$tag]
+    }
+    return [dict create box [bg::box $table] ops $ops departures [bg::departures $table $ops]]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     bg::main tc {
         set vdd [bg::env SIGNOFF_VDD]
         lassign [bg::setup $vdd] settings top units
-
-        # ops at the check temperatures, then the sweep; the probes follow each
-        set control {}
-        foreach {t tag} $tc::checks {
-            lappend control "option temp=$t" "op" "let op_vref_$tag = v(vref)" "print op_vref_$tag" [pdrs0::probe $units]
-        }
-        lappend control "dc temp $tc::start $tc::stop $tc::step" "print v(vref)" [pdrs0::probe $units]
         set deck [bg::deck "bandgap tc: VREF from $tc::start to $tc::stop C at [dict get $settings SIGNOFF_CORNER], $vdd V, with ops at [join [dict keys $tc::checks] {, }] C" \
-                      $settings $top $units $vdd $control]
+                      $settings $top $units $vdd [tc::control $units]]
         lassign [bg::attempt $settings tc $deck] out failure
 
         bg::finish $failure {
-            set table [bg::table $out temp-sweep v(vref)]
-            bg::grid $table $tc::start $tc::stop $tc::step
-            set ops [dict create]
+            set f [tc::figures $out]
+            puts [format "tc_box_ppm = %.4f" [dict get $f box]]
             foreach {t tag} $tc::checks {
-                dict set ops $t [bg::figure $out op_vref_$tag]
-            }
-            set departures [bg::departures $table $ops]
-            puts [format "tc_box_ppm = %.4f" [bg::box $table]]
-            foreach {t tag} $tc::checks {
-                puts [format "vref_op_${tag}_v = %.10g" [dict get $ops $t]]
+                puts [format "vref_op_${tag}_v = %.10g" [dict get $f ops $t]]
             }
             foreach {t tag} $tc::checks {
-                puts [format "sweep_off_${tag}_uv = %.4f" [expr {[dict get $departures $t] * 1e6}]]
+                puts [format "sweep_off_${tag}_uv = %.4f" [expr {[dict get $f departures $t] * 1e6}]]
             }
             bg::junction $out $units
-            bg::judge_off $departures
+            bg::judge_off [dict get $f departures]
         }
     }
 }

@@ -2,11 +2,6 @@
 source [file join [file dirname [file normalize [info script]]] tc.tcl]
 
 namespace eval trim {
-    # the sweep and the ops of the tc bench
-    variable start  $tc::start
-    variable stop   $tc::stop
-    variable step   $tc::step
-    variable checks $tc::checks
     # boxes within this of the least tie, ppm/C: the step of the printed figure
     variable tie 1e-4
 }
@@ -15,17 +10,9 @@ namespace eval trim {
 # ops and the sweep of the tc bench, each followed by the junction probes.
 # no reset between codes: a reset drops the rs = 0 lines (finding 14)
 proc trim::control {units bits vdd} {
-    variable start
-    variable stop
-    variable step
-    variable checks
     set control {}
     for {set code 0} {$code < (1 << $bits)} {incr code} {
-        lappend control "echo trim_code = $code" {*}[bg::code_alters $code $bits $vdd]
-        foreach {t tag} $checks {
-            lappend control "option temp=$t" "op" "let op_vref_$tag = v(vref)" "print op_vref_$tag" [pdrs0::probe $units]
-        }
-        lappend control "dc temp $start $stop $step" "print v(vref)" [pdrs0::probe $units]
+        lappend control "echo trim_code = $code" {*}[bg::code_alters $code $bits $vdd] {*}[tc::control $units]
     }
     return $control
 }
@@ -47,20 +34,10 @@ proc trim::segments {out codes} {
     return $out_segments
 }
 
-# one code's part of the log: box, ops, departures and largest junction current
+# one code's part of the log: the tc bench's figures and the largest
+# junction current
 proc trim::code_figures {text units} {
-    variable start
-    variable stop
-    variable step
-    variable checks
-    set table [bg::table $text temp-sweep v(vref)]
-    bg::grid $table $start $stop $step
-    set ops [dict create]
-    foreach {t tag} $checks {
-        dict set ops $t [bg::figure $text op_vref_$tag]
-    }
-    return [dict create box [bg::box $table] ops $ops departures [bg::departures $table $ops] \
-                junction [pdrs0::junction_max $text $units]]
+    return [dict replace [tc::figures $text] junction [pdrs0::junction_max $text $units]]
 }
 
 # the code of the least box. boxes within the tie of the least tie, and a
@@ -107,26 +84,22 @@ proc trim::judge {figures} {
 }
 
 proc trim::print {code f} {
-    variable checks
     puts [format "tc_box_code_${code}_ppm = %.4f" [dict get $f box]]
-    foreach {t tag} $checks {
+    foreach {t tag} $tc::checks {
         puts [format "vref_op_${tag}_code_${code}_v = %.10g" [dict get $f ops $t]]
     }
-    foreach {t tag} $checks {
+    foreach {t tag} $tc::checks {
         puts [format "sweep_off_${tag}_code_${code}_uv = %.4f" [expr {[dict get $f departures $t] * 1e6}]]
     }
     puts [format "junction_max_code_${code}_a = %.4g" [dict get $f junction]]
 }
 
 proc trim::run {} {
-    variable start
-    variable stop
-    variable checks
     set vdd [bg::env SIGNOFF_VDD]
     lassign [bg::setup $vdd "" sources] settings top units bits default
     set codes [expr {1 << $bits}]
 
-    set deck [bg::deck "bandgap trim: VREF from $start to $stop C at [dict get $settings SIGNOFF_CORNER], $vdd V, with ops at [join [dict keys $checks] {, }] C, at each of $codes codes" \
+    set deck [bg::deck "bandgap trim: VREF from $tc::start to $tc::stop C at [dict get $settings SIGNOFF_CORNER], $vdd V, with ops at [join [dict keys $tc::checks] {, }] C, at each of $codes codes" \
                   $settings $top $units $vdd [trim::control $units $bits $vdd]]
     lassign [bg::attempt $settings trim $deck] out failure
 

@@ -137,7 +137,7 @@ start-up replaced the first one (the op runs of the signoff run on e091ce0
 and of `signoff sim` on 59293cb). `tests/schematic.test` holds the sense
 gate on the top of R3, the pull-up chain from VDD to S with its gates on
 VSS, and the start-up device from VBIAS to VSS with its gate on S (case
-schematic-8.1).
+schematic-9.1).
 
 The first start-up sensed PTOP with a sense device of 1 / 1 um and two
 diode-connected pull-ups of 1 / 20 um in series. The startup bench found
