@@ -44,6 +44,7 @@ namespace eval doric::rules {
         via3.1       0.20 \
         via3.4       0.06 \
         via3.5       0.09 \
+        m4.1         0.30 \
         m4.2         0.30 \
         m4.3         0.065 \
         via4.4       0.19 \

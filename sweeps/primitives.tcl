@@ -44,8 +44,8 @@ set sweep [list \
     {mir_n_min         mirror_array {device nfet_01v8 w 0.42 l 0.15 ratios {1 1} pattern interleaved dummies 0 body VSS ring 0.29}} \
     [list mir_bgr      mirror_array $mirror] \
     {mir_hv_il         mirror_array {device pfet_g5v0d10v5 w 3.00 l 1.00 ratios {1 2 3} unit 2 pattern interleaved dummies 2 body S}} \
-    {mim_min           mim_array {w 2.00 l 2.345 rows 1 columns 2 caps {1 1}}} \
-    {mim_w5_cc112      mim_array {w 5.00 l 5.00 rows 4 columns 4 caps {4 4 8}}} \
-    {mim_w3_cc144      mim_array {w 3.00 l 4.00 rows 3 columns 3 caps {1 4 4}}} \
-    {mim_w4_sp39       mim_array {w 4.00 l 3.00 rows 3 columns 4 caps {3 9}}} \
+    {mim_min           mim_array {w 2.00 l 3.33 rows 1 columns 2 caps {1 1}}} \
+    {mim_w5_cc112      mim_array {w 5.00 l 6.03 rows 4 columns 4 caps {4 4 8}}} \
+    {mim_w3_cc144      mim_array {w 3.00 l 4.68 rows 3 columns 3 caps {1 4 4} tracks {1 1 1}}} \
+    {mim_w4_sp39       mim_array {w 4.00 l 3.33 rows 3 columns 4 caps {3 9} tracks {1 1}}} \
 ]

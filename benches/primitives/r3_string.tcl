@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 namespace eval r3 {
-    variable root  [file normalize [file join [file dirname [info script]] .. ..]]
     variable cell  res_bgr_r3
     variable volts 0.7
     # sw_rdp of rpdiff at each res corner of the kit, ohm/sq
@@ -9,51 +8,8 @@ namespace eval r3 {
     variable activecd {tt 0.0 ss 0.0225 ff -0.0225 sf 0.0 fs 0.0}
     # pfom_dw of the card, um
     variable pfom_dw 0.004
-    # .spiceinit lines of signoff's own runs
-    variable init {
-        "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"
-    }
 }
-source [file join [file dirname [info script]] .. pd_rs0.tcl]
-
-proc r3::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set (signoff run sets it)"
-    }
-    return $::env($name)
-}
-
-proc r3::slurp {file} {
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
-# the sweep entry of the cell
-proc r3::entry {} {
-    variable root
-    variable cell
-    set sweep {}
-    source [file join $root sweeps primitives.tcl]
-    foreach e $sweep {
-        if {[lindex $e 0] eq $cell} { return [lindex $e 2] }
-    }
-    error "the sweep (sweeps/primitives.tcl) has no cell $cell"
-}
-
-# the one line 'NAME = number'
-proc r3::figure {text name} {
-    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $text]
-    if {[llength $found] != 2} {
-        error "[expr {[llength $found] / 2}] lines '$name = number' in the ngspice output, not 1"
-    }
-    set v [lindex $found 1]
-    if {![regexp $pdrs0::number $v] || abs(double($v)) > 1e30} {
-        error "the line '$name = $v' holds no number"
-    }
-    return [expr {double($v)}]
-}
+source [file join [file dirname [info script]] lib.tcl]
 
 # body resistance of the A string by hand: units x rsh l / weff. the card's
 # dw (-sw_activecd - pfom_dw/2) comes off each edge, so weff = w + 2 sw_activecd
@@ -73,31 +29,30 @@ proc r3::hand_kohm {p res process} {
 proc r3::run {} {
     variable cell
     variable volts
-    variable init
-    set dir [r3::env SIGNOFF_DIR]
-    set header [r3::env SIGNOFF_HEADER]
-    set netlist [r3::env SIGNOFF_NETLIST]
-    set res [r3::env SIGNOFF_RES]
-    set process [r3::env SIGNOFF_PROCESS]
-    if {[r3::env SIGNOFF_TEMP] != 27} {
+    set dir [pb::env SIGNOFF_DIR]
+    set header [pb::env SIGNOFF_HEADER]
+    set netlist [pb::env SIGNOFF_NETLIST]
+    set res [pb::env SIGNOFF_RES]
+    set process [pb::env SIGNOFF_PROCESS]
+    if {[pb::env SIGNOFF_TEMP] != 27} {
         error "the hand value holds at 27 C only, not at SIGNOFF_TEMP = $::env(SIGNOFF_TEMP)"
     }
 
     # units of the sweep entry
-    set p [r3::entry]
-    if {[dict get $p device] ne "res_generic_pd"} { error "$cell is not of res_generic_pd" }
+    lassign [pb::entry $cell] prim p
+    if {$prim ne "res_array" || [dict get $p device] ne "res_generic_pd"} { error "$cell is not of res_generic_pd" }
     foreach key {w l units dummies} {
         if {![dict exists $p $key]} { error "the sweep entry of $cell gives no $key" }
     }
     set expected [expr {2 * [dict get $p units] + 2 * [dict get $p dummies]}]
 
     # A from 0.7 V into an ammeter, B grounded, body on VDD
-    set cells [r3::slurp $netlist]
+    set cells [pb::slurp $netlist]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $cells -> ports]
         || [string tolower [string trim $ports]] ne "a1 a2 b1 b2 vdd"} {
         error "the netlist holds no .subckt $cell A1 A2 B1 B2 VDD"
     }
-    set top "Vdd vdd 0 [r3::env SIGNOFF_VDD]\nVa a1 0 $volts\nVm a2 0 0\nXdut a1 a2 0 0 vdd $cell\n"
+    set top "Vdd vdd 0 [pb::env SIGNOFF_VDD]\nVa a1 0 $volts\nVm a2 0 0\nXdut a1 a2 0 0 vdd $cell\n"
     set units [pdrs0::units "$cells\n$top" xdut]
     pdrs0::check $units $expected
 
@@ -118,14 +73,14 @@ proc r3::run {} {
     puts $fh ".end"
     close $fh
 
-    set out [pdrs0::ngspice $deck $init]
+    set out [pdrs0::ngspice $deck $pb::init]
     set fh [open [file join $dir r3_string.out] w]
     puts -nonewline $fh $out
     close $fh
 
     # figures, then the junction checks
-    set r [r3::figure $out r_a_kohm]
-    set lost [r3::figure $out lost_a]
+    set r [pb::figure $out r_a_kohm]
+    set lost [pb::figure $out lost_a]
     set hand [r3::hand_kohm $p $res $process]
     puts "units = [llength $units]"
     puts [format "r_a_kohm = %.3f" $r]
