@@ -262,9 +262,14 @@ proc doric::mos::lu_check {prim p plan} {
     }
 }
 
-# body net against the ports of the cell, in any case
+# body net against the device and the ports of the cell, in any case
 proc doric::mos::body_check {prim p ports} {
     set body [dict get $p body]
+    set dev [dict get $p device]
+    # an nmos p-tap ring is on the substrate, and an isolated p-well is not drawn
+    if {[string toupper $body] eq "S" && [dict get [device $dev] pol] eq "n"} {
+        error "doric::$prim: key body is $body on $dev; an NMOS p-tap ring ties the body to the substrate, so the sources would be on the substrate's net: give the substrate's net"
+    }
     if {$body eq "S"} return
     if {[string toupper $body] eq "S"} {
         error "doric::$prim: key body is $body; spice reads it as S, so write S for a body on the sources"

@@ -39,7 +39,7 @@ set sweep [list \
     [list dp_bgr_ptat2 diff_pair $ptat2] \
     [list dp_bgr_ptat3 diff_pair $ptat3] \
     [list dp_a1_in     diff_pair $a1] \
-    {dp_lvt_cc         diff_pair {device nfet_01v8_lvt w 0.42 l 0.15 fingers 2 pattern cc2x2 dummies 1 body S}} \
+    {dp_lvt_cc         diff_pair {device nfet_01v8_lvt w 0.42 l 0.15 fingers 2 pattern cc2x2 dummies 1 body VSS}} \
     {dp_hv_odd         diff_pair {device nfet_g5v0d10v5 w 2.00 l 0.50 fingers 3 fingers_b 6 pattern ABBA dummies 2 body GND ring 0.41}} \
     {mir_n_min         mirror_array {device nfet_01v8 w 0.42 l 0.15 ratios {1 1} pattern interleaved dummies 0 body VSS ring 0.29}} \
     [list mir_bgr      mirror_array $mirror] \

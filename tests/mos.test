@@ -56,10 +56,10 @@ test mos-counts-dp_a1_in "dp_a1_in: 6 + 6 units and 4 dummies of nfet_01v8_lvt, 
     mt::counts dp_a1_in
 } -result {{D1 D2 G1 G2 S VSS} 16 {{XA* D1 G1 S VSS} 6 {XB* D2 G2 S VSS} 6 {XD* VSS VSS VSS VSS} 4} sizes {{sky130_fd_pr__nfet_01v8_lvt w=8 l=8}} duplicate_names 0}
 
-# dp_lvt_cc: 2:2 cc2x2, body S, two rows with one dummy at each end of each
-test mos-counts-dp_lvt_cc "dp_lvt_cc: 2 + 2 units and 4 dummies of nfet_01v8_lvt, body on S, ports {D1 D2 G1 G2 S}" -body {
+# dp_lvt_cc: 2:2 cc2x2, body VSS, two rows with one dummy at each end of each
+test mos-counts-dp_lvt_cc "dp_lvt_cc: 2 + 2 units and 4 dummies of nfet_01v8_lvt, body on VSS, ports {D1 D2 G1 G2 S VSS}" -body {
     mt::counts dp_lvt_cc
-} -result {{D1 D2 G1 G2 S} 8 {{XA* D1 G1 S S} 2 {XB* D2 G2 S S} 2 {XD* S S S S} 4} sizes {{sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15}} duplicate_names 0}
+} -result {{D1 D2 G1 G2 S VSS} 8 {{XA* D1 G1 S VSS} 2 {XB* D2 G2 S VSS} 2 {XD* VSS VSS VSS VSS} 4} sizes {{sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15}} duplicate_names 0}
 
 # dp_hv_odd: 3:6 ABBA (the 3 holds the centre), two dummies at each end
 test mos-counts-dp_hv_odd "dp_hv_odd: 3 + 6 units and 4 dummies of nfet_g5v0d10v5, ports {D1 D2 G1 G2 S GND}" -body {
@@ -373,10 +373,39 @@ test mos-dp-body-s "diff_pair: body S drops the body port, and the dummies sit o
 } -result {{D1 D2 G1 G2 S} {D1 D2 G1 G2 S bbox} {XD2 S S S S sky130_fd_pr__pfet_01v8 w=0.42 l=0.15}}
 test mos-mir-body-s "mirror_array: body S drops the body port" -body {
     dt::clear
-    set r [doric::mirror_array mir_s [dict merge $mir {body S}]]
+    set r [doric::mirror_array mir_s [dict merge $mir {body S device pfet_01v8}]]
     lassign [dt::subckt [file join $doric::build spice mir_s.spice]] ports devices
     list $ports [lsort [dict keys $r]] [dt::lef_pins [file join $doric::build lef mir_s.lef]]
 } -result {{G S D1 D2} {D1 D2 G S bbox} {G S D1 D2}}
+
+# body S on each nmos device, in either case: the p-tap ring would put
+# the sources on the substrate. l 0.50 um suits every device
+foreach {short prim base} [list dp diff_pair $dp mir mirror_array $mir] {
+    foreach dev [lsort [dict keys $doric::mos::devices]] {
+        if {[dict get $doric::mos::devices $dev pol] ne "n"} continue
+        foreach {case v} {s S lower_s s} {
+            set params [dict merge $base [list device $dev l 0.50 body $v]]
+            test mos-$short-body-$case-$dev "$prim: body $v on $dev is refused, named, for its p-tap ring" -body {
+                set named [dt::refused $prim $params body]
+                catch {doric::$prim bad_case $params} msg
+                list $named $msg
+            } -match glob -result [list ok "doric::$prim: key body is $v on $dev; an NMOS p-tap ring ties the body to the substrate*"]
+        }
+    }
+
+    # pmos body S is its own n-well on the sources; a lower-case s is refused as a spelling
+    foreach dev [lsort [dict keys $doric::mos::devices]] {
+        if {[dict get $doric::mos::devices $dev pol] ne "p"} continue
+        test mos-$short-body-s-$dev "$prim: body S on $dev is accepted" \
+            -body [list dt::accepted $prim body_s [dict merge $base [list device $dev l 0.50 body S]]] -result ok
+        set params [dict merge $base [list device $dev l 0.50 body s]]
+        test mos-$short-body-lower_s-$dev "$prim: body s on $dev is refused, named, as a spelling of S" -body {
+            set named [dt::refused $prim $params body]
+            catch {doric::$prim bad_case $params} msg
+            list $named $msg
+        } -result [list ok "doric::$prim: key body is s; spice reads it as S, so write S for a body on the sources"]
+    }
+}
 
 # a symmetric row takes one odd count at most
 test mos-mir-odd-past "mirror_array: symmetric ratios {1 2 3}, two odd counts, is refused, named" -body {

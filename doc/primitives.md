@@ -716,9 +716,10 @@ four terminals are on the body net. Its source and drain pads on the body
 track are joined by a metal1 bridge, since at l 0.15 um the two pads stand
 0.12 um apart, under m1.2 (0.14 um). With `body S` the dummies and the ring
 are on S, and a PMOS pair then sits in an n-well of its own on its common
-source. For NMOS, `body S` puts the p-tap ring, and with it the
-substrate, on S, which suits only a device whose source is the substrate's
-net (VSS).
+source. `body S` is refused for NMOS. The p-tap ring of an NMOS cell is
+joined to the substrate, and with `body S` the sources would be on the
+substrate's net wherever the cell is placed. No isolated p-well is drawn,
+and an NMOS cell takes the substrate's net (VSS) as its body.
 
 The tap distance is checked on the plan before anything is drawn. The
 farthest point of any diffusion lies at most 14 um from the ring
@@ -759,7 +760,7 @@ must be even.
 | fingers_b | 1 to 16 | whole | fingers | units of device B |
 | pattern | ABBA, cc2x2 | | ABBA | one mirror-symmetric row, or two point-symmetric rows |
 | dummies | 0 to 4 | whole | 1 | dummy units at each end of each row |
-| body | net name, not D1, D2, G1, G2 or bbox (in any case), and S only as S | | required | The body net, which is the p-tap ring's net for NMOS and the net of the n-well and the n-tap ring for PMOS. S puts the body on the common source. |
+| body | net name, not D1, D2, G1, G2 or bbox (in any case), and S only as S and only for PMOS | | required | The body net, which is the p-tap ring's net for NMOS and the net of the n-well and the n-tap ring for PMOS. For PMOS, S puts the body on the common source. S is refused for NMOS, since the p-tap ring ties the body to the substrate and the sources would be on the substrate's net. |
 | ring | 0.29 to 10 um | 5 nm | 0.34 | the width of the tap ring |
 | kit | sky130A | | sky130A | |
 
@@ -774,6 +775,10 @@ Limits between keys:
 - The tap distance above, at most 14 um (the message names `w`).
 - body may not be a net of the pair itself. A lower-case s is refused,
   since SPICE reads it as S.
+- body S, in any case, is refused for the NMOS devices (nfet_01v8,
+  nfet_01v8_lvt and nfet_g5v0d10v5), whose p-tap ring lies on the
+  substrate. The message names `body` and the device, and asks for the
+  substrate's net.
 
 ### Ports
 
@@ -827,7 +832,7 @@ BODY BODY`, where BODY is the body net (S with body S).
 | dp_bgr_ptat2 | as dp_bgr_ptat1, 4:15 (the second PTAT pair) | 355.62 x 9.53 | 3389.1 | 21 devices, 5 ports |
 | dp_bgr_ptat3 | as dp_bgr_ptat1, 4:16 (the third PTAT pair) | 372.47 x 9.53 | 3549.6 | 22 devices, 5 ports |
 | dp_a1_in | nfet_01v8_lvt, w 8, l 8, 6:6 cc2x2, 1 dummy at each end of each row, VSS (A1's input pair, the key amp of `blocks/bandgap/sizes.tcl`) | 74.81 x 25.86 | 1959.8 | 16 devices, 6 ports |
-| dp_lvt_cc | nfet_01v8_lvt, w 0.42, l 0.15, 2:2 cc2x2 (A B under B A), 1 dummy at each end of each row, body S | 7.49 x 9.66 | 76.70 | 8 devices, 5 ports |
+| dp_lvt_cc | nfet_01v8_lvt, w 0.42, l 0.15, 2:2 cc2x2 (A B under B A), 1 dummy at each end of each row, VSS | 8.01 x 10.70 | 90.45 | 8 devices, 6 ports |
 | dp_hv_odd | nfet_g5v0d10v5, w 2, l 0.5, 3:6 ABBA, 2 dummies at each end, ring 0.41, GND | 19.46 x 7.59 | 158.92 | 13 devices, 6 ports |
 
 ## mirror_array
@@ -867,7 +872,7 @@ and D3 lie 35/6 unit pitches apart.
 | unit | 1 to 4 | whole | 1 | units a ratio step |
 | pattern | symmetric, interleaved | | symmetric | one mirror-symmetric row, or the units dealt in turn |
 | dummies | 0 to 4 | whole | 1 | dummy units at each end of the row |
-| body | net name, not G, D1 .. Dk or bbox (in any case), and S only as S | | required | the body net, as for diff_pair |
+| body | net name, not G, D1 .. Dk or bbox (in any case), and S only as S and only for PMOS | | required | The body net, as for diff_pair. S is refused for NMOS, as for diff_pair. |
 | ring | 0.29 to 10 um | 5 nm | 0.34 | the width of the tap ring |
 | kit | sky130A | | sky130A | |
 
@@ -881,6 +886,8 @@ Limits between keys:
   um take w 19.59 um at most).
 - body may not be a net of the mirror itself. D3 is a legal body of a
   mirror of two outputs.
+- body S, in any case, is refused for the NMOS devices, as for diff_pair
+  (the message names `body`).
 
 ### Ports
 
@@ -1193,8 +1200,7 @@ printed.
 | res_high_odd | res | interdigitated | 390 | left, right | ptap on GND |
 | dp_n_min | mos | common-centroid | 0 | none | ptap on VSS |
 | dp_bgr_ptat1, dp_bgr_ptat2, dp_bgr_ptat3 | mos | common-centroid | 0 | left, right | ntap on S |
-| dp_a1_in | mos | common-centroid | 0 | left, right | ptap on VSS |
-| dp_lvt_cc | mos | common-centroid | 0 | left, right | ptap on S |
+| dp_a1_in, dp_lvt_cc | mos | common-centroid | 0 | left, right | ptap on VSS |
 | dp_hv_odd | mos | common-centroid | 0 | left, right | ptap on GND |
 | mir_n_min | mos | interdigitated | 1000 | none | ptap on VSS |
 | mir_bgr | mos | common-centroid | 0 | left, right | ntap on VDD |
@@ -1325,6 +1331,17 @@ goals has no bound, and lvs passes on 23 of 26 cells and stops on the
 three guard rings. The five cells pass drc, lvs, pex, lef and rebuilt. No
 bench measures them, and their mismatch is not simulated. The other 21
 cells read the same areas in this run as in the runs above.
+
+dp_lvt_cc was moved from the body S to VSS when `body S` was refused for
+NMOS, and its row under diff_pair, Cells of the sweep, replaces the
+figures of the run on 1fba241. Its size is the SIZE of its LEF after
+`make primitives` and `make views`. Its area is the bounding box of its
+GDS read with klayout.db, which reproduces the areas that signoff's lvs
+gave for the other nine diff_pair and mirror_array cells. Its device and
+port counts are those of its SPICE view. Magic's full DRC (drc(full) in
+batch) finds no error in it, and the geometry checker passes it. signoff
+has not been run on it in this form, and its drc, lvs and pex are not
+signed off.
 
 The bandgap's cells of the sweep take 1214.4 + 874.56 + 3871.1 = 5960.1 um2
 together (areas of these runs), against the stretch row area of 50,000 um2
