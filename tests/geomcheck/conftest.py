@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 CHECKER = ROOT / "tools" / "geomcheck" / "geomcheck.py"
+PENDING = ROOT / "signoff" / "pending"
 
 LAYER = {
     "diff": (65, 20), "tap": (65, 44), "diffres": (65, 13),
@@ -158,3 +160,28 @@ def run(tmp_path):
 
     go.gds = gds
     return go
+
+
+# listed misses of signoff/pending
+def listed_misses():
+    try:
+        rows = PENDING.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise pytest.UsageError(f"signoff/pending can't be read: {error}")
+    return {m.group(1) for m in (re.match(r"miss:test:(\S+)\s", row) for row in rows) if m}
+
+
+# a listed case runs and must fail on an assertion: one that passes or
+# crashes fails the run
+def pytest_collection_modifyitems(config, items):
+    listed = listed_misses()
+    for item in items:
+        if item.name in listed:
+            item.add_marker(pytest.mark.xfail(
+                reason=f"signoff/pending, miss:test:{item.name}", strict=True, raises=AssertionError))
+
+
+def pytest_terminal_summary(terminalreporter):
+    for report in terminalreporter.stats.get("xfailed", []):
+        name = report.nodeid.split("::")[-1]
+        terminalreporter.write_line(f"listed miss: {name} (signoff/pending, miss:test:{name})")

@@ -1,10 +1,14 @@
+import os
+import shutil
 import subprocess
 import sys
 import tomllib
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+import conftest
 from conftest import CHECKER, ROOT
 
 LEVEL = {"1": 3, "2": 4}   # E1 on a met2 plane, E2 on a met3 plane
@@ -423,3 +427,78 @@ def test_sweep_declared_once_each():
         declared = [e["cell"] for e in tomllib.load(handle)["entry"]]
     assert sorted(declared) == sorted(set(declared))
     assert set(declared) == set(cells)
+
+
+# listed misses of signoff/pending
+
+CASES = """
+def test_holds():
+    assert 1 + 1 == 2
+
+
+def test_breaks():
+    assert 1 + 1 == 3
+
+
+def test_crashes():
+    raise RuntimeError("crash")
+"""
+
+
+def run_listed(tmp_path, pending, cases=CASES):
+    """this conftest over the three cases above, in a tree of its own with
+    pending as its signoff/pending (None: no such file)"""
+    folder = tmp_path / "tree" / "tests" / "geomcheck"
+    folder.mkdir(parents=True)
+    shutil.copy(conftest.__file__, folder / "conftest.py")
+    (folder / "test_cases.py").write_text(cases)
+    if pending is not None:
+        (tmp_path / "tree" / "signoff").mkdir()
+        (tmp_path / "tree" / "signoff" / "pending").write_text(pending)
+    env = dict(os.environ, PYTHONPATH=str(Path(pytest.__file__).parents[1]))
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "--rootdir", str(tmp_path / "tree"), "tests/geomcheck"],
+                          cwd=tmp_path / "tree", env=env, capture_output=True, text=True)
+
+
+def last_line(done):
+    return done.stdout.strip().splitlines()[-1]
+
+
+def test_listed_case_that_fails(tmp_path):
+    done = run_listed(tmp_path, "brief:other  not built yet\nmiss:test:test_breaks  reason\n",
+                      CASES.replace("test_crashes", "unused_crashes"))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert last_line(done).startswith("1 passed, 1 xfailed")
+    assert "listed miss: test_breaks (signoff/pending, miss:test:test_breaks)" in done.stdout
+
+
+def test_listed_case_that_passes(tmp_path):
+    done = run_listed(tmp_path, "miss:test:test_holds  reason\nmiss:test:test_breaks  reason\n"
+                      "miss:test:test_crashes  reason\n")
+    assert done.returncode == 1
+    assert "[XPASS(strict)]" in done.stdout
+    assert last_line(done).startswith("2 failed, 1 xfailed")
+
+
+def test_listed_case_that_crashes(tmp_path):
+    done = run_listed(tmp_path, "miss:test:test_breaks  reason\nmiss:test:test_crashes  reason\n")
+    assert done.returncode == 1
+    assert last_line(done).startswith("1 failed, 1 passed, 1 xfailed")
+    assert "listed miss: test_crashes" not in done.stdout
+
+
+def test_unlisted_case_that_fails(tmp_path):
+    # a row without its reason is no row, as in the tcltest runner
+    done = run_listed(tmp_path, "miss:test:test_breaks\n# miss:test:test_breaks  reason\n",
+                      CASES.replace("test_crashes", "unused_crashes"))
+    assert done.returncode == 1
+    assert last_line(done).startswith("1 failed, 1 passed in")
+    assert "FAILED tests/geomcheck/test_cases.py::test_breaks" in done.stdout
+
+
+def test_pending_missing(tmp_path):
+    done = run_listed(tmp_path, None)
+    assert done.returncode not in (0, 1)
+    assert "signoff/pending can't be read" in done.stdout + done.stderr
+    assert " passed" not in done.stdout
