@@ -75,11 +75,20 @@ class Drawing:
 
     # units
 
-    def pnp(self, x, y, level=1, net=None):
-        """emitter at x y; level: the metal that it reaches (1 li)"""
-        self.square("diff", x, y, 500)
+    def pnp(self, x, y, level=1, net=None, emitter=((-500, -500, 500, 500),), collector=0):
+        """emitter at x y, drawn as boxes about it; level: the metal that it
+        reaches (1 li); collector: the width of a p-tap ring along the edge
+        of the marker"""
+        for x0, y0, x1, y1 in emitter:
+            self.box("diff", x + x0, y + y0, x + x1, y + y1)
         self.square("psdm", x, y, 625)
         self.square("pnp", x, y, 1500)
+        if collector:
+            self.square("psdm", x, y, 1500)
+            self.box("tap", x - 1500, y - 1500, x + 1500, y - 1500 + collector)
+            self.box("tap", x - 1500, y + 1500 - collector, x + 1500, y + 1500)
+            self.box("tap", x - 1500, y - 1500, x - 1500 + collector, y + 1500)
+            self.box("tap", x + 1500 - collector, y - 1500, x + 1500, y + 1500)
         self.square("licon", x, y, 85)
         self.stack(x, y, level)
         if net:

@@ -15,25 +15,33 @@ LEVEL = {"1": 3, "2": 4}   # E1 on a met2 plane, E2 on a met3 plane
 
 
 def pnp_array(drawing, name, rows, pitch=4000, moves=None, ring=None, gap=None,
-              ring_net="VSS"):
-    """rows bottom first, one character a unit: 1 (E1), 2 (E2) or D (dummy);
-    moves: {(row, column): (dx, dy)} in nm"""
+              ring_net="VSS", emitters=None, collector=0, margin=2500):
+    """rows bottom first, one character a unit: 1 (E1), 2 (E2), D (dummy)
+    or F (dummy on an unlabelled net); moves: {(row, column): (dx, dy)} in nm;
+    emitters: {(row, column): boxes} in nm about the unit; margin: from the
+    outer units to the outer edge of the ring"""
     moves = moves or {}
+    emitters = emitters or {}
     d = drawing(name)
     for r, row in enumerate(rows):
         for c, role in enumerate(row):
             dx, dy = moves.get((r, c), (0, 0))
             x, y = c * pitch + dx, r * pitch + dy
+            shape = dict(collector=collector)
+            if (r, c) in emitters:
+                shape["emitter"] = emitters[(r, c)]
             if role == "D":
-                d.pnp(x, y, net="VSS")
+                d.pnp(x, y, net="VSS", **shape)
+            elif role == "F":
+                d.pnp(x, y, **shape)
             else:
-                d.pnp(x, y, LEVEL[role])
+                d.pnp(x, y, LEVEL[role], **shape)
     width = (len(rows[0]) - 1) * pitch
     height = (len(rows) - 1) * pitch
     d.plane("met2", "E1", -1000, -1000, width + 1000, height + 1000)
     d.plane("met3", "E2", -1000, -1000, width + 1000, height + 1000)
     if ring:
-        d.ring(ring, -2500, -2500, width + 2500, height + 2500, gap=gap, net=ring_net)
+        d.ring(ring, -margin, -margin, width + margin, height + margin, gap=gap, net=ring_net)
     return d
 
 
@@ -106,6 +114,27 @@ def test_one_unit_moved_one_step(drawing, run):
     assert figure(done.stdout, "centroid_error_nm") == "0.104"
     assert findings(done.stdout) == [
         "finding: n48: centroid error 0.104 nm between E1 and E2, declared common-centroid"]
+
+
+def test_unit_centre_at_its_area_centroid(drawing, run):
+    # D 1 2 2 1 D at a pitch of 4000 nm, the first E1 emitter notched: three
+    # quadrants of 500 nm, each 250000 nm2, about the unit. Its box centre
+    # stays on the unit, which gives an error of 0; its area centroid lies
+    # off it in x and y
+    quadrants = [(-500, -500, 0, 0), (-500, 0, 0, 500), (0, -500, 500, 0)]
+    area = [(x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in quadrants]
+    ux = sum(a * (x0 + x1) / 2 for a, (x0, y0, x1, y1) in zip(area, quadrants)) / sum(area)
+    uy = sum(a * (y0 + y1) / 2 for a, (x0, y0, x1, y1) in zip(area, quadrants)) / sum(area)
+    e1 = ((4000 + ux + 16000) / 2, (uy + 0) / 2)
+    e2 = ((8000 + 12000) / 2, 0)
+    error = max(abs(e1[0] - e2[0]), abs(e1[1] - e2[1]))
+    assert f"{error:.3f}" == "41.667"
+    pnp_array(drawing, "notch", ["D1221D"], emitters={(0, 1): quadrants}).write(run.gds)
+    done = run(entry("notch", dummies=("left", "right")))
+    assert done.returncode == 1
+    assert "notch: E1 E2 error_nm 41.667 (common-centroid)" in done.stdout
+    assert findings(done.stdout) == [
+        "finding: notch: centroid error 41.667 nm between E1 and E2, declared common-centroid"]
 
 
 @pytest.mark.parametrize("order", [("small", "large"), ("large", "small")])
@@ -303,6 +332,25 @@ def test_ring_on_another_net(drawing, run):
     assert findings(done.stdout) == ["finding: net: ring ptap not on VSS"]
 
 
+def test_ring_merged_with_unit_collectors(drawing, run):
+    # units at a pitch of 3000 nm, each with a p-tap collector along the edge
+    # of its marker: the collectors abut, and the outer ones touch the ring,
+    # all on VSS as in the kit's pnp, so the tap is one piece and no short
+    pnp_array(drawing, "merged", N8, pitch=3000, ring="ptap", collector=300, margin=2000).write(run.gds)
+    done = run(entry("merged", ring="ptap", ring_net="VSS"))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figure(done.stdout, "rings_open") == "0"
+    assert findings(done.stdout) == []
+
+
+def test_ring_merged_with_unit_collectors_and_a_gap(drawing, run):
+    pnp_array(drawing, "merged", N8, pitch=3000, ring="ptap", gap="right", collector=300,
+              margin=2000).write(run.gds)
+    done = run(entry("merged", ring="ptap", ring_net="VSS"))
+    assert done.returncode == 1
+    assert findings(done.stdout) == ["finding: merged: ring open (ptap on VSS)"]
+
+
 def strip_array(drawing, name, gap=None):
     """D A | B B | A D in the manner of res_generic_pd: the n-tap strips
     between the units merge with the ring"""
@@ -345,6 +393,24 @@ def test_guard_ring_alone(drawing, run):
     done = run(declaration)
     assert done.returncode == 1
     assert findings(done.stdout) == ["finding: gr: ring open (ptap on VSS)"]
+
+
+# labels
+
+def test_unit_on_an_unlabelled_net(drawing, run):
+    pnp_array(drawing, "loose", ["FDDDD"] + N8[1:]).write(run.gds)
+    done = run(entry("loose"))
+    assert done.returncode == 1
+    assert findings(done.stdout) == ["finding: loose: unit at 0.000 0.000 is on no labelled net"]
+
+
+def test_label_on_no_shape(drawing, run):
+    d = pnp_array(drawing, "stray", N8)
+    d.label("li", "E2", -2000, -1500)
+    d.write(run.gds)
+    done = run(entry("stray"))
+    assert done.returncode == 1
+    assert findings(done.stdout) == ["finding: stray: label E2 on li at -2.000 -1.500 lies on no shape"]
 
 
 # inputs that must not pass
