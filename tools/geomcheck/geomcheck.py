@@ -240,12 +240,15 @@ class Geometry:
             self.l2n.connect(self.conductor[a], self.conductor[b])
         self.l2n.extract_netlist()
         self.labels = {}
+        self.stray = []
         for name in LABELLED:
             layer, _ = LAYERS[name]
             for purpose in LABEL_PURPOSES:
                 for text, point in self.texts(layer, purpose):
                     net = self.l2n.probe_net(self.conductor[name], point)
-                    if net is not None:
+                    if net is None:
+                        self.stray.append((text, name, point))
+                    else:
                         self.labels.setdefault(net.cluster_id, set()).add(text)
 
     # port labels of the cell itself, not of its subcells
@@ -282,13 +285,37 @@ def pieces(region):
     return [polygon for polygon in region.each()]
 
 
+# area centroid, in database units
+def centroid(polygon):
+    area = x = y = 0.0
+    for piece in polygon.decompose_trapezoids():
+        points = list(piece.each_point())
+        twice = sx = sy = 0.0
+        for p, q in zip(points, points[1:] + points[:1]):
+            cross = float(p.x) * q.y - float(q.x) * p.y
+            twice += cross
+            sx += (p.x + q.x) * cross
+            sy += (p.y + q.y) * cross
+        if twice == 0:
+            continue
+        weight = abs(twice)
+        area += weight
+        x += weight * sx / (3.0 * twice)
+        y += weight * sy / (3.0 * twice)
+    return x / area, y / area
+
+
 class Unit:
     nm = 1.0   # nm a database unit, set for each layout
 
+    # box centre for rows and columns, area centroid for the gradient
     def __init__(self, polygon, footprint, terminals):
         box = polygon.bbox()
         self.x = (box.left + box.right) / 2.0 * Unit.nm
         self.y = (box.bottom + box.top) / 2.0 * Unit.nm
+        cx, cy = centroid(polygon)
+        self.cx = cx * Unit.nm
+        self.cy = cy * Unit.nm
         self.polygon = polygon
         self.footprint = footprint
         self.terminals = terminals   # list of (conductor, net id)
@@ -404,6 +431,13 @@ class Check:
                             nets.add(net)
                             frontier.add(net)
 
+    # a unit on no named net is neither a device nor a dummy
+    def loose(self, entry, g, units):
+        for unit in units:
+            if unit.device is None and not any(net is not None and g.names(net)
+                                               for _, net in unit.terminals):
+                self.finding(entry["cell"], f"unit at {um(unit.x)} {um(unit.y)} is on no labelled net")
+
     # centroids under a linear gradient
     def centroids(self, entry, units):
         cell, devices = entry["cell"], entry["devices"]
@@ -413,7 +447,7 @@ class Check:
                 refuse(f"{cell}: device {device} has no unit in the layout")
             own = [u for u in units if u.device == device]
             if own:
-                centre[device] = (sum(u.x for u in own) / len(own), sum(u.y for u in own) / len(own))
+                centre[device] = (sum(u.cx for u in own) / len(own), sum(u.cy for u in own) / len(own))
         worst = None
         for i, a in enumerate(devices):
             for b in devices[i + 1:]:
@@ -502,12 +536,16 @@ def check_cell(entry, folder, check):
     layout, top = read_layout(folder, entry["cell"])
     g = Geometry(layout, top)
     Unit.nm = layout.dbu * 1000.0
+    for text, name, point in g.stray:
+        check.finding(entry["cell"], f"label {text} on {name} at {um(point.x * Unit.nm)} "
+                      f"{um(point.y * Unit.nm)} lies on no shape")
     units = []
     if entry["units"] != "none":
         units = sorted(FINDERS[entry["units"]](g), key=lambda u: (u.y, u.x))
         if not units:
             refuse(f"{entry['cell']}: no unit of kind {entry['units']} in the layout")
         check.attribute(entry, g, units)
+        check.loose(entry, g, units)
         check.centroids(entry, units)
         check.dummies(entry, units)
     if entry["ring"] != "none":
