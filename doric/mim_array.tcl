@@ -409,6 +409,7 @@ proc doric::mim_array {name params} {
     for {set i 1} {$i <= $k} {incr i} { lappend names C$i }
     set about "[join $names :] = [join $caps :] units of $model, w [res_um $w] um, l [res_um $l] um, on a [dict get $p rows] x [dict get $p columns] grid, $kind placement, [join $tracks :] top-plate track(s) a row with shields on BOT between them, one ring of dummies on BOT, no guard ring"
     write_views $name [list {*}$names BOT] $body $about
+    set ports [dict merge [dict create {*}[concat {*}[lmap n $names {list $n {}}]]] $ports]
     dict set ports BOT $bot
     dict set ports bbox [list 0 0 $sw $sh]
     dict for {key b} $ports {

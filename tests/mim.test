@@ -177,24 +177,24 @@ proc mt::about {cell} {
 # columns in one ring of dummies holds (rows + 2)(columns + 2) units
 
 # mim_min: 1 x 2 in 3 x 4 = 12 units, 10 dummies
-test mim-view-mim_min "mim_min: C1 1 unit, C2 1 unit, 10 dummies of w 2 l 2.345, ports {C1 C2 BOT}" -body {
+test mim-view-mim_min "mim_min: C1 1 unit, C2 1 unit, 10 dummies of w 2 l 3.33, ports {C1 C2 BOT}" -body {
     mt::view mim_min
-} -result {ports {C1 C2 BOT} dummies 10 units {{C1 BOT} 1 {C2 BOT} 1} sizes {{w=2 l=2.345}}}
+} -result {ports {C1 C2 BOT} dummies 10 units {{C1 BOT} 1 {C2 BOT} 1} sizes {{w=2 l=3.33}}}
 
 # mim_w5_cc112: 4 x 4 in 6 x 6 = 36 units, 20 dummies
-test mim-view-mim_w5_cc112 "mim_w5_cc112: C1 4, C2 4, C3 8 units, 20 dummies of w 5 l 5, ports {C1 C2 C3 BOT}" -body {
+test mim-view-mim_w5_cc112 "mim_w5_cc112: C1 4, C2 4, C3 8 units, 20 dummies of w 5 l 6.03, ports {C1 C2 C3 BOT}" -body {
     mt::view mim_w5_cc112
-} -result {ports {C1 C2 C3 BOT} dummies 20 units {{C1 BOT} 4 {C2 BOT} 4 {C3 BOT} 8} sizes {{w=5 l=5}}}
+} -result {ports {C1 C2 C3 BOT} dummies 20 units {{C1 BOT} 4 {C2 BOT} 4 {C3 BOT} 8} sizes {{w=5 l=6.03}}}
 
 # mim_w3_cc144: 3 x 3 in 5 x 5 = 25 units, 16 dummies
-test mim-view-mim_w3_cc144 "mim_w3_cc144: C1 1, C2 4, C3 4 units, 16 dummies of w 3 l 4, ports {C1 C2 C3 BOT}" -body {
+test mim-view-mim_w3_cc144 "mim_w3_cc144: C1 1, C2 4, C3 4 units, 16 dummies of w 3 l 4.68, ports {C1 C2 C3 BOT}" -body {
     mt::view mim_w3_cc144
-} -result {ports {C1 C2 C3 BOT} dummies 16 units {{C1 BOT} 1 {C2 BOT} 4 {C3 BOT} 4} sizes {{w=3 l=4}}}
+} -result {ports {C1 C2 C3 BOT} dummies 16 units {{C1 BOT} 1 {C2 BOT} 4 {C3 BOT} 4} sizes {{w=3 l=4.68}}}
 
 # mim_w4_sp39: 3 x 4 in 5 x 6 = 30 units, 18 dummies
-test mim-view-mim_w4_sp39 "mim_w4_sp39: C1 3, C2 9 units, 18 dummies of w 4 l 3, ports {C1 C2 BOT}" -body {
+test mim-view-mim_w4_sp39 "mim_w4_sp39: C1 3, C2 9 units, 18 dummies of w 4 l 3.33, ports {C1 C2 BOT}" -body {
     mt::view mim_w4_sp39
-} -result {ports {C1 C2 BOT} dummies 18 units {{C1 BOT} 3 {C2 BOT} 9} sizes {{w=4 l=3}}}
+} -result {ports {C1 C2 BOT} dummies 18 units {{C1 BOT} 3 {C2 BOT} 9} sizes {{w=4 l=3.33}}}
 
 # the layout holds what the view holds: signoff's lvs drops shorted
 # devices, so the dummies are counted here
@@ -211,15 +211,15 @@ foreach {cell want} {
 # placement read back: common-centroid cells point-symmetric, centroid
 # error 0; spread cells at the error of the hand calculation in the manual
 # (mim_min one pitch, 2.84 um; mim_w4_sp39 2/9 of 4.84 um). mim_min: unit
-# centres at 1.05 + c x 2.84 + 1 in x and 1.05 + 3.395 + 1.1725 in y, C1
+# centres at 0.84 + c x 2.84 + 1 in x and 0.84 + 4.17 + 1.665 in y, C1
 # in grid column 1, C2 in column 2. mim_w4_sp39: C1 in grid row 2 at
 # columns 1, 2 and 4, so C1 in column 2 and C2 in column 3 stand against
-# each other, at 1.05 + c x 4.84 + 2 in x and 1.05 + 2 x 4.05 + 1.5 in y
+# each other, at 0.84 + c x 4.84 + 2 in x and 0.84 + 2 x 4.17 + 1.665 in y
 foreach {cell kind asym error} {
-    mim_min      spread          {{C1 at 4.89 5.6175} {C2 at 7.73 5.6175}} 2840.0
+    mim_min      spread          {{C1 at 4.68 6.675} {C2 at 7.52 6.675}} 2840.0
     mim_w5_cc112 common-centroid {} 0.0
     mim_w3_cc144 common-centroid {} 0.0
-    mim_w4_sp39  spread          {{C1 at 12.73 10.65} {C2 at 17.57 10.65}} 1075.6
+    mim_w4_sp39  spread          {{C1 at 12.52 10.845} {C2 at 17.36 10.845}} 1075.6
 } {
     test mim-placement-$cell "$cell: $kind, asymmetric units {$asym}, centroid error $error nm" -body [list apply {{cell} {
         set units [mt::layout $cell]
@@ -278,7 +278,7 @@ test mim-place-centre "mim_place 3 x 3 {4 1 4}: the odd count on the centre unit
 } -result 2
 
 # cross-key limits
-set base {w 2.00 l 2.345 rows 1 columns 2 caps {1 1}}
+set base {w 2.00 l 3.33 rows 1 columns 2 caps {1 1}}
 
 test mim-caps-over "caps {1 2} on 1 x 2, one unit past rows x columns, is refused, named" \
     -body {dt::refused mim_array [dict merge $base {caps {1 2}}] caps} -result ok
@@ -286,24 +286,80 @@ test mim-caps-under "caps {1} on 1 x 2, one unit short of rows x columns, is ref
     -body {dt::refused mim_array [dict merge $base {caps 1}] caps} -result ok
 test mim-caps-at "caps {1 1} on 1 x 2, at rows x columns, is accepted" \
     -body {dt::accepted mim_array caps_at $base} -result ok
-test mim-l-two-under "l 2.34 um with two capacitors, under 2.345 um, is refused, named" \
-    -body {dt::refused mim_array [dict merge $base {l 2.34}] l} -result ok
-test mim-l-two-at "l 2.345 um with two capacitors is accepted" \
-    -body {dt::accepted mim_array l_two_at [dict merge $base {l 2.345}]} -result ok
-test mim-l-three-under "l 3.455 um with three capacitors, under 3.46 um, is refused, named" \
-    -body {dt::refused mim_array {w 2 l 3.455 rows 1 columns 3 caps {1 1 1}} l} -result ok
-test mim-l-three-at "l 3.46 um with three capacitors is accepted" \
-    -body {dt::accepted mim_array l_three_at {w 2 l 3.46 rows 1 columns 3 caps {1 1 1}}} -result ok
+# least l for t tracks: 0.015 + 0.45 (lower shield) + 0.3 + t x 0.45 +
+# (t - 1) x 0.3 (shields) + t x 0.6 (spaces) + 0.45 (upper shield) + 0.015,
+# 1.98 + (t - 1) x 1.35 um
+test mim-l-two-under "l 3.325 um with two tracks, under 3.33 um, is refused, named" \
+    -body {dt::refused mim_array [dict merge $base {l 3.325}] l} -result ok
+test mim-l-two-at "l 3.33 um with two tracks is accepted" \
+    -body {dt::accepted mim_array l_two_at [dict merge $base {l 3.33}]} -result ok
+test mim-l-three-under "l 4.675 um with three tracks, under 4.68 um, is refused, named" \
+    -body {dt::refused mim_array {w 2 l 4.675 rows 1 columns 3 caps {1 1 1}} l} -result ok
+test mim-l-three-at "l 4.68 um with three tracks is accepted" \
+    -body {dt::accepted mim_array l_three_at {w 2 l 4.68 rows 1 columns 3 caps {1 1 1}}} -result ok
+test mim-l-four-under "caps {4 4 8} take tracks {1 1 2} unless told: l 6.025 um, under 6.03 um, is refused, named" \
+    -body {dt::refused mim_array {w 2 l 6.025 rows 4 columns 4 caps {4 4 8}} l} -result ok
+test mim-l-four-at "caps {4 4 8} at l 6.03 um are accepted" \
+    -body {dt::accepted mim_array l_four_at {w 2 l 6.03 rows 4 columns 4 caps {4 4 8}}} -result ok
+test mim-tracks-given "caps {4 4 8} with tracks {1 1 1} need three tracks only: l 4.68 um is accepted" \
+    -body {dt::accepted mim_array tracks_given {w 2 l 4.68 rows 4 columns 4 caps {4 4 8} tracks {1 1 1}}} -result ok
+test mim-tracks-count "tracks {1 1} for three capacitors is refused, named" \
+    -body {dt::refused mim_array {w 2 l 4.68 rows 1 columns 3 caps {1 1 1} tracks {1 1}} tracks} -result ok
+test mim-tracks-zero "tracks {1 0} is refused, named" \
+    -body {dt::refused mim_array [dict merge $base {tracks {1 0}}] tracks} -result ok
 test mim-l-one-at "l 2 um, the kit's least, with one capacitor is accepted" \
     -body {dt::accepted mim_array l_one_at {w 2 l 2 rows 1 columns 2 caps 2}} -result ok
 
-# the returned dict. 3 x 3 in 5 x 5 units of pitch 3.84 x 5.05 um with a
-# 1.05 um margin: sheet 2.1 + 5 x 3.84 - 0.84 = 20.46 um wide and
-# 2.1 + 5 x 5.05 - 1.05 = 26.3 um tall; spines 1.6 um wide at a 3.2 um pitch
+# the returned dict. 3 x 3 in 5 x 5 units of pitch 3.84 x 5.52 um with a
+# 0.84 um margin: array 1.68 + 5 x 3.84 - 0.84 = 20.04 um wide and
+# 1.68 + 5 x 5.52 - 0.84 = 28.44 um tall; tracks C2 C1 C3 bottom up, so
+# spine slots shield, C2, C1, C3, shield, 1.6 um wide at a 3.2 um pitch:
+# C1 at 20.04 + 6.4, the cell 20.04 + 4 x 3.2 + 1.6 = 34.44 um wide
 test mim-return "mim_array returns C1 .. Ck, BOT, bbox and placement; C1 .. Ck on the metal5 spines" -body {
     dt::clear
-    set r [doric::mim_array ret_cell {w 3 l 4 rows 3 columns 3 caps {1 4 4}}]
+    set r [doric::mim_array ret_cell {w 3 l 4.68 rows 3 columns 3 caps {1 4 4} tracks {1 1 1}}]
     list [dict keys $r] [dict get $r placement] [dict get $r C1] [dict get $r bbox]
-} -result {{C1 C2 C3 BOT bbox placement} common-centroid {20.46 0 22.06 26.3} {0 0 28.46 26.3}}
+} -result {{C1 C2 C3 BOT bbox placement} common-centroid {26.44 0 28.04 28.44} {0 0 34.44 28.44}}
+
+# track and spine orders
+foreach {caps tracks want} {
+    {4 4 8}   {}        {1 1 2}
+    {1 4 4}   {}        {1 4 4}
+    {3 9}     {}        {1 3}
+    {3 9}     {1 1}     {1 1}
+} {
+    test mim-tracks-[join $caps -]-[join $tracks -] "tracks of caps {$caps} given {$tracks}: {$want}" \
+        -body [list doric::mim_tracks $caps $tracks] -result $want
+}
+# equal capacitors face each other from the outside in, in turn
+foreach {caps tracks want} {
+    {4 4 8}   {1 1 2}   {1 3 3 2}
+    {8 4 4}   {2 1 1}   {2 1 1 3}
+    {1 4 4}   {1 1 1}   {2 1 3}
+    {1 1 2 4} {1 1 2 4} {1 3 4 4 4 4 3 2}
+    {3 9}     {1 3}     {2 2 1 2}
+} {
+    test mim-order-[join $caps -] "track order of caps {$caps}, tracks {$tracks}: {$want}" \
+        -body [list doric::mim_order $caps $tracks] -result $want
+}
+foreach {order want} {
+    {1 3 3 2}         {3 1 2 3}
+    {2 1 3}           {2 1 3}
+    {1 3 4 4 4 4 3 2} {4 4 3 1 2 3 4 4}
+    {1}               {1}
+} {
+    test mim-inside-out-[join $order -] "order {$order} inside out: {$want}" \
+        -body [list doric::mim_inside_out $order] -result $want
+}
+foreach {t want} {
+    1 {0 1 0}
+    2 {0 1 2 0}
+    3 {0 1 2 3 0}
+    4 {0 1 2 0 3 4 0}
+    5 {0 1 2 0 3 0 4 5 0}
+    7 {0 1 2 0 3 4 5 0 6 7 0}
+} {
+    test mim-slots-$t "spine slots of $t tracks: {$want}" -body [list doric::mim_slots $t] -result $want
+}
 
 cleanupTests

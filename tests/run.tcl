@@ -244,7 +244,10 @@ set listed {}
 if {[catch {
     set fh [open [file join signoff pending] r]
     foreach row [split [read $fh] \n] {
-        if {[regexp {^miss:test:(\S+)\s} $row -> name]} { lappend listed $name }
+        # test_* names are the pytest cases of tests/geomcheck, judged there
+        if {[regexp {^miss:test:(\S+)\s} $row -> name] && ![string match test_* $name]} {
+            lappend listed $name
+        }
     }
     close $fh
 } err]} {

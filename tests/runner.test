@@ -79,6 +79,10 @@ test runner-miss-then-crash "a listed miss in a file that ends before its count 
     rt::run $::env(DORIC_MAGIC) listed_crash.tcl "miss:test:fixture-listed  a listed miss\n"
 } -result {1 {0 passed, 1 failed}}
 
+test runner-miss-pytest "a row naming a pytest case (test_*) is left to pytest: no stale row here" -body {
+    rt::run $::env(DORIC_MAGIC) listed.tcl "miss:test:fixture-listed  a listed miss\nmiss:test:test_elsewhere  a pytest case\n"
+} -result {0 {1 passed, 1 failed}}
+
 test runner-no-pending "no signoff/pending: the run fails" -body {
     rt::run $::env(DORIC_MAGIC) listed.tcl -
 } -result {1 {0 passed, 1 failed}}

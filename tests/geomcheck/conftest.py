@@ -184,6 +184,11 @@ def listed_misses():
 # crashes fails the run
 def pytest_collection_modifyitems(config, items):
     listed = listed_misses()
+    # rows of test_* names are this side's: one that names no case is stale
+    stale = sorted(n for n in listed if n.startswith("test_") and n not in {i.name for i in items})
+    if stale:
+        raise pytest.UsageError(f"miss:test:{stale[0]} is listed in signoff/pending, "
+                                "but no case of tests/geomcheck has that name: the row must go")
     for item in items:
         if item.name in listed:
             item.add_marker(pytest.mark.xfail(

@@ -563,6 +563,15 @@ def test_unlisted_case_that_fails(tmp_path):
     assert "FAILED tests/geomcheck/test_cases.py::test_breaks" in done.stdout
 
 
+def test_listed_row_of_no_case(tmp_path):
+    done = run_listed(tmp_path, "miss:test:test_breaks  reason\nmiss:test:test_renamed  reason\n"
+                      "miss:test:fixture-listed  a tcltest case\n",
+                      CASES.replace("test_crashes", "unused_crashes"))
+    assert done.returncode not in (0, 1)
+    assert "miss:test:test_renamed is listed in signoff/pending" in done.stdout + done.stderr
+    assert " passed" not in done.stdout
+
+
 def test_pending_missing(tmp_path):
     done = run_listed(tmp_path, None)
     assert done.returncode not in (0, 1)
