@@ -153,7 +153,8 @@ proc doric::mim_array_limits {prim p} {
     if {[llength $given] && [llength $given] != [llength $caps]} {
         error "doric::$prim: key tracks lists [llength $given] value(s); caps lists [llength $caps]"
     }
-    set t [tcl::mathop::+ {*}[mim_tracks $caps $given]]
+    set tracks [mim_tracks $caps $given]
+    set t [tcl::mathop::+ {*}$tracks]
     set lmin [mim_lmin $t]
     if {[dict get $p l] < $lmin - 1e-9} {
         error "doric::$prim: key l is [dict get $p l] um; $t top-plate track(s) across the unit need l of $lmin um at least (key tracks sets fewer)"
@@ -298,6 +299,7 @@ proc doric::mim_array {name params} {
     # metal5 spines, a pin on the first of each capacitor; the shields'
     # via stacks in the lowest dummy row
     set stacks {}
+    set lands {}
     set j 0
     foreach n $slots {
         set sx [expr {$aw + $j * $spine_pitch}]
@@ -318,6 +320,20 @@ proc doric::mim_array {name params} {
             doric::draw::pin C$i metal5 $i {*}$box
             dict set ports C$i $box
         }
+    }
+
+    # straps in metal4 over the top dummy row join the spines of a
+    # capacitor with more than one, a level each. such a capacitor adds two
+    # tracks or more to l (2.7 um), and a level takes 1.48 um, so the
+    # levels fit over the row and the margin above it
+    set level 0
+    for {set i 1} {$i <= $k} {incr i} {
+        set xs [lsort -real [lmap key [array names spx "$i *"] {set spx($key)}]]
+        if {[llength $xs] < 2} continue
+        set y [expr {$margin + ($gr - 1) * $py + $land / 2.0 + $level * ($land + $space)}]
+        doric::draw::rect metal4 [lindex $xs 0] [expr {$y - $track / 2.0}] [lindex $xs end] [expr {$y + $track / 2.0}]
+        foreach x $xs { lappend lands [list $x $y] }
+        incr level
     }
 
     # shields on BOT: the lower one in every row, over the dummies' strips,
@@ -349,7 +365,6 @@ proc doric::mim_array {name params} {
 
     # tracks across each active row, all to the same end past the spines,
     # a via4 at the spine of their own; rows alternate between the orders
-    set lands {}
     set row_names {}
     for {set r 0} {$r < $gr} {incr r} {
         if {$r == 0 || $r == $gr - 1} {
