@@ -19,7 +19,9 @@ proc mimb::ports {text cell} {
 # units a top-plate net, from the cell's device lines
 proc mimb::units {text cell} {
     variable model
-    set body [regexp -nocase -inline "\\n\\.subckt\\s+$cell\\s.*?\\n\\.ends" \n$text]
+    # every quantifier lazy: tcl takes the greed of the whole match from its
+    # first one, and a greedy match ran on to the last .ends of the netlist
+    set body [regexp -nocase -inline "\\n\\.subckt\\s+?$cell\\s.*?\\n\\.ends" \n$text]
     if {![llength $body]} { error "the netlist holds no .subckt $cell ... .ends" }
     set out [dict create]
     foreach line [split [lindex $body 0] \n] {
@@ -136,6 +138,7 @@ proc mimb::unit_ff {header w l} {
     if {![regexp -line {^\.param\s+corner_factor\s*=\s*(\S+)\s*$} $text -> factor]} {
         error "the header sets no corner_factor"
     }
+    if {![regexp $pdrs0::number $factor]} { error "the header's corner_factor is '$factor', not a number" }
     set files [regexp -all -inline -line {^\.include\s+(\S*parameters_cap_\S+\.spice)\s*$} $text]
     if {[llength $files] != 2} { error "the header includes [expr {[llength $files] / 2}] cap parameter files, not 1" }
     set cap [pb::slurp [lindex $files 1]]
