@@ -241,6 +241,10 @@ test mim_balance-3.3 {a unit with its bottom plate not on BOT fails} -body {
     list [catch {mimb::units [mimt::edit $mimt::units {^X7 C1 BOT } "X7 C1 C2 "] mim_case} msg] $msg
 } -result {1 {unit X7 has its bottom plate on C2, not BOT}}
 
+test mim_balance-3.5 {a unit with both plates on one net other than BOT fails} -body {
+    list [catch {mimb::units [mimt::edit $mimt::units {^X7 C1 BOT } "X7 C1 C1 "] mim_case} msg] $msg
+} -result {1 {unit X7 has its bottom plate on C1, not BOT}}
+
 test mim_balance-3.4 {a missing .subckt and a .subckt with no .ends fail} -body {
     set open [string range $mimt::units 0 [string last "\n.ends" $mimt::units]]
     list [catch {mimb::ports $mimt::units mim_none} msg] $msg \
@@ -320,6 +324,11 @@ test mim_balance-6.2 {a garbled corner_factor fails} -body {
     mimt::unit_of garbled_factor.spice [mimt::edit [mimt::nom_header] {^\.param corner_factor=1$} ".param corner_factor=one"]
 } -result {1 {the header's corner_factor is 'one', not a number}}
 
+test mim_balance-6.7 {a header that does not set the mismatch and process switches to 0 fails} -body {
+    list [mimt::unit_of mm_on.spice [mimt::edit [mimt::nom_header] {^\.param MC_MM_SWITCH=0$} ".param MC_MM_SWITCH=1"]] \
+         [mimt::unit_of pr_gone.spice [mimt::edit [mimt::nom_header] {^\.param MC_PR_SWITCH=0$} ""]]
+} -result {{1 {the header does not set MC_MM_SWITCH=0, and the hand figure leaves out its terms}} {1 {the header does not set MC_PR_SWITCH=0, and the hand figure leaves out its terms}}}
+
 test mim_balance-6.3 {a header with no cap parameter file or with two fails} -body {
     set text [mimt::nom_header]
     set line [lindex [regexp -inline -line {^\.include \S*parameters_cap_nom\.spice$} $text] 0]
@@ -383,5 +392,13 @@ test mim_balance-7.5 {the command on a netlist whose counts are not the sweep's 
     mimt::cli [list SIGNOFF_DIR $dir SIGNOFF_HEADER [mimt::header nom] \
                    SIGNOFF_NETLIST [mimt::spit mim_min_miscount.sp $text]] mim_min
 } -result {1 {mim_balance: C2 has 2 units in the netlist; the sweep gives 1}}
+
+test mim_balance-7.6 {the command on a netlist with a unit on a net that is no port fails} -body {
+    set text [mimt::edit [pb::slurp [file join $mimt::cases mim_min.sp]] {^X1 BOT BOT } "X1 CX BOT "]
+    set dir [file join $mimt::scratch run_cli_stray]
+    file mkdir $dir
+    mimt::cli [list SIGNOFF_DIR $dir SIGNOFF_HEADER [mimt::header nom] \
+                   SIGNOFF_NETLIST [mimt::spit mim_min_stray.sp $text]] mim_min
+} -result {1 {mim_balance: 1 unit(s) have their top plate on CX, no port of mim_min}}
 
 cleanupTests

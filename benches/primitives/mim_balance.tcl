@@ -30,8 +30,8 @@ proc mimb::units {text cell} {
         if {![string equal -nocase [lindex $f 3] $model]} continue
         set top [string toupper [lindex $f 1]]
         set bottom [string toupper [lindex $f 2]]
-        if {$top eq $bottom} continue
         if {$bottom ne "BOT"} { error "unit [lindex $f 0] has its bottom plate on $bottom, not BOT" }
+        if {$top eq "BOT"} continue
         dict incr out $top
     }
     return $out
@@ -139,6 +139,12 @@ proc mimb::unit_ff {header w l} {
         error "the header sets no corner_factor"
     }
     if {![regexp $pdrs0::number $factor]} { error "the header's corner_factor is '$factor', not a number" }
+    # the card's mismatch and process terms are left out
+    foreach switch {MC_MM_SWITCH MC_PR_SWITCH} {
+        if {![regexp -line "^\\.param\\s+$switch\\s*=\\s*0\\s*\$" $text]} {
+            error "the header does not set $switch=0, and the hand figure leaves out its terms"
+        }
+    }
     set files [regexp -all -inline -line {^\.include\s+(\S*parameters_cap_\S+\.spice)\s*$} $text]
     if {[llength $files] != 2} { error "the header includes [expr {[llength $files] / 2}] cap parameter files, not 1" }
     set cap [pb::slurp [lindex $files 1]]
@@ -176,6 +182,9 @@ proc mimb::run {argv} {
     lappend want BOT
     if {$ports ne $want} { error "the subcircuit's ports are {$ports}, not {$want}" }
     set units [mimb::units $text $cell]
+    foreach net [dict keys $units] {
+        if {$net ni $want} { error "[dict get $units $net] unit(s) have their top plate on $net, no port of $cell" }
+    }
     for {set i 1} {$i <= $k} {incr i} {
         set n [expr {[dict exists $units C$i] ? [dict get $units C$i] : 0}]
         if {$n != [lindex $caps $i-1]} {
@@ -195,7 +204,8 @@ proc mimb::run {argv} {
     for {set i 1} {$i <= $k} {incr i} {
         set c [expr {[dict get $pairs C$i BOT] * 1e15}]
         puts [format "c${i}_ff = %.4f" $c]
-        puts [format "c${i}_wiring_ff = %.4f" [expr {$c - [lindex $caps $i-1] * $unit}]]
+        # + 0.0 prints a nil wiring as 0, not -0
+        puts [format "c${i}_wiring_ff = %.4f" [expr {$c - [lindex $caps $i-1] * $unit + 0.0}]]
         for {set m [expr {$i + 1}]} {$m <= $k} {incr m} {
             puts [format "c${i}_c${m}_ff = %.4f" [expr {[dict get $pairs C$i C$m] * 1e15}]]
         }
