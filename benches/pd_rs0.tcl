@@ -7,30 +7,200 @@ namespace eval pdrs0 {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# logical lines: lower case, comments and ';' tails dropped, '+' lines joined
-proc pdrs0::logical {text} {
+# place of a line in messages
+proc pdrs0::at {file number} {
+    if {$file eq ""} { return "line $number" }
+    return "line $number of $file"
+}
+
+proc pdrs0::slurp {file} {
+    if {[catch {open $file r} fh]} { error "can't read $file: $fh" }
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# a line without its end-of-line comment, cut as ngspice 45 cuts it: at ';'
+# or '//', or at '$' after a blank or a comma, but not inside quotes.
+# braces do not protect a '$' after a blank, which ngspice cuts there too
+proc pdrs0::strip {line} {
+    set quote ""
+    foreach pair [regexp -all -indices -inline {['";$]|//} $line] {
+        set i [lindex $pair 0]
+        set c [string index $line $i]
+        if {$quote ne ""} {
+            if {$c eq $quote} { set quote "" }
+        } elseif {$c eq "'" || $c eq "\""} {
+            set quote $c
+        } elseif {$c ne "\$" || ($i > 0 && [string index $line $i-1] in {" " "\t" ,})} {
+            return [string range $line 0 $i-1]
+        }
+    }
+    return $line
+}
+
+# the first two words after .include or .lib, quoted (blanks and all) or up
+# to a blank; ngspice reads no further
+proc pdrs0::names {text where} {
+    set out {}
+    set text [string trim $text]
+    while {$text ne "" && [llength $out] < 2} {
+        set q [string index $text 0]
+        if {$q eq "'" || $q eq "\""} {
+            set end [string first $q $text 1]
+            if {$end < 0} { error "$where: the file name has no closing $q" }
+            lappend out [string range $text 1 $end-1]
+            set text [string trimleft [string range $text $end+1 end]]
+        } else {
+            regexp {^(\S+)\s*(.*)$} $text -> word text
+            lappend out $word
+        }
+    }
+    return $out
+}
+
+# a leading $NAME (up to the first '/') is an environment variable, and a
+# leading ~/ the home folder, as ngspice 45 reads them
+proc pdrs0::expand {name where} {
+    if {[regexp {^\$([^/]*)(.*)$} $name -> var tail]} {
+        if {$var eq "" || ![info exists ::env($var)]} {
+            error "$where: $name names the environment variable '$var', which is not set"
+        }
+        return $::env($var)$tail
+    }
+    if {[string match ~/* $name]} { return $::env(HOME)[string range $name 1 end] }
+    return $name
+}
+
+# a relative path is looked up first in the folder ngspice runs in (the top
+# file's, as pdrs0::ngspice runs it) and then in the including file's
+# folder: ngspice 45 takes the first found, in that order
+proc pdrs0::locate {name folder top where} {
+    set tries {}
+    if {[file pathtype $name] eq "absolute"} {
+        lappend tries $name
+    } else {
+        foreach dir [list $top $folder] {
+            if {$dir ne "" && [file join $dir $name] ni $tries} { lappend tries [file join $dir $name] }
+        }
+        if {![llength $tries]} { error "$where: $name is a relative path, and the text has no folder to look in" }
+    }
+    foreach f $tries {
+        if {[file isdirectory $f]} { error "$where: $f is a folder, not a netlist" }
+        if {[file isfile $f]} { return [file normalize $f] }
+    }
+    error "$where: no file $name ([join $tries { or }] not found)"
+}
+
+# entries of one file: logical lines in lower case ('+' lines joined,
+# comments dropped) and its .include, .lib and .endl lines
+proc pdrs0::cards {text file} {
     set out {}
     set number 0
-    foreach line [split [string map {\r ""} [string tolower $text]] \n] {
+    set control 0
+    set continued 0
+    set last ""
+    foreach raw [split [string map {\r ""} $text] \n] {
         incr number
-        set cut [string first ";" $line]
-        if {$cut >= 0} { set line [string range $line 0 [expr {$cut - 1}]] }
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            if {![llength $out]} {
-                error "line $number continues ('+') with no line before it"
+        set where [pdrs0::at $file $number]
+        set line [string trimleft $raw " \t"]
+        if {$continued} { set line "+$line" }
+        set continued 0
+        # two backslashes at the end continue the line
+        if {[string index $line 0] ni {* $} && [regexp {^(.*)\\\\\s*$} $line -> line]} { set continued 1 }
+        set lower [string tolower $line]
+        if {[string match .control* $lower]} {
+            set control 1
+        } elseif {[string match .endc* $lower]} {
+            set control 0
+        }
+
+        # file names keep their case, and a '$' that opens one is a variable's;
+        # ngspice does not follow these in .control
+        if {!$control && [regexp -nocase {^(\.inc|\.lib|\.endl)\S*\s*(.*)$} $line -> key rest]} {
+            set words [pdrs0::names [pdrs0::strip $rest] $where]
+            switch -- [string tolower $key] {
+                .inc {
+                    if {![llength $words]} { error "$where: .include names no file" }
+                    lappend out [list include $file $number [pdrs0::expand [lindex $words 0] $where]]
+                }
+                .lib {
+                    switch -- [llength $words] {
+                        0 { error "$where: .lib names no file and no section" }
+                        1 { lappend out [list section $file $number [string tolower [lindex $words 0]]] }
+                        default {
+                            lappend out [list lib $file $number [pdrs0::expand [lindex $words 0] $where] [string tolower [lindex $words 1]]]
+                        }
+                    }
+                }
+                .endl { lappend out [list endl $file $number] }
             }
-            lset out end 1 "[lindex $out end 1] [string range $line 1 end]"
+            set last file
             continue
         }
-        lappend out [list $number $line]
+
+        set line [string trim [pdrs0::strip $lower]]
+        if {$line eq "" || [string index $line 0] in {* $ #}} continue
+        if {[string index $line 0] eq "+"} {
+            if {$last eq "file"} { error "$where continues ('+') an .include or .lib line" }
+            if {$last eq ""} { error "$where continues ('+') with no line before it" }
+            lset out end 3 "[lindex $out end 3] [string range $line 1 end]"
+            continue
+        }
+        lappend out [list line $file $number $line]
+        set last line
+    }
+    return $out
+}
+
+# entries of one section of a library file, .lib NAME to .endl
+proc pdrs0::section {entries name file where} {
+    set in ""
+    set out {}
+    foreach entry $entries {
+        lassign $entry kind efile number value
+        if {$in eq ""} {
+            if {$kind eq "section" && $value eq $name} { set in [pdrs0::at $efile $number] }
+            continue
+        }
+        if {$kind eq "endl"} { return $out }
+        if {$kind eq "section"} { error "[pdrs0::at $efile $number]: .lib $value opens a section inside section $name" }
+        lappend out $entry
+    }
+    if {$in eq ""} { error "$where: $file has no section $name" }
+    error "$where: section $name of $file ($in) has no .endl"
+}
+
+# logical lines {file number line} with each .include and .lib read in
+# place; stack holds the files and sections open above
+proc pdrs0::flatten {entries folder top stack} {
+    set out {}
+    foreach entry $entries {
+        lassign $entry kind file number value section
+        set where [pdrs0::at $file $number]
+        switch -- $kind {
+            line {
+                lappend out [list $file $number $value]
+            }
+            include - lib {
+                set f [pdrs0::locate $value $folder $top $where]
+                set key [expr {$kind eq "lib" ? "$f, section $section" : $f}]
+                if {$key in $stack} {
+                    error "$where: .[expr {$kind eq "lib" ? "lib" : "include"}] of $key closes a cycle ([join [concat $stack [list $key]] { > }])"
+                }
+                set inner [pdrs0::cards [pdrs0::slurp $f] $f]
+                if {$kind eq "lib"} { set inner [pdrs0::section $inner $section $f $where] }
+                lappend out {*}[pdrs0::flatten $inner [file dirname $f] $top [concat $stack [list $key]]]
+            }
+            section { error "$where: .lib $value opens a library section outside a library file" }
+            endl { error "$where: .endl outside a library section" }
+        }
     }
     return $out
 }
 
 # words of an instance line; braces, parentheses and quotes hold spaces
-proc pdrs0::words {line number} {
+proc pdrs0::words {line where} {
     set line [regsub -all {\s*=\s*} $line =]
     set out {}
     set word ""
@@ -45,7 +215,7 @@ proc pdrs0::words {line number} {
             incr depth
         } elseif {$c in {\} )}} {
             incr depth -1
-            if {$depth < 0} { error "line $number has an unmatched '$c'" }
+            if {$depth < 0} { error "$where has an unmatched '$c'" }
         } elseif {$depth == 0 && [string is space $c]} {
             if {$word ne ""} { lappend out $word }
             set word ""
@@ -53,91 +223,106 @@ proc pdrs0::words {line number} {
         }
         append word $c
     }
-    if {$depth || $quote ne ""} { error "line $number has an unclosed brace, parenthesis or quote" }
+    if {$depth || $quote ne ""} { error "$where has an unclosed brace, parenthesis or quote" }
     if {$word ne ""} { lappend out $word }
     return $out
 }
 
 # X line: name, nodes, subcircuit, parameters
-proc pdrs0::instance {line number} {
-    set words [lsearch -all -inline -not -exact [pdrs0::words $line $number] params:]
+proc pdrs0::instance {line where} {
+    set words [lsearch -all -inline -not -exact [pdrs0::words $line $where] params:]
     set at -1
     for {set i [expr {[llength $words] - 1}]} {$i >= 1} {incr i -1} {
         if {[string first = [lindex $words $i]] < 0} { set at $i; break }
     }
     set name [lindex $words 0]
-    if {$at < 1} { error "line $number: instance $name names no subcircuit" }
+    if {$at < 1} { error "$where: instance $name names no subcircuit" }
     set nodes [lrange $words 1 [expr {$at - 1}]]
     foreach n $nodes {
-        if {[string first = $n] >= 0} { error "line $number: instance $name has a parameter ($n) before its subcircuit name" }
+        if {[string first = $n] >= 0} { error "$where: instance $name has a parameter ($n) before its subcircuit name" }
     }
     set params {}
     foreach p [lrange $words [expr {$at + 1}] end] {
         set eq [string first = $p]
-        if {$eq < 1} { error "line $number: instance $name has a garbled parameter '$p'" }
+        if {$eq < 1} { error "$where: instance $name has a garbled parameter '$p'" }
         dict set params [string range $p 0 [expr {$eq - 1}]] [string range $p [expr {$eq + 1}] end]
     }
-    return [dict create name $name nodes $nodes sub [lindex $words $at] params $params line $number]
+    return [dict create name $name nodes $nodes sub [lindex $words $at] params $params where $where]
 }
 
-# subcircuits and top-level instances of a text
-proc pdrs0::parse {text} {
-    if {[string trim $text] eq ""} { error "the netlist is empty" }
-    set subs [dict create]
-    set top {}
-    set open ""
-    set control 0
-    foreach entry [pdrs0::logical $text] {
-        lassign $entry number line
+# scopes by id: the top and each .subckt, with its parent, the definitions
+# it holds (the first of a name, as ngspice keeps it) and its X lines
+proc pdrs0::parse {entries} {
+    variable device
+    set net [dict create top [dict create name "" parent "" subs {} ports {}]]
+    set insts [dict create top {}]
+    set open top
+    set count 0
+    set control ""
+    foreach entry $entries {
+        lassign $entry file number line
+        set where [pdrs0::at $file $number]
         set first [lindex [regexp -inline {^\S+} $line] 0]
-        if {$control} {
-            if {$first eq ".endc"} { set control 0 }
+        if {$control ne ""} {
+            if {$first eq ".endc"} { set control "" }
             continue
         }
         switch -- $first {
-            .end { break }
-            .control { set control 1; continue }
-            .endc { error "line $number: .endc with no .control" }
+            .end {
+                # ngspice 45 reads on after .end
+                continue
+            }
+            .control { set control $where; continue }
+            .endc { error "$where: .endc with no .control" }
             .subckt {
-                set words [pdrs0::words $line $number]
+                set words [pdrs0::words $line $where]
                 set name [lindex $words 1]
-                if {$name eq "" || [string first = $name] >= 0} {
-                    error "line $number: .subckt with no name"
+                if {$name eq "" || [string first = $name] >= 0} { error "$where: .subckt with no name" }
+                if {$name eq $device && $open ne "top"} {
+                    error "$where: .subckt $device inside .subckt [dict get $net $open name] would stand for the kit's device"
                 }
-                if {$open ne ""} {
-                    error "line $number: .subckt $name inside .subckt $open (nested definitions are not read)"
-                }
-                if {[dict exists $subs $name]} { error "line $number: .subckt $name is defined twice" }
                 set ports {}
                 foreach w [lrange $words 2 end] {
                     if {$w eq "params:" || [string first = $w] >= 0} break
                     lappend ports $w
                 }
-                dict set subs $name [dict create ports $ports instances {} line $number]
-                set open $name
+                set id s[incr count]
+                dict set net $id [dict create name $name parent $open subs {} ports $ports where $where]
+                dict set insts $id {}
+                if {![dict exists $net $open subs $name]} { dict set net $open subs $name $id }
+                set open $id
                 continue
             }
             .ends {
+                if {$open eq "top"} { error "$where: .ends with no .subckt" }
                 set name [lindex [regexp -inline {^\.ends\s+(\S+)} $line] 1]
-                if {$open eq ""} { error "line $number: .ends with no .subckt" }
-                if {$name ne "" && $name ne $open} {
-                    error "line $number: .ends $name closes .subckt $open"
-                }
-                set open ""
+                set have [dict get $net $open name]
+                if {$name ne "" && $name ne $have} { error "$where: .ends $name closes .subckt $have" }
+                set open [dict get $net $open parent]
                 continue
             }
         }
-        if {[string index $first 0] ne "x"} continue
-        set inst [pdrs0::instance $line $number]
-        if {$open eq ""} {
-            lappend top $inst
-        } else {
-            dict set subs $open instances [linsert [dict get $subs $open instances] end $inst]
-        }
+        if {[string index $first 0] eq "x"} { dict lappend insts $open [list $where $line] }
     }
-    if {$control} { error "a .control block has no .endc" }
-    if {$open ne ""} { error ".subckt $open (line [dict get $subs $open line]) has no .ends" }
-    return [dict create subs $subs top $top]
+    if {$control ne ""} { error "the .control block at $control has no .endc" }
+    if {$open ne "top"} { error ".subckt [dict get $net $open name] ([dict get $net $open where]) has no .ends" }
+    dict for {id list} $insts { dict set net $id lines $list }
+    return $net
+}
+
+# X lines of a scope by instance name, read when the scope is walked: ngspice
+# expands no definition that is not used
+proc pdrs0::insts {net scope} {
+    set label [expr {$scope eq "top" ? "the top level" : ".subckt [dict get $net $scope name]"}]
+    set out [dict create]
+    foreach pair [dict get $net $scope lines] {
+        lassign $pair where line
+        set inst [pdrs0::instance $line $where]
+        set name [dict get $inst name]
+        if {[dict exists $out $name]} { error "$where: instance $name appears twice in $label" }
+        dict set out $name $inst
+    }
+    return $out
 }
 
 # m and mult of 1 only
@@ -151,90 +336,122 @@ proc pdrs0::single {inst path} {
     }
 }
 
-# one scope's instances by name
-proc pdrs0::scope {insts where} {
-    set out [dict create]
-    foreach inst $insts {
-        set name [dict get $inst name]
-        if {[dict exists $out $name]} { error "instance $name appears twice in $where" }
-        dict set out $name $inst
+# the definition an X line in a scope takes: the scope's own first, then
+# outward to the top, as ngspice resolves nested subcircuits; "" if none
+proc pdrs0::resolve {net scope sub} {
+    while {$scope ne ""} {
+        if {[dict exists $net $scope subs $sub]} { return [dict get $net $scope subs $sub] }
+        set scope [dict get $net $scope parent]
     }
-    return $out
+    return ""
 }
 
 # units under one instance of a subcircuit
-proc pdrs0::walk {net sub prefix stack} {
-    if {$sub in $stack} { error "subcircuit $sub instantiates itself ([join $stack { > }] > $sub)" }
-    lappend stack $sub
+proc pdrs0::walk {net scope prefix stack} {
+    if {$scope in $stack} {
+        set names [lmap s [concat [lsearch -all -inline -not -exact $stack top] [list $scope]] { dict get $net $s name }]
+        error "subcircuit [dict get $net $scope name] instantiates itself ([join $names { > }])"
+    }
+    lappend stack $scope
     set out {}
-    dict for {name inst} [pdrs0::scope [dict get $net subs $sub instances] ".subckt $sub"] {
-        lappend out {*}[pdrs0::visit $net $inst $prefix$name $stack]
+    dict for {name inst} [pdrs0::insts $net $scope] {
+        lappend out {*}[pdrs0::visit $net $scope $inst $prefix$name $stack]
     }
     return $out
 }
 
-proc pdrs0::visit {net inst path stack} {
+proc pdrs0::visit {net scope inst path stack} {
     variable device
     set sub [dict get $inst sub]
     if {$sub eq $device} {
         pdrs0::single $inst $path
         if {[llength [dict get $inst nodes]] != 3} {
-            error "line [dict get $inst line]: unit $path has [llength [dict get $inst nodes]] nodes; $device has 3 (t1 t2 b)"
+            error "[dict get $inst where]: unit $path has [llength [dict get $inst nodes]] nodes; $device has 3 (t1 t2 b)"
         }
         return [list $path]
     }
-    if {![dict exists $net subs $sub]} { return {} }
-    pdrs0::single $inst $path
-    set ports [dict get $net subs $sub ports]
-    if {[llength [dict get $inst nodes]] != [llength $ports]} {
-        error "line [dict get $inst line]: instance $path has [llength [dict get $inst nodes]] nodes; .subckt $sub has [llength $ports] ports"
+    set def [pdrs0::resolve $net $scope $sub]
+    if {$def eq ""} {
+        # ngspice stops on a definition out of reach; any other name is a kit device's
+        dict for {id data} $net {
+            if {[dict exists $data subs $sub]} {
+                error "[dict get $inst where]: instance $path is of $sub, which is defined only inside .subckt [dict get $data name], out of its reach"
+            }
+        }
+        return {}
     }
-    return [pdrs0::walk $net $sub $path. $stack]
+    set ports [dict get $net $def ports]
+    if {[llength [dict get $inst nodes]] != [llength $ports]} {
+        error "[dict get $inst where]: instance $path has [llength [dict get $inst nodes]] nodes; .subckt $sub has [llength $ports] ports"
+    }
+    set out [pdrs0::walk $net $def $path. $stack]
+    # m on a subcircuit without units (a kit device's) is harmless
+    if {[llength $out]} { pdrs0::single $inst $path }
+    return $out
 }
 
-# units of res_generic_pd under a dotted instance path
-proc pdrs0::units {text path} {
+# units under a dotted instance path of a parsed netlist
+proc pdrs0::reach {net path} {
     variable device
-    set net [pdrs0::parse $text]
     set path [string tolower [string trim $path]]
     if {$path eq ""} {
-        set out {}
-        dict for {name inst} [pdrs0::scope [dict get $net top] "the top level"] {
-            lappend out {*}[pdrs0::visit $net $inst $name {}]
-        }
+        set out [pdrs0::walk $net top "" {}]
     } else {
         set names [split $path .]
         if {"" in $names} { error "the path '$path' has an empty name" }
-        set insts [dict get $net top]
+        set scope top
         set where "the top level"
         set prefix ""
         foreach name [lrange $names 0 end-1] {
-            set here [pdrs0::scope $insts $where]
+            set here [pdrs0::insts $net $scope]
             if {![dict exists $here $name]} { error "no instance $prefix$name in $where (path $path)" }
             set inst [dict get $here $name]
             set sub [dict get $inst sub]
             if {$sub eq $device} { error "instance $prefix$name is a unit of $device, which holds no instance of its own to reach (path $path)" }
-            if {![dict exists $net subs $sub]} {
-                error "instance $prefix$name is of $sub, which the netlist does not define (path $path)"
-            }
+            set def [pdrs0::resolve $net $scope $sub]
+            if {$def eq ""} { error "instance $prefix$name is of $sub, which the netlist does not define (path $path)" }
             pdrs0::single $inst $prefix$name
-            set insts [dict get $net subs $sub instances]
+            set scope $def
             set where ".subckt $sub"
             append prefix $name.
         }
         set last [lindex $names end]
-        set here [pdrs0::scope $insts $where]
+        set here [pdrs0::insts $net $scope]
         if {![dict exists $here $last]} { error "no instance $prefix$last in $where (path $path)" }
         set inst [dict get $here $last]
-        if {[dict get $inst sub] ne $device && ![dict exists $net subs [dict get $inst sub]]} {
+        if {[dict get $inst sub] ne $device && [pdrs0::resolve $net $scope [dict get $inst sub]] eq ""} {
             error "instance $path is of [dict get $inst sub], which the netlist does not define"
         }
-        set out [pdrs0::visit $net $inst $path {}]
+        set out [pdrs0::visit $net $scope $inst $path {}]
     }
     if {![llength $out]} {
         error "no instance of $device under [expr {$path eq "" ? "the top level" : $path}]"
     }
     return $out
+}
+
+# units of res_generic_pd under a dotted instance path of a netlist text.
+# relative .include and .lib paths start in folder, as if the text were a
+# file there; without a folder they are refused
+proc pdrs0::units {text path {folder ""}} {
+    if {[string trim $text] eq ""} { error "the netlist is empty" }
+    if {$folder ne ""} { set folder [file normalize $folder] }
+    return [pdrs0::reach [pdrs0::parse [pdrs0::flatten [pdrs0::cards $text ""] $folder $folder {}]] $path]
+}
+
+# the same for netlist files taken together, each read from its own folder
+proc pdrs0::file_units {files path} {
+    set entries {}
+    set blank 1
+    foreach f $files {
+        set text [pdrs0::slurp $f]
+        if {[string trim $text] ne ""} { set blank 0 }
+        set f [file normalize $f]
+        set dir [file dirname $f]
+        lappend entries {*}[pdrs0::flatten [pdrs0::cards $text $f] $dir $dir [list $f]]
+    }
+    if {$blank} { error "the netlist is empty" }
+    return [pdrs0::reach [pdrs0::parse $entries] $path]
 }
 
 proc pdrs0::valid {units} {
@@ -436,13 +653,7 @@ proc pdrs0::main {argv} {
     }
     if {$expect eq ""} { error "-expect N is required (the number of units)" }
     if {![llength $files]} { error "no netlist given" }
-    set text ""
-    foreach f $files {
-        if {[catch {open $f r} fh]} { error "can't read $f: $fh" }
-        append text [read $fh] \n
-        close $fh
-    }
-    set units [pdrs0::units $text $path]
+    set units [pdrs0::file_units $files $path]
     pdrs0::check $units $expect
     puts [pdrs0::lines $units]
 }

@@ -72,6 +72,23 @@ proc pdt::chain_ohm {output} {
 
 proc pdt::nested {} { return [pdt::slurp [file join $pdt::cases pd_nested.sp]] }
 
+proc pdt::case {name} { return [file join $pdt::cases $name] }
+
+# files and first words of the logical lines of a netlist file
+proc pdt::origins {file} {
+    set f [file normalize $file]
+    lmap entry [pdrs0::flatten [pdrs0::cards [pdt::slurp $f] $f] [file dirname $f] [file dirname $f] [list $f]] {
+        lassign $entry where number line
+        string cat [file tail $where] : [lindex $line 0]
+    }
+}
+
+# chain resistance and largest junction current of a run with the lines
+proc pdt::chain_run {circuit units} {
+    set out [pdt::run $circuit "[pdrs0::lines $units]\nop\nlet vb = v(b)\nprint vb\n[pdrs0::probe $units]"]
+    return [list [pdt::chain_ohm $out] [pdrs0::junction_max $out $units]]
+}
+
 # exit status and output of the command
 proc pdt::cli {args} {
     set rc [catch {exec -ignorestderr -- tclsh $pdt::script {*}$args 2>@1} out opts]
@@ -184,6 +201,16 @@ test pd_rs0-3.4 {on the broken solution the junction currents alone stay under 1
     expr {$max > 0 && $max < $pdrs0::limit}
 } -result 1
 
+test pd_rs0-3.5 {the chain read through two includes and a nested pd_pair agrees with the hand value within 1 %} -body {
+    set top [pdt::case pd_include/top.sp]
+    set units [pdrs0::file_units [list $top] ""]
+    pdrs0::check $units 4
+    lassign [pdt::chain_run ".include $top" $units] r imax
+    puts [format "included chain with the lines: %.2f kohm, hand %.2f kohm (%+.3f %%); largest junction current %.3g A" \
+              [expr {$r / 1e3}] [expr {$pdt::hand_ohm / 1e3}] [expr {100 * ($r / $pdt::hand_ohm - 1)}] $imax]
+    list $units [expr {abs($r / $pdt::hand_ohm - 1) < 0.01}] [pdrs0::judge $imax]
+} -match glob -result {{xbg.xp1.xr1 xbg.xp1.xr2 xbg.xp2.xr1 xbg.xp2.xr2} 1 *}
+
 # reading the probe
 
 proc pdt::probe_text {values} {
@@ -250,7 +277,19 @@ test pd_rs0-6.2 {each study deck that holds res_generic_pd marks where the lines
     set out {}
     foreach f [lsort [glob benches/study/*.sp benches/study/*.cir]] {
         set text [pdt::slurp $f]
-        if {[catch {pdrs0::units $text ""}]} continue
+        if {[catch {pdrs0::units $text "" [file dirname $f]} msg]} {
+            if {![string match "no instance of *" $msg]} { lappend out "$f: $msg" }
+            continue
+        }
+        # the marks may stand in a file of the study that the deck includes
+        set here [file normalize [file dirname $f]]
+        foreach entry [pdrs0::flatten [pdrs0::cards $text ""] $here $here {}] {
+            set from [lindex $entry 0]
+            if {$from ne "" && [file dirname $from] eq $here && ![info exists seen($f,$from)]} {
+                set seen($f,$from) 1
+                append text \n [pdt::slurp $from]
+            }
+        }
         if {![regexp -line {^\* pd_rs0 lines \d+$} $text] || ![regexp -line {^\* pd_rs0 probe$} $text]} {
             lappend out $f
         }
@@ -328,5 +367,155 @@ test pd_rs0-7.6 {a note on stderr in the middle of a printed line leaves the lin
     set out [pdrs0::ngspice $deck {} $script]
     list [regexp -line {^v\(a\) = 1\.0$} $out] [regexp -line {^v\(b\) = 2\.0$} $out] [regexp -line {^Note: Starting dynamic gmin stepping$} $out]
 } -result {1 1 1}
+
+# .include and .lib
+
+test pd_rs0-8.1 {a relative .include into a subfolder brings the units it holds} -body {
+    set top [pdt::case pd_include/top.sp]
+    set n [regsub -line {^\.include cells/chain\.sp$} [pdt::slurp $top] "" without]
+    if {$n != 1} { error "no include to remove" }
+    list [pdrs0::file_units [list $top] ""] [catch {pdrs0::units $without "" [file dirname $top]} msg] $msg
+} -result {{xbg.xp1.xr1 xbg.xp1.xr2 xbg.xp2.xr1 xbg.xp2.xr2} 1 {no instance of sky130_fd_pr__res_generic_pd under the top level}}
+
+test pd_rs0-8.2 {an include of an include is read in place, inside the .subckt that includes it} -body {
+    pdt::origins [pdt::case pd_include/top.sp]
+} -result {top.sp:.subckt top.sp:r1 top.sp:.ends chain.sp:.subckt chain.sp:xp1 chain.sp:xp2 chain.sp:.subckt chain.sp:xr1 unit.sp:xr2 chain.sp:.ends chain.sp:.ends top.sp:vnw top.sp:va top.sp:xbg top.sp:rb}
+
+test pd_rs0-8.3 {a missing include file fails, naming it and the line that includes it} -body {
+    list [catch {pdrs0::file_units [list [pdt::case pd_include/missing.sp]] ""} msg] $msg
+} -match glob -result {1 {line 3 of */tests/cases/pd_include/missing.sp: no file cells/absent.sp (*/tests/cases/pd_include/cells/absent.sp not found)}}
+
+# ngspice 45 itself ends on a segmentation fault here
+test pd_rs0-8.4 {an include cycle fails} -body {
+    list [catch {pdrs0::file_units [list [pdt::case pd_include/cycle.sp]] ""} msg] $msg
+} -match glob -result {1 {line 2 of */pd_include/cells/cycle.sp: .include of */pd_include/cycle.sp closes a cycle (*/pd_include/cycle.sp > */pd_include/cells/cycle.sp > */pd_include/cycle.sp)}}
+
+test pd_rs0-8.5 {a relative include in a text fails without a folder and is read with one} -body {
+    set top [pdt::case pd_include/top.sp]
+    list [catch {pdrs0::units [pdt::slurp $top] ""} msg] $msg [pdrs0::units [pdt::slurp $top] xbg.xp2 [file dirname $top]]
+} -result {1 {line 10: cells/chain.sp is a relative path, and the text has no folder to look in} {xbg.xp2.xr1 xbg.xp2.xr2}}
+
+test pd_rs0-8.6 {an absolute include and one through an environment variable are read; an unset variable fails} -body {
+    set top [pdt::case pd_include/top.sp]
+    set ::env(PDRS0_TEST_CASES) [file dirname $top]
+    set out [list [pdrs0::units ".include $top\n" xbg.xp1] [pdrs0::units ".include \"\$PDRS0_TEST_CASES/top.sp\" \$ tail\n" xbg.xp2]]
+    unset ::env(PDRS0_TEST_CASES)
+    lappend out [catch {pdrs0::units "* title\n.include \$PDRS0_TEST_CASES/top.sp\n" ""} msg] $msg
+} -cleanup {
+    unset -nocomplain ::env(PDRS0_TEST_CASES)
+} -result {{xbg.xp1.xr1 xbg.xp1.xr2} {xbg.xp2.xr1 xbg.xp2.xr2} 1 {line 2: $PDRS0_TEST_CASES/top.sp names the environment variable 'PDRS0_TEST_CASES', which is not set}}
+
+# the run folder is a copy, since pdrs0::ngspice writes .spiceinit there
+test pd_rs0-8.7 {an included file's own include is looked for in the run folder first, and ngspice takes the same file} -body {
+    set dir [file join $pdt::scratch order_case]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $pdt::cases pd_include] $dir
+    set deck [file join $dir pd_include deck.sp]
+    set fh [open $deck w]
+    puts $fh "* pd_rs0 order case at tt, 27 C\n[pdt::models tt]\n.temp 27\n.include order.sp\n.control\n@lines@\nop\nlet vb = v(b)\nprint vb\n@probe@\n.endc\n.end"
+    close $fh
+    set units [pdrs0::file_units [list $deck] ""]
+    set text [string map [list @lines@ [pdrs0::lines $units] @probe@ [pdrs0::probe $units]] [pdt::slurp $deck]]
+    set fh [open $deck w]
+    puts -nonewline $fh $text
+    close $fh
+    set out [pdrs0::ngspice $deck $pdt::init]
+    set r [pdt::chain_ohm $out]
+    puts [format "order case: unit %s, %.2f kohm, hand %.2f kohm" $units [expr {$r / 1e3}] [expr {$pdt::hand_ohm / 4e3}]]
+    list $units [expr {abs(4 * $r / $pdt::hand_ohm - 1) < 0.01}] [expr {[pdrs0::junction_max $out $units] < $pdrs0::limit}]
+} -result {xtop 1 1}
+
+test pd_rs0-8.8 {a .lib section is read alone, with its includes from the library's folder, as ngspice reads it} -body {
+    set file [pdt::case pd_include/library.sp]
+    set units [pdrs0::file_units [list $file] ""]
+    lassign [pdt::chain_run ".include $file" $units] r imax
+    set hand [expr {3 * $pdt::hand_ohm / 4}]
+    puts [format "library case with the lines: %.2f kohm, hand %.2f kohm (%+.3f %%)" [expr {$r / 1e3}] [expr {$hand / 1e3}] [expr {100 * ($r / $hand - 1)}]]
+    list $units [expr {abs($r / $hand - 1) < 0.01}] [expr {$imax < $pdrs0::limit}]
+} -result {{xt.xr1 xt.xr2 xt.xr3} 1 1}
+
+test pd_rs0-8.9 {a missing section, a section opened outside a library and an .endl outside one fail} -body {
+    set dir [file join $pdt::cases pd_include]
+    list [catch {pdrs0::units ".lib lib/units.lib ff\n" "" $dir} msg] $msg \
+         [catch {pdrs0::units "X1 a b nw pd_lib\n.lib tt\n" "" $dir} msg] $msg \
+         [catch {pdrs0::units "X1 a b nw pd_lib\n.endl\n" "" $dir} msg] $msg \
+         [catch {pdrs0::units ".lib lib/units.lib\n" "" $dir} msg] $msg
+} -match glob -result {1 {line 1: */pd_include/lib/units.lib has no section ff} 1 {line 2: .lib tt opens a library section outside a library file} 1 {line 2: .endl outside a library section} 1 {line 1: .lib lib/units.lib opens a library section outside a library file}}
+
+test pd_rs0-8.10 {through the kit's library the device stays a unit, and m on a kit device without units passes} -body {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    pdrs0::units ".lib $kit tt\nVnw nw 0 1.8\nX3 a b nw sky130_fd_pr__res_generic_pd w=1 l=5500\nXm1 d g s nw sky130_fd_pr__pfet_01v8 w=1 l=1 m=2\nXq 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40\n" ""
+} -result x3
+
+test pd_rs0-8.11 {a line continued by two backslashes, an include in .control and a unit after .end read as ngspice 45 reads them} -body {
+    pdrs0::file_units [list [pdt::case pd_include/reading.sp]] ""
+} -result {x1 x2}
+
+test pd_rs0-8.12 {a '+' line after an .include fails} -body {
+    list [catch {pdrs0::file_units [list [pdt::case pd_include/continued.sp]] ""} msg] $msg
+} -match glob -result {1 {line 5 of */pd_include/continued.sp continues ('+') an .include or .lib line}}
+
+test pd_rs0-8.13 {the command reads each netlist's includes from its own folder} -body {
+    list [pdt::cli -expect 2 -path xbg.xp2 [pdt::case pd_include/top.sp]] [pdt::cli -expect 4 [pdt::case pd_include/missing.sp]]
+} -match glob -result [list [list 0 [pdrs0::lines {xbg.xp2.xr1 xbg.xp2.xr2}]] {1 {pd_rs0: line 3 of */pd_include/missing.sp: no file cells/absent.sp*}}]
+
+test pd_rs0-8.14 {a unit two subcircuits deep, in a definition nested inside an included file, is found} -body {
+    list [pdrs0::file_units [list [pdt::case pd_include/top.sp]] xbg.xp2.xr1] [pdt::origins [pdt::case pd_include/cells/chain.sp]]
+} -result {xbg.xp2.xr1 {chain.sp:.subckt chain.sp:xp1 chain.sp:xp2 chain.sp:.subckt chain.sp:xr1 unit.sp:xr2 chain.sp:.ends chain.sp:.ends}}
+
+# nested and repeated subcircuits
+
+test pd_rs0-9.1 {a nested definition serves its parent, before the top-level one of its name} -body {
+    list [pdrs0::file_units [list [pdt::case pd_scope.sp]] xq1] [pdrs0::file_units [list [pdt::case pd_include/top.sp]] xbg.xp1]
+} -result {{xq1.xp1.xr1 xq1.xp1.xr2 xq1.xp2.xr1 xq1.xp2.xr2} {xbg.xp1.xr1 xbg.xp1.xr2}}
+
+test pd_rs0-9.2 {a repeated subcircuit gives each instance's units by its full path, and a second definition in one scope is ignored} -body {
+    pdrs0::file_units [list [pdt::case pd_scope.sp]] ""
+} -result {xq1.xp1.xr1 xq1.xp1.xr2 xq1.xp2.xr1 xq1.xp2.xr2 xq2.xp1.xr1 xq2.xp1.xr2 xq2.xp2.xr1 xq2.xp2.xr2 xs1.xr1 xs2.xr1 xs3.xr1}
+
+test pd_rs0-9.3 {a definition out of reach of an instance fails with its line} -body {
+    list [pdrs0::file_units [list [pdt::case pd_reach.sp]] xo] [catch {pdrs0::file_units [list [pdt::case pd_reach.sp]] ""} msg] $msg
+} -match glob -result {xo.xi.xr1 1 {line 11 of */tests/cases/pd_reach.sp: instance xs.xi is of pd_inner, which is defined only inside .subckt pd_outer, out of its reach}}
+
+test pd_rs0-9.4 {a .subckt of the device's name inside another fails} -body {
+    set text [string map {".subckt pd_inner" ".subckt sky130_fd_pr__res_generic_pd" ".ends pd_inner" ".ends"} [pdt::slurp [pdt::case pd_reach.sp]]]
+    list [catch {pdrs0::units $text ""} msg] $msg
+} -result {1 {line 4: .subckt sky130_fd_pr__res_generic_pd inside .subckt pd_outer would stand for the kit's device}}
+
+test pd_rs0-9.5 {a subcircuit that instantiates itself fails, from the top and from a path} -body {
+    set file [pdt::case pd_loop.sp]
+    list [catch {pdrs0::file_units [list $file] ""} msg] $msg [catch {pdrs0::file_units [list $file] xt.xa} msg] $msg
+} -result {1 {subcircuit pd_loop instantiates itself (pd_top > pd_loop > pd_loop)} 1 {subcircuit pd_loop instantiates itself (pd_loop > pd_loop)}}
+
+# eleven units: a wrong scope reads 7, the redefinition 17
+test pd_rs0-9.6 {ngspice runs the nested and repeated pd_scope.sp as eleven units, within 1 % of the hand value} -body {
+    set text [pdt::slurp [pdt::case pd_scope.sp]]
+    set units [pdrs0::units $text ""]
+    pdrs0::check $units 11
+    lassign [pdt::chain_run $text $units] r imax
+    set hand [expr {11 * $pdt::hand_ohm / 4}]
+    puts [format "pd_scope with the lines: %.2f kohm, hand %.2f kohm (%+.3f %%); largest junction current %.3g A" \
+              [expr {$r / 1e3}] [expr {$hand / 1e3}] [expr {100 * ($r / $hand - 1)}] $imax]
+    list [expr {abs($r / $hand - 1) < 0.01}] [pdrs0::judge $imax]
+} -match glob -result {1 *}
+
+# comments
+
+test pd_rs0-10.1 {'$' and '//' tails and lines cut as ngspice 45 cuts them, a device name cut off included} -body {
+    pdrs0::file_units [list [pdt::case pd_comments.sp]] ""
+} -result {xa1 xa2 xa3 xa4 xa5}
+
+test pd_rs0-10.2 {a '$' after a blank inside braces cuts, and the included unit line fails with its file and line} -body {
+    list [catch {pdrs0::file_units [list [pdt::case pd_include/garbled.sp]] ""} msg] $msg
+} -match glob -result {1 {line 2 of */pd_include/cells/garbled.sp has an unclosed brace, parenthesis or quote}}
+
+test pd_rs0-10.3 {the cut of single lines: a '$' after a blank or a comma, ';' and '//' anywhere, none inside quotes} -body {
+    set out {}
+    foreach line [list {x1 a b $ c} {x1 a b$c} {x1 a b,$c} {x1 'a $ b' ; c} {x1 "a // b" // c} "x1 \{a \$ b\}" {x1 a;b} {x1 'a ; b}] {
+        lappend out [pdrs0::strip $line]
+    }
+    join $out |
+} -result "x1 a b |x1 a b\$c|x1 a b,|x1 'a \$ b' |x1 \"a // b\" |x1 \{a |x1 a|x1 'a ; b"
 
 cleanupTests

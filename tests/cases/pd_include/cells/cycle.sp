@@ -1,0 +1,2 @@
+* the second half of the cycle of ../cycle.sp
+.include ../cycle.sp

@@ -1,0 +1,2 @@
+* pick.sp from the top folder first
+.include pick.sp
