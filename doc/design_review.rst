@@ -20,7 +20,9 @@ come. The tests and signoff benches run in CI (``.ci/run``, through
 estimate of the finding.
 
 The three cases of the second review of the plan are numbered case 1 to
-case 3, apart from the findings. Rules that the bandgap must keep when it is
+case 3, apart from the findings. Four repairs of the primitives that
+closing notes found on a clean clone, before the bandgap is laid out from
+them, follow as repair 1 to repair 4. Rules that the bandgap must keep when it is
 built are held in its pending rows and in ``signoff/bandgap.toml``.
 
 Findings and guards
@@ -479,6 +481,60 @@ Findings and guards
        1 ms), and the start-up was redrawn (``doc/bandgap.md``,
        bgr_startup). Not built yet: the row on the layout
        (``bandgap:spec:startup``).
+   * - repair 1
+     - MiM wiring unequal between equal capacitors
+     - In signoff's extraction of mim_w5_cc112, C1 and C2 (four units each)
+       carried 24.6 and 16.3 fF of wiring to BOT, about 4 % of their totals
+       apart, and C1 coupled 2.8 fF to C3 where C2 coupled 16.1 fF. Each
+       capacitor had one track a row, side by side, and the spines stood in
+       index order.
+     - Shields on BOT between the tracks, tracks and spines in proportion
+       to the units, mirrored orders of tracks and spines, and rows that
+       alternate inside out (``doc/primitives.md``, mim_array).
+     - The rows mim_cc112_equal, mim_cc112_sum, mim_cc112_coupling,
+       mim_cc144_equal and mim_cc144_coupling of ``signoff/primitives.toml``
+       (bench ``benches/primitives/mim_balance.tcl`` on the extracted
+       cells), met in the signoff run on 978259f at 0.0089 %, 0.2476 %,
+       0.0513 fF, 0.0255 % and 0.0813 fF. The fault mim_tracks_equal must
+       fail mim_cc112_sum. ``tests/mim_balance.test`` holds the bench to
+       plain capacitors and the kit's unit by hand.
+   * - repair 2
+     - NMOS body on its sources
+     - diff_pair and mirror_array took ``body S`` on an NMOS (dp_lvt_cc),
+       and the p-tap ring then tied S to the substrate, which is VSS on a
+       chip.
+     - ``body S`` is refused on every NMOS device with a message that names
+       the key. dp_lvt_cc is on VSS. No isolated p-well is drawn.
+     - ``tests/mos.test``, cases ``mos-dp-body-s-*``, ``mos-mir-body-s-*``
+       and ``mos-*-body-lower_s-*`` (NMOS refused, PMOS taken), and the
+       signoff run on 978259f (dp_lvt_cc clean in drc and lvs).
+   * - repair 3
+     - pd_rs0 on hierarchical netlists
+     - ``benches/pd_rs0.tcl`` refused a nested ``.subckt``, did not follow
+       ``.include`` and misread ``$`` and ``//`` comments. A unit of
+       res_generic_pd behind any of these kept the card's rs and broke the
+       DC solution.
+     - The writer walks includes, nested and repeated subcircuits and both
+       comment forms, and refuses what it cannot read with the line.
+     - ``tests/pd_rs0.test``, cases ``pd_rs0-8.1`` to ``pd_rs0-8.14``
+       (includes and library sections), ``pd_rs0-9.1`` to ``pd_rs0-9.6``
+       (nested and repeated subcircuits), ``pd_rs0-10.1`` to
+       ``pd_rs0-10.3`` (comments), ``pd_rs0-8.14`` (a unit two subcircuits
+       deep in a nested definition of an included file), and
+       ``pd_rs0-3.5`` and ``pd_rs0-9.6``, which run such netlists in
+       ngspice with the written lines against the hand value.
+   * - repair 4
+     - Limits of the geometry checker
+     - A unit's centre was its box centre, a unit on an unlabelled net and a
+       label on no shape passed unseen, and a ring merged with the units'
+       own taps read open.
+     - Area centroids, and a finding for a unit on no labelled net and for a
+       label on no shape. The merged ring is not mended.
+     - ``tests/geomcheck/test_geomcheck.py``, cases
+       ``test_unit_centre_at_its_area_centroid``,
+       ``test_unit_on_an_unlabelled_net`` and ``test_label_on_no_shape``.
+       ``test_ring_merged_with_unit_collectors`` fails and is listed in
+       ``signoff/pending`` as a miss.
 
 Study runs
 ==========

@@ -116,6 +116,15 @@ proc doric::mim_inside_out {order} {
     return $out
 }
 
+# a track labelled by its capacitor and its count on it, {3 2} say
+proc doric::mim_labels {order} {
+    set seen [dict create]
+    return [lmap i $order {
+        dict incr seen $i
+        list $i [dict get $seen $i]
+    }]
+}
+
 # spine slots left to right, 0 a shield on BOT, else the track (1 .. t,
 # bottom up) that lands there: the tracks in pairs from the outside in,
 # mirrored, a shield each side of a pair (one or three in the middle for
@@ -253,17 +262,8 @@ proc doric::mim_array {name params} {
     set tracks [mim_tracks $caps [dict get $p tracks]]
     set order [mim_order $caps $tracks]
     set t [llength $order]
-    # a track is labelled by its capacitor and its count on it, {3 2} say
-    set labels {}
-    foreach i $order {
-        lappend labels [list $i [llength [lsearch -all -exact [lrange $order 0 [llength $labels]] $i]]]
-    }
-    set flipped {}
-    set seen [dict create]
-    foreach i [mim_inside_out $order] {
-        dict incr seen $i
-        lappend flipped [list $i [dict get $seen $i]]
-    }
+    set labels [mim_labels $order]
+    set flipped [mim_labels [mim_inside_out $order]]
     lassign [mim_place [dict get $p rows] [dict get $p columns] $caps] kind active
     set grid [mim_grid $active]
     set gr [llength $grid]
@@ -364,16 +364,17 @@ proc doric::mim_array {name params} {
     }
 
     # tracks across each active row, all to the same end past the spines,
-    # a via4 at the spine of their own; rows alternate between the orders
-    set row_names {}
+    # a via4 at the spine of their own; every second pair of rows from the
+    # outside of the array takes the order inside out
+    set row_labels {}
     for {set r 0} {$r < $gr} {incr r} {
         if {$r == 0 || $r == $gr - 1} {
-            lappend row_names {}
+            lappend row_labels {}
             continue
         }
         set a [expr {min($r - 1, $gr - 2 - $r)}]
         set here [expr {$a % 2 ? $flipped : $labels}]
-        lappend row_names $here
+        lappend row_labels $here
         foreach y0 [lindex $row_tracks $r] label $here {
             doric::draw::rect metal4 $margin $y0 $tend [expr {$y0 + $track}]
             lappend lands [list $spx($label) [expr {$y0 + $track / 2.0}]]
@@ -400,7 +401,7 @@ proc doric::mim_array {name params} {
                 lappend body "XD$nd BOT BOT $model w=[res_um $w] l=[res_um $l]"
                 continue
             }
-            foreach n [lsearch -all -index 0 [lindex $row_names $r] $cap] {
+            foreach n [lsearch -all -index 0 [lindex $row_labels $r] $cap] {
                 set sy0 [expr {[lindex $row_tracks $r $n] + $edge}]
                 lappend strips [list $sx0 $sy0 $sx1 [expr {$sy0 + $strip}]]
             }

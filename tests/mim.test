@@ -351,6 +351,9 @@ foreach {order want} {
     test mim-inside-out-[join $order -] "order {$order} inside out: {$want}" \
         -body [list doric::mim_inside_out $order] -result $want
 }
+test mim-labels "tracks {1 3 3 2} labelled by capacitor and count" \
+    -body {doric::mim_labels {1 3 3 2}} -result {{1 1} {3 1} {3 2} {2 1}}
+
 foreach {t want} {
     1 {0 1 0}
     2 {0 1 2 0}

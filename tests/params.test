@@ -18,7 +18,7 @@ proc pt::base {prim} {
 #   diff_pair fingers_b 1: the first entry has fingers 1, and ABBA takes
 #   no pair of odd counts, so fingers 2
 #   mim_array: caps must add up to rows x columns, and l 2 um holds the
-#   track of one capacitor only (two need 2.345 um)
+#   track of one capacitor only (two need 3.33 um)
 variable pt::partner {
     guard_ring {height,lo {width 0.52}}
     res_array  {w,hi {device res_generic_pd l 2.10 ring 0.48}}
@@ -71,11 +71,16 @@ proc pt::bad_values {type range} {
         }
         ints {
             lassign $range lo hi least most
-            return [list below [list [expr {$lo - 1}] $lo] above [list $lo [expr {$hi + 1}]] \
-                         short [lrepeat [expr {$least - 1}] $lo] long [lrepeat [expr {$most + 1}] $lo] \
+            set out [list below [list [expr {$lo - 1}] $lo] above [list $lo [expr {$hi + 1}]] \
+                         long [lrepeat [expr {$most + 1}] $lo] \
                          word [list $lo many] fraction [list $lo [expr {$lo + 0.5}]] \
-                         leading_zero [list $lo 0$lo] hex [list $lo 0x$lo] empty {} \
+                         leading_zero [list $lo 0$lo] hex [list $lo 0x$lo] \
                          garbled "$lo \{"]
+            # a list that may be empty (mim_array's tracks) has no short case
+            if {$least > 0} {
+                lappend out short [lrepeat [expr {$least - 1}] $lo] empty {}
+            }
+            return $out
         }
         net  { return {slash A/B digit 1net} }
         word { return {space {two words}} }

@@ -307,6 +307,11 @@ test pd_rs0-6.3 {the study driver refuses a deck with no marks and one whose mar
     set out
 } -result {}
 
+test pd_rs0-6.4 {the study driver fails a deck without marks that does not read, and not as a deck without units} -body {
+    set rc [catch {exec -ignorestderr -- tclsh [file join $pdt::root benches study run.tcl] [file join $pdt::cases pd_garbled.sp] 2>@1} msg]
+    list $rc [string match {*pd_garbled.sp: .subckt pd_pair (line 2) has no .ends*} $msg]
+} -result {1 1}
+
 # a loop that walks off its solution prints these with no error line
 test pd_rs0-7.1 {the run's error check takes failed stepping, a singular matrix and a transient op, and passes a clean log} -body {
     list [pdrs0::first_error "Note: ok\nWarning: gmin stepping failed\n"] \

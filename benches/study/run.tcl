@@ -40,6 +40,8 @@ proc study::deck {text} {
         if {![catch {pdrs0::units $text ""} units]} {
             error "it holds res_generic_pd ([join $units {, }]) and marks no place for the rs = 0 lines"
         }
+        # a deck without units passes; one that does not read fails
+        if {![string match "no instance of *" $units]} { error $units }
         return [list $text {}]
     }
     if {[llength $marks] != 2 || $probes < 1} {

@@ -530,7 +530,8 @@ netlists taken together, and exits 1 with a message on any error below.
 
 | procedure | returns | raises an error on |
 |---|---|---|
-| `units TEXT PATH` | the dotted lower-case paths of all instances of sky130_fd_pr__res_generic_pd under PATH, at any depth | an empty text, a garbled one (a .subckt without .ends, an .ends without .subckt, nested .subckt definitions, an X line with no subcircuit name, a node count unlike the ports or a unit with other than three nodes, an unclosed brace or quote, a continuation line with nothing before it, a subcircuit defined twice or holding itself, an instance name used twice in one subcircuit), PATH not found, m or mult other than 1 on a unit or an instance above it, no unit |
+| `units TEXT PATH ?FOLDER?` | the dotted lower-case paths of all instances of sky130_fd_pr__res_generic_pd under PATH, at any depth, with the includes of TEXT read as if it were a file in FOLDER | an empty text, a garbled one (a .subckt without .ends, an .ends without .subckt, an X line with no subcircuit name or a parameter before it, a node count unlike the ports or a unit with other than three nodes, an unclosed brace or quote, a continuation line with nothing before it or after an .include, a subcircuit holding itself, an instance name used twice in one subcircuit, a subcircuit used out of the reach of its nested definition, a nested .subckt named as the kit's device), an include that is missing, a folder, a cycle or relative with no FOLDER, an unset variable in its name, a missing library section, PATH not found, m or mult other than 1 on a unit or an instance above it, no unit |
+| `file_units FILES PATH` | the same for netlist files taken together, each read from its own folder | as `units` |
 | `lines UNITS` | two altermod lines a unit | an empty list, a path that is not dotted lower case, a unit listed twice |
 | `check UNITS EXPECTED` | the count | a count other than EXPECTED (the message gives both) |
 | `probe UNITS` | control lines that print, for each diode, its junction current and the rs of its model | as `lines` |
@@ -538,20 +539,39 @@ netlists taken together, and exits 1 with a message on any error below.
 | `judge IMAX` | IMAX | IMAX above `pdrs0::limit` (1e-9 A) |
 
 PATH is an instance path from the top level, such as `xbg.xcore`, and the
-empty path is the top level. TEXT is read as ngspice reads it: in any case,
-with '+' continuation lines, '*' comment lines and ';' tails. The
-subcircuit of an X line is its last word without '='. Instances of
-subcircuits that TEXT does not define are other devices of the kit and are
-passed over. A `.control` block is skipped, and reading stops at `.end`.
-The probe reads the state of the circuit when it runs, so it is placed
-after the last analysis (and after the last `reset`) of a deck.
+empty path is the top level. TEXT is read as ngspice 45 reads it, in any
+case and with '+' continuation lines:
+
+- Comment lines start with '*', '$', '#' or '//'. A line is cut at ';' or
+  '//', and at '$' after a blank, a tab or a comma, except inside quotes.
+  Braces do not keep a '$' after a blank, and ngspice cuts there too.
+- `.include` (any keyword that starts with `.inc`) reads its file in
+  place, to any depth. A relative name is looked up first in the folder of
+  the top file and then in that of the including file, and the first found
+  is taken. A name may start with an environment variable (`$NAME/...`) or
+  `~/`. `.lib FILE SECTION` reads that section only.
+- A `.subckt` inside another is seen from its parent and from the
+  subcircuits below it, and an X line takes the nearest definition of its
+  name, outward to the top. A second definition of a name in one scope is
+  passed over, as ngspice keeps the first.
+- The subcircuit of an X line is its last word without '='. Instances of
+  subcircuits that the netlist does not define are other devices of the kit
+  and are passed over. Only the subcircuits that are used are read.
+- A `.control` block is skipped, with the `.include` lines inside it.
+  `.end` does not end the reading, as in ngspice.
+
+These rules were found by running small decks through ngspice 45, and the
+cases of `tests/pd_rs0.test` (8.1 to 10.3) hold them. The probe reads the
+state of the circuit when it runs, so it is placed after the last analysis
+(and after the last `reset`) of a deck.
 
 The study decks that hold res_generic_pd mark the place of the lines with a
 comment `* pd_rs0 lines N`, where N is their count of units, and the place
 of the probe with `* pd_rs0 probe`. `benches/study/run.tcl` (`make study`)
 writes the lines there, runs each deck, and fails on an ngspice error, a
 count other than N or a failed junction check. A deck that holds
-res_generic_pd and has no mark fails too.
+res_generic_pd and has no mark fails too, and so does a deck without marks
+that pd_rs0 cannot read.
 
 ### The bench r3_string
 
@@ -941,33 +961,52 @@ ring.
 The units are painted from Magic's layer types and are not drawn by the
 kit's generator. Each unit is a capm rectangle (`mimcap`) of w x l, with w
 along x and l along y. Magic extracts it as the kit's device with these w
-and l. The units stand capm.2a (0.84 um) apart in x and 1.05 um apart in
-y. The whole array lies on one metal3 sheet, which is the bottom plate and
-reaches 1.05 um beyond the outer units. DORIC adds the following:
+and l. The units stand capm.2a (0.84 um) apart in x and in y. The whole
+cell lies on one metal3 sheet, which is the bottom plate and reaches
+0.84 um beyond the outer units of the array. The top plates are wired so
+that the wiring of each capacitor to BOT follows its unit count, and so
+that two capacitors of equal counts see the same wiring:
 
-- Each capacitor has a metal4 track (0.45 um) across every active row of
-  units, over the top plates, from the left edge of the array to a metal5
-  spine (1.6 um) of its own at the right of the sheet. The tracks of one
-  row lie 1.115 um apart, C1 lowest, the first 0.765 um above the bottom
-  edge of the plate. A via4 joins each track to its spine. The spines
-  stand 3.2 um apart, C1 nearest the sheet, and run the height of the
-  cell. Each spine carries the port label of its capacitor.
-- An active unit has one contact strip (`mimcapcontact`, 0.32 um tall,
-  0.08 um inside the plate at its ends) under the track of its own
-  capacitor, and no contact under the other tracks. The via3 cuts of the
-  strip tie the top plate to the track.
-- A dummy unit has its contact strip at the bottom of the plate, under a
-  metal4 strap. A metal4 leg (0.45 um) runs from the strap down into the
-  gap below the unit and ends in a via3 to the sheet. The top plate of
-  each dummy is thus on BOT.
-- The BOT port is labelled on a strip 0.30 um tall along the bottom edge
+- Each capacitor has `tracks` metal4 tracks (0.45 um) across every active
+  row of units, over the top plates. By default a capacitor has its unit
+  count divided by the greatest common divisor of all counts, so caps
+  `{4 4 8}` take 1, 1 and 2 tracks. The tracks of a row stand 1.35 um
+  apart, and a shield track (0.30 um) on BOT lies between each two of
+  them, 0.30 um from each. A shield of 0.45 um lies below the lowest track
+  and above the highest, and the stack is centred on the plate. The
+  shields run from the left edge of the sheet, where a via3 ties each to
+  the sheet, to 0.42 um short of the right edge of the array.
+- The tracks of a row are ordered from the outside in, in pairs: two
+  capacitors of equal counts face each other, and a capacitor with more
+  than one track takes the places left over. Caps `{4 4 8}` give C1, C3,
+  C3, C2 from the bottom. Every second pair of rows, counted from the
+  outside of the array, has each half of this order reversed (C3, C1, C2,
+  C3), so that each capacitor lies at the edge of the stack as often as
+  inside it.
+- Every track runs from the left edge of the array across the spines to
+  the right edge of the last one, and lands by a via4 on a metal5 spine
+  (1.6 um, the height of the cell) of its own. The spines stand right of
+  the array at a 3.2 um pitch, in pairs with a spine on BOT each side of a
+  pair (a single spine or three spines in the middle for an odd number of
+  tracks). The sheet runs under them all. The BOT spines are tied to the
+  sheet by a via4 and a via3 in the lowest dummy row. The spines of a
+  capacitor with two tracks or more are joined by a metal4 strap over the
+  top dummy row, and its first spine carries the port label.
+- An active unit has a contact strip (`mimcapcontact`, 0.32 um tall,
+  0.08 um inside the plate at its ends) under each track of its own
+  capacitor, and no contact under the other tracks.
+- A dummy unit has its contact strip under the lower shield, which puts
+  its top plate on BOT.
+- The BOT port is labelled on a strip 0.42 um tall along the bottom edge
   of the sheet.
 
-The tracks set the least plate length. The contact strip of the top track
-must stay 0.08 um inside the plate (capm.4 less via3.4), and the top track
-must stay m4.2 clear of the dummy legs of the row above. For k capacitors,
-l >= 1.23 + 1.115 (k - 1) um, or 2.345 um for two capacitors and 3.46 um
-for three.
+The track stack sets the least plate length. For t tracks in a row (the
+sum of `tracks`), l >= 1.98 + 1.35 (t - 1) um: 1.98 um for one track,
+3.33 um for two, 4.68 um for three and 6.03 um for four. Capm itself is
+not seen by Magic's parasitic extraction (its plane is left out of the
+plane order of the kit's technology file). A track over a top plate
+therefore couples to the metal3 sheet below it, as it does over a dummy
+or a gap.
 
 ### Placement
 
@@ -995,15 +1034,18 @@ unit given by its capacitor index. The about line of the views and the key
 | key | range | grid | default | meaning |
 |---|---|---|---|---|
 | w | 2 to 30 um | 5 nm | required | width of the top plate of a unit, along x |
-| l | 2 to 30 um, and 1.23 + 1.115 (k - 1) um at least for k capacitors | 5 nm | required | length of the top plate of a unit, along y |
+| l | 2 to 30 um, and 1.98 + 1.35 (t - 1) um at least for t tracks | 5 nm | required | length of the top plate of a unit, along y |
 | rows | 1 to 8 | whole | required | rows of active units |
 | columns | 1 to 8 | whole | required | columns of active units |
 | caps | a Tcl list of 1 to 8 whole numbers, each 1 to 64 | | required | the units of each capacitor, C1 first (for example `{4 4 8}`). Their sum must equal rows x columns. |
+| tracks | a Tcl list of whole numbers, each 1 to 16, one for each capacitor | | the unit counts over their greatest common divisor | metal4 tracks of each capacitor in every active row (for example `{1 1 1}`) |
 | kit | sky130A | | sky130A | |
 
 Limits between keys:
 - The sum of caps equals rows x columns. A call that breaks it is refused
   with a message that names caps.
+- tracks, where given, lists one value for each capacitor. A call that
+  breaks it is refused with a message that names tracks.
 - l holds the tracks of all capacitors, as given above. A call that breaks
   it is refused with a message that names l.
 
@@ -1011,7 +1053,7 @@ Limits between keys:
 
 | order | name | layer | where |
 |---|---|---|---|
-| 1 .. k | C1 .. Ck | metal5 | the top plates of each capacitor, on its spine at the right of the sheet |
+| 1 .. k | C1 .. Ck | metal5 | the top plates of each capacitor, on its first spine at the right of the array |
 | k + 1 | BOT | metal3 | the common bottom plate, with the top plates of the dummies, on a strip along the bottom edge of the sheet |
 
 The SPICE view lists each unit as `X... TOP BOT sky130_fd_pr__cap_mim_m3_1
@@ -1019,8 +1061,8 @@ w=W l=L`, in grid order from the bottom row. The units of capacitor i are
 `XCi_1` .. on `Ci BOT`, and the dummies `XD1` .. on `BOT BOT`. The top
 plate comes first, as in the kit's subcircuit.
 
-`bbox` is `{0 0 right top}`, where right is the right edge of the last
-spine and top is the top of the sheet. The returned dict also holds the key
+`bbox` is `{0 0 right top}`, the outline of the sheet, whose right edge
+is that of the last BOT spine. The returned dict also holds the key
 `placement`.
 
 ### Capacitance of a unit
@@ -1031,10 +1073,45 @@ sw_cap_mim_ca x (w + sw_cap_mim_dw x 1e6) x (l + sw_cap_mim_dw x 1e6),
 with w and l in um. At tt the parameters
 (`libs.tech/combined/continuous/parameters_cap_nom.spice`) are
 sw_cap_mim_ca = 2e-15 F/um2 and sw_cap_mim_dw = 1.5e-7 m. A unit of
-5 x 5 um then has 2 fF/um2 x 5.15 um x 5.15 um = 53.045 fF. ngspice 45 reads the
-same from the card (one thread, `.lib libs.tech/combined/sky130.lib.spice
-tt`, 27 C, the current of a 1 V ac source at 1 MHz): 53.045 fF for 5 x 5
-um, 10.7285 fF for 2 x 2.345 um and 26.145 fF for 3 x 4 um.
+5 x 6.03 um then has 2 fF/um2 x 5.15 um x 6.18 um = 63.654 fF. The
+capacitance bench of mim_array (below) computes this figure from the
+parameter file of each cap corner. In the case mim_balance-5.1 of
+`tests/mim_balance.test`, ngspice 45 reads 63.654 fF for one such unit
+through the same bench, and the cases 5.2 and 5.3 read 73.395 fF and
+54.752 fF at the high and low cap corners, each equal to the bench's
+figure within 0.01 %.
+
+### Balance after extraction
+
+The bench `benches/primitives/mim_balance.tcl` (benches mim_cc112 and
+mim_cc144 of `signoff/primitives.toml`) reads signoff's extracted netlist
+of a cell, with the devices and the wiring capacitance, and drives each
+port in turn with 1 V ac at 1 MHz in one ngspice run. The currents give
+the capacitance of each capacitor to BOT and between each two
+capacitors. It prints three figures, each the worst over the cell:
+
+| figure | meaning | row limit |
+|---|---|---|
+| equal_pct | two capacitors of equal unit counts, against their mean | 0.5 % |
+| sum_pct | a capacitor whose count is the sum of two others' counts, against their sum | 0.5 % |
+| coupling_ff | the couplings of two capacitors of equal counts to a third | 0.5 fF |
+
+The rows are held at tt, ss and ff (cap typical, high and low) on the two
+common-centroid cells of the sweep. The worst figures of the signoff run
+on commit 978259f are given below. All rows are met.
+
+| cell | equal_pct | sum_pct | coupling_ff | C1, C2, C3 to BOT at tt (fF) | wiring to BOT (fF) |
+|---|---|---|---|---|---|
+| mim_w5_cc112 | 0.0089 (ff) | 0.2476 (ff) | 0.0513 | 313.29, 313.27, 627.93 | 58.67, 58.65, 118.70 |
+| mim_w3_cc144 | 0.0255 (ff) | none | 0.0813 | 54.26, 148.44, 148.47 | 23.83, 26.72, 26.76 |
+
+The wiring is the capacitance to BOT less the units times the unit
+capacitance of the card. It equals the coupling capacitance that Magic
+extracts between the two nets, since the devices add none of their own.
+In mim_w3_cc144, C1 (one unit, one track) carries the wiring of one track
+like C2 and C3 (four units each), and its ratio to them is 1 to 2.74, not
+1 to 4. With `tracks {1 4 4}` the ratio would follow the units, at l of
+12.78 um at least.
 
 ### Notes
 
@@ -1045,21 +1122,18 @@ um, 10.7285 fF for 2 x 2.345 um and 26.145 fF for 3 x 4 um.
   f6b712b, mim_w5_cc112 matched with 3 capacitors and 4 ports on each side.
   `tests/mim.test` extracts each cell of the sweep from its GDS in Magic
   and counts the dummies and the units of each top-plate net.
-- The tracks of all capacitors pass over every active unit of a row. Each
-  top plate thus couples to the tracks of the other capacitors, and the
-  wiring adds unequal capacitance to the capacitors of one size. In the
-  pex netlist of the same run, mim_w5_cc112 has 24.6, 16.3 and 21.4 fF
-  from C1, C2 and C3 to BOT, and 14.8 fF between C1 and C2, 16.1 fF
-  between C2 and C3 and 2.8 fF between C1 and C3. C1 and C2 (212.2 fF
-  each at tt) thus differ by about 8 fF (4 %) in their wiring to BOT.
-- The metal5 spines and the via4s make the cell 3.2 (k - 1) + 1.6 um
-  wider than the sheet.
+- The fault mim_tracks_equal of `signoff/primitives.toml` gives every
+  capacitor one track. The row mim_cc112_sum must then fail, since C3
+  carries the wiring of four units and not eight.
+- The shields, the BOT spines and the strap make the cell wider than the
+  array by 3.2 (s - 1) + 1.6 um, where s is the number of spine slots
+  (seven for four tracks).
 
 ### Centroid error of the spread cells
 
 The centroid error is the largest difference, in x or in y, between the
 mean unit centres of two capacitors. The unit pitch is w + 0.84 um in x
-and l + 1.05 um in y.
+and l + 0.84 um in y.
 
 - mim_min (1 x 2, caps {1 1}) has C1 on the left and C2 on the right unit.
   The centres differ by one pitch in x, 2 + 0.84 = 2.84 um, and the error
@@ -1079,15 +1153,15 @@ layout and finds these figures.
 
 | cell | parameters | placement (rows from the top) | size (um) | area (um2) | figure |
 |---|---|---|---|---|---|
-| mim_min | w 2, l 2.345, 1 x 2, caps {1 1} | spread: `1 2` | 17.42 x 11.235 | 195.71 | C1 = C2 = 10.73 fF at tt |
-| mim_w5_cc112 | w 5, l 5, 4 x 4, caps {4 4 8} | common-centroid: `3 3 3 2`, `1 1 3 2`, `2 3 1 1`, `2 3 3 3` | 44.30 x 37.35 | 1654.6 | C1 = C2 = 212.18 fF, C3 = 424.36 fF at tt |
-| mim_w3_cc144 | w 3, l 4, 3 x 3, caps {1 4 4} | common-centroid: `3 2 2`, `3 1 3`, `2 2 3` | 28.46 x 26.30 | 748.50 | C1 = 26.15 fF, C2 = C3 = 104.58 fF at tt |
-| mim_w4_sp39 | w 4, l 3, 3 x 4, caps {3 9} | spread: `2 2 2 2`, `1 1 2 1`, `2 2 2 2` | 35.10 x 21.30 | 747.63 | C1 = 78.44 fF, C2 = 235.31 fF at tt |
+| mim_min | w 2, l 3.33, 1 x 2, caps {1 1} | spread: `1 2` | 23.40 x 13.35 | 312.39 | C1 = C2 = 14.964 fF at tt |
+| mim_w5_cc112 | w 5, l 6.03, 4 x 4, caps {4 4 8}, tracks {1 1 2} | common-centroid: `3 3 3 2`, `1 1 3 2`, `2 3 1 1`, `2 3 3 3` | 56.68 x 42.06 | 2384.0 | C1 = C2 = 254.62 fF, C3 = 509.23 fF at tt |
+| mim_w3_cc144 | w 3, l 4.68, 3 x 3, caps {1 4 4}, tracks {1 1 1} | common-centroid: `3 2 2`, `3 1 3`, `2 2 3` | 34.44 x 28.44 | 979.47 | C1 = 30.429 fF, C2 = C3 = 121.72 fF at tt |
+| mim_w4_sp39 | w 4, l 3.33, 3 x 4, caps {3 9}, tracks {1 1} | spread: `2 2 2 2`, `1 1 2 1`, `2 2 2 2` | 41.08 x 21.69 | 891.03 | C1 = 86.652 fF, C2 = 259.96 fF at tt |
 
 Each cell has one ring of dummies on BOT. The capacitances are the unit
 capacitance of the card at tt times the units, without the wiring. The
 size is the SIZE of the LEF and the area is the one that signoff's lvs
-reports, both from the signoff run on commit f6b712b, where drc, lvs,
+reports, both from the signoff run on commit 978259f, where drc, lvs,
 pex, lef and rebuilt pass on all four cells.
 ## Geometry checker
 
@@ -1318,8 +1392,8 @@ bench measures them, and their mismatch is not simulated.
 The signoff run on f6b712b, the first with the four mim cells, ends
 SIGNOFF OPEN with 5 checks passed and lvs open. drc (16 of 16), pex (16 of
 16), lef (48 of 48), rebuilt (32 of 32) and spec (3 of 3) pass, and lvs
-passes on 13 of 16 cells and stops on the three guard rings. The sizes,
-areas and wiring capacitances of the mim cells come from this run.
+passes on 13 of 16 cells and stops on the three guard rings. The sizes
+and areas of the mim cells in their first form came from this run.
 
 The sizes, areas and lvs counts of dp_bgr_ptat1 .. 3, dp_a1_in and mir_bgr
 come from `signoff run signoff/primitives.toml` on commit 42a8dc7
@@ -1334,14 +1408,15 @@ cells read the same areas in this run as in the runs above.
 
 dp_lvt_cc was moved from the body S to VSS when `body S` was refused for
 NMOS, and its row under diff_pair, Cells of the sweep, replaces the
-figures of the run on 1fba241. Its size is the SIZE of its LEF after
-`make primitives` and `make views`. Its area is the bounding box of its
-GDS read with klayout.db, which reproduces the areas that signoff's lvs
-gave for the other nine diff_pair and mirror_array cells. Its device and
-port counts are those of its SPICE view. Magic's full DRC (drc(full) in
-batch) finds no error in it, and the geometry checker passes it. signoff
-has not been run on it in this form, and its drc, lvs and pex are not
-signed off.
+figures of the run on 1fba241. The mim cells were redrawn with shields,
+tracks in proportion to the units and one spine a track. Their sizes and
+areas, and the figures of dp_lvt_cc, come from `signoff run
+signoff/primitives.toml` on commit 978259f (2026-12-25), after `make
+primitives` and `make views`. That run ends SIGNOFF OPEN with 7 checks
+passed and lvs open. lock (3 of 3), drc (26 of 26), pex (26 of 26), lef
+(78 of 78), rebuilt (52 of 52), spec (8 of 8) and faults (4 of 4) pass,
+and lvs passes on 23 of 26 cells and stops on the three guard rings.
+dp_lvt_cc and the four mim cells pass drc, lvs, pex, lef and rebuilt.
 
 The bandgap's cells of the sweep take 1214.4 + 874.56 + 3871.1 = 5960.1 um2
 together (areas of these runs), against the stretch row area of 50,000 um2
@@ -1377,8 +1452,12 @@ legs outside mir_bgr are not counted.
   460.47 x 10.05 um (signoff run on 42a8dc7). A linear gradient cancels
   along the row, but no pattern of two or more rows is drawn for these
   cells.
-- The wiring of mim_array adds unequal capacitance to capacitors of one
-  size (about 4 % of C1 in mim_w5_cc112, see mim_array, Notes). The
-  placement matches the units, not the wiring.
+- The wiring of mim_array follows the unit counts only as far as the
+  tracks do. A capacitor of one unit beside capacitors of four, with one
+  track each, carries the wiring of a larger capacitor (mim_w3_cc144, see
+  mim_array, Balance after extraction).
+- The balance rows stand on Magic's extraction, which does not see the
+  capm plates. The coupling of a track to the top plate under it is not
+  extracted.
 - signoff's lvs does not compare the dummies of a MiM array, since it drops
   shorted devices. `tests/mim.test` counts them in the extracted layout.
