@@ -5,26 +5,17 @@ namespace eval pb {
         "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"
     }
 }
-source [file join [file dirname [info script]] .. pd_rs0.tcl]
+
+# the sizing's library: pd_rs0, files
+source [file join [file dirname [info script]] .. .. sizing lib.tcl]
+interp alias {} pb::slurp {} size::slurp
+interp alias {} pb::spit {} size::spit
 
 proc pb::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set (signoff run sets it)"
     }
     return $::env($name)
-}
-
-proc pb::slurp {file} {
-    set fh [open $file r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
-proc pb::spit {file text} {
-    set fh [open $file w]
-    puts -nonewline $fh $text
-    close $fh
 }
 
 # the sweep entry of a cell: primitive and parameters
