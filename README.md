@@ -59,6 +59,9 @@ and, while working:
 `make test` fails when any case fails, except a case that `signoff/pending`
 lists as a miss (a row `miss:test:NAME`): that case is still run and printed
 as failed. A listed case that passes fails `make test`, since its row must go.
+Rows whose NAME starts with `test_` name the pytest cases of
+tests/geomcheck and are judged there, where a row that names no case fails
+too.
 
 `make` fails when a primitive fails to build, when the geometry checker
 prints a finding or cannot read its inputs, or when a `signoff run` fails.

@@ -1073,7 +1073,12 @@ sw_cap_mim_ca x (w + sw_cap_mim_dw x 1e6) x (l + sw_cap_mim_dw x 1e6),
 with w and l in um. At tt the parameters
 (`libs.tech/combined/continuous/parameters_cap_nom.spice`) are
 sw_cap_mim_ca = 2e-15 F/um2 and sw_cap_mim_dw = 1.5e-7 m. A unit of
-5 x 6.03 um then has 2 fF/um2 x 5.15 um x 6.18 um = 63.654 fF. The
+5 x 6.03 um then has 2 fF/um2 x 5.15 um x 6.18 um = 63.654 fF. In terms
+of area and perimeter the card gives 2 fF/um2 of plate, 0.15 fF/um of
+perimeter (sw_cap_mim_ca x sw_cap_mim_dw / 2) and 0.045 fF a unit. The
+card of `libs.ref/sky130_fd_pr/spice` (camimc 2.0 fF/um2, cpmimc
+0.19 fF/um at typical) would give 64.49 fF. signoff's header loads the
+combined models, and their card is the one that the figures here use. The
 capacitance bench of mim_array (below) computes this figure from the
 parameter file of each cap corner. In the case mim_balance-5.1 of
 `tests/mim_balance.test`, ngspice 45 reads 63.654 fF for one such unit
@@ -1220,8 +1225,10 @@ not counted.
 
 ### Checks
 
-- Centroids. Each device's centroid is the mean of its unit centres (the
-  centre of the unit's box). Under a linear gradient in x and in y, the
+- Centroids. Each device's centroid is the mean of its unit centroids,
+  each the area centroid of the unit's shapes. The box centre of a unit
+  places it in its row and column and names it in messages. The mean is
+  not weighted by unit area. Under a linear gradient in x and in y, the
   first-order error of a pair is the larger of |dx| and |dy| of their
   centroids. A common-centroid pair passes within 0.1 nm. An
   interdigitated entry passes when the largest error over its pairs lies
@@ -1254,6 +1261,8 @@ three figures for the whole file, then one line a finding:
 | finding: CELL: unit at X Y touches A and B | a unit of two devices |
 | finding: CELL: ring open (KIND on NET) | no closed ring of the kind round the units |
 | finding: CELL: ring KIND not on NET | a closed ring on another net |
+| finding: CELL: unit at X Y is on no labelled net | a unit whose device and terminals reach no port label |
+| finding: CELL: label T on LAYER at X Y lies on no shape | a port label with no shape of its layer under it |
 
 It exits 1 on a finding. A missing, empty or garbled GDS, a declaration
 that cannot be read, a declared cell missing from its GDS and a declared
@@ -1312,7 +1321,8 @@ The swap moves E1 by one step (6.44 um) to the lower left and the mean of
 E2 by 1/8 step the other way, 9/8 x 6440 = 7245 nm in x and in y.
 
 `signoff run signoff/primitives.toml` on commit 39deaec catches all three
-(faults, 3 of 3). The clean copy passes `make geomcheck` in the same run.
+(faults, 3 of 3). A fourth fault, mim_tracks_equal, belongs to mim_array
+(see mim_array, Notes), and the run on 978259f catches all four. The clean copy passes `make geomcheck` in the same run.
 signoff's LVS (`--only lvs`, on copies of commit 23ee649 patched with each
 fault) still matches pnp_w3p40_n8 under each of them (25, 25 and 9
 devices), since the netlist is written from the same generator. Under
@@ -1346,7 +1356,16 @@ orders, a ring with a gap, a ring of the
 other kind and on another net, a ring split by n-tap strips with and
 without a gap, a guard ring alone, a missing, empty, truncated and garbled
 GDS, a cell missing from its GDS, a device with no unit, garbled
-declarations, and the sweep declared once a cell.
+declarations, and the sweep declared once a cell. Four cases hold the
+limits that a closing note found by reading the checker: a unit whose area
+centroid is not its box centre (41.667 nm by hand from the areas), a unit
+on an unlabelled net, a label on no shape, and a guard ring merged with the
+units' own collectors, with a companion that has a gap in it. The merged
+ring fails (see Known limits). A case named in `signoff/pending` as
+`miss:test:NAME` runs as a strict expected failure, and the run names it
+as a listed miss. A listed case that passes or crashes, and a row that
+names no case of `tests/geomcheck`, fail the run. Six cases hold this on
+a tree of their own.
 
 ## Sources of the figures
 
@@ -1461,3 +1480,8 @@ legs outside mir_bgr are not counted.
   extracted.
 - signoff's lvs does not compare the dummies of a MiM array, since it drops
   shorted devices. `tests/mim.test` counts them in the extracted layout.
+- The geometry checker reads a guard ring merged with the units' own
+  collector taps as open, since each PNP unit's marker overlaps the merged
+  tap. The case `test_ring_merged_with_unit_collectors` fails and is listed
+  in `signoff/pending` as a miss. No cell of the sweep merges its ring with
+  its units.
