@@ -75,7 +75,7 @@ proc mimt::edit {text from to} {
 proc mimt::spit {name text} {
     set file [file join $mimt::scratch $name]
     file mkdir [file dirname $file]
-    pb::spit $file $text
+    bg::spit $file $text
     return $file
 }
 
@@ -102,8 +102,8 @@ proc mimt::simulate {header netlist cell ports} {
     set dir [file join $mimt::scratch run[incr runs]]
     file mkdir $dir
     set deck [file join $dir mim_balance.sp]
-    pb::spit $deck [mimb::deck $header $netlist $cell $ports]
-    return [mimb::matrix [pdrs0::ngspice $deck $pb::init] $ports]
+    bg::spit $deck [mimb::deck $header $netlist $cell $ports]
+    return [mimb::matrix [pdrs0::ngspice $deck $bg::init] $ports]
 }
 
 proc mimt::near {a b tol} { expr {abs($a - $b) <= $tol * abs($b)} }
@@ -206,7 +206,7 @@ test mim_balance-2.2 {a missing line fails} -body {
 test mim_balance-2.3 {a garbled number fails} -body {
     list [catch {mimb::matrix [mimt::edit $mimt::good {^c_c1_bot = .*$} "c_c1_bot = 3.0e-1x3"] $mimt::ports} msg] $msg \
          [catch {mimb::matrix [mimt::edit $mimt::good {^c_c1_bot = .*$} "c_c1_bot = nan"] $mimt::ports} msg] $msg
-} -result {1 {the line 'c_c1_bot = 3.0e-1x3' holds no number} 1 {the line 'c_c1_bot = nan' holds no number}}
+} -result {1 {the line 'c_c1_bot =' '3.0e-1x3' is not a number} 1 {the line 'c_c1_bot =' 'nan' is not a number}}
 
 # largest entry 601 fF: reciprocity within 6.01e-19 F
 test mim_balance-2.4 {a matrix not reciprocal within 1e-6 of its largest entry fails, one just inside passes} -body {
@@ -227,7 +227,7 @@ test mim_balance-2.6 {an all-zero matrix fails} -body {
 
 # ports and units
 
-set mimt::units [pb::slurp [file join $mimt::cases mim_units.sp]]
+set mimt::units [bg::slurp [file join $mimt::cases mim_units.sp]]
 
 test mim_balance-3.1 {the ports of a subcircuit, upper case} -body {
     list [mimb::ports $mimt::units mim_case] [mimb::ports [string tolower $mimt::units] mim_after]
@@ -306,7 +306,7 @@ test mim_balance-5.4 {unit_ff against the kit's numbers by hand within 0.01 %} -
 
 # unit_ff on broken inputs
 
-proc mimt::nom_header {} { return [pb::slurp [mimt::header nom]] }
+proc mimt::nom_header {} { return [bg::slurp [mimt::header nom]] }
 
 proc mimt::unit_of {name header} {
     list [catch {mimb::unit_ff [mimt::spit $name $header] 5 6.03} msg] $msg
@@ -379,14 +379,14 @@ test mim_balance-7.4 {the command on mim_min by hand prints its figures} -body {
     puts $out
     set got [list $rc]
     foreach {name hand} {unit_hand_ff 14.964 c1_ff 14.964 c2_ff 14.964 c1_wiring_ff 0 c2_wiring_ff 0 c1_c2_ff 0 equal_pct 0} {
-        set v [pb::figure $out $name]
+        set v [bg::figure $out $name]
         lappend got [expr {abs($v - $hand) <= 1e-4 ? 1 : "$name = $v"}]
     }
     lappend got [regexp -line {^\* equal: C1 C2$} $out] [regexp -line {^(sum_pct|coupling_ff) } $out]
 } -result {0 1 1 1 1 1 1 1 1 0}
 
 test mim_balance-7.5 {the command on a netlist whose counts are not the sweep's fails} -body {
-    set text [mimt::edit [pb::slurp [file join $mimt::cases mim_min.sp]] {^X1 BOT BOT } "X1 C2 BOT "]
+    set text [mimt::edit [bg::slurp [file join $mimt::cases mim_min.sp]] {^X1 BOT BOT } "X1 C2 BOT "]
     set dir [file join $mimt::scratch run_cli_miscount]
     file mkdir $dir
     mimt::cli [list SIGNOFF_DIR $dir SIGNOFF_HEADER [mimt::header nom] \
@@ -394,7 +394,7 @@ test mim_balance-7.5 {the command on a netlist whose counts are not the sweep's 
 } -result {1 {mim_balance: C2 has 2 units in the netlist; the sweep gives 1}}
 
 test mim_balance-7.6 {the command on a netlist with a unit on a net that is no port fails} -body {
-    set text [mimt::edit [pb::slurp [file join $mimt::cases mim_min.sp]] {^X1 BOT BOT } "X1 CX BOT "]
+    set text [mimt::edit [bg::slurp [file join $mimt::cases mim_min.sp]] {^X1 BOT BOT } "X1 CX BOT "]
     set dir [file join $mimt::scratch run_cli_stray]
     file mkdir $dir
     mimt::cli [list SIGNOFF_DIR $dir SIGNOFF_HEADER [mimt::header nom] \

@@ -65,7 +65,7 @@ proc mimb::matrix {out ports} {
     set largest 0.0
     foreach d $ports {
         foreach p $ports {
-            set v [pb::figure $out [string tolower "c_${d}_$p"]]
+            set v [bg::figure $out [string tolower "c_${d}_$p"]]
             dict set m $d $p $v
             set largest [expr {max($largest, abs($v))}]
         }
@@ -134,7 +134,7 @@ proc mimb::figures {caps pairs} {
 # kit's unit capacitance at the header's corner, fF: the card's area
 # coefficient over the plate grown by its dw, as ngspice evaluates it
 proc mimb::unit_ff {header w l} {
-    set text [pb::slurp $header]
+    set text [bg::slurp $header]
     if {![regexp -line {^\.param\s+corner_factor\s*=\s*(\S+)\s*$} $text -> factor]} {
         error "the header sets no corner_factor"
     }
@@ -147,7 +147,7 @@ proc mimb::unit_ff {header w l} {
     }
     set files [regexp -all -inline -line {^\.include\s+(\S*parameters_cap_\S+\.spice)\s*$} $text]
     if {[llength $files] != 2} { error "the header includes [expr {[llength $files] / 2}] cap parameter files, not 1" }
-    set cap [pb::slurp [lindex $files 1]]
+    set cap [bg::slurp [lindex $files 1]]
     foreach key {ca dw} {
         set re "^\\.param\\s+sw_cap_mim_$key\\s*=\\s*\\{(\[^+\}\]+)\\+corner_factor\\*(\[^\}\]+)\\}"
         if {![regexp -line $re $cap -> base slope]} {
@@ -166,16 +166,16 @@ proc mimb::run {argv} {
     variable model
     if {[llength $argv] != 1} { error "usage: mim_balance.tcl CELL" }
     set cell [lindex $argv 0]
-    set dir [pb::env SIGNOFF_DIR]
-    set header [pb::env SIGNOFF_HEADER]
-    set netlist [pb::env SIGNOFF_NETLIST]
+    set dir [bg::env SIGNOFF_DIR]
+    set header [bg::env SIGNOFF_HEADER]
+    set netlist [bg::env SIGNOFF_NETLIST]
     lassign [pb::entry $cell] prim p
     if {$prim ne "mim_array"} { error "$cell is a $prim, not a mim_array" }
     set caps [dict get $p caps]
     set k [llength $caps]
 
     # ports and units against the sweep entry
-    set text [pb::slurp $netlist]
+    set text [bg::slurp $netlist]
     set ports [mimb::ports $text $cell]
     set want {}
     for {set i 1} {$i <= $k} {incr i} { lappend want C$i }
@@ -193,9 +193,9 @@ proc mimb::run {argv} {
     }
 
     set deck [file join $dir mim_balance.sp]
-    pb::spit $deck [mimb::deck $header $netlist $cell $ports]
-    set out [pdrs0::ngspice $deck $pb::init]
-    pb::spit [file join $dir mim_balance.out] $out
+    bg::spit $deck [mimb::deck $header $netlist $cell $ports]
+    set out [pdrs0::ngspice $deck $bg::init]
+    bg::spit [file join $dir mim_balance.out] $out
     set pairs [mimb::matrix $out $ports]
     set f [mimb::figures $caps $pairs]
 

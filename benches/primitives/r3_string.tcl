@@ -29,12 +29,12 @@ proc r3::hand_kohm {p res process} {
 proc r3::run {} {
     variable cell
     variable volts
-    set dir [pb::env SIGNOFF_DIR]
-    set header [pb::env SIGNOFF_HEADER]
-    set netlist [pb::env SIGNOFF_NETLIST]
-    set res [pb::env SIGNOFF_RES]
-    set process [pb::env SIGNOFF_PROCESS]
-    if {[pb::env SIGNOFF_TEMP] != 27} {
+    set dir [bg::env SIGNOFF_DIR]
+    set header [bg::env SIGNOFF_HEADER]
+    set netlist [bg::env SIGNOFF_NETLIST]
+    set res [bg::env SIGNOFF_RES]
+    set process [bg::env SIGNOFF_PROCESS]
+    if {[bg::env SIGNOFF_TEMP] != 27} {
         error "the hand value holds at 27 C only, not at SIGNOFF_TEMP = $::env(SIGNOFF_TEMP)"
     }
 
@@ -47,12 +47,12 @@ proc r3::run {} {
     set expected [expr {2 * [dict get $p units] + 2 * [dict get $p dummies]}]
 
     # A from 0.7 V into an ammeter, B grounded, body on VDD
-    set cells [pb::slurp $netlist]
+    set cells [bg::slurp $netlist]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $cells -> ports]
         || [string tolower [string trim $ports]] ne "a1 a2 b1 b2 vdd"} {
         error "the netlist holds no .subckt $cell A1 A2 B1 B2 VDD"
     }
-    set top "Vdd vdd 0 [pb::env SIGNOFF_VDD]\nVa a1 0 $volts\nVm a2 0 0\nXdut a1 a2 0 0 vdd $cell\n"
+    set top "Vdd vdd 0 [bg::env SIGNOFF_VDD]\nVa a1 0 $volts\nVm a2 0 0\nXdut a1 a2 0 0 vdd $cell\n"
     set units [pdrs0::units "$cells\n$top" xdut]
     pdrs0::check $units $expected
 
@@ -73,14 +73,14 @@ proc r3::run {} {
     puts $fh ".end"
     close $fh
 
-    set out [pdrs0::ngspice $deck $pb::init]
+    set out [pdrs0::ngspice $deck $bg::init]
     set fh [open [file join $dir r3_string.out] w]
     puts -nonewline $fh $out
     close $fh
 
     # figures, then the junction checks
-    set r [pb::figure $out r_a_kohm]
-    set lost [pb::figure $out lost_a]
+    set r [bg::figure $out r_a_kohm]
+    set lost [bg::figure $out lost_a]
     set hand [r3::hand_kohm $p $res $process]
     puts "units = [llength $units]"
     puts [format "r_a_kohm = %.3f" $r]
