@@ -44,7 +44,7 @@ holds no ideal element (`tests/schematic.test`, case schematic-1.4).
 |---|---|---|
 | 1 | VDD | supply, 1.5 to 1.8 V, 1.8 V nominal |
 | 2 | VSS | ground, which is also the substrate and the collector of the PNPs |
-| 3 | VREF | the reference output, with no capacitor on it |
+| 3 | VREF | the reference output, with no capacitor on it. It drives MOS gates only and sources no DC current. Every figure of this manual is taken with VREF unloaded. |
 | 4 to 7 | T0, T1, T2, T3 | the trim code, T3 the most significant bit. A high bit is tied to VDD and a low bit to VSS. The default code 8 has T3 high and T2 to T0 low. |
 
 The labelled nets VBIAS, VCTAT, VCTAT_HALF, VPTAT1 and VPTAT2 of the top
